@@ -1,0 +1,139 @@
+package require Tcl 8.6
+package require csv
+
+namespace eval ::andelay::spice {
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+    variable processes {tt ss ff sf fs}
+    variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+proc ::andelay::spice::fail {message} {
+    return -code error -errorcode {ANDELAY SPICE} $message
+}
+
+# corners table
+proc ::andelay::spice::corners {{path ""}} {
+    variable root
+    if {$path eq ""} { set path [file join $root data corners.csv] }
+    if {![file readable $path]} { fail "corner table $path is missing" }
+    set channel [open $path]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[::csv::split [lindex $lines 0]] ne {name process temp vdd}} {
+        fail "corner table $path: header must be name,process,temp,vdd"
+    }
+    set table {}
+    foreach line [lrange $lines 1 end] {
+        set fields [::csv::split $line]
+        if {[llength $fields] != 4} { fail "corner table $path: bad row '$line'" }
+        lassign $fields name process temp vdd
+        if {![string is double -strict $temp] || ![string is double -strict $vdd]} {
+            fail "corner table $path: bad number in '$line'"
+        }
+        dict set table $name [dict create process $process temp $temp vdd $vdd]
+    }
+    return $table
+}
+
+proc ::andelay::spice::corner {name} {
+    set table [corners]
+    if {![dict exists $table $name]} {
+        fail "unknown corner '$name' (known: [join [dict keys $table] {, }])"
+    }
+    return [dict get $table $name]
+}
+
+# model library lines for one corner
+proc ::andelay::spice::header {corner {kit sky130A}} {
+    variable processes
+    if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
+    set library [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
+    if {![file readable $library]} { fail "kit '$kit' has no model library under PDK_ROOT ($library)" }
+    set process [dict get $corner process]
+    if {$process ni $processes} { fail "process '$process' is not one of $processes" }
+    return [join [list \
+        ".lib $library $process" \
+        ".temp [dict get $corner temp]" \
+        ".param vdd=[dict get $corner vdd]"] \n]
+}
+
+# a bench deck with its title line replaced and the models and cells put in front
+proc ::andelay::spice::compose {bench corner includes} {
+    if {![file readable $bench]} { fail "bench $bench is missing" }
+    set channel [open $bench]
+    set lines [split [read $channel] \n]
+    close $channel
+    set deck [list [lindex $lines 0] [header $corner]]
+    foreach include $includes {
+        if {![file readable $include]} { fail "netlist $include is missing" }
+        lappend deck ".include [file normalize $include]"
+    }
+    return [join [concat $deck [lrange $lines 1 end]] \n]
+}
+
+# a bench's own .param default replaced by a value
+proc ::andelay::spice::set_param {deck name value} {
+    set pattern "(?n)^\\.param\\s+[string map {. \\.} $name]\\s*=.*$"
+    if {![regsub $pattern $deck ".param $name=$value" deck]} {
+        fail "the deck has no .param $name to set"
+    }
+    return $deck
+}
+
+# one batch run in its own folder; the log is returned
+proc ::andelay::spice::run {deck folder} {
+    file mkdir $folder
+    set path [file join $folder deck.sp]
+    set log [file join $folder run.log]
+    set channel [open $path w]
+    puts $channel $deck
+    close $channel
+    # ngspice drops side files such as bsim4v5.out in its working folder, so it runs in the run folder
+    if {[catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp -o run.log} sh $folder 2>@1} message]} {
+        set detail [expr {[file readable $log] ? [errors [slurp $log]] : ""}]
+        fail "ngspice failed on $path: [string trim "$detail $message"]"
+    }
+    if {![file readable $log]} { fail "ngspice wrote no log for $path" }
+    set text [slurp $log]
+    set found [errors $text]
+    if {$found ne ""} { fail "ngspice reported errors for $path: $found" }
+    return $text
+}
+
+proc ::andelay::spice::slurp {path} {
+    set channel [open $path]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc ::andelay::spice::errors {text} {
+    set found {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*(error|fatal)\b|\merror:|could not find|no such|not found|singular matrix|timestep too small} $line]} {
+            lappend found [string trim $line]
+        }
+    }
+    return [join [lrange $found 0 4] "; "]
+}
+
+# figures printed as "name = number"; every wanted name must appear once with a number
+proc ::andelay::spice::figures {text names} {
+    variable number_pattern
+    set result {}
+    foreach line [split $text \n] {
+        # ngspice's meas adds "at=", "from=" and "to=" after the value
+        if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)((\s+(at|from|to)=\s*\S+)*)\s*$} $line -> name value]} {
+            if {$name ni $names} continue
+            if {[dict exists $result $name]} { fail "figure $name is printed twice" }
+            if {![regexp $number_pattern $value]} { fail "figure $name has no number: '$value'" }
+            dict set result $name [expr {double($value)}]
+        }
+    }
+    foreach name $names {
+        if {![dict exists $result $name]} { fail "figure $name is missing from the output" }
+    }
+    return $result
+}
+
+package provide andelay::spice 0.1

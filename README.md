@@ -1,0 +1,51 @@
+# Andelay
+
+Andelay sizes low-jitter ring oscillators on the SKY130 1.8 V devices (nfet_01v8 and pfet_01v8).
+The tool characterises the devices at every corner, fits a square-law hand model, checks it
+against ngspice and then sizes the ring. The first product is `ring4`, a four-stage differential
+ring for 100 MHz built from `delay_cell` stages with symmetric loads. Today the repository holds
+the delay cell (schematic, Magic layout, stage testbench) and the start of the Tcl tool. The rest
+of the plan is listed as open items in `signoff/pending`.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make signoff` | the main job for now: draws the delay cell, writes its GDS and signs it off with `signoff run signoff/delay_cell.toml` |
+| `make test` | the tcltest suite, every `signoff run` of the project, the open items and each stage's wall time, closing with a line `N passed, N failed` |
+
+Sizing will take over the main job as `make size` once the tool can size the ring.
+
+## Sign-off
+
+The project needs the `signoff` command on the PATH. It runs DRC, LVS and extraction, simulates
+every testbench on the extracted netlist at every corner of the locked specification, and ends
+with a verdict line. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means
+that every failure is on the list of open items in `signoff/pending`, each with its reason.
+
+## Other tools
+
+ngspice 45, Magic, Netgen and KLayout with the sky130A PDK under `$PDK_ROOT` (default
+`/opt/pdk`), and Tcl 8.6 with tcllib. `.ci/run` installs Tcl, tcllib and make from Debian and
+checks that the rest is present.
+
+| command | what it does |
+|---|---|
+| `bin/andelay stage-gain -corner tt_27c` | the delay cell's gain at the balanced point, worked out from the `.op` conductances |
+| `bin/andelay bench DECK -figures A,B -corner C -set NAME=VALUE` | one testbench on the delay cell schematic at one corner |
+| `make layout` | redraws `mag/*.mag` from the Magic scripts into `build/mag/` |
+| `make gds` | writes `build/gds/*.gds` from `mag/*.mag` |
+| `make trials` | the hand-sizing runs of `doc/delay_cell.md` |
+
+## Files
+
+| folder | contents |
+|---|---|
+| `netlist/` | SPICE netlists of the cells |
+| `mag/` | Magic drawing scripts and the `.mag` files they write (committed, regenerated in CI) |
+| `benches/` | ngspice testbenches |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `bin/`, `lib/andelay/` | the tool |
+| `data/` | corner table |
+| `tests/` | tcltest files, `cases/` (inputs we wrote), `fixtures/` (recorded tool output), `faults/` |
+| `doc/` | design notes, the review table and the CI budget |
