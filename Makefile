@@ -29,19 +29,8 @@ test:
 clean:
 	rm -rf build
 
-# hand-sizing trials on the schematic ring with ideal tails (not part of sign-off)
-TRIALS := tt_27c:iss=140u tt_27c:iss=80u tt_27c:iss=250u ss_0c:iss=170u ss_0c:iss=170u,cload=100f \
-	tt_27c:hold_high=0
+# hand-sizing and start-up trials on the schematic, not part of sign-off
 .PHONY: trials
 trials:
-	@rm -rf build/trials && mkdir -p build/trials
-	@for trial in $(TRIALS); do \
-		corner=$${trial%%:*}; set=$${trial#*:}; \
-		echo "$$corner $$set" >build/trials/$$corner-$$set.txt; \
-		bin/andelay bench benches/ring_trial.sp -figures f_mhz,start,swing -corner $$corner -set $$set \
-			-dir build/trials/$$corner-$$set >>build/trials/$$corner-$$set.txt 2>&1 & \
-	done; \
-	bin/andelay bench benches/kit_op.sp -corner tt_27c -dir build/trials/kit_op \
-		-figures vgs_pair,vsw,vth_load,gm_load,cgg_load,cdb_load,vth_pair,gm_pair,gds_pair,cgg_pair,cdb_pair,cgg_cap_high,cgg_cap_low \
-		>build/trials/kit_op.txt 2>&1; \
-	wait; cat build/trials/*.txt
+	rm -rf build/trials
+	bin/andelay trials benches/trials.csv -dir build/trials | tee build/trials.txt

@@ -9,7 +9,7 @@ xmr3 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35
 xmr4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35
 ir vbp 0 70u
 
-xdut inp inn outp outn tail vbp 0 vdd 0 delay_cell
+xdut inp inn outp outn tail vbp 0 vdd vdd 0 delay_cell
 
 * each input fed back from the opposite output at DC, so the cell sits where input and output levels agree
 lfp inp outn 1e9

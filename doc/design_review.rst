@@ -127,24 +127,107 @@ Second review of the plan (issue 5)
    * - S1
      - The ring's outputs are bare stage nodes, and no bench applies a user's load
      - In the schematic ring with ideal tails at ss 0 °C and 170 uA, 100 fF on each output of
-       one stage took the ring from 123.0 MHz to 106.4 MHz (``make trials``), so a ring that
+       one stage took the ring from 122.4 MHz to 106.0 MHz (``make trials``), so a ring that
        just meets 120 MHz unloaded misses it in use.
      - high
-     - The datasheet states 100 fF as the largest load on each of ``outp`` and ``outn``, every
-       ring bench applies it, and the project row ``f_low_unloaded`` in ``signoff/ring.toml``
-       measures the low end again without it.
+     - The datasheet states a largest load on each of ``outp`` and ``outn``, every ring bench
+       applies it, and the project row ``f_low_unloaded`` in ``signoff/ring.toml`` measures the
+       low end again without it. After row R4 below the limit is 20 fF, which cost 3.1 % in the
+       same trial (118.7 MHz).
      - Not built yet. Step 8, open as ``ring:spec:f_low_unloaded`` and
        ``andelay:ring_output_load``.
    * - S2
      - The start-up hold had no devices or ports to reach a stage's outputs
      - Built as listed, the ring's DC point is balanced and a noiseless start has nothing to
        leave it. In the trial ring with no hold, ngspice left it only through solver residue
-       and reached 90 % of the swing after 17.5 ns, against 4.5 ns with the hold released at
-       2 ns (``make trials``).
+       and reached 0.9 Vsw after 11.2 ns (``make trials``, ``hold_high=0``).
      - high
-     - ``delay_cell`` has a ``hold`` input and hold devices from step 1, with a twin on
-       ``outn`` so every stage carries the same load. The bias cell gets a hold output for
-       stage 1, and stages 2 to 4 tie ``hold`` to ``vss``.
-     - The delay cell part is built and signed off with the cell (LVS includes both hold
-       devices). The bias cell's hold output is step 7 and the start-up row step 8, open as
-       ``andelay:bias_cell`` and ``ring:spec:startup``.
+     - ``delay_cell`` has hold devices and the inputs ``hold`` and ``hold_b`` from step 1, each
+       hold device with an idle twin on the other output so every stage carries the same load.
+       The bias cell gets both hold outputs for stage 1, and stages 2 to 4 tie ``hold`` to
+       ``vss`` and ``hold_b`` to ``vdd``. Row R1 below made the hold differential.
+     - The delay cell part is built and its ``signoff run`` passes DRC, LVS (46 devices, 10
+       ports) and the stage row. ``tests/hold.test`` starts the ring within 5 ns of release at
+       tt and sf 0 °C. The bias cell's hold outputs are step 7 and the start-up row step 8, open
+       as ``andelay:bias_cell`` and ``ring:spec:startup``.
+
+Review of the hold and output-load change
+-----------------------------------------
+
+One reviewer read the requirements and the plan with the change above (hold devices in the
+delay cell, a 100 fF datasheet load) and reported these rows, most of them from schematic
+simulations of its own with an NMOS tail mirror and a diode replica.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A one-sided hold locks the ring in a common-mode state
+     - While the tails run, the loop steers stage 1's current into ``outn`` as the hold pulls
+       ``outp`` down, so both sit low. In ``benches/hold_trial.sp`` at 170 uA stage 1 was held
+       only 0.03 to 0.08 V apart at every corner, started 28.4 ns after release at ss 0 °C and
+       never at sf 0 °C (``make trials``, ``pull_up=0``).
+     - high
+     - The hold is differential. A pfet_01v8 finger pulls ``outn`` to ``vdd`` while ``hold_b``
+       is low, with an idle twin on ``outp``. Stage 1 is then held 0.81 to 1.03 V apart and
+       starts 2.2 to 2.5 ns after release at all ten corners (``pull_up=1``).
+     - ``tests/hold.test`` (``hold-apart``, ``hold-starts``, and ``hold-one-sided``, which
+       keeps the dead case). The ring-level proof is ``ring:spec:startup`` in step 8.
+   * - R2
+     - With the tails off, stage 1's outputs were not held apart
+     - With ``en`` low the floating tail ties ``outp`` and ``outn`` through the pair, and a
+       W/L 2 NMOS cannot beat the loads, so the difference was -0.13 V against Vsw of 1.16 V
+       (the reviewer's run at tt 27 °C, not repeated here).
+     - low
+     - The differential hold of R1. The held level with the tails off is printed by no bench
+       yet.
+     - The bias cell bench of step 7, open as ``andelay:bias_cell``.
+   * - R3
+     - The ``startup`` figure can pass a ring that never oscillates
+     - A held or stuck stage gives a large one-sided ``outp - outn`` before anything moves, so
+       a first crossing of 90 % of 2 Vsw can come from the hold itself.
+     - medium
+     - A swing counts only when one period spans 90 % of 2 Vsw in both directions, and a fault
+       with the hold stuck high must fail ``startup``.
+     - Step 8, open as ``ring:spec:startup`` (the rule is in its reason) and
+       ``andelay:fault_hold_stuck``.
+   * - R4
+     - 100 fF on one stage of four is not a sound datasheet load
+     - A node's own load is about 160 fF, so 100 fF costs 13 % of frequency (122.4 to
+       106.0 MHz at ss 0 °C, ``make trials``) and, in the reviewer's runs, about 17 % more
+       control current for 100 MHz, against ``core_current`` and the headroom at ss 0 °C and
+       1.62 V.
+     - medium
+     - The datasheet load is 20 fF on each output, which cost 3.1 % in the same trial (118.7
+       MHz). An output buffer on every stage, three of them dummies, is to be weighed at step 8
+       for users who need more.
+     - Open as ``andelay:ring_output_load``. The 20 fF rule is written in
+       ``signoff/ring.toml``.
+   * - R5
+     - The worst jitter case is no longer measured
+     - Unloaded, 100 MHz needs less control current, and jitter grows roughly as 1/sqrt(Iss),
+       so an unloaded ring can miss 6 ps where the loaded one passes.
+     - low
+     - The project row ``jitter_unloaded`` in ``signoff/ring.toml`` measures jitter again
+       with the outputs unloaded.
+     - Step 6, open as ``ring:spec:jitter_unloaded``.
+   * - R6
+     - The hold devices break ``noise_sources`` and the jitter bench's device matcher
+     - The hold devices and twins are off at the balanced point, where S_id/(4 kT gm) was
+       0.0034 for a W2 L1 NMOS at Vgs = 0 against 2.35 at 1.2 V (the reviewer's ``.noise``
+       runs at tt 27 °C, not repeated here), so a source sized from
+       gamma_n would be 28 dB too high. A rule that calls every gate on a supply a dummy treats
+       stage 1 differently from stages 2 to 4.
+     - medium
+     - The hold devices and twins are named classes (``xmhp``, ``xmhn``, ``xmhbn``,
+       ``xmhbp``). They get no noise source, are printed as excluded, and ``jitter.sources``
+       counts the pair and load devices.
+     - Steps 5 and 6, open as ``delay_cell:spec:noise_sources`` (the rule is in its reason)
+       and ``ring:spec:jitter_prediction``.

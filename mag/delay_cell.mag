@@ -330,9 +330,6 @@ rect 1294 2752 1364 2768
 rect 1294 2718 1312 2752
 rect 1346 2718 1364 2752
 rect 1294 2670 1364 2718
-rect 3436 2752 3506 2768
-rect 3436 2718 3454 2752
-rect 3488 2718 3506 2752
 rect 1420 2670 1490 2696
 rect 1546 2670 1616 2696
 rect 1672 2670 1742 2696
@@ -349,7 +346,7 @@ rect 2932 2670 3002 2696
 rect 3058 2670 3128 2696
 rect 3184 2670 3254 2696
 rect 3310 2670 3380 2696
-rect 3436 2670 3506 2718
+rect 3436 2670 3506 2696
 rect 1294 2044 1364 2070
 rect 1420 2022 1490 2070
 rect 1420 1988 1438 2022
@@ -412,10 +409,13 @@ rect 3184 1988 3202 2022
 rect 3236 1988 3254 2022
 rect 3184 1972 3254 1988
 rect 3310 2022 3380 2070
-rect 3436 2044 3506 2070
 rect 3310 1988 3328 2022
 rect 3362 1988 3380 2022
 rect 3310 1972 3380 1988
+rect 3436 2022 3506 2070
+rect 3436 1988 3454 2022
+rect 3488 1988 3506 2022
+rect 3436 1972 3506 1988
 rect 1898 1660 1948 1686
 rect 2004 1660 2054 1686
 rect 2110 1660 2160 1686
@@ -568,7 +568,6 @@ rect 4220 134 4420 160
 rect 4476 134 4676 160
 << polycont >>
 rect 1312 2718 1346 2752
-rect 3454 2718 3488 2752
 rect 1438 1988 1472 2022
 rect 1564 1988 1598 2022
 rect 1690 1988 1724 2022
@@ -585,6 +584,7 @@ rect 2950 1988 2984 2022
 rect 3076 1988 3110 2022
 rect 3202 1988 3236 2022
 rect 3328 1988 3362 2022
+rect 3454 1988 3488 2022
 rect 1906 1186 1940 1220
 rect 2012 1186 2046 1220
 rect 2118 1186 2152 1220
@@ -618,10 +618,10 @@ rect 164 2853 4636 2880
 rect 164 2819 188 2853
 rect 4612 2819 4636 2853
 rect 164 2792 4636 2819
-rect 1249 2752 1409 2792
-rect 1249 2718 1312 2752
+rect 1296 2752 1409 2792
+rect 1296 2718 1312 2752
 rect 1346 2718 1409 2752
-rect 1249 2658 1283 2718
+rect 1249 2658 1283 2674
 rect 1249 2066 1283 2082
 rect 1375 2658 1409 2718
 rect 1375 2066 1409 2082
@@ -652,15 +652,12 @@ rect 2887 2066 2921 2082
 rect 3013 2658 3047 2674
 rect 3013 2066 3047 2082
 rect 3139 2658 3173 2792
-rect 3391 2752 3551 2792
-rect 3391 2718 3454 2752
-rect 3488 2718 3551 2752
 rect 3139 2066 3173 2082
 rect 3265 2658 3299 2674
 rect 3265 2066 3299 2082
-rect 3391 2658 3425 2718
+rect 3391 2658 3425 2792
 rect 3391 2066 3425 2082
-rect 3517 2658 3551 2718
+rect 3517 2658 3551 2674
 rect 3517 2066 3551 2082
 rect 1422 1988 1438 2022
 rect 1472 1988 1488 2022
@@ -694,6 +691,8 @@ rect 3186 1988 3202 2022
 rect 3236 1988 3252 2022
 rect 3312 1988 3328 2022
 rect 3362 1988 3378 2022
+rect 3438 1988 3454 2022
+rect 3488 1988 3504 2022
 rect 1438 1797 1472 1988
 rect 1564 1797 1598 1988
 rect 1690 1887 1724 1988
@@ -897,6 +896,7 @@ rect 4748 46 4772 80
 rect 28 26 4772 46
 << viali >>
 rect 188 2819 4612 2853
+rect 1249 2233 1283 2267
 rect 1501 2233 1535 2267
 rect 1753 2233 1787 2267
 rect 2005 2473 2039 2507
@@ -905,6 +905,8 @@ rect 2509 2473 2543 2507
 rect 2761 2473 2795 2507
 rect 3013 2233 3047 2267
 rect 3265 2233 3299 2267
+rect 3517 2473 3551 2507
+rect 3454 1988 3488 2022
 rect 1438 1763 1472 1797
 rect 1564 1763 1598 1797
 rect 1690 1853 1724 1887
@@ -971,27 +973,31 @@ rect 0 2853 4800 2916
 rect 0 2819 188 2853
 rect 4612 2819 4800 2853
 rect 0 2804 4800 2819
-rect 1489 2507 2534 2516
-rect 2586 2507 3311 2516
-rect 1489 2473 2005 2507
+rect 1237 2507 2534 2516
+rect 2586 2507 3563 2516
+rect 1237 2473 2005 2507
 rect 2039 2473 2257 2507
 rect 2291 2473 2509 2507
 rect 2586 2473 2761 2507
-rect 2795 2473 3311 2507
-rect 1489 2464 2534 2473
-rect 2586 2464 3311 2473
-rect 1489 2267 2214 2276
-rect 1489 2233 1501 2267
+rect 2795 2473 3517 2507
+rect 3551 2473 3563 2507
+rect 1237 2464 2534 2473
+rect 2586 2464 3563 2473
+rect 1237 2267 2214 2276
+rect 1237 2233 1249 2267
+rect 1283 2233 1501 2267
 rect 1535 2233 1753 2267
 rect 1787 2233 2214 2267
-rect 1489 2224 2214 2233
-rect 2266 2267 3311 2276
+rect 1237 2224 2214 2233
+rect 2266 2267 3563 2276
 rect 2266 2233 3013 2267
 rect 3047 2233 3265 2267
-rect 3299 2233 3311 2267
-rect 2266 2224 3311 2233
+rect 3299 2233 3563 2267
+rect 2266 2224 3563 2233
 rect 1426 1977 2534 1986
 rect 2586 1977 3374 1986
+rect 3437 1979 3445 2031
+rect 3497 1979 3505 2031
 rect 1426 1943 2194 1977
 rect 2228 1943 2320 1977
 rect 2354 1943 2446 1977
@@ -1122,6 +1128,11 @@ rect 2543 2473 2586 2507
 rect 2534 2464 2586 2473
 rect 2214 2224 2266 2276
 rect 2534 1977 2586 1986
+rect 3445 2022 3497 2031
+rect 3445 1988 3454 2022
+rect 3454 1988 3488 2022
+rect 3488 1988 3497 2022
+rect 3445 1979 3497 1988
 rect 2534 1943 2572 1977
 rect 2572 1943 2586 1977
 rect 2534 1934 2586 1943
@@ -1161,6 +1172,8 @@ rect 2374 1896 2426 2916
 rect 2374 1838 2426 1844
 rect 2534 2516 2586 2522
 rect 2534 1986 2586 2464
+rect 3445 2031 3497 2916
+rect 3445 1973 3497 1979
 rect 2214 1616 2266 1754
 rect 0 1128 1934 1180
 rect 1986 1128 1992 1180
@@ -1194,8 +1207,10 @@ rlabel metal2 2374 2856 2426 2916 0 vbp
 port 6 nsew
 rlabel metal2 198 0 250 60 0 hold
 port 7 nsew
-rlabel metal1 0 2804 4800 2916 0 vdd
+rlabel metal2 3445 2856 3497 2916 0 hold_b
 port 8 nsew
-rlabel metal1 0 0 4800 112 0 vss
+rlabel metal1 0 2804 4800 2916 0 vdd
 port 9 nsew
+rlabel metal1 0 0 4800 112 0 vss
+port 10 nsew
 << end >>

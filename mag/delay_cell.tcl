@@ -172,15 +172,24 @@ rect nwell 0.64 $well_y0 [expr {$width - 0.64}] $height
 mos_row load p [expr {$xc - [row_length 0.35 18] / 2.0}] $load_y0 3.0 0.35 18
 set load_bottom [expr {$gate_outp - 0.085}]
 
-# [dummy] Dp Gp Gn Dn Dn Gn Gp Dp [dummy], two fingers each
-set order {d op op vb vb vb vb on on on on vb vb vb vb op op d}
+# twin | Dp Gp Gn Dn Dn Gn Gp Dp | hold, two fingers each between the ends
+set order {t op op vb vb vb vb on on on on vb vb vb vb op op h}
 for {set i 0} {$i < 18} {incr i} {
     set x [gate_x load $i]
     switch [lindex $order $i] {
-        d {
+        t {
             set pad [gate_contact load $i top]
-            rect li [expr {[sd_x load $i] - 0.085}] [expr {$pad - 0.085}] \
+            rect li [expr {$x - 0.165}] [expr {$pad - 0.085}] \
                 [expr {[sd_x load [expr {$i + 1}]] + 0.085}] [expr {$tap_y0 + 0.05}]
+            continue
+        }
+        h {
+            set pad [gate_contact load $i bottom]
+            mcon $x $pad
+            rect metal1 [expr {$x - 0.17}] [expr {$pad - 0.13}] [expr {$x + 0.17}] [expr {$pad + 0.13}]
+            via1 $x $pad
+            set hold_b_x $x
+            set hold_b_y $pad
             continue
         }
         op {set track $gate_outp}
@@ -192,13 +201,13 @@ for {set i 0} {$i < 18} {incr i} {
     mcon $x $track
 }
 
-foreach i {0 1 3 5 7 9 11 13 15 17 18} {
+foreach i {1 3 5 7 9 11 13 15 17} {
     vwire li [sd_x load $i] [expr {$load_y0 + 3.0}] [expr {$tap_y0 + 0.05}]
 }
-foreach i {2 4 14 16} {
+foreach i {0 2 4 14 16} {
     mcon [sd_x load $i] $load_outp
 }
-foreach i {6 8 10 12} {
+foreach i {6 8 10 12 18} {
     mcon [sd_x load $i] $load_outn
 }
 
@@ -207,11 +216,14 @@ set right [expr {[gate_x load 16] + 0.145}]
 foreach y [list $gate_vbp $gate_outp $gate_outn] {
     hwire metal1 $y $left $right
 }
-set left [expr {[sd_x load 2] - 0.145}]
-set right [expr {[sd_x load 16] + 0.145}]
+set left [expr {[sd_x load 0] - 0.145}]
+set right [expr {[sd_x load 18] + 0.145}]
 foreach y [list $load_outp $load_outn] {
     hwire metal1 $y $left $right
 }
+
+# hold_b up to the top edge on met2
+vwire metal2 $hold_b_x [expr {$hold_b_y - 0.16}] $height 0.26
 
 via1 $xc $gate_vbp
 vwire metal2 $xc [expr {$gate_vbp - 0.16}] $height 0.26
@@ -237,8 +249,9 @@ pin outn metal2 4 [expr {$width - 0.3}] [expr {$cap_outn - 0.13}] $width [expr {
 pin tail metal2 5 [expr {$xc - 0.13}] 0 [expr {$xc + 0.13}] 0.3
 pin vbp metal2 6 [expr {$xc - 0.13}] [expr {$height - 0.3}] [expr {$xc + 0.13}] $height
 pin hold metal2 7 [expr {$hold_x - 0.13}] 0 [expr {$hold_x + 0.13}] 0.3
-pin vdd metal1 8 0 [expr {$height - 0.56}] $width $height
-pin vss metal1 9 0 0 $width 0.56
+pin hold_b metal2 8 [expr {$hold_b_x - 0.13}] [expr {$height - 0.3}] [expr {$hold_b_x + 0.13}] $height
+pin vdd metal1 9 0 [expr {$height - 0.56}] $width $height
+pin vss metal1 10 0 0 $width 0.56
 
 # Save with a fixed timestamp so rebuilds compare equal
 select clear

@@ -1,5 +1,5 @@
 * delay_cell: one stage of the differential ring
-.subckt delay_cell inp inn outp outn tail vbp hold vdd vss
+.subckt delay_cell inp inn outp outn tail vbp hold hold_b vdd vss
 
 * input pair, fingers AA BB BB AA between two dummies
 xma1 outn inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
@@ -13,7 +13,7 @@ xmb4 outp inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
 xmdt1 tail vss tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
 xmdt2 tail vss tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.25
 
-* symmetric loads, diode and vbp-gated halves on each side
+* symmetric loads, diode and vbp-gated halves on each side, hold fingers at the row ends
 xmdp1 outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35
 xmdp2 outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35
 xmdp3 outp outp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35
@@ -30,8 +30,8 @@ xmgn1 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35
 xmgn2 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35
 xmgn3 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35
 xmgn4 outn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35
-xmdl1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35
-xmdl2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35
+xmhbn outn hold_b vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35
+xmhbp outp vdd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.35
 
 * load capacitors, gate on the output, inverted over the whole swing
 xmcp1 vss outp vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
@@ -51,7 +51,7 @@ xmcn6 vss outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 xmcn7 vss outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 xmcn8 vss outn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 
-* start-up hold, pulls outp low while hold is high; its twin on outn stays off
+* start-up hold: outp to vss and outn to vdd while hold is high, each with an idle twin
 xmhp outp hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 xmhn outn vss vss vss sky130_fd_pr__nfet_01v8 w=2 l=1
 .ends

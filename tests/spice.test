@@ -98,5 +98,22 @@ test run-own-folder {each run writes only into its own folder} -body {
     lsort [glob -tails -directory [file join $scratch tiny] *]
 } -result {deck.sp run.log}
 
+test pool-order {pooled runs return their logs in job order} -body {
+    set jobs {}
+    foreach value {3 1 2} {
+        lappend jobs "* source $value\nv1 a 0 $value\nr1 a 0 1k\n.control\nop\nlet va = v(a)\nprint va\n.endc\n.end\n" \
+            [file join $scratch pool$value]
+    }
+    lmap log [::andelay::spice::pool $jobs 2] {
+        expr {int([dict get [::andelay::spice::figures $log {va}] va])}
+    }
+} -result {3 1 2}
+
+test pool-failure {one failed run fails the pool and names its deck} -body {
+    ::andelay::spice::pool [list \
+        "* fine\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nprint v(a)\n.endc\n.end\n" [file join $scratch good] \
+        [slurp [case unknown_model.sp]] [file join $scratch bad]] 2
+} -returnCodes error -match glob -result {ngspice*bad*deck.sp*}
+
 file delete -force $scratch
 cleanupTests

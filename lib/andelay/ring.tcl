@@ -20,6 +20,7 @@ proc ::andelay::ring::stage_gain_op {corner_name folder} {
         gds_diode xmdp1 pfet gds
         gds_gated xmgp1 pfet gds
         gds_hold  xmhp nfet gds
+        gds_hold_b xmhbp pfet gds
     }
     set lines {.control {set num_threads=1} op {let vbal = v(outp)}}
     foreach {name device type parameter} $probes {
@@ -35,10 +36,50 @@ proc ::andelay::ring::stage_gain_op {corner_name folder} {
     dict with op {
         set load [expr {[dict get $fingers pair] * $gds_pair
             + [dict get $fingers diode] * ($gm_diode + $gds_diode)
-            + [dict get $fingers gated] * $gds_gated + $gds_hold}]
+            + [dict get $fingers gated] * $gds_gated + $gds_hold + $gds_hold_b}]
         set gain [expr {[dict get $fingers pair] * $gm_pair / $load}]
     }
     return [dict merge $op [dict create gain $gain]]
+}
+
+# runs every row of a trial list on the delay_cell schematic; a row is {name status figures-or-message}
+proc ::andelay::ring::trials {list folder} {
+    variable root
+    package require csv
+    if {![file readable $list]} { ::andelay::spice::fail "trial list $list is missing" }
+    set lines [split [string trim [::andelay::spice::slurp $list]] \n]
+    if {[::csv::split [lindex $lines 0]] ne {bench corner settings figures}} {
+        ::andelay::spice::fail "trial list $list: header must be bench,corner,settings,figures"
+    }
+    set jobs {}
+    set rows {}
+    foreach line [lrange $lines 1 end] {
+        set fields [::csv::split $line]
+        if {[llength $fields] != 4} { ::andelay::spice::fail "trial list $list: bad row '$line'" }
+        lassign $fields bench corner settings figures
+        set deck [::andelay::spice::compose [file join $root benches $bench.sp] \
+            [::andelay::spice::corner $corner] [list [file join $root netlist delay_cell.spice]]]
+        foreach pair [split $settings " "] {
+            if {$pair eq ""} continue
+            if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $pair -> name value]} {
+                ::andelay::spice::fail "trial list $list: setting '$pair' is not NAME=VALUE"
+            }
+            set deck [::andelay::spice::set_param $deck $name $value]
+        }
+        set name [string map {" " _ = ""} "$bench-$corner-$settings"]
+        lappend jobs $deck [file join $folder $name]
+        lappend rows [list $name $figures]
+    }
+    set results {}
+    foreach row $rows result [::andelay::spice::pool_results $jobs] {
+        lassign $row name figures
+        lassign $result status text
+        if {$status eq "ok" && [catch {::andelay::spice::figures $text [split $figures " "]} text]} {
+            set status error
+        }
+        lappend results [list $name $status $text]
+    }
+    return $results
 }
 
 package provide andelay::ring 0.1

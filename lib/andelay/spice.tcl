@@ -82,22 +82,97 @@ proc ::andelay::spice::set_param {deck name value} {
 
 # one batch run in its own folder; the log is returned
 proc ::andelay::spice::run {deck folder} {
+    return [lindex [pool [list $deck $folder] 1] 0]
+}
+
+# runs {deck folder ...} with at most `workers` ngspice processes at once; logs in the same order
+proc ::andelay::spice::pool {jobs {workers 0}} {
+    set logs {}
+    set failures {}
+    foreach result [pool_results $jobs $workers] {
+        lassign $result status text
+        if {$status eq "ok"} {
+            lappend logs $text
+        } else {
+            lappend failures $text
+        }
+    }
+    if {[llength $failures]} { fail [join $failures \n] }
+    return $logs
+}
+
+# the same, with {ok log} or {error message} for every job
+proc ::andelay::spice::pool_results {jobs {workers 0}} {
+    variable pool_state
+    if {$workers < 1} { set workers [processors] }
+    set count [expr {[llength $jobs] / 2}]
+    set pool_state(running) 0
+    set pool_state(done) 0
+    set next 0
+    while {$pool_state(done) < $count} {
+        while {$pool_state(running) < $workers && $next < $count} {
+            lassign [lrange $jobs [expr {2 * $next}] [expr {2 * $next + 1}]] deck folder
+            start $next $deck $folder
+            incr next
+        }
+        vwait ::andelay::spice::pool_state(done)
+    }
+    set results {}
+    for {set index 0} {$index < $count} {incr index} {
+        set folder [lindex $jobs [expr {2 * $index + 1}]]
+        set message $pool_state(result,$index)
+        set path [file join $folder deck.sp]
+        set log [file join $folder run.log]
+        if {$message ne ""} {
+            set detail [expr {[file readable $log] ? [errors [slurp $log]] : ""}]
+            lappend results [list error "ngspice failed on $path: [string trim "$detail $message"]"]
+        } elseif {![file readable $log]} {
+            lappend results [list error "ngspice wrote no log for $path"]
+        } else {
+            set text [slurp $log]
+            set found [errors $text]
+            if {$found ne ""} {
+                lappend results [list error "ngspice reported errors for $path: $found"]
+            } else {
+                lappend results [list ok $text]
+            }
+        }
+    }
+    array unset pool_state
+    return $results
+}
+
+proc ::andelay::spice::start {index deck folder} {
+    variable pool_state
     file mkdir $folder
-    set path [file join $folder deck.sp]
-    set log [file join $folder run.log]
-    set channel [open $path w]
+    set channel [open [file join $folder deck.sp] w]
     puts $channel $deck
     close $channel
     # ngspice drops side files such as bsim4v5.out in its working folder, so it runs in the run folder
-    if {[catch {exec sh -c {cd "$1" && exec ngspice -b deck.sp -o run.log} sh $folder 2>@1} message]} {
-        set detail [expr {[file readable $log] ? [errors [slurp $log]] : ""}]
-        fail "ngspice failed on $path: [string trim "$detail $message"]"
+    set pipe [open |[list sh -c {cd "$1" && exec ngspice -b deck.sp -o run.log 2>&1} sh $folder] r]
+    fconfigure $pipe -blocking 0
+    fileevent $pipe readable [list ::andelay::spice::finish $index $pipe]
+    incr pool_state(running)
+}
+
+proc ::andelay::spice::finish {index pipe} {
+    variable pool_state
+    read $pipe
+    if {![eof $pipe]} return
+    fconfigure $pipe -blocking 1
+    set pool_state(result,$index) ""
+    if {[catch {close $pipe} message]} {
+        set pool_state(result,$index) $message
     }
-    if {![file readable $log]} { fail "ngspice wrote no log for $path" }
-    set text [slurp $log]
-    set found [errors $text]
-    if {$found ne ""} { fail "ngspice reported errors for $path: $found" }
-    return $text
+    incr pool_state(running) -1
+    incr pool_state(done)
+}
+
+proc ::andelay::spice::processors {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
 }
 
 proc ::andelay::spice::slurp {path} {

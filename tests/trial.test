@@ -1,0 +1,37 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend ::auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require andelay::spice
+package require andelay::check
+
+set root $::andelay::spice::root
+set scratch [file join [temporaryDirectory] andelay-trial-[pid]]
+
+set deck [::andelay::spice::compose [file join $root benches ring_trial.sp] \
+    [::andelay::spice::corner tt_27c] [list [file join $root netlist delay_cell.spice]]]
+set logs [::andelay::spice::pool [list \
+    [::andelay::spice::set_param $deck maxstep 20p] [file join $scratch coarse] \
+    [::andelay::spice::set_param $deck maxstep 5p] [file join $scratch fine]]]
+lassign [lmap log $logs {
+    ::andelay::spice::figures $log {f_mhz f_single_mhz vsw swing start}
+}] coarse fine
+
+# the differential rising crossings against one single-ended output of another stage
+test trial-frequency {ring frequency by two methods at tt 27 C} -body {
+    dict with coarse {
+        list [::andelay::check::within $f_mhz $f_single_mhz 0.005] [expr {round($f_mhz)}]
+    }
+} -result {1 108}
+
+# the peak of outp - outn against VDD - vbp of the replica
+test trial-swing {differential peak equals Vsw} -body {
+    dict with coarse { ::andelay::check::within $swing $vsw 0.02 }
+} -result 1
+
+# the start after the hold against a run with a four times finer step
+test trial-start {start after the hold by two time steps} -body {
+    ::andelay::check::within [dict get $coarse start] [dict get $fine start] 0.05
+} -result 1
+
+file delete -force $scratch
+cleanupTests

@@ -33,9 +33,10 @@ checks that the rest is present.
 |---|---|
 | `bin/andelay stage-gain -corner tt_27c` | the delay cell's gain at the balanced point, worked out from the `.op` conductances |
 | `bin/andelay bench DECK -figures A,B -corner C -set NAME=VALUE` | one testbench on the delay cell schematic at one corner |
+| `bin/andelay trials LIST` | every row of a trial list (bench, corner, settings, figures), run side by side |
 | `make layout` | redraws `mag/*.mag` from the Magic scripts into `build/mag/` |
 | `make gds` | writes `build/gds/*.gds` from `mag/*.mag` |
-| `make trials` | the hand-sizing runs of `doc/delay_cell.md` |
+| `make trials` | the hand-sizing and start-up runs of `doc/delay_cell.md`, listed in `benches/trials.csv` |
 
 ## Files
 

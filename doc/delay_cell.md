@@ -5,8 +5,8 @@ symmetric loads, and each load is a diode-connected PMOS beside a PMOS gated by 
 side takes the whole tail current, both of its load devices carry half of it at the same
 source-gate voltage, so that output sits exactly at `vbp`. The single-ended swing is therefore
 Vsw = VDD - Vbp = |VTP| + sqrt(Iss/beta_p), with beta_p of one load device. A bank of NMOS
-capacitors on each output sets the stage delay, and a hold device lets the bias cell start the
-ring from an unbalanced state.
+capacitors on each output sets the stage delay, and a pair of hold devices lets the bias cell
+start the ring from an unbalanced state.
 
 ## Ports
 
@@ -17,6 +17,7 @@ ring from an unbalanced state.
 | `tail` | inout | common source of the pair, to a tail-mirror output |
 | `vbp` | in | load bias from the replica in the bias cell |
 | `hold` | in | high pulls `outp` to `vss` (stage 1 only, tied to `vss` elsewhere) |
+| `hold_b` | in | low pulls `outn` to `vdd` (stage 1 only, tied to `vdd` elsewhere) |
 | `vdd`, `vss` | supply | 1.8 V and ground, also the n-well and substrate |
 
 ## Devices
@@ -29,13 +30,16 @@ Every device is a whole unit finger, repeated as separate instances in `netlist/
 | diode loads | pfet_01v8 | 3 / 0.35 | 4 + 4 | gate and drain on the output |
 | gated loads | pfet_01v8 | 3 / 0.35 | 4 + 4 | gate on `vbp` |
 | load capacitors | nfet_01v8 | 2 / 1 | 8 + 8 | gate on the output, source and drain on `vss` |
-| hold | nfet_01v8 | 2 / 1 | 1 + 1 | `outp` to `vss` gated by `hold`, twin on `outn` gated by `vss` |
-| dummies | both | as their row | 2 + 2 | ends of the pair and load rows |
+| hold pull-down | nfet_01v8 | 2 / 1 | 1 + 1 | `outp` to `vss` gated by `hold`, twin on `outn` gated by `vss` |
+| hold pull-up | pfet_01v8 | 3 / 0.35 | 1 + 1 | `outn` to `vdd` gated by `hold_b`, twin on `outp` gated by `vdd` |
+| dummies | nfet_01v8 | 2 / 0.25 | 2 | ends of the pair row, all terminals on `tail` and `vss` |
 
 The capacitors stay close to full inversion over most of the swing (13.9 fF per finger at 0.8 V
 against 15.2 fF at 1.5 V), because the output never falls below `vbp` (0.64 V at tt 27 °C). They are the same unit
-finger the tool characterises, so the hand model already knows their capacitance. The hold twin
-on `outn` gives both outputs the same junction and overlap load.
+finger the tool characterises, so the hand model already knows their capacitance. Each hold
+device has an idle twin on the other output, so both outputs carry the same junction and
+overlap load, and the hold fingers stand at the ends of the capacitor and load rows in place of
+dummies.
 
 ## Hand sizing
 
@@ -59,19 +63,22 @@ under 178 uA at 100 MHz. We sized for 140 uA and let the control current bring t
 The load per output is C_L = 8 x 14.5 + 23.7 + 10.5 + 5 = 155 fF before wiring. The stage delay
 is t_d = k C_L Vsw / Iss and the frequency is f = 1 / (2 N t_d) with N = 4. We chose k once at
 tt 27 °C from the schematic ring with ideal tails (`benches/ring_trial.sp`), which ran at
-108.3 MHz with 140 uA (`make trials`, `tt_27c iss=140u`). That gives t_d = 1.154 ns and
+107.8 MHz with 140 uA (`make trials`, `tt_27c iss=140u`). That gives t_d = 1.160 ns and
 k = 0.90. With this k, 100 MHz needs about 130 uA per stage, and the core current is near
 4 x 130 + 65 = 585 uA against the 0.8 mA limit.
 
 | trial (`make trials`) | Iss | frequency | differential swing |
 |---|---|---|---|
-| tt 27 °C | 80 uA | 64.9 MHz | 1.10 V |
-| tt 27 °C | 140 uA | 108.3 MHz | 1.16 V |
-| tt 27 °C | 250 uA | 182.7 MHz | 1.25 V |
-| ss 0 °C | 170 uA | 123.0 MHz | 1.25 V |
+| tt 27 °C | 80 uA | 64.6 MHz | 1.10 V |
+| tt 27 °C | 140 uA | 107.8 MHz | 1.16 V |
+| tt 27 °C | 250 uA | 181.9 MHz | 1.25 V |
+| ss 0 °C | 170 uA | 122.4 MHz | 1.26 V |
 
 The range from 80 to 120 MHz therefore sits well inside what the tail current can reach. The
-differential swing in the table is the peak of `outp - outn`, which equals Vsw.
+differential swing in the table is the peak of `outp - outn`, which equals Vsw. The trial
+measures the frequency from the rising zero crossings of `outp - outn` and again from one
+single-ended output of stage 2, and the tcltest case `trial-frequency` holds the two within
+0.5 %.
 
 ## Gain at the balanced point
 
@@ -91,11 +98,23 @@ sizes from the fitted model, and a redraw of the cell is expected.
 
 ## Start-up hold
 
-A noiseless ring started from its DC point has no reason to leave it. In the trial ring with no
-hold (`tt_27c hold_high=0`) ngspice did leave it, from the solver's own residue, and reached
-90 % of the differential swing after 17.5 ns. With the hold released at 2 ns the swing reached
-90 % at 4.5 ns. We keep the hold, because a start that rests on solver residue is no design.
-The bias cell will drive stage 1's `hold` until the tail current has settled.
+A noiseless ring started from its DC point has no reason to leave it. The bias cell will hold
+stage 1 apart until the tail current has settled and then release it. While `hold` is high and
+`hold_b` low, stage 1's `outp` is pulled to `vss` and its `outn` to `vdd`.
+
+The first drawing pulled only `outp` down. With the tails running, the loop steers stage 1's
+tail current into `outn` at the same time, so both outputs sit low and the hold makes a
+common-mode step rather than a differential one. The trial with mirror tails
+(`benches/hold_trial.sp`, enable at 20 ns, release at 60 ns, 170 uA) shows it at every corner.
+
+| hold (`make trials`) | stage 1 held at | start after release |
+|---|---|---|
+| `outp` down only (`pull_up=0`) | -0.03 to -0.08 V | 5.2 to 28.4 ns, and never at sf 0 °C |
+| `outp` down and `outn` up (`pull_up=1`) | -0.81 to -1.03 V | 2.2 to 2.5 ns at all ten corners |
+
+With no hold at all (`ring_trial`, `hold_high=0`) ngspice left the balanced point through its
+own residue and reached 0.9 Vsw after 11.2 ns, which no design should rest on. The tcltest file
+`tests/hold.test` keeps both cases, the dead one-sided hold at sf 0 °C among them.
 
 ## Layout
 
@@ -104,13 +123,14 @@ The bias cell will drive stage 1's `hold` until the tail current has settled.
 24.00 x 14.58 um (349.9 um2). From the bottom up it holds the `vss` rail in met1 over a p-tap
 strip, the capacitor row with the hold device and its twin at the ends, the met1 tracks for the
 outputs and inputs between `vss` shields, the input pair between its dummies, and the load row
-in its n-well under an n-tap strip and the `vdd` rail.
+in its n-well with the pull-up hold and its twin at the ends, under an n-tap strip and the
+`vdd` rail.
 
 | row | order |
 |---|---|
 | capacitors | outp, hold, caps P N N P P N N P N P P N N P P N, twin, outn |
 | pair | dummy A A B B B B A A dummy |
-| loads | dummy, Dp Gp Gn Dn Dn Gn Gp Dp, dummy |
+| loads | outp, twin, Dp Gp Gn Dn Dn Gn Gp Dp, hold, outn |
 
 | port | layer | place |
 |---|---|---|
@@ -119,9 +139,10 @@ in its n-well under an n-tap strip and the `vdd` rail.
 | `tail` | met2 | vertical at x 12.0 um, down to the bottom edge |
 | `vbp` | met2 | vertical at x 12.0 um, up to the top edge |
 | `hold` | met2 | vertical at x 1.12 um, down to the bottom edge |
+| `hold_b` | met2 | vertical at x 17.36 um, up to the top edge |
 | `vss`, `vdd` | met1 | full-width rails along the bottom and top edges |
 
 The rails run the full width at the same height on both sides, and the n-well and taps stay
 inside the side edges, so cells can be tiled side by side. The outp and outn trunks are mirrored
-about the centre. In the extracted netlist of the signoff run the wiring adds 20.0 fF to `outp`
-and 20.5 fF to `outn`, which the sizing step will count in C_L.
+about the centre. In the extracted netlist of the signoff run the wiring adds 20.8 fF to `outp`
+and 21.3 fF to `outn`, which the sizing step will count in C_L.
