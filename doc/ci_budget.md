@@ -5,21 +5,23 @@ time of every stage, and `.ci/run` prints the install time and the total.
 
 ## Measured
 
-Both runs were `bash .ci/run` on a clean clone of the first commit of the delay cell, on this
-machine (8 cores). The second was pinned to two cores with `taskset -c 0,1`, where `nproc`
-reports 2.
+Both runs were `bash .ci/run` on a clean clone of the commit that added the differential
+start-up hold, on this machine (8 cores). The second was pinned to two cores with
+`taskset -c 0,1`, where `nproc` reports 2.
 
 | stage | 8 cores | 2 cores |
 |---|---|---|
 | install (apt-get update and install) | 3 s | 3 s |
 | layout and gds (`make layout gds`) | 1 s | 1 s |
-| tcltest (29 cases, 3 ngspice runs) | 12 s | 10 s |
-| `signoff run signoff/delay_cell.toml` | 5 s | 5 s |
-| `signoff run signoff/ring.toml` | 0 s | 1 s |
-| total | 21 s | 20 s |
+| tcltest (44 cases, with the trial and hold transients) | 132 s | 135 s |
+| `signoff run signoff/delay_cell.toml` | 5 s | 4 s |
+| `signoff run signoff/ring.toml` | 1 s | 0 s |
+| total | 141 s | 143 s |
 
-In these runs the clone had no `../shared` beside it, so signoff's lock check reported N/A and
-compared nothing. In CI the copy of the shared folder is present and the check runs.
+The tcltest stage takes about the same time on both, because its files run one after another and
+most of their ngspice runs are single transients. In these runs the clone had no `../shared`
+beside it, so signoff's lock check reported N/A and compared nothing. In CI the copy of the shared
+folder is present and the check runs.
 
 ## Plan for the later steps
 
