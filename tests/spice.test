@@ -10,16 +10,16 @@ proc slurp {path} { ::andelay::spice::slurp $path }
 set scratch [file join [temporaryDirectory] andelay-spice-[pid]]
 
 test figures-recorded {figures from a recorded ngspice log} -body {
-    set figures [::andelay::spice::figures [slurp [fixture stage_tt_27c.log]] {gain vbal}]
+    set figures [::andelay::spice::figures [slurp [fixture stage_tt_27c.txt]] {gain vbal}]
     format "%.4f %.4f" [dict get $figures gain] [dict get $figures vbal]
 } -result {14.6560 0.9079}
 
 test figures-truncated {a log cut before the figure fails} -body {
-    ::andelay::spice::figures [slurp [case stage_truncated.log]] {gain vbal}
+    ::andelay::spice::figures [slurp [case stage_truncated.txt]] {gain vbal}
 } -returnCodes error -result {figure gain is missing from the output}
 
 test figures-garbled {a garbled number fails} -body {
-    ::andelay::spice::figures [slurp [case stage_garbled.log]] {gain}
+    ::andelay::spice::figures [slurp [case stage_garbled.txt]] {gain}
 } -returnCodes error -match glob -result {figure gain has no number*}
 
 test figures-nan {nan is no number} -body {
