@@ -33,4 +33,7 @@ clean:
 .PHONY: trials
 trials:
 	rm -rf build/trials
-	bin/andelay trials benches/trials.csv -dir build/trials | tee build/trials.txt
+	@mkdir -p build
+	@# no pipe into tee, so a failed trial fails make
+	bin/andelay trials benches/trials.csv -dir build/trials >build/trials.txt; status=$$?; \
+		cat build/trials.txt; exit $$status

@@ -3,16 +3,11 @@ namespace import ::tcltest::*
 lappend ::auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require andelay::spice
 package require andelay::check
+package require andelay::ring
 
-set root $::andelay::spice::root
 set scratch [file join [temporaryDirectory] andelay-hold-[pid]]
 
-proc deck {corner settings} {
-    set deck [::andelay::spice::compose [file join $::root benches hold_trial.sp] \
-        [::andelay::spice::corner $corner] [list [file join $::root netlist delay_cell.spice]]]
-    dict for {name value} $settings { set deck [::andelay::spice::set_param $deck $name $value] }
-    return $deck
-}
+proc deck {corner settings} { ::andelay::ring::trial_deck hold_trial $corner $settings }
 
 set logs [::andelay::spice::pool [list \
     [deck tt_0c {pull_up 1}] [file join $scratch tt_0c] \

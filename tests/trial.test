@@ -3,15 +3,13 @@ namespace import ::tcltest::*
 lappend ::auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require andelay::spice
 package require andelay::check
+package require andelay::ring
 
-set root $::andelay::spice::root
 set scratch [file join [temporaryDirectory] andelay-trial-[pid]]
 
-set deck [::andelay::spice::compose [file join $root benches ring_trial.sp] \
-    [::andelay::spice::corner tt_27c] [list [file join $root netlist delay_cell.spice]]]
 set logs [::andelay::spice::pool [list \
-    [::andelay::spice::set_param $deck maxstep 20p] [file join $scratch coarse] \
-    [::andelay::spice::set_param $deck maxstep 5p] [file join $scratch fine]]]
+    [::andelay::ring::trial_deck ring_trial tt_27c {maxstep 20p}] [file join $scratch coarse] \
+    [::andelay::ring::trial_deck ring_trial tt_27c {maxstep 5p}] [file join $scratch fine]]]
 lassign [lmap log $logs {
     ::andelay::spice::figures $log {f_mhz f_single_mhz vsw swing start}
 }] coarse fine

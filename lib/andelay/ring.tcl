@@ -42,6 +42,17 @@ proc ::andelay::ring::stage_gain_op {corner_name folder} {
     return [dict merge $op [dict create gain $gain]]
 }
 
+# a trial bench on the delay_cell schematic at one corner, with its .param defaults replaced
+proc ::andelay::ring::trial_deck {bench corner settings} {
+    variable root
+    set deck [::andelay::spice::compose [file join $root benches $bench.sp] \
+        [::andelay::spice::corner $corner] [list [file join $root netlist delay_cell.spice]]]
+    dict for {name value} $settings {
+        set deck [::andelay::spice::set_param $deck $name $value]
+    }
+    return $deck
+}
+
 # runs every row of a trial list on the delay_cell schematic; a row is {name status figures-or-message}
 proc ::andelay::ring::trials {list folder} {
     variable root
@@ -57,15 +68,15 @@ proc ::andelay::ring::trials {list folder} {
         set fields [::csv::split $line]
         if {[llength $fields] != 4} { ::andelay::spice::fail "trial list $list: bad row '$line'" }
         lassign $fields bench corner settings figures
-        set deck [::andelay::spice::compose [file join $root benches $bench.sp] \
-            [::andelay::spice::corner $corner] [list [file join $root netlist delay_cell.spice]]]
+        set values {}
         foreach pair [split $settings " "] {
             if {$pair eq ""} continue
             if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $pair -> name value]} {
                 ::andelay::spice::fail "trial list $list: setting '$pair' is not NAME=VALUE"
             }
-            set deck [::andelay::spice::set_param $deck $name $value]
+            dict set values $name $value
         }
+        set deck [trial_deck $bench $corner $values]
         set name [string map {" " _ = ""} "$bench-$corner-$settings"]
         lappend jobs $deck [file join $folder $name]
         lappend rows [list $name $figures]
