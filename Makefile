@@ -18,9 +18,15 @@ build/gds/%.gds: mag/%.mag mag/write_gds.tcl
 	CELL=$* $(MAGIC) mag/write_gds.tcl </dev/null >build/gds/$*.out 2>&1 || { cat build/gds/$*.out; exit 1; }
 	test -s $@
 
+# device sweeps at every corner and their fits; data/fits holds the committed copy
+.PHONY: fits
+fits:
+	rm -rf build/fits build/characterise
+	bin/andelay characterise -out build/fits -dir build/characterise
+
 .PHONY: signoff test clean
 # main job until sizing exists: build the delay cell and sign it off
-signoff: layout gds
+signoff: layout gds fits
 	signoff run signoff/delay_cell.toml
 
 test:

@@ -59,8 +59,11 @@ First review of the plan
      - high
      - The gate runs from VT - 0.15 V, Vds from 0 and Vsb to 1.0 V, with each sized device's
        own points, and characterisation sweeps Vsb to 1.0 V.
-     - Steps 2 and 3, open as ``andelay:characterise`` and ``andelay:gate``. The delay cell's
-       balanced point already shows the diode load below threshold (``doc/delay_cell.md``).
+     - Characterisation (step 2) sweeps Id against Vgs at 50 mV and VDD with Vsb from 0 to
+       1.0 V at every corner and fits gamma and 2phiF from it (``make fits``,
+       ``tests/fit.test``, ``doc/characterisation.md``). The gate is step 3, open as
+       ``andelay:gate``. The delay cell's balanced point already shows the diode load below
+       threshold (``doc/delay_cell.md``).
    * - 6
      - The jitter rows could not fail when sources were missing
      - A matcher that misses the PMOS loads still gives a passing sigma.
@@ -108,8 +111,10 @@ First review of the plan
      - medium
      - Characterisation fits A_VT and A_beta, sizing predicts the spread, and the control
        current keeps a path to ``vss`` with ``en`` low.
-     - Steps 2, 7 and 9, open as ``andelay:mismatch_fit``, ``andelay:bias_cell`` and
-       ``andelay:mc_spread``.
+     - A_VT and A_beta are fitted per type from a fixed-seed sample of 100 fingers per length
+       (``data/fits/mismatch.csv``, ``tests/fit.test`` compares A_VT with the kit's own vth0
+       slope). The predicted spread and the enable path are steps 7 and 9, open as
+       ``andelay:bias_cell`` and ``andelay:mc_spread``.
 
 Second review of the plan (issue 5)
 -----------------------------------

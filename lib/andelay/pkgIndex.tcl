@@ -1,3 +1,7 @@
 package ifneeded andelay::spice 0.1 [list source [file join $dir spice.tcl]]
 package ifneeded andelay::ring 0.1 [list source [file join $dir ring.tcl]]
 package ifneeded andelay::check 0.1 [list source [file join $dir check.tcl]]
+package ifneeded andelay::noise 0.1 [list source [file join $dir noise.tcl]]
+package ifneeded andelay::model 0.1 [list source [file join $dir model.tcl]]
+package ifneeded andelay::characterise 0.1 [list source [file join $dir characterise.tcl]]
+package ifneeded andelay::fit 0.1 [list source [file join $dir fit.tcl]]

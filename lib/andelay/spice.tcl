@@ -43,16 +43,17 @@ proc ::andelay::spice::corner {name} {
     return [dict get $table $name]
 }
 
-# model library lines for one corner
-proc ::andelay::spice::header {corner {kit sky130A}} {
+# model library lines for one corner; with mismatch the kit's _mm section of the same process
+proc ::andelay::spice::header {corner {kit sky130A} {mismatch 0}} {
     variable processes
     if {![info exists ::env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
     set library [file join $::env(PDK_ROOT) $kit libs.tech combined sky130.lib.spice]
     if {![file readable $library]} { fail "kit '$kit' has no model library under PDK_ROOT ($library)" }
     set process [dict get $corner process]
     if {$process ni $processes} { fail "process '$process' is not one of $processes" }
+    set section [expr {$mismatch ? "${process}_mm" : $process}]
     return [join [list \
-        ".lib $library $process" \
+        ".lib $library $section" \
         ".temp [dict get $corner temp]" \
         ".param vdd=[dict get $corner vdd]"] \n]
 }
@@ -101,7 +102,7 @@ proc ::andelay::spice::pool {jobs {workers 0}} {
     return $logs
 }
 
-# the same, with {ok log} or {error message} for every job
+# the same, with {ok log seconds} or {error message seconds} for every job
 proc ::andelay::spice::pool_results {jobs {workers 0}} {
     variable pool_state
     if {$workers < 1} { set workers [processors] }
@@ -121,20 +122,21 @@ proc ::andelay::spice::pool_results {jobs {workers 0}} {
     for {set index 0} {$index < $count} {incr index} {
         set folder [lindex $jobs [expr {2 * $index + 1}]]
         set message $pool_state(result,$index)
+        set seconds $pool_state(seconds,$index)
         set path [file join $folder deck.sp]
         set log [file join $folder run.log]
         if {$message ne ""} {
             set detail [expr {[file readable $log] ? [errors [slurp $log]] : ""}]
-            lappend results [list error "ngspice failed on $path: [string trim "$detail $message"]"]
+            lappend results [list error "ngspice failed on $path: [string trim "$detail $message"]" $seconds]
         } elseif {![file readable $log]} {
-            lappend results [list error "ngspice wrote no log for $path"]
+            lappend results [list error "ngspice wrote no log for $path" $seconds]
         } else {
             set text [slurp $log]
             set found [errors $text]
             if {$found ne ""} {
-                lappend results [list error "ngspice reported errors for $path: $found"]
+                lappend results [list error "ngspice reported errors for $path: $found" $seconds]
             } else {
-                lappend results [list ok $text]
+                lappend results [list ok $text $seconds]
             }
         }
     }
@@ -148,10 +150,13 @@ proc ::andelay::spice::start {index deck folder} {
     set channel [open [file join $folder deck.sp] w]
     puts $channel $deck
     close $channel
-    # ngspice drops side files such as bsim4v5.out in its working folder, so it runs in the run folder
-    set pipe [open |[list sh -c {cd "$1" && exec ngspice -b deck.sp -o run.log 2>&1} sh $folder] r]
+    # ngspice drops side files such as bsim4v5.out in its working folder, so it runs in the run folder.
+    # ngspice lets go of its output pipe once -o opens the log, so the shell stays and holds the pipe
+    # until ngspice exits; otherwise a blocking close would stall the whole pool
+    set pipe [open |[list sh -c {cd "$1" && ngspice -b deck.sp -o run.log </dev/null >/dev/null 2>&1} sh $folder] r]
     fconfigure $pipe -blocking 0
     fileevent $pipe readable [list ::andelay::spice::finish $index $pipe]
+    set pool_state(start,$index) [clock milliseconds]
     incr pool_state(running)
 }
 
@@ -164,6 +169,7 @@ proc ::andelay::spice::finish {index pipe} {
     if {[catch {close $pipe} message]} {
         set pool_state(result,$index) $message
     }
+    set pool_state(seconds,$index) [expr {([clock milliseconds] - $pool_state(start,$index)) / 1000.0}]
     incr pool_state(running) -1
     incr pool_state(done)
 }
@@ -209,6 +215,34 @@ proc ::andelay::spice::figures {text names} {
         if {![dict exists $result $name]} { fail "figure $name is missing from the output" }
     }
     return $result
+}
+
+# a wrdata table (wr_singlescale, wr_vecnames) with the named columns and exactly `rows` rows
+proc ::andelay::spice::columns {path names rows} {
+    variable number_pattern
+    if {![file readable $path]} { fail "ngspice wrote no table $path" }
+    set lines [split [string trim [slurp $path]] \n]
+    if {[lindex $lines 0] ne "" && [regexp {^\s*\S} [lindex $lines 0]]} {
+        set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    } else {
+        set header {}
+    }
+    if {$header ne $names} { fail "table $path: header is '$header', not '$names'" }
+    set count [llength $names]
+    set table {}
+    foreach name $names { dict set table $name {} }
+    set index 0
+    foreach line [lrange $lines 1 end] {
+        incr index
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count} { fail "table $path: row $index has [llength $fields] fields, not $count" }
+        foreach name $names value $fields {
+            if {![regexp $number_pattern $value]} { fail "table $path: row $index has no number in $name: '$value'" }
+            dict lappend table $name [expr {double($value)}]
+        }
+    }
+    if {$index != $rows} { fail "table $path has $index rows, not $rows" }
+    return $table
 }
 
 package provide andelay::spice 0.1

@@ -1,0 +1,287 @@
+package require Tcl 8.6
+package require andelay::spice
+
+namespace eval ::andelay::characterise {
+    # unit finger width and characterised lengths (um)
+    variable devices {
+        nfet {width 2 lengths {0.25 0.5 1 2}}
+        pfet {width 3 lengths {0.35 0.5 1 2}}
+    }
+
+    # source and drain are the 0.29 um end strip of a row, as mag/draw.tcl draws it
+    variable strip 0.29
+
+    # bias magnitudes of the .op, the capacitances and the noise, near the delay cell's own
+    # points (pair at 0.79 V, diode load at 1.16 V)
+    variable bias {nfet {vgs 0.9 vds 0.9} pfet {vgs 1.2 vds 0.9}}
+
+    variable vgs_step 0.01
+    variable vsb_values {0 0.25 0.5 0.75 1.0}
+    variable vds_linear 0.05
+    variable vds_step 0.02
+    variable family {0.6 1.8 0.2}
+    variable frequency 1e6
+
+    # mismatch sample: instances per length, kit seed and sweep step at tt 27 C
+    variable samples 100
+    variable seed 1
+    variable mismatch_step 0.02
+}
+
+proc ::andelay::characterise::fail {message} {
+    return -code error -errorcode {ANDELAY CHARACTERISE} $message
+}
+
+proc ::andelay::characterise::device {type} {
+    variable devices
+    if {![dict exists $devices $type]} { fail "unknown device type '$type' (known: [dict keys $devices])" }
+    return [dict get $devices $type]
+}
+
+# +1 for nfet, -1 for pfet: terminal voltages and currents are written as sign times magnitude
+proc ::andelay::characterise::sign {type} {
+    device $type
+    return [expr {$type eq "nfet" ? 1 : -1}]
+}
+
+proc ::andelay::characterise::model {type} {
+    device $type
+    return sky130_fd_pr__${type}_01v8
+}
+
+proc ::andelay::characterise::points {stop step} {
+    return [expr {int(round($stop / $step)) + 1}]
+}
+
+proc ::andelay::characterise::family_values {} {
+    variable family
+    lassign $family start stop step
+    set values {}
+    for {set index 0} {$index < [points [expr {$stop - $start}] $step]} {incr index} {
+        lappend values [expr {$start + $index * $step}]
+    }
+    return $values
+}
+
+# terminal sources; the source terminal is ground, so every sweep is a source of its own
+proc ::andelay::characterise::sources {type vgs vds} {
+    if {[sign $type] > 0} {
+        return [list "vgs g 0 dc $vgs ac 0" "vds d 0 dc $vds ac 0" "vsb 0 b dc 0"]
+    }
+    return [list "vgs 0 g dc $vgs ac 0" "vds 0 d dc $vds ac 0" "vsb b 0 dc 0"]
+}
+
+proc ::andelay::characterise::finger {name drain gate bulk type width length} {
+    variable strip
+    set area [format %.4g [expr {$width * $strip}]]
+    set perimeter [format %.4g [expr {2.0 * ($width + $strip)}]]
+    return "$name $drain $gate 0 $bulk [model $type] w=$width l=$length\
+        ad=$area as=$area pd=$perimeter ps=$perimeter"
+}
+
+# one deck for one corner and type, with every length side by side on its own ammeters
+proc ::andelay::characterise::deck {type corner_name {kit sky130A}} {
+    variable bias
+    variable vgs_step
+    variable vsb_values
+    variable vds_linear
+    variable vds_step
+    variable family
+    variable frequency
+    set corner [::andelay::spice::corner $corner_name]
+    set vdd [dict get $corner vdd]
+    set unit [device $type]
+    set width [dict get $unit width]
+    set sign [sign $type]
+    set model [model $type]
+    set lines [list "* characterise $type at $corner_name" [::andelay::spice::header $corner $kit]]
+    lappend lines {*}[sources $type [dict get $bias $type vgs] [dict get $bias $type vds]]
+    set index 0
+    foreach length [dict get $unit lengths] {
+        incr index
+        lappend lines "vid$index d d$index 0" "vig$index g g$index 0" "vib$index b b$index 0" \
+            [finger x$index d$index g$index b$index $type $width $length] \
+            "h$index o$index 0 vid$index 1"
+    }
+    set count $index
+    set omega [format %.10g [expr {2.0 * acos(-1) * $frequency}]]
+
+    lappend lines .control {set num_threads=1} set\ wr_singlescale set\ wr_vecnames op
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set instance @m.x$index.m$model
+        lappend lines "let vth$index = abs($instance\[vth\])" \
+            "let gm$index = $instance\[gm\]" "let ib$index = $sign * i(vid$index)" \
+            "let cggop$index = $instance\[cgg\] + $instance\[cgso\] + $instance\[cgdo\]" \
+            "let cgdop$index = $instance\[cgd\] + $instance\[cgdo\]"
+        lappend names vth$index gm$index ib$index cggop$index cgdop$index
+    }
+    lappend lines "print [join $names]"
+
+    # capacitances at the bias, gate then drain driven
+    lappend lines {alter @vgs[acmag]=1} "ac lin 1 $frequency $frequency"
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend lines "let cgg$index = $sign * imag(i(vig$index)) / $omega"
+        lappend names cgg$index
+    }
+    lappend lines "print [join $names]" {alter @vgs[acmag]=0} {alter @vds[acmag]=1} \
+        "ac lin 1 $frequency $frequency"
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend lines "let cgd$index = [expr {-$sign}] * imag(i(vig$index)) / $omega" \
+            "let cdb$index = [expr {-$sign}] * imag(i(vib$index)) / $omega"
+        lappend names cgd$index cdb$index
+    }
+    lappend lines "print [join $names]" {alter @vds[acmag]=0} {alter @vgs[acmag]=1}
+
+    # thermal drain noise of each finger through its own 1 ohm transresistance
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend lines "noise v(o$index) vgs lin 1 $frequency $frequency 1" \
+            "let sid$index = 'onoise.m.x$index.m$model.id'" "print sid$index"
+    }
+
+    set vectors [list v(g) v(d) v(b)]
+    for {set index 1} {$index <= $count} {incr index} { lappend vectors i(vid$index) }
+    set vsb_sweep "vsb 0 [lindex $vsb_values end] [expr {[lindex $vsb_values 1] - [lindex $vsb_values 0]}]"
+    foreach {file vds} [list linear $vds_linear saturation $vdd] {
+        lappend lines "alter vds dc=$vds" "dc vgs 0 $vdd $vgs_step $vsb_sweep" \
+            "wrdata $file.txt [join $vectors]"
+    }
+    lappend lines "alter vgs dc=0" "dc vds 0 $vdd $vds_step vgs [join $family]" \
+        "wrdata output.txt [join $vectors]" .endc .end
+    return [join $lines \n]
+}
+
+# the fixed-seed mismatch sample: `samples` fingers of every length on their own ammeters
+proc ::andelay::characterise::mismatch_deck {type {kit sky130A}} {
+    variable samples
+    variable seed
+    variable mismatch_step
+    set corner [::andelay::spice::corner tt_27c]
+    set vdd [dict get $corner vdd]
+    set unit [device $type]
+    set lines [list "* mismatch sample of $type at tt_27c" [::andelay::spice::header $corner $kit 1] \
+        ".option seed=$seed"]
+    lappend lines {*}[sources $type 0 $vdd]
+    set index 0
+    foreach length [dict get $unit lengths] {
+        incr index
+        for {set sample 1} {$sample <= $samples} {incr sample} {
+            lappend lines "vid${index}_$sample d d${index}_$sample 0" \
+                [finger x${index}_$sample d${index}_$sample g b $type [dict get $unit width] $length]
+        }
+    }
+    lappend lines .control {set num_threads=1} set\ wr_singlescale set\ wr_vecnames \
+        "dc vgs 0 $vdd $mismatch_step"
+    # one table per length keeps every control line short
+    for {set length 1} {$length <= $index} {incr length} {
+        set vectors [list v(g)]
+        for {set sample 1} {$sample <= $samples} {incr sample} { lappend vectors i(vid${length}_$sample) }
+        lappend lines "wrdata mismatch$length.txt [join $vectors]"
+    }
+    lappend lines .endc .end
+    return [join $lines \n]
+}
+
+# figures and sweeps of one finished corner run, as magnitudes per length index
+proc ::andelay::characterise::read_run {type corner_name folder log} {
+    variable vgs_step
+    variable vsb_values
+    variable vds_step
+    set corner [::andelay::spice::corner $corner_name]
+    set vdd [dict get $corner vdd]
+    set count [llength [dict get [device $type] lengths]]
+    set sign [sign $type]
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend names vth$index gm$index ib$index cgg$index cgd$index cdb$index sid$index \
+            cggop$index cgdop$index
+    }
+    set figures [::andelay::spice::figures $log $names]
+
+    set vectors [list v-sweep v(g) v(d) v(b)]
+    for {set index 1} {$index <= $count} {incr index} { lappend vectors i(vid$index) }
+    set sweep_rows [expr {[points $vdd $vgs_step] * [llength $vsb_values]}]
+    set family_rows [expr {[points $vdd $vds_step] * [llength [family_values]]}]
+    set run [dict create figures $figures]
+    foreach {file rows} [list linear $sweep_rows saturation $sweep_rows output $family_rows] {
+        set table [::andelay::spice::columns [file join $folder $file.txt] $vectors $rows]
+        set sweep [dict create \
+            vgs [lmap value [dict get $table v(g)] {expr {$sign * $value}}] \
+            vds [lmap value [dict get $table v(d)] {expr {$sign * $value}}] \
+            vsb [lmap value [dict get $table v(b)] {expr {-$sign * $value}}]]
+        for {set index 1} {$index <= $count} {incr index} {
+            dict set sweep id$index [lmap value [dict get $table i(vid$index)] {expr {$sign * $value}}]
+        }
+        dict set run $file $sweep
+    }
+    return $run
+}
+
+# drain currents of the mismatch sample: vgs and one list of currents per sample, per length index
+proc ::andelay::characterise::read_mismatch {type folder} {
+    variable samples
+    variable mismatch_step
+    set vdd [dict get [::andelay::spice::corner tt_27c] vdd]
+    set sign [sign $type]
+    set rows [points $vdd $mismatch_step]
+    set result {}
+    set count [llength [dict get [device $type] lengths]]
+    for {set length 1} {$length <= $count} {incr length} {
+        set vectors [list v-sweep v(g)]
+        for {set sample 1} {$sample <= $samples} {incr sample} { lappend vectors i(vid${length}_$sample) }
+        set table [::andelay::spice::columns [file join $folder mismatch$length.txt] $vectors $rows]
+        set currents {}
+        for {set sample 1} {$sample <= $samples} {incr sample} {
+            lappend currents [lmap value [dict get $table i(vid${length}_$sample)] {expr {$sign * $value}}]
+        }
+        dict set result $length [dict create \
+            vgs [lmap value [dict get $table v(g)] {expr {$sign * $value}}] currents $currents]
+    }
+    return $result
+}
+
+# every deck of the corners and types in a pool; all runs are read before anything is returned,
+# with the wall time of each run in seconds under `seconds`
+proc ::andelay::characterise::run {corners types folder {kit sky130A}} {
+    set jobs {}
+    set keys {}
+    foreach type $types {
+        foreach corner $corners {
+            lappend jobs [deck $type $corner $kit] [file join $folder ${corner}_$type]
+            lappend keys [list corner $type $corner]
+        }
+        lappend jobs [mismatch_deck $type $kit] [file join $folder mismatch_$type]
+        lappend keys [list mismatch $type]
+    }
+    set results [::andelay::spice::pool_results $jobs]
+    set failures {}
+    foreach result $results {
+        if {[lindex $result 0] ne "ok"} { lappend failures [lindex $result 1] }
+    }
+    if {[llength $failures]} { fail [join $failures \n] }
+
+    set runs {}
+    foreach key $keys result $results {folder_deck folder} $jobs {
+        lassign $result - log seconds
+        if {[lindex $key 0] eq "corner"} {
+            lassign $key - type corner
+            if {[catch {read_run $type $corner $folder $log} run]} {
+                fail "$corner $type: $run"
+            }
+            dict set runs corner $type $corner $run
+            dict set runs seconds $type $corner $seconds
+        } else {
+            set type [lindex $key 1]
+            if {[catch {read_mismatch $type $folder} sample]} {
+                fail "mismatch $type: $sample"
+            }
+            dict set runs mismatch $type $sample
+            dict set runs seconds $type mismatch $seconds
+        }
+    }
+    return $runs
+}
+
+package provide andelay::characterise 0.1

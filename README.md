@@ -4,14 +4,15 @@ Andelay sizes low-jitter ring oscillators on the SKY130 1.8 V devices (nfet_01v8
 The tool characterises the devices at every corner, fits a square-law hand model, checks it
 against ngspice and then sizes the ring. The first product is `ring4`, a four-stage differential
 ring for 100 MHz built from `delay_cell` stages with symmetric loads. Today the repository holds
-the delay cell (schematic, Magic layout, stage testbench) and the start of the Tcl tool. The rest
+the delay cell (schematic, Magic layout, stage testbench), the device characterisation with its
+fit tables, and the start of the Tcl tool. The rest
 of the plan is listed as open items in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make signoff` | the main job for now: draws the delay cell, writes its GDS and signs it off with `signoff run signoff/delay_cell.toml` |
+| `make signoff` | the main job for now: draws the delay cell, writes its GDS, rebuilds the fit tables and signs both off with `signoff run signoff/delay_cell.toml` |
 | `make test` | the tcltest suite, every `signoff run` of the project, the open items and each stage's wall time, closing with a line `N passed, N failed` |
 
 Sizing will take over the main job as `make size` once the tool can size the ring.
@@ -34,6 +35,8 @@ checks that the rest is present.
 | `bin/andelay stage-gain -corner tt_27c` | the delay cell's gain at the balanced point, worked out from the `.op` conductances |
 | `bin/andelay bench DECK -figures A,B -corner C -set NAME=VALUE` | one testbench on the delay cell schematic at one corner |
 | `bin/andelay trials LIST` | every row of a trial list (bench, corner, settings, figures), run side by side |
+| `bin/andelay characterise` | sweeps nfet_01v8 and pfet_01v8 at the eleven corners and fits the hand model into tables (`doc/characterisation.md`) |
+| `make fits` | the same into `build/fits`, which sign-off compares with the committed `data/fits` |
 | `make layout` | redraws `mag/*.mag` from the Magic scripts into `build/mag/` |
 | `make gds` | writes `build/gds/*.gds` from `mag/*.mag` |
 | `make trials` | the hand-sizing and start-up runs of `doc/delay_cell.md`, listed in `benches/trials.csv` |
@@ -47,6 +50,6 @@ checks that the rest is present.
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `bin/`, `lib/andelay/` | the tool |
-| `data/` | corner table |
+| `data/` | corner table and the fit tables in `data/fits` |
 | `tests/` | tcltest files, `cases/` (inputs we wrote), `fixtures/` (recorded tool output), `faults/` |
 | `doc/` | design notes, the review table and the CI budget |

@@ -1,0 +1,133 @@
+# Device characterisation
+
+Andelay sizes from a hand model, so we first measure the kit's nfet_01v8 and pfet_01v8 the way a
+bench engineer would measure a transistor array, and fit the square-law parameters at each corner.
+Every later prediction (the gate, the ring equations, jitter and the mismatch spread) reads the
+tables made here.
+
+## Devices and sweeps
+
+Each type is characterised as one unit finger at four lengths, which include the lengths the delay
+cell uses (the pair and tail at 0.25 um, the load capacitors at 1 um, the pfet loads at 0.35 um).
+Source and drain are the 0.29 um end strips that `mag/draw.tcl` draws.
+
+| type | W per finger (um) | lengths (um) | .op, AC and noise bias |Vgs|, |Vds| (V) |
+|---|---|---|---|
+| nfet_01v8 | 2 | 0.25, 0.5, 1, 2 | 0.9, 0.9 |
+| pfet_01v8 | 3 | 0.35, 0.5, 1, 2 | 1.2, 0.9 |
+
+The bias is near the delay cell's own points (the pair at about 0.8 V, the diode load at about
+1.16 V). One deck per corner and type holds all four lengths side by side, each on its own
+ammeters, and runs:
+
+| analysis | what it gives |
+|---|---|
+| `.op` | `@m[vth]`, `@m[gm]`, Id, and `@m[cgg]`, `@m[cgd]` with the overlap terms for the second method |
+| AC at 1 MHz, gate driven | cgg per finger |
+| AC at 1 MHz, drain driven | cgd and cdb per finger (overlap and junction included) |
+| `.noise` at 1 MHz per finger | the thermal `id` term, read through a 1 ohm transresistance |
+| DC, Vgs 0 to VDD in 10 mV steps, Vsb 0 to 1.0 V in 0.25 V steps | Id at Vds = 50 mV and at Vds = VDD |
+| DC, Vds 0 to VDD in 20 mV steps, Vgs 0.6 to 1.8 V in 0.2 V steps | the output family |
+
+A pfet is driven with every source reversed, so all figures and sweeps are stored as magnitudes.
+The corners are the eleven rows of `data/corners.csv`: the ten signed corners and tt at 27 °C.
+The decks run in a pool of `nproc` ngspice processes, each in its own folder under
+`build/characterise` with `set num_threads=1`. A failed run, a missing or short table, a
+garbled number or a missing figure stops the command with a message, and then no table is
+written.
+
+## Fits
+
+All fits use tcllib (`math::linearalgebra`, `math::optimize`, `math::statistics`).
+
+- **VT0, beta and theta.** On the saturation sweep at Vsb = 0, the tangent of sqrt(Id) at its
+  steepest point gives a first threshold. Above it plus 0.15 V, for a trial VT the weighted
+  linear least squares of Id = a v^2 - theta v Id (v = Vgs - VT, rows divided by Id) gives a
+  and theta, and `min_bound_1d` picks the VT with the smallest relative RMS error. beta per
+  finger is 2a / (1 + lambda VDD). `err_sat` is the worst relative error in the window.
+- **lambda.** For each curve of the output family with an overdrive of 0.15 to 1.0 V, a line
+  through the points at Vds >= Vov + 0.3 V gives slope over intercept, and lambda is the mean.
+- **n.** The slope of ln Id on the saturation sweep from VT - 0.3 V to VT - 0.1 V is
+  1 / (n kT/q).
+- **gamma and 2phiF.** VT is fitted as above at each Vsb. For a trial 2phiF, gamma is the
+  least-squares slope through the origin of VT(Vsb) - VT0 against sqrt(2phiF + Vsb) - sqrt(2phiF),
+  and `min_bound_1d` picks 2phiF between 0.3 and 1.5 V. Both are fitted, none is fixed.
+  `err_body` is the worst VT residual.
+- **VT_lin** comes from the point of greatest gm at Vds = 50 mV, less Vds/2. It is kept for
+  comparison and is not used by the model.
+- **gamma_n** is S_id / (4 kT gm) with the `.noise` term and `@m[gm]` at the bias.
+
+The hand model in `lib/andelay/model.tcl` uses these parameters. It joins the exponential below
+threshold to the square law where gm/Id is equal, so current and gm are continuous there
+(`tests/model.test`).
+
+## Mismatch
+
+A fixed-seed sample (`.option seed=1`, the kit's `tt_mm` section) of 100 fingers of each length
+is swept in Vgs at Vds = VDD and tt 27 °C. Per sample, dI/I = dbeta/beta - (gm/I) dVT is fitted
+by least squares above the mean curve's VT plus 0.15 V. The Pelgrom coefficients are the
+least-squares slopes through the origin of the pair sigma (sqrt 2 times the single sigma)
+against 1/sqrt(WL). The kit varies vth0, voff and toxe per instance, so A_beta is small but not
+zero. With 100 samples the sigma itself is known to about 7 %.
+
+| type | A_VT (mV um) | A_beta (% um) | the kit's vth0 slope times sqrt 2 (mV um) |
+|---|---|---|---|
+| nfet | 5.87 | 0.20 | 4.75 |
+| pfet | 7.57 | 0.23 | 8.28 |
+
+## Checks at one point
+
+At tt 27 °C the fit is compared with ngspice's own operating point at the bias above
+(`tests/fit.test`, from the committed tables and the recorded runs in `tests/fixtures`).
+
+| figure | nfet L = 0.25 | pfet L = 0.35 | test limit |
+|---|---|---|---|
+| fitted VT0 against `@m[vth]` (V) | 0.664 against 0.682 | 0.898 against 0.943 | 60 mV |
+| hand gm from the table against `@m[gm]` (uS) | 405.8 against 408.6 | 144.0 against 148.3 | 10 % |
+| AC cgg against `@m[cgg]` with overlap (fF) | 3.72 against 3.75 | 6.39 against 6.46 | 5 % |
+| AC cgd against `@m[cgd]` with overlap (fF) | 0.480 against 0.506 | 0.207 against 0.237 | 20 % |
+
+VT0 is fitted at Vds = VDD, so it lies below `@m[vth]` at 0.9 V by the drain-induced lowering.
+The same test fails the gm of half the fitted beta. The committed A_VT lies within 0.7 to 1.4
+times sqrt 2 times the kit's own vth0 mismatch slope, and gamma_n equals S_id / (4 kT gm)
+computed by hand from a recorded log.
+
+## Results
+
+The tables are `data/fits/<type>_L<length>.csv` with one row per corner, and
+`data/fits/mismatch.csv`. They are written with six significant digits, so a rebuild on the same
+inputs gives the same files, and the `[[rebuilt]]` entry of `signoff/delay_cell.toml` compares
+the tables that `make fits` writes into `build/fits` with the committed ones. All parameters per
+corner, type and length are listed in [fit_tables.md](fit_tables.md), which `doc/fit_tables.tcl`
+generates from the committed tables.
+
+At tt 27 °C:
+
+| type | L | VT0 (V) | beta (uA/V^2) | lambda (1/V) | theta (1/V) | n | gamma | 2phiF (V) | cgg (fF) | gamma_n |
+|---|---|---|---|---|---|---|---|---|---|---|
+| nfet | 0.25 | 0.664 | 2417 | 0.089 | 1.40 | 1.56 | 0.34 | 0.44 | 3.72 | 1.79 |
+| nfet | 1 | 0.586 | 551 | 0.057 | 0.56 | 1.45 | 0.41 | 0.79 | 12.07 | 2.14 |
+| pfet | 0.35 | 0.898 | 474 | 0.101 | 0.19 | 2.17 | 0.42 | 0.62 | 6.39 | 1.02 |
+| pfet | 1 | 0.965 | 176 | 0.028 | 0.03 | 2.00 | 0.43 | 0.71 | 16.39 | 0.99 |
+
+The short nfet carries a large theta, because the square law takes up velocity saturation
+there. The nfet's gamma_n is 1.7 to 2.2 at every length, 2.0 to 2.2 at L = 2 um, against 0.95 to 1.14 for the pfet.
+This is the kit's thermal noise model as ngspice evaluates it, and the jitter prediction uses it
+as measured.
+
+## Run
+
+    bin/andelay characterise            # or make fits, which writes build/fits
+
+The committed tables came from `make fits` on this machine (8 cores). The simulation took 22.6 s
+and the fits 2.8 s. Each corner and type took 3.9 to 7.9 s of wall time, and each mismatch
+sample 7.3 to 8.5 s. Pinned to two cores with `taskset -c 0,1`, the same command took 69.0 s of
+simulation and 2.6 s of fitting and wrote the same tables. The budget is 3 minutes on 8 cores.
+
+## Known limits
+
+- VT0 holds the drain-induced lowering at VDD. A device at low Vds sees a higher threshold
+  (VT_lin is 18 to 47 mV higher), which the gate of the next step has to judge.
+- lambda is one mean over the family. Curves at low overdrive have a larger slope.
+- The model's triode region ends at Vds = Vov, while the short devices saturate earlier.
+- The mismatch sample is at tt 27 °C only.
