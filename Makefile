@@ -24,6 +24,18 @@ fits:
 	rm -rf build/fits build/characterise
 	bin/andelay characterise -out build/fits -dir build/characterise
 
+# the hand model of the committed fits against ngspice at every corner. bin/andelay exits 1 when
+# every missed region is a row of signoff/pending, which passes here; an unlisted miss (3) or a
+# run that cannot be read (2) fails
+.PHONY: check-model
+check-model:
+	rm -rf build/gate build/check-model
+	@mkdir -p build
+	bin/andelay check-model -fits data/fits -out build/gate -dir build/check-model -listed signoff/pending \
+		>build/check-model.txt; status=$$?; cat build/check-model.txt; \
+		case $$status in 0) ;; 1) echo "check-model: every miss is listed in signoff/pending" ;; \
+		*) echo "check-model failed with status $$status"; exit 1 ;; esac
+
 .PHONY: signoff test clean
 # main job until sizing exists: build the delay cell and sign it off
 signoff: layout gds fits

@@ -61,9 +61,13 @@ First review of the plan
        own points, and characterisation sweeps Vsb to 1.0 V.
      - Characterisation (step 2) sweeps Id against Vgs at 50 mV and VDD with Vsb from 0 to
        1.0 V at every corner and fits gamma and 2phiF from it (``make fits``,
-       ``tests/fit.test``, ``doc/characterisation.md``). The gate is step 3, open as
-       ``andelay:gate``. The delay cell's balanced point already shows the diode load below
-       threshold (``doc/delay_cell.md``).
+       ``tests/fit.test``, ``doc/characterisation.md``). ``make check-model`` compares the model
+       with ngspice on that grid and at the delay cell's own points at all eleven corners, in
+       CI. The error is the larger ratio less one, so a factor of 2 either way is 100 % and
+       misses every region (``tests/gate.test``, case ``gate-factor-two``). Nine regions miss
+       and are open as ``andelay:gate_*`` rows, among them the nfet weak region with the source
+       raised to 1.0 V (a factor of 2.03 at ff 0 °C) and the on device of the pair at full
+       switch (gm 1.74 times low at sf 0 °C). ``doc/model_check.md`` gives the figures.
    * - 6
      - The jitter rows could not fail when sources were missing
      - A matcher that misses the PMOS loads still gives a passing sigma.

@@ -42,21 +42,22 @@ proc synthetic {truth celsius vdd} {
     return $run
 }
 
-# recovery tolerances: vt0 in volts, the rest relative
-set tolerance {vt0 0.002 beta 0.01 lambda 0.01 theta 0.02 n 0.01 gamma 0.02 phi2 0.05}
+# recovery tolerances: vt0 in volts and eta in V/V, the rest relative
+set tolerance {vt0 0.002 beta 0.01 lambda 0.01 theta 0.02 n 0.01 gamma 0.02 phi2 0.05 eta 0.002 m 0.02}
+set absolute {vt0 eta}
 
 proc misses {fit truth} {
     set found {}
     dict for {name limit} $::tolerance {
         set error [expr {[dict get $fit $name] - [dict get $truth $name]}]
-        if {$name ne "vt0"} { set error [expr {$error / [dict get $truth $name]}] }
+        if {$name ni $::absolute} { set error [expr {$error / [dict get $truth $name]}] }
         if {abs($error) > $limit} { lappend found $name }
     }
     return $found
 }
 
-set nfet_like {vt0 0.62 beta 1.1e-3 lambda 0.06 theta 0.7 n 1.55 gamma 0.4 phi2 0.75}
-set pfet_like {vt0 0.95 beta 3.4e-4 lambda 0.1 theta 0.15 n 2.1 gamma 0.45 phi2 0.8}
+set nfet_like {vt0 0.72 beta 3.5e-3 lambda 0.04 theta 2.0 n 1.5 gamma 0.36 phi2 0.49 eta 0.013 m 1.15}
+set pfet_like {vt0 0.95 beta 7.1e-4 lambda 0.1 theta 0.7 n 1.94 gamma 0.47 phi2 0.71 eta 0.002 m 1.03}
 
 foreach {name truth celsius} [list nfet-27 $nfet_like 27 pfet-0 $pfet_like 0 nfet-85 $nfet_like 85] {
     test fit-recover-$name "every parameter recovered from hand-model curves ($name)" -body {
@@ -68,8 +69,8 @@ foreach {name truth celsius} [list nfet-27 $nfet_like 27 pfet-0 $pfet_like 0 nfe
 dict for {name limit} $tolerance {
     test fit-past-$name "a curve with $name just past its tolerance misses" -body {
         set shifted $nfet_like
-        if {$name eq "vt0"} {
-            dict set shifted vt0 [expr {[dict get $nfet_like vt0] + 1.2 * $limit}]
+        if {$name in $absolute} {
+            dict set shifted $name [expr {[dict get $nfet_like $name] + 1.2 * $limit}]
         } else {
             dict set shifted $name [expr {[dict get $nfet_like $name] * (1.0 + 1.2 * $limit)}]
         }
@@ -132,7 +133,7 @@ test linear-threshold-greatest {the threshold at low Vds comes from the greatest
 } -result {0.495 0.625}
 
 test saturation-few-points {too few points above threshold fail} -body {
-    ::andelay::fit::saturation {0 0.5 1.0 1.5 1.6 1.7} {0 1e-9 1e-6 4e-6 5e-6 6e-6}
+    ::andelay::fit::saturation {0 0.5 1.0 1.5 1.6 1.7} {0 1e-9 1e-6 4e-6 5e-6 6e-6} 1.5 27
 } -returnCodes error -match glob -result {only * points above *}
 
 test slope-factor-empty {no points below threshold fail} -body {
@@ -218,25 +219,33 @@ test recorded-fit {the fit of the coarse recorded runs lies near the committed t
     }
 } -result {1 1 1 1}
 
-# second method at one point: the fitted model against ngspice's own operating point
-proc hand_gm {row vgs vds} {
+# second method at one point: the fitted model against ngspice's own operating point. By hand,
+# u = s ln(1 + exp(Vov / s)) with s = 2 n kT/q, Id = beta (1 + lambda Vds) u^2 / (2 (1 + theta u))
+# in saturation, and gm = dId/du du/dVov with du/dVov = 1 / (1 + exp(-Vov / s))
+proc hand_gm {row vgs vds celsius} {
     dict with row {
-        set overdrive [expr {$vgs - $vt0}]
-        set scale [expr {$beta * (1.0 + $lambda * $vds)}]
-        return [expr {$scale * $overdrive * (2.0 + $theta * $overdrive) / (2.0 * (1.0 + $theta * $overdrive) ** 2)}]
+        set scale [expr {2.0 * $n * 1.380649e-23 * ($celsius + 273.15) / 1.602176634e-19}]
+        set overdrive [expr {$vgs - ($vt0 - $eta * $vds)}]
+        set u [expr {$scale * log(1.0 + exp($overdrive / $scale))}]
+        set gain [expr {$beta * (1.0 + $lambda * $vds)}]
+        return [expr {$gain * $u * (2.0 + $theta * $u) / (2.0 * (1.0 + $theta * $u) ** 2)
+            / (1.0 + exp(-$overdrive / $scale))}]
     }
 }
 
 foreach {type length} {nfet 0.25 pfet 0.35} {
-    test second-method-$type "fitted VT and hand gm of $type L=$length against @m\[vth\] and @m\[gm\]" -body {
+    test second-method-$type "model VT and hand gm of $type L=$length against @m\[vth\] and @m\[gm\]" -body {
         set row [::andelay::fit::row [::andelay::fit::read_table \
             [file join $root data fits [::andelay::fit::table_name $type $length]]] tt_27c]
         set bias [dict get $::andelay::characterise::bias $type]
-        set gm [hand_gm $row [dict get $bias vgs] [dict get $bias vds]]
-        list [expr {abs([dict get $row vt0] - [dict get $row vth_spice]) < 0.06}] \
+        set vds [dict get $bias vds]
+        set gm [hand_gm $row [dict get $bias vgs] $vds 27]
+        set threshold [expr {[dict get $row vt0] - [dict get $row eta] * $vds}]
+        list [expr {abs($threshold - [dict get $row vth_spice]) < 0.06}] \
             [::andelay::check::within $gm [dict get $row gm_spice] 0.1] \
-            [::andelay::check::within [expr {$gm / 2}] [dict get $row gm_spice] 0.1]
-    } -result {1 1 0}
+            [::andelay::check::within [expr {$gm / 2}] [dict get $row gm_spice] 0.1] \
+            [::andelay::check::within $gm [::andelay::model::transconductance $row 27 [dict get $bias vgs] $vds 0] 1e-4]
+    } -result {1 1 0 1}
 }
 
 # the AC capacitances against the .op charges with the overlap added, and gamma_n by hand
@@ -266,7 +275,7 @@ test second-method-noise {gamma_n of the table equals sid^2 / (4 kT gm) of the r
 # mismatch: a synthetic sample with known shifts
 proc mismatch_sample {count sigma_vt sigma_beta} {
     expr {srand(7)}
-    set truth {vt0 0.6 beta 1e-3 lambda 0.05 theta 0.5 n 1.5 gamma 0.4 phi2 0.8}
+    set truth {vt0 0.6 beta 1e-3 lambda 0.05 theta 0.5 n 1.5 gamma 0.4 phi2 0.8 eta 0.01 m 1.1}
     set vgs {}
     for {set index 0} {$index <= 90} {incr index} { lappend vgs [expr {$index * 0.02}] }
     set currents {}

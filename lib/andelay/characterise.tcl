@@ -135,6 +135,16 @@ proc ::andelay::characterise::deck {type corner_name {kit sky130A}} {
     }
     lappend lines "print [join $names]" {alter @vds[acmag]=0} {alter @vgs[acmag]=1}
 
+    # the gate capacitance in full inversion at Vds = 0, where the channel charge is whole
+    lappend lines "alter vgs dc=$vdd" "alter vds dc=0" "ac lin 1 $frequency $frequency"
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} {
+        lappend lines "let cgl$index = $sign * imag(i(vig$index)) / $omega"
+        lappend names cgl$index
+    }
+    lappend lines "print [join $names]" "alter vgs dc=[dict get $bias $type vgs]" \
+        "alter vds dc=[dict get $bias $type vds]"
+
     # thermal drain noise of each finger through its own 1 ohm transresistance
     for {set index 1} {$index <= $count} {incr index} {
         lappend lines "noise v(o$index) vgs lin 1 $frequency $frequency 1" \
@@ -196,7 +206,7 @@ proc ::andelay::characterise::read_run {type corner_name folder log} {
     set names {}
     for {set index 1} {$index <= $count} {incr index} {
         lappend names vth$index gm$index ib$index cgg$index cgd$index cdb$index sid$index \
-            cggop$index cgdop$index
+            cggop$index cgdop$index cgl$index
     }
     set figures [::andelay::spice::figures $log $names]
 

@@ -1,44 +1,139 @@
 package require Tcl 8.6
 package require andelay::noise
 
-namespace eval ::andelay::model {}
+namespace eval ::andelay::model {
+    # step of the central differences for gm and gds (V)
+    variable step 1e-5
+}
 
-# threshold with body effect; vsb is the magnitude of the source-bulk reverse bias
-proc ::andelay::model::threshold {parameters vsb} {
+# ln(1 + exp(x)) without overflow
+proc ::andelay::model::softplus {x} {
+    if {$x > 30.0} { return [expr {$x + exp(-$x)}] }
+    if {$x < -15.0} {
+        set small [expr {exp($x)}]
+        return [expr {$small * (1.0 - 0.5 * $small)}]
+    }
+    return [expr {log(1.0 + exp($x))}]
+}
+
+# threshold with body effect and drain-induced lowering; vsb is the magnitude of the
+# source-bulk reverse bias, vt0 the threshold at Vds = 0
+proc ::andelay::model::threshold {parameters vsb {vds 0.0}} {
     dict with parameters {
-        return [expr {$vt0 + $gamma * (sqrt($phi2 + $vsb) - sqrt($phi2))}]
+        return [expr {$vt0 + $gamma * (sqrt($phi2 + $vsb) - sqrt($phi2)) - $eta * $vds}]
     }
 }
 
-# overdrive where the subthreshold exponential meets the square law with equal gm/Id
-proc ::andelay::model::join_overdrive {parameters celsius} {
-    set slope [expr {[dict get $parameters n] * [::andelay::noise::thermal_voltage $celsius]}]
-    set theta [dict get $parameters theta]
-    if {abs($theta) < 1e-9} { return [expr {2.0 * $slope}] }
-    set b [expr {1.0 - $slope * $theta}]
-    return [expr {(-$b + sqrt($b * $b + 8.0 * $theta * $slope)) / (2.0 * $theta)}]
-}
-
-# strong-inversion current: square law with lambda and theta, triode below vdsat
-proc ::andelay::model::strong {parameters overdrive vds} {
+# triode factor: the pinch-off voltage is the overdrive over it. The fitted m holds at Vsb = 0 and
+# follows the body factor 1 + gamma / (2 sqrt(2phiF + Vsb)) from there; without m, or with
+# `physical` set, the body factor itself is returned
+proc ::andelay::model::body_factor {parameters vsb {physical 0}} {
     dict with parameters {
-        set scale [expr {$beta * (1.0 + $lambda * $vds) / (1.0 + $theta * $overdrive)}]
-        if {$vds >= $overdrive} {
-            return [expr {0.5 * $scale * $overdrive * $overdrive}]
-        }
-        return [expr {$scale * ($overdrive * $vds - 0.5 * $vds * $vds)}]
+        set factor [expr {1.0 + $gamma / (2.0 * sqrt($phi2 + $vsb))}]
+        if {$physical || ![info exists m]} { return $factor }
+        return [expr {$m * $factor / (1.0 + $gamma / (2.0 * sqrt($phi2)))}]
     }
 }
 
-# drain current magnitude of one finger; voltages are magnitudes for either type
+# the subthreshold slope factor at a source-bulk bias: n - 1 is the depletion over the oxide
+# capacitance, which falls as 1 / sqrt(2phiF + Vsb); the fitted n holds at Vsb = 0
+proc ::andelay::model::slope {parameters vsb} {
+    dict with parameters {
+        return [expr {1.0 + ($n - 1.0) * sqrt($phi2 / ($phi2 + $vsb))}]
+    }
+}
+
+# the overdrive as the channel sees it: 2 n kT/q ln(1 + exp(Vov / (2 n kT/q))), which is Vov in
+# strong inversion and an exponential with slope n below threshold
+proc ::andelay::model::effective_overdrive {parameters celsius overdrive} {
+    set scale [expr {2.0 * [dict get $parameters n] * [::andelay::noise::thermal_voltage $celsius]}]
+    return [expr {$scale * [softplus [expr {$overdrive / $scale}]]}]
+}
+
+# forward and reverse effective overdrives, the weak-inversion weight and the slope factor at one
+# bias: {forward reverse weak n}. The reverse overdrive falls as Vds times the triode factor in
+# strong inversion and times n below threshold, where the current then saturates as
+# 1 - exp(-Vds / (kT/q))
+proc ::andelay::model::overdrives {parameters celsius vgs vds vsb} {
+    set n [slope $parameters $vsb]
+    dict set parameters n $n
+    set overdrive [expr {$vgs - [threshold $parameters $vsb $vds]}]
+    set scale [expr {2.0 * $n * [::andelay::noise::thermal_voltage $celsius]}]
+    set weak [expr {1.0 / (1.0 + exp(min($overdrive / $scale, 500.0)))}]
+    set factor [body_factor $parameters $vsb]
+    set factor [expr {$factor + ($n - $factor) * $weak}]
+    return [list [effective_overdrive $parameters $celsius $overdrive] \
+        [effective_overdrive $parameters $celsius [expr {$overdrive - $factor * $vds}]] $weak $n]
+}
+
+# drain current magnitude of one finger; voltages are magnitudes for either type. Forward minus
+# reverse, so the triode region, pinch-off and the weak region's dependence on Vds come out of
+# one expression that is smooth everywhere
 proc ::andelay::model::drain_current {parameters celsius vgs vds vsb} {
-    set overdrive [expr {$vgs - [threshold $parameters $vsb]}]
-    set join [join_overdrive $parameters $celsius]
-    if {$overdrive >= $join} {
-        return [strong $parameters $overdrive $vds]
+    lassign [overdrives $parameters $celsius $vgs $vds $vsb] forward reverse
+    dict with parameters {
+        return [expr {0.5 * $beta * (1.0 + $lambda * $vds) * ($forward * $forward - $reverse * $reverse)
+            / (1.0 + $theta * $forward)}]
     }
-    set slope [expr {[dict get $parameters n] * [::andelay::noise::thermal_voltage $celsius]}]
-    return [expr {[strong $parameters $join $vds] * exp(($overdrive - $join) / $slope)}]
+}
+
+# where a bias point lies: weak below 2 n kT/q of overdrive, triode below pinch-off, else saturation
+proc ::andelay::model::region {parameters celsius vgs vds vsb} {
+    dict set parameters n [slope $parameters $vsb]
+    set overdrive [expr {$vgs - [threshold $parameters $vsb $vds]}]
+    set scale [expr {2.0 * [dict get $parameters n] * [::andelay::noise::thermal_voltage $celsius]}]
+    if {$overdrive < $scale} { return weak }
+    if {$vds < $overdrive / [body_factor $parameters $vsb]} { return triode }
+    return saturation
+}
+
+# Meyer's intrinsic gate capacitances as fractions of the oxide capacitance: {gs gd gb}. The
+# channel charge is shared between source and drain by the forward and reverse overdrives, from
+# half each at Vds = 0 to two thirds on the source side at pinch-off; below threshold the
+# inversion charge fades and the gate sees the depletion capacitance in series, (n - 1) / n
+proc ::andelay::model::meyer {parameters celsius vgs vds vsb} {
+    lassign [overdrives $parameters $celsius $vgs $vds $vsb] forward reverse weak n
+    set sum [expr {$forward + $reverse}]
+    set source [expr {2.0 / 3.0 * (1.0 - ($reverse / $sum) ** 2)}]
+    set drain [expr {2.0 / 3.0 * (1.0 - ($forward / $sum) ** 2)}]
+    set inversion [expr {1.0 - $weak}]
+    return [list [expr {$inversion * $source}] [expr {$inversion * $drain}] \
+        [expr {$weak * (1.0 - 1.0 / $n)}]]
+}
+
+# gate and gate-drain capacitance of one finger from the oxide (cox) and overlap (cov) columns
+proc ::andelay::model::capacitances {parameters celsius vgs vds vsb} {
+    lassign [meyer $parameters $celsius $vgs $vds $vsb] source drain bulk
+    dict with parameters {
+        return [dict create cgg [expr {$cox * ($source + $drain + $bulk) + 2.0 * $cov}] \
+            cgd [expr {$cox * $drain + $cov}]]
+    }
+}
+
+# small-signal conductances by central differences; the model is continuous in every region
+proc ::andelay::model::transconductance {parameters celsius vgs vds vsb} {
+    variable step
+    set upper [drain_current $parameters $celsius [expr {$vgs + $step}] $vds $vsb]
+    set lower [drain_current $parameters $celsius [expr {$vgs - $step}] $vds $vsb]
+    return [expr {($upper - $lower) / (2.0 * $step)}]
+}
+
+proc ::andelay::model::output_conductance {parameters celsius vgs vds vsb} {
+    variable step
+    set upper [drain_current $parameters $celsius $vgs [expr {$vds + $step}] $vsb]
+    set lower [drain_current $parameters $celsius $vgs [expr {max($vds - $step, 0.0)}] $vsb]
+    return [expr {($upper - $lower) / ($vds + $step - max($vds - $step, 0.0))}]
+}
+
+# a device of several fingers: beta and the capacitances scale, nothing else
+proc ::andelay::model::fingers {row count} {
+    if {![string is integer -strict $count] || $count < 1} {
+        return -code error -errorcode {ANDELAY MODEL} "finger count must be a whole number from 1, not '$count'"
+    }
+    foreach name {beta cgg cgd cdb cox cov} {
+        if {[dict exists $row $name]} { dict set row $name [expr {$count * [dict get $row $name]}] }
+    }
+    return $row
 }
 
 package provide andelay::model 0.1

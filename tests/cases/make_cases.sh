@@ -1,0 +1,21 @@
+#!/usr/bin/env bash
+# writes the broken inputs of tests/cases that are cut from committed files: from
+# data/fits/nfet_L0.25.csv a garbled number, a missing gamma_n column, no title line and one
+# corner only; from the recorded nfet run log a copy cut before the third noise figure.
+# Run from the project root after the fit tables or the fixtures change, then commit the files.
+set -eu
+source=data/fits/nfet_L0.25.csv
+out=tests/cases
+title=$(sed -n 1p $source)
+header=$(sed -n 2p $source)
+first=$(sed -n 3p $source)
+# the first row's vt0 (the fourth field) turned into text
+{ echo "$title"; echo "$header"; echo "$first" | awk -F, 'BEGIN{OFS=","} {$4 = "0.6x"; print}'; sed -n '4,$p' $source; } >$out/fit_garbled.csv
+# the gamma_n column removed from the header and every row
+column=$(echo "$header" | tr , '\n' | grep -n '^gamma_n$' | cut -d: -f1)
+{ echo "$title"; sed -n '2,$p' $source | cut -d, -f"$column" --complement; } >$out/fit_no_column.csv
+sed -n '2,$p' $source >$out/fit_no_title.csv
+{ echo "$title"; echo "$header"; echo "$first"; } >$out/fit_one_corner.csv
+sed '/^sid3 =/,$d' tests/fixtures/characterise/nfet/run.txt >$out/characterise_log_truncated.txt
+# the tt_27c row with beta (the fifth field) doubled, for the gate's refusal
+awk -F, 'BEGIN{OFS=","} $1 == "tt_27c" {$5 = 2 * $5} {print}' $source >$out/gate_fit_patched.csv

@@ -5,7 +5,7 @@ The tool characterises the devices at every corner, fits a square-law hand model
 against ngspice and then sizes the ring. The first product is `ring4`, a four-stage differential
 ring for 100 MHz built from `delay_cell` stages with symmetric loads. Today the repository holds
 the delay cell (schematic, Magic layout, stage testbench), the device characterisation with its
-fit tables, and the start of the Tcl tool. The rest
+fit tables, the gate that checks the hand model against ngspice, and the start of the Tcl tool. The rest
 of the plan is listed as open items in `signoff/pending`.
 
 ## Commands
@@ -13,7 +13,7 @@ of the plan is listed as open items in `signoff/pending`.
 | command | what it does |
 |---|---|
 | `make signoff` | the main job for now: draws the delay cell, writes its GDS, rebuilds the fit tables and signs both off with `signoff run signoff/delay_cell.toml` |
-| `make test` | the tcltest suite, every `signoff run` of the project, the open items and each stage's wall time, closing with a line `N passed, N failed` |
+| `make test` | the fit tables, the model gate, the tcltest suite, every `signoff run` of the project, the open items and each stage's wall time, closing with a line `N passed, N failed` |
 
 Sizing will take over the main job as `make size` once the tool can size the ring.
 
@@ -37,6 +37,8 @@ checks that the rest is present.
 | `bin/andelay trials LIST` | every row of a trial list (bench, corner, settings, figures), run side by side |
 | `bin/andelay characterise` | sweeps nfet_01v8 and pfet_01v8 at the eleven corners and fits the hand model into tables (`doc/characterisation.md`) |
 | `make fits` | the same into `build/fits`, which sign-off compares with the committed `data/fits` |
+| `bin/andelay check-model -listed signoff/pending` | the hand model of the committed fits against ngspice on a grid and at the delay cell's own points, every corner (`doc/model_check.md`); exit 1 when every miss is listed, 3 when one is not, 2 when a run can't be read |
+| `make check-model` | the same into `build/gate/verdicts.csv`; passes when every miss is a row of `signoff/pending` |
 | `make layout` | redraws `mag/*.mag` from the Magic scripts into `build/mag/` |
 | `make gds` | writes `build/gds/*.gds` from `mag/*.mag` |
 | `make trials` | the hand-sizing and start-up runs of `doc/delay_cell.md`, listed in `benches/trials.csv` |

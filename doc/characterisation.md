@@ -38,28 +38,34 @@ written.
 
 ## Fits
 
-All fits use tcllib (`math::linearalgebra`, `math::optimize`, `math::statistics`).
+All fits use tcllib (`math::linearalgebra`, `math::optimize`, `math::statistics`), and every
+step that compares with a curve does it through the hand model of `lib/andelay/model.tcl`
+(`doc/model_check.md`), so the parameters are the model's own.
 
-- **VT0, beta and theta.** On the saturation sweep at Vsb = 0, the tangent of sqrt(Id) at its
-  steepest point gives a first threshold. Above it plus 0.15 V, for a trial VT the weighted
-  linear least squares of Id = a v^2 - theta v Id (v = Vgs - VT, rows divided by Id) gives a
-  and theta, and `min_bound_1d` picks the VT with the smallest relative RMS error. beta per
-  finger is 2a / (1 + lambda VDD). `err_sat` is the worst relative error in the window.
-- **lambda.** For each curve of the output family with an overdrive of 0.15 to 1.0 V, a line
-  through the points at Vds >= Vov + 0.3 V gives slope over intercept, and lambda is the mean.
-- **n.** The slope of ln Id on the saturation sweep from VT - 0.3 V to VT - 0.1 V is
-  1 / (n kT/q).
+- **VT, beta and theta at VDD.** On the saturation sweep at Vsb = 0, the tangent of sqrt(Id) at
+  its steepest point gives a first threshold. Above it plus 0.15 V, for a trial VT the weighted
+  linear least squares of Id = a u^2 - theta u Id (u the model's smoothed overdrive, rows
+  divided by Id) gives a and theta, and `min_bound_1d` picks the VT with the smallest relative
+  RMS error. `err_sat` is the worst relative error in the window.
+- **n.** A straight line through ln Id from VT - 0.3 V to VT - 0.1 V gives a first n. Then n is
+  the value whose model curve fits ln Id in that window best, and VT, a and theta are fitted
+  again with it, four times over.
 - **gamma and 2phiF.** VT is fitted as above at each Vsb. For a trial 2phiF, gamma is the
-  least-squares slope through the origin of VT(Vsb) - VT0 against sqrt(2phiF + Vsb) - sqrt(2phiF),
-  and `min_bound_1d` picks 2phiF between 0.3 and 1.5 V. Both are fitted, none is fixed.
-  `err_body` is the worst VT residual.
+  least-squares slope through the origin of VT(Vsb) - VT(0) against sqrt(2phiF + Vsb) -
+  sqrt(2phiF), and `min_bound_1d` picks 2phiF between 0.3 and 1.5 V. Both are fitted, none is
+  fixed. The VT at each Vsb is then fitted again with the slope factor n(Vsb) that the last
+  gamma and 2phiF give, five passes in all. `err_body` is the worst VT residual.
+- **eta, m and lambda.** eta (the drain-induced lowering) is the value that fits ln Id below
+  threshold at Vds = 50 mV best. m (the triode factor) fits Id at 50 mV from VT + 0.15 V up.
+  lambda fits the output family from Vov + 0.3 V up, for overdrives of 0.15 to 1.0 V. Each
+  depends a little on the others, so the three are fitted in rounds until lambda moves by less
+  than 1e-4 /V, at most fifteen. VT0 is the threshold at Vds = 0, the fitted VT plus eta VDD, and
+  beta is 2a / (1 + lambda VDD).
+- **cox and cov.** The oxide and overlap capacitance of Meyer's model come from the AC cgg in
+  full inversion at Vds = 0 (Vgs = VDD) and the AC cgd at the bias.
 - **VT_lin** comes from the point of greatest gm at Vds = 50 mV, less Vds/2. It is kept for
   comparison and is not used by the model.
 - **gamma_n** is S_id / (4 kT gm) with the `.noise` term and `@m[gm]` at the bias.
-
-The hand model in `lib/andelay/model.tcl` uses these parameters. It joins the exponential below
-threshold to the square law where gm/Id is equal, so current and gm are continuous there
-(`tests/model.test`).
 
 ## Mismatch
 
@@ -82,12 +88,11 @@ At tt 27 °C the fit is compared with ngspice's own operating point at the bias 
 
 | figure | nfet L = 0.25 | pfet L = 0.35 | test limit |
 |---|---|---|---|
-| fitted VT0 against `@m[vth]` (V) | 0.664 against 0.682 | 0.898 against 0.943 | 60 mV |
-| hand gm from the table against `@m[gm]` (uS) | 405.8 against 408.6 | 144.0 against 148.3 | 10 % |
+| model VT at the bias Vds against `@m[vth]` (V) | 0.709 against 0.682 | 0.961 against 0.943 | 60 mV |
+| model gm against `@m[gm]` (uS) | 401.0 against 408.6 | 147.5 against 148.3 | 10 % |
 | AC cgg against `@m[cgg]` with overlap (fF) | 3.72 against 3.75 | 6.39 against 6.46 | 5 % |
 | AC cgd against `@m[cgd]` with overlap (fF) | 0.480 against 0.506 | 0.207 against 0.237 | 20 % |
 
-VT0 is fitted at Vds = VDD, so it lies below `@m[vth]` at 0.9 V by the drain-induced lowering.
 The same test fails the gm of half the fitted beta. The committed A_VT lies within 0.7 to 1.4
 times sqrt 2 times the kit's own vth0 mismatch slope, and gamma_n equals S_id / (4 kT gm)
 computed by hand from a recorded log.
@@ -103,31 +108,34 @@ generates from the committed tables.
 
 At tt 27 °C:
 
-| type | L | VT0 (V) | beta (uA/V^2) | lambda (1/V) | theta (1/V) | n | gamma | 2phiF (V) | cgg (fF) | gamma_n |
-|---|---|---|---|---|---|---|---|---|---|---|
-| nfet | 0.25 | 0.664 | 2417 | 0.089 | 1.40 | 1.56 | 0.34 | 0.44 | 3.72 | 1.79 |
-| nfet | 1 | 0.586 | 551 | 0.057 | 0.56 | 1.45 | 0.41 | 0.79 | 12.07 | 2.14 |
-| pfet | 0.35 | 0.898 | 474 | 0.101 | 0.19 | 2.17 | 0.42 | 0.62 | 6.39 | 1.02 |
-| pfet | 1 | 0.965 | 176 | 0.028 | 0.03 | 2.00 | 0.43 | 0.71 | 16.39 | 0.99 |
+| type | L | VT0 (V) | beta (uA/V^2) | lambda (1/V) | theta (1/V) | n | gamma | 2phiF (V) | eta (mV/V) | m | cgg (fF) | cox (fF) | gamma_n |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nfet | 0.25 | 0.724 | 3541 | 0.029 | 2.06 | 1.50 | 0.35 | 0.58 | 15.7 | 1.14 | 3.72 | 3.64 | 1.79 |
+| nfet | 1 | 0.614 | 665 | 0.021 | 0.72 | 1.43 | 0.42 | 0.83 | 5.6 | 1.06 | 12.07 | 15.31 | 2.14 |
+| pfet | 0.35 | 0.972 | 803 | 0.032 | 0.71 | 1.94 | 0.43 | 0.82 | 11.5 | 0.93 | 6.39 | 8.15 | 1.02 |
+| pfet | 1 | 1.008 | 249 | 0.023 | 0.39 | 1.82 | 0.46 | 0.94 | -0.2 | 1.02 | 16.39 | 22.76 | 0.99 |
 
 The short nfet carries a large theta, because the square law takes up velocity saturation
-there. The nfet's gamma_n is 1.7 to 2.2 at every length, 2.0 to 2.2 at L = 2 um, against 0.95 to 1.14 for the pfet.
-This is the kit's thermal noise model as ngspice evaluates it, and the jitter prediction uses it
-as measured.
+there. The nfet's gamma_n is 1.7 to 2.2 at every length, against 0.95 to 1.14 for the pfet. This
+is the kit's thermal noise model as ngspice evaluates it, and the jitter prediction uses it as
+measured.
 
 ## Run
 
     bin/andelay characterise            # or make fits, which writes build/fits
 
-The committed tables came from `make fits` on this machine (8 cores). The simulation took 22.6 s
-and the fits 2.8 s. Each corner and type took 3.9 to 7.9 s of wall time, and each mismatch
-sample 7.3 to 8.5 s. Pinned to two cores with `taskset -c 0,1`, the same command took 69.0 s of
-simulation and 2.6 s of fitting and wrote the same tables. The budget is 3 minutes on 8 cores.
+The committed tables came from `make fits` on this machine (8 cores), which took 122.4 s of wall
+time: 26.3 s of simulation and 96.0 s of fitting. Each corner and type took 4.7 to 7.5 s, and each
+mismatch sample 8.2 to 13.1 s. Pinned to two cores with `taskset -c 0,1`, the same command took
+177.9 s (72.1 s of simulation and 105.7 s of fitting) and wrote the same tables. The budget is
+3 minutes on 8 cores. The fits run in one Tcl process, so they take the same time on both.
 
 ## Known limits
 
-- VT0 holds the drain-induced lowering at VDD. A device at low Vds sees a higher threshold
-  (VT_lin is 18 to 47 mV higher), which the gate of the next step has to judge.
-- lambda is one mean over the family. Curves at low overdrive have a larger slope.
-- The model's triode region ends at Vds = Vov, while the short devices saturate earlier.
-- The mismatch sample is at tt 27 °C only.
+- theta is fitted in saturation and holds velocity saturation as well as mobility loss, so the
+  short nfet's model gm in deep triode is far too low (`doc/model_check.md`).
+- lambda is one value over the family. Curves at low overdrive have a larger slope.
+- The capacitances come from AC at one bias and at Vds = 0. Meyer's fractions carry them to
+  other biases, and they are least accurate just above threshold.
+- The mismatch sample is at tt 27 °C only, and 100 samples know sigma to about 7 %.
+- The fits run in one Tcl process after the simulations, and take most of the command's time.
