@@ -8,7 +8,7 @@ layout: $(CELLS:%=build/mag/%.mag)
 gds: $(CELLS:%=build/gds/%.gds)
 
 # drawing scripts write into LAYOUT_DIR; the committed mag/*.mag are their output
-build/mag/%.mag: mag/%.tcl mag/draw.tcl
+build/mag/%.mag: mag/%.tcl mag/draw.tcl data/size/ring4.csv
 	mkdir -p build/mag
 	LAYOUT_DIR=build/mag $(MAGIC) mag/$*.tcl </dev/null >build/mag/$*.out 2>&1 || { cat build/mag/$*.out; exit 1; }
 	test -s $@
@@ -36,9 +36,25 @@ check-model:
 		case $$status in 0) ;; 1) echo "check-model: every miss is listed in signoff/pending" ;; \
 		*) echo "check-model failed with status $$status"; exit 1 ;; esac
 
+# sizes, predictions and written views from the committed fits and the gate's verdicts; the
+# committed copies are compared with these by signoff/delay_cell.toml
+.PHONY: size point
+size: build/gate/verdicts.csv
+	rm -rf build/size
+	bin/andelay size -fits data/fits -gate build/gate/verdicts.csv -out build/size
+
+build/gate/verdicts.csv:
+	$(MAKE) --no-print-directory check-model
+
+# the written ring4 in ngspice at tt 27 C against the prediction; a listed miss passes here
+point:
+	@mkdir -p build
+	bin/andelay point -corner tt_27c -dir build/point -listed signoff/pending >build/point.txt; status=$$?; \
+		cat build/point.txt; case $$status in 0|1) ;; *) echo "point failed with status $$status"; exit 1 ;; esac
+
 .PHONY: signoff test clean
-# main job until sizing exists: build the delay cell and sign it off
-signoff: layout gds fits
+# the main job: size the ring from the fits, draw the delay cell from the sizes and sign it off
+signoff: size layout gds fits
 	signoff run signoff/delay_cell.toml
 
 test:

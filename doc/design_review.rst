@@ -1,8 +1,9 @@
 Design review table
 ===================
 
-One row for each finding of the first design review of the plan, then the cases of the second
-review (issue 5) and the rows of the review of the start-up hold and output-load change. A row
+One row for each finding of the first design review of the plan and of the review of its first
+landing, then the cases of the second review (issue 5) and the rows of the review of the
+start-up hold and output-load change. A row
 names the testbench, test or run that covers it, or the step and the open item in
 ``signoff/pending`` that will.
 
@@ -35,7 +36,8 @@ First review of the plan
      - The locked limits mark ``phase_noise`` and ``mc_spread`` as stretch. Sizing keeps the
        predicted jitter under 4 ps at the worst corner and aims at 2.1 ps within 0.8 mA.
      - The lock check of every ``signoff run`` compares the stretch marks with the locked
-       files. The sizing aim is step 4, open as ``andelay:size``.
+       files. ``make size`` scores jitter against 4 ps and predicts 12.5 to 16.2 ps for the
+       sized ring, open as ``andelay:size_jitter`` (``doc/ring4.md``).
    * - 3
      - Bias noise shared by all stages was missing
      - A 37.5 uA reference mirrored four times adds about 2 ps coherently, a factor of 1.9 on
@@ -43,7 +45,9 @@ First review of the plan
      - high
      - The jitter equation adds reference and replica noise coherently, and step 7 adds a
        static noise bench for the tail mirror and bias cell.
-     - Steps 6 and 7, open as ``andelay:verify_jitter``, ``andelay:noise_bias`` and
+     - ``lib/andelay/equations.tcl`` adds the reference (through the mirror ratio) and the
+       replica (through Vsw) over a whole period. For the sized ring at tt 27 °C they give
+       9.6 ps and 1.0 ps of the 13.7 ps (``doc/ring4.md``). Steps 6 and 7, open as ``andelay:verify_jitter``, ``andelay:noise_bias`` and
        ``ring:spec:jitter_prediction``.
    * - 4
      - Core current counted the control current twice
@@ -82,9 +86,12 @@ First review of the plan
      - high
      - Sizing holds the tail 0.1 V above saturation there, pushing is predicted per corner, and
        each block's shortest bench runs at the crossings.
-     - Step 4, open as ``andelay:headroom_1v62`` and ``andelay:crossings``. The stage bench
-       shows the static balanced point at 0.09 V of tail headroom at tt 27 °C with an ideal
-       tail (``doc/delay_cell.md``), so this item is live for the current sizes.
+     - ``bin/andelay size`` predicts the tail margin over Vds,sat at the crossing of the running
+       ring at 1.62 V at every corner and scores designs on it (``tests/size.test``). The
+       sized ring keeps 0.097 V at ss 0 °C and at least 0.1 V elsewhere (``make size``,
+       ``doc/ring4.md``), open as ``andelay:headroom_1v62``. At tt 27 °C the written ring's
+       crossing in ngspice matched the prediction and its tail node sat 0.046 V above it
+       (``make point``). The crossings are step 4's verify, open as ``andelay:crossings``.
    * - 8
      - The CI budget broke the 60-minute limit
      - The plan allowed 100 minutes on 2 cores, and the count was nearer 160 core-minutes.
@@ -107,7 +114,11 @@ First review of the plan
      - medium
      - The tool predicts pushing from lambda of the tail and the junction capacitances, and
        sizing keeps it under 5 %/V.
-     - Step 4 and the op100 bench, open as ``andelay:size`` and ``ring:spec:pushing``.
+     - ``lib/andelay/equations.tcl`` predicts pushing from the tail's own model (lambda and
+       eta) and from every capacitance at its own voltages, at 1.62 to 1.98 V in 0.09 V steps
+       (``tests/size.test``, case ``size-pushing-hand``). The sized ring is predicted at
+       19.1 %/V at ss 0 °C and 7.2 to 14.3 %/V elsewhere, because the tail sits near its knee at
+       1.62 V (``doc/ring4.md``). Open as ``andelay:size_pushing`` and ``ring:spec:pushing``.
    * - 11
      - Mismatch had no model, and enable had no DC path
      - Thirty samples give sigma within 13 % with nothing to size against, and with ``en`` low
@@ -119,6 +130,45 @@ First review of the plan
        (``data/fits/mismatch.csv``, ``tests/fit.test`` compares A_VT with the kit's own vth0
        slope). The predicted spread and the enable path are steps 7 and 9, open as
        ``andelay:bias_cell`` and ``andelay:mc_spread``.
+
+Findings measured at the review of the first landing
+----------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 12
+     - Load capacitors referenced to ``vss`` push the frequency
+     - The hand-sized cell's NMOS capacitors leave strong inversion as VDD falls. The trial
+       ring ran -11 %/V at tt 27 °C and -18 %/V at ss 0 °C, and +1.5 %/V with linear
+       capacitors.
+     - high
+     - Every capacitance on an output is taken at its own voltages over the swing from C-V
+       tables (cgg at Vds = 0 and the drain junction, per finger and corner, 0 to 2.0 V), with
+       NMOS capacitors on ``vss`` and PMOS ones on ``vdd`` as candidates. The search chose no
+       load capacitor.
+     - ``data/fits/cv_*.csv`` from ``make fits``, ``tests/size.test`` (C-V interpolation and
+       the pushing hand check), ``doc/ring4.md``. The pushing that remains comes from the
+       tail, open as ``andelay:size_pushing``.
+   * - 13
+     - The static balanced point is not the crossing
+     - The stage bench balances at 0.91 V while the running ring crossed at 1.18 V at tt
+       27 °C, and at 0.99 V with the tail node at 0.115 V at ss 0 °C and 1.62 V.
+     - high
+     - The equations work at the crossing of the running ring, 0.590 Vsw below VDD, a fraction
+       chosen once at tt 27 °C from the first written ring, because the static load equation
+       can't place it when Vsw is close to |VTP|.
+     - ``tests/size.test`` (``size-crossing``, ``size-constants-run``). The second written
+       ring crossed at 1.194 V at tt 27 °C against 1.194 V predicted (``make point``). The
+       other corners are step 4's verify, open as ``andelay:verify_frequency`` and
+       ``andelay:crossings``.
 
 Second review of the plan (issue 5)
 -----------------------------------

@@ -1,5 +1,76 @@
-# delay_cell layout, one stage of the differential ring
+# delay_cell layout, one stage of the differential ring, drawn to the sizes in data/size/ring4.csv
 source mag/draw.tcl
+
+proc fail {message} {
+    puts stderr "delay_cell: $message"
+    exit 1
+}
+
+# Order of 2n units of the two sides (p and n) along a row, in blocks of
+# p n n p with the second half mirrored, so both sides share a centroid.
+# For an odd n the second half also swaps the sides, which leaves the
+# centroids 1/n of a unit apart, the closest that one row allows.
+proc centroid_order {n} {
+    set half {}
+    for {set i 0} {$i < $n} {incr i} {
+        lappend half [lindex {p n n p} [expr {$i % 4}]]
+    }
+    set second [lreverse $half]
+    if {$n % 2} {
+        set second [lmap side $second {expr {$side eq "p" ? "n" : "p"}}]
+    }
+    return [concat $half $second]
+}
+
+# Sizes
+set size_file data/size/ring4.csv
+if {[catch {open $size_file r} handle]} {
+    fail "cannot read the sizes: $handle"
+}
+set lines [split [string trim [read $handle]] \n]
+close $handle
+if {![string match "#*" [lindex $lines 0]] || [string trim [lindex $lines 1]] ne "name,value,unit"} {
+    fail "$size_file must start with a title comment and the header name,value,unit"
+}
+foreach line [lrange $lines 2 end] {
+    set fields [split [string trim $line] ,]
+    if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 1]]} {
+        fail "cannot read '$line' in $size_file as name,value,unit"
+    }
+    lassign $fields name value unit
+    set size($name) $value
+    set size_unit($name) $unit
+}
+
+foreach name {pair_length load_length cap_length} {
+    if {![info exists size($name)]} {
+        fail "$size_file has no $name"
+    }
+    set value $size($name)
+    if {$size_unit($name) ne "um" || $value < 0.15 || abs($value * 100 - round($value * 100)) > 1e-6} {
+        fail "$name is $value $size_unit($name), but must be in um, at least 0.15 and on a 0.01 um grid"
+    }
+}
+foreach name {pair_fingers load_fingers cap_n_fingers cap_p_fingers} {
+    if {![info exists size($name)]} {
+        fail "$size_file has no $name"
+    }
+    if {![string is integer -strict $size($name)] || $size($name) < 0} {
+        fail "$name is $size($name), but must be a whole number of fingers"
+    }
+}
+
+# Two fingers of one device share each drain, so the pair and load counts
+# must be even. The cell has no room in its n-well for pfet capacitors.
+foreach name {pair_fingers load_fingers} {
+    if {$size($name) < 2 || $size($name) % 2} {
+        fail "$name is $size($name), but the row needs an even count of at least 2"
+    }
+}
+if {$size(cap_p_fingers) > 0} {
+    fail "cap_p_fingers is $size(cap_p_fingers), but this layout has no pfet load capacitors. Size with cap_p_fingers 0 or add a pfet capacitor row."
+}
+
 start_cell
 
 if {[info exists env(LAYOUT_DIR)]} {
@@ -8,7 +79,21 @@ if {[info exists env(LAYOUT_DIR)]} {
     set layout_dir mag
 }
 
-set width 24.0
+set cap_length $size(cap_length)
+set pair_length $size(pair_length)
+set load_length $size(load_length)
+set cap_nf [expr {2 * $size(cap_n_fingers) + 2}]
+set pair_nf [expr {2 * $size(pair_fingers) + 2}]
+set load_nf [expr {4 * $size(load_fingers) + 2}]
+
+# Widest row and its margin, rounded up to 0.1 um so that every row center
+# stays on the grid. The pair margin holds the tap blocks with their
+# implant and shield contacts, the load margin the n-well enclosure.
+set width 0
+foreach {length nf margin} [list $cap_length $cap_nf 0.33 $pair_length $pair_nf 1.1 $load_length $load_nf 1.0] {
+    set width [expr {max($width, [row_length $length $nf] + 2 * $margin)}]
+}
+set width [expr {ceil($width * 10 - 1e-6) / 10.0}]
 set height 14.58
 set xc [expr {$width / 2.0}]
 
@@ -40,38 +125,35 @@ set tap_y0 [expr {$height - 0.62}]
 set trunk_outp [expr {$xc - 0.8}]
 set trunk_outn [expr {$xc + 0.8}]
 
-# p-tap blocks either side of the pair
-set tap_left [expr {$xc - 3.375}]
-set tap_right [expr {$xc + 3.375}]
-
 # vss rail and p-tap strip. The strip starts 0.13 up so that its implant,
 # which grows 0.125 around the tap, stays inside the cell outline.
 rail 0 0.56 0 $width
 tap_strip p 0.14 0.13 [expr {$width - 0.14}] 0.50
 
-# Capacitor row
-mos_row cap n [expr {$xc - [row_length 1.0 18] / 2.0}] $cap_y0 2.0 1.0 18
+# Capacitor row, hold | caps | twin
+mos_row cap n [expr {$xc - [row_length $cap_length $cap_nf] / 2.0}] $cap_y0 2.0 $cap_length $cap_nf
 set cap_top [expr {$cap_outn + 0.085}]
 
-foreach i {0 18} {
+foreach i [list 0 $cap_nf] {
     vwire li [sd_x cap $i] $cap_y1 $cap_top
 }
 mcon [sd_x cap 0] $cap_outp
-mcon [sd_x cap 18] $cap_outn
-for {set i 1} {$i < 18} {incr i} {
+mcon [sd_x cap $cap_nf] $cap_outn
+for {set i 1} {$i < $cap_nf} {incr i} {
     vwire li [sd_x cap $i] 0.45 $cap_y0
 }
 
-set order {p n n p p n n p n p p n n p p n}
-for {set i 1} {$i <= 16} {incr i} {
+set i 1
+foreach side [centroid_order $size(cap_n_fingers)] {
     set x [gate_x cap $i]
     set pad [gate_contact cap $i top]
     vwire li $x $pad $cap_top
-    if {[lindex $order [expr {$i - 1}]] eq "p"} {
+    if {$side eq "p"} {
         mcon $x $cap_outp
     } else {
         mcon $x $cap_outn
     }
+    incr i
 }
 
 hwire metal1 $cap_outp [expr {[sd_x cap 0] - 0.145}] [expr {$width - 0.17}]
@@ -86,9 +168,10 @@ via1 $hold_x $pad
 vwire metal2 $hold_x 0 [expr {$pad + 0.16}] 0.26
 
 # twin gate tied to the vss gap beside it
-set pad [gate_contact cap 17 top]
-vwire li [sd_x cap 17] $cap_y1 [expr {$pad + 0.085}]
-rect li [expr {[sd_x cap 17] - 0.085}] [expr {$pad - 0.085}] [gate_x cap 17] [expr {$pad + 0.085}]
+set twin [expr {$cap_nf - 1}]
+set pad [gate_contact cap $twin top]
+vwire li [sd_x cap $twin] $cap_y1 [expr {$pad + 0.085}]
+rect li [expr {[sd_x cap $twin] - 0.085}] [expr {$pad - 0.085}] [gate_x cap $twin] [expr {$pad + 0.085}]
 
 # outputs leave on met2 at the right edge
 foreach y [list $cap_outp $cap_outn] {
@@ -96,44 +179,78 @@ foreach y [list $cap_outp $cap_outn] {
     hwire metal2 $y [expr {$width - 0.49}] $width
 }
 
-# Input pair, dummy A A B B B B A A dummy
-mos_row pair n [expr {$xc - [row_length 0.25 10] / 2.0}] $pair_y0 2.0 0.25 10
+# Input pair, dummy | two-finger units around each drain | dummy
+set pair_x0 [expr {$xc - [row_length $pair_length $pair_nf] / 2.0}]
+mos_row pair n $pair_x0 $pair_y0 2.0 $pair_length $pair_nf
 set pair_bottom [expr {$in_p - 0.085}]
+set pair_last [expr {$pair_nf - 1}]
 
-set order {d p p n n n n p p d}
-for {set i 0} {$i < 10} {incr i} {
-    set x [gate_x pair $i]
-    set pad [gate_contact pair $i bottom]
-    switch [lindex $order $i] {
-        p {
-            vwire li $x $pair_bottom $pad
+set drain 2
+foreach side [centroid_order [expr {$size(pair_fingers) / 2}]] {
+    foreach i [list [expr {$drain - 1}] $drain] {
+        set x [gate_x pair $i]
+        set pad [gate_contact pair $i bottom]
+        vwire li $x $pair_bottom $pad
+        if {$side eq "p"} {
             mcon $x $in_p
-        }
-        n {
-            vwire li $x $pair_bottom $pad
+        } else {
             mcon $x $in_n
         }
-        d {}
+    }
+    if {$side eq "p"} {
+        mcon [sd_x pair $drain] $pair_outn
+    } else {
+        mcon [sd_x pair $drain] $pair_outp
+    }
+    incr drain 2
+}
+
+set in_via [expr {([gate_x pair 0] + [gate_x pair 1]) / 2.0}]
+hwire metal1 $in_p [expr {$in_via - 0.16}] [expr {[gate_x pair [expr {$pair_last - 1}]] + 0.145}]
+hwire metal1 $in_n [expr {$in_via - 0.16}] [expr {[gate_x pair [expr {$pair_last - 1}]] + 0.145}]
+foreach y [list $in_p $in_n] {
+    via1 $in_via $y
+    hwire metal2 $y 0 [expr {$in_via + 0.16}]
+}
+
+# Dummy gates tie to a p-tap block standing beside the pair, and drop in li
+# to vss. The drop runs straight down to the p-tap strip when it clears the
+# capacitor row, or else jogs at the middle shield to the vss gap of that
+# row nearest the block. The right side mirrors the left gap.
+set tap_left [expr {$pair_x0 - 0.575}]
+set tap_right [expr {2 * $xc - $tap_left}]
+set drop_gap ""
+if {$tap_left > [sd_x cap 0] - 0.4} {
+    set drop_gap 1
+    for {set gap 2} {$gap <= $cap_nf / 2} {incr gap} {
+        if {abs([sd_x cap $gap] - $tap_left) < abs([sd_x cap $drop_gap] - $tap_left)} {
+            set drop_gap $gap
+        }
     }
 }
 
-hwire metal1 $in_p [expr {$xc - 2.36}] [expr {$xc + 2.0}]
-hwire metal1 $in_n [expr {$xc - 2.36}] [expr {$xc + 2.0}]
-foreach y [list $in_p $in_n] {
-    via1 [expr {$xc - 2.2}] $y
-    hwire metal2 $y 0 [expr {$xc - 2.04}]
-}
-
-# Dummy gates drop in li to a vss gap of the capacitor row, and pick up a
-# p-tap block standing beside the pair on the way.
-foreach {gate gap tap} [list 0 7 $tap_left 9 11 $tap_right] {
+set pad [expr {$pair_y0 - 0.285}]
+foreach {gate tap gap} [list 0 $tap_left $drop_gap $pair_last $tap_right \
+                            [expr {$drop_gap eq "" ? "" : $cap_nf - $drop_gap}]] {
     set x [gate_x pair $gate]
-    set down [sd_x cap $gap]
-    set pad [expr {$pair_y0 - 0.285}]
-    rect li [expr {min($x, $down) - 0.085}] $cap_y1 [expr {max($x, $down) + 0.085}] $pad
+    gate_contact pair $gate bottom
     tap_block p [expr {$tap - 0.275}] $pair_y0 [expr {$tap + 0.275}] [expr {$pair_y0 + 2.0}]
     rect li [expr {min($x, $tap) - 0.085}] [expr {$pad - 0.085}] [expr {max($x, $tap) + 0.085}] [expr {$pad + 0.085}]
     vwire li $tap [expr {$pad - 0.085}] [expr {$pair_y0 + 0.04}]
+    mcon $tap $shield_top
+
+    if {$gap eq ""} {
+        vwire li $tap 0.45 $pad
+        set down $tap
+    } else {
+        set down [sd_x cap $gap]
+        vwire li $tap [expr {$shield_mid - 0.085}] $pad
+        rect li [expr {min($down, $tap) - 0.085}] [expr {$shield_mid - 0.085}] \
+            [expr {max($down, $tap) + 0.085}] [expr {$shield_mid + 0.085}]
+        vwire li $down $cap_y1 [expr {$shield_mid + 0.085}]
+    }
+    mcon $tap $shield_mid
+    mcon $down $shield_low
 }
 
 # vss shields around the output and input track pairs, so that outp and
@@ -142,89 +259,100 @@ foreach {gate gap tap} [list 0 7 $tap_left 9 11 $tap_right] {
 foreach y [list $shield_low $shield_mid $shield_top] {
     hwire metal1 $y 0.3 [expr {$width - 0.3}]
 }
-foreach gap {7 11} {
-    mcon [sd_x cap $gap] $shield_low
-    mcon [sd_x cap $gap] $shield_mid
-}
-foreach x [list $tap_left $tap_right] {
-    mcon $x $shield_top
-}
 
-# pair drains and tail
-foreach i {0 1 3 5 7 9 10} {
+# pair tail and drain tracks
+for {set i 1} {$i < $pair_nf} {incr i 2} {
     mcon [sd_x pair $i] $pair_tail
 }
-foreach i {2 8} {
-    mcon [sd_x pair $i] $pair_outn
-}
-foreach i {4 6} {
-    mcon [sd_x pair $i] $pair_outp
-}
-hwire metal1 $pair_tail [expr {[sd_x pair 0] - 0.145}] [expr {[sd_x pair 10] + 0.145}]
-hwire metal1 $pair_outn [expr {[sd_x pair 2] - 0.145}] [expr {[sd_x pair 8] + 0.145}]
-hwire metal1 $pair_outp [expr {[sd_x pair 2] - 0.145}] [expr {[sd_x pair 8] + 0.145}]
+mcon [sd_x pair 0] $pair_tail
+mcon [sd_x pair $pair_nf] $pair_tail
+hwire metal1 $pair_tail [expr {[sd_x pair 0] - 0.145}] [expr {[sd_x pair $pair_nf] + 0.145}]
+hwire metal1 $pair_outn [expr {[sd_x pair 2] - 0.145}] [expr {[sd_x pair [expr {$pair_nf - 2}]] + 0.145}]
+hwire metal1 $pair_outp [expr {[sd_x pair 2] - 0.145}] [expr {[sd_x pair [expr {$pair_nf - 2}]] + 0.145}]
 
 via1 $xc $pair_tail
 vwire metal2 $xc 0 [expr {$pair_tail + 0.16}] 0.26
 
 # PMOS loads in the n-well
 rect nwell 0.64 $well_y0 [expr {$width - 0.64}] $height
-mos_row load p [expr {$xc - [row_length 0.35 18] / 2.0}] $load_y0 3.0 0.35 18
+mos_row load p [expr {$xc - [row_length $load_length $load_nf] / 2.0}] $load_y0 3.0 $load_length $load_nf
 set load_bottom [expr {$gate_outp - 0.085}]
+set load_last [expr {$load_nf - 1}]
 
-# twin | Dp Gp Gn Dn Dn Gn Gp Dp | hold, two fingers each between the ends
-set order {t op op vb vb vb vb on on on on vb vb vb vb op op h}
-for {set i 0} {$i < 18} {incr i} {
-    set x [gate_x load $i]
-    switch [lindex $order $i] {
-        t {
-            set pad [gate_contact load $i top]
-            rect li [expr {$x - 0.165}] [expr {$pad - 0.085}] \
-                [expr {[sd_x load [expr {$i + 1}]] + 0.085}] [expr {$tap_y0 + 0.05}]
-            continue
-        }
-        h {
-            set pad [gate_contact load $i bottom]
-            mcon $x $pad
-            rect metal1 [expr {$x - 0.17}] [expr {$pad - 0.13}] [expr {$x + 0.17}] [expr {$pad + 0.13}]
-            via1 $x $pad
-            set hold_b_x $x
-            set hold_b_y $pad
-            continue
-        }
-        op {set track $gate_outp}
-        on {set track $gate_outn}
-        vb {set track $gate_vbp}
+# twin | two-finger units | hold. The units come in blocks of four with
+# the outp side at the ends, in turn diodes first (Dp Dn Gn Gp) and diodes
+# last (Gp Gn Dn Dp), so the diode and gated units of one side share their
+# centroids with those of the other. With an odd count of blocks the first
+# diodes-last block swaps its outn units (Gp Dn Gn Dp) to balance the extra
+# diodes-first block.
+set blocks [expr {$size(load_fingers) / 2}]
+set units {}
+for {set block 0} {$block < $blocks} {incr block} {
+    if {$block % 2 == 0} {
+        lappend units {p diode} {n diode} {n gated} {p gated}
+    } elseif {$block == 1 && $blocks % 2} {
+        lappend units {p gated} {n diode} {n gated} {p diode}
+    } else {
+        lappend units {p gated} {n gated} {n diode} {p diode}
     }
-    set pad [gate_contact load $i bottom]
-    vwire li $x $load_bottom $pad
-    mcon $x $track
 }
 
-foreach i {1 3 5 7 9 11 13 15 17} {
+set drain 2
+foreach unit $units {
+    lassign $unit side kind
+    if {$kind eq "gated"} {
+        set track $gate_vbp
+    } elseif {$side eq "p"} {
+        set track $gate_outp
+    } else {
+        set track $gate_outn
+    }
+    foreach i [list [expr {$drain - 1}] $drain] {
+        set x [gate_x load $i]
+        set pad [gate_contact load $i bottom]
+        vwire li $x $load_bottom $pad
+        mcon $x $track
+    }
+    if {$side eq "p"} {
+        mcon [sd_x load $drain] $load_outp
+    } else {
+        mcon [sd_x load $drain] $load_outn
+    }
+    incr drain 2
+}
+mcon [sd_x load 0] $load_outp
+mcon [sd_x load $load_nf] $load_outn
+
+# twin gate and its source up to the n-tap strip
+set x [gate_x load 0]
+set pad [gate_contact load 0 top]
+rect li [expr {$x - 0.165}] [expr {$pad - 0.085}] [expr {[sd_x load 1] + 0.085}] [expr {$tap_y0 + 0.05}]
+
+# hold_b gate up to met2, which runs to the top edge
+set hold_b_x [gate_x load $load_last]
+set hold_b_y [gate_contact load $load_last bottom]
+mcon $hold_b_x $hold_b_y
+rect metal1 [expr {$hold_b_x - 0.17}] [expr {$hold_b_y - 0.13}] [expr {$hold_b_x + 0.17}] [expr {$hold_b_y + 0.13}]
+via1 $hold_b_x $hold_b_y
+vwire metal2 $hold_b_x [expr {$hold_b_y - 0.16}] $height 0.26
+
+# sources up to the n-tap strip
+for {set i 1} {$i < $load_nf} {incr i 2} {
     vwire li [sd_x load $i] [expr {$load_y0 + 3.0}] [expr {$tap_y0 + 0.05}]
-}
-foreach i {0 2 4 14 16} {
-    mcon [sd_x load $i] $load_outp
-}
-foreach i {6 8 10 12 18} {
-    mcon [sd_x load $i] $load_outn
 }
 
 set left [expr {[gate_x load 1] - 0.145}]
-set right [expr {[gate_x load 16] + 0.145}]
+set right [expr {[gate_x load [expr {$load_last - 1}]] + 0.145}]
 foreach y [list $gate_vbp $gate_outp $gate_outn] {
     hwire metal1 $y $left $right
 }
 set left [expr {[sd_x load 0] - 0.145}]
-set right [expr {[sd_x load 18] + 0.145}]
+set right [expr {[sd_x load $load_nf] + 0.145}]
 foreach y [list $load_outp $load_outn] {
     hwire metal1 $y $left $right
 }
 
-# hold_b up to the top edge on met2
-vwire metal2 $hold_b_x [expr {$hold_b_y - 0.16}] $height 0.26
-
+# vbp up to the top edge on met2
 via1 $xc $gate_vbp
 vwire metal2 $xc [expr {$gate_vbp - 0.16}] $height 0.26
 

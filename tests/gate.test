@@ -160,12 +160,15 @@ test gate-ngspice-not-positive {a current from ngspice that is not positive fail
 
 # --- the recorded runs
 
+# the sizes of the cell that tests/fixtures/gate was recorded on, before make size
+set recorded_sizes {pair_length 0.25 load_length 0.35 cap_length 1 cap_n_fingers 8 cap_p_fingers 0}
+
 proc levels {} {
     ::andelay::spice::figures [::andelay::spice::slurp [fixture levels.txt]] $::andelay::gate::level_names
 }
 
 test gate-levels {the delay cell's levels and its points at tt_27c} -body {
-    set points [::andelay::gate::cell_points [levels] 1.8]
+    set points [::andelay::gate::cell_points [levels] 1.8 $recorded_sizes]
     list [llength $points] [lmap value [lrange [lindex $points 0] 0 5] {
         expr {[string is double $value] ? [format %.3f $value] : $value}
     }] [lindex $points end 0] [lindex $points end 6]
@@ -173,7 +176,7 @@ test gate-levels {the delay cell's levels and its points at tt_27c} -body {
 
 proc recorded {type {folder ""}} {
     if {$folder eq ""} { set folder [fixture $type] }
-    set points [::andelay::gate::cell_points [levels] 1.8]
+    set points [::andelay::gate::cell_points [levels] 1.8 $::recorded_sizes]
     with_coarse {
         ::andelay::gate::read_run $type tt_27c $points $folder \
             [::andelay::spice::slurp [file join $folder run.txt]]
@@ -255,8 +258,16 @@ test gate-deck-grid {the grid starts at Vgs 0 in 50 mV steps and holds Vds 25 mV
 
 test gate-keys {pending keys of the grid regions and the points} -body {
     list [::andelay::check::gate_key nfet 0.25 triode] [::andelay::check::gate_key nfet 1 point:cap_swing3] \
-        [::andelay::check::gate_key nfet 0.25 point:pair_switch]
-} -result {andelay:gate_nfet_0.25_triode andelay:gate_nfet_1_cgg_swing andelay:gate_nfet_0.25_point_pair_switch}
+        [::andelay::check::gate_key nfet 0.25 point:pair_switch] [::andelay::check::gate_key pfet 1 point:pcap_swing2]
+} -result {andelay:gate_nfet_0.25_triode andelay:gate_nfet_1_cgg_swing andelay:gate_nfet_0.25_point_pair_switch andelay:gate_pfet_1_pcap_swing}
+
+test gate-points-pfet-caps {pfet load capacitors are judged over the swing with the gate below vdd} -body {
+    set points [::andelay::gate::cell_points [levels] 1.8 \
+        {pair_length 1 load_length 0.35 cap_length 1 cap_n_fingers 0 cap_p_fingers 2}]
+    set caps [lsearch -all -inline -glob -index 0 $points pcap_swing*]
+    list [llength $caps] [lindex $caps 0 1] [format %.3f [lindex $caps 0 3]] [lindex $caps 0 6] \
+        [llength [lsearch -all -inline -glob -index 0 $points cap_swing*]]
+} -result {7 pfet 1.164 cgg 0}
 
 # --- the command refuses bad fit tables before it runs anything
 
@@ -290,7 +301,7 @@ test gate-kit-nokit {a wrong kit name fails the command} -body {
 # --- the refusal that sizing calls
 
 proc verdict_file {table name} {
-    set points [::andelay::gate::cell_points [levels] 1.8]
+    set points [::andelay::gate::cell_points [levels] 1.8 $::recorded_sizes]
     set run [recorded nfet]
     set fit [::andelay::fit::row [::andelay::fit::read_table $table] tt_27c]
     set worst [::andelay::check::gate_errors $fit 27 [dict get $run grid 0.25] [dict get $run points] $points nfet 0.25]

@@ -22,6 +22,10 @@ namespace eval ::andelay::characterise {
     variable family {0.6 1.8 0.2}
     variable frequency 1e6
 
+    # the C-V sweeps run from 0 to 2.0 V, past the 1.98 V of the pushing steps
+    variable cv_step 0.1
+    variable cv_top 2.0
+
     # mismatch sample: instances per length, kit seed and sweep step at tt 27 C
     variable samples 100
     variable seed 1
@@ -88,6 +92,8 @@ proc ::andelay::characterise::deck {type corner_name {kit sky130A}} {
     variable vds_step
     variable family
     variable frequency
+    variable cv_step
+    variable cv_top
     set corner [::andelay::spice::corner $corner_name]
     set vdd [dict get $corner vdd]
     set unit [device $type]
@@ -142,8 +148,33 @@ proc ::andelay::characterise::deck {type corner_name {kit sky130A}} {
         lappend lines "let cgl$index = $sign * imag(i(vig$index)) / $omega"
         lappend names cgl$index
     }
-    lappend lines "print [join $names]" "alter vgs dc=[dict get $bias $type vgs]" \
-        "alter vds dc=[dict get $bias $type vds]"
+    lappend lines "print [join $names]"
+
+    # C-V per finger: cgg against the gate at Vds = 0, then the drain junction against its
+    # reverse voltage with the gate at the source
+    set count_cv [points $cv_top $cv_step]
+    # each AC run is a plot of its own, so its figures are printed before the next
+    for {set step 0} {$step < $count_cv} {incr step} {
+        lappend lines "alter vgs dc=[format %.4g [expr {$step * $cv_step}]]" "ac lin 1 $frequency $frequency"
+        set names {}
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend lines "let cv${index}_$step = $sign * imag(i(vig$index)) / $omega"
+            lappend names cv${index}_$step
+        }
+        lappend lines "print [join $names]"
+    }
+    lappend lines "alter vgs dc=0" {alter @vgs[acmag]=0} {alter @vds[acmag]=1}
+    for {set step 0} {$step < $count_cv} {incr step} {
+        lappend lines "alter vds dc=[format %.4g [expr {$step * $cv_step}]]" "ac lin 1 $frequency $frequency"
+        set names {}
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend lines "let cj${index}_$step = [expr {-$sign}] * imag(i(vib$index)) / $omega"
+            lappend names cj${index}_$step
+        }
+        lappend lines "print [join $names]"
+    }
+    lappend lines {alter @vds[acmag]=0} {alter @vgs[acmag]=1} \
+        "alter vgs dc=[dict get $bias $type vgs]" "alter vds dc=[dict get $bias $type vds]"
 
     # thermal drain noise of each finger through its own 1 ohm transresistance
     for {set index 1} {$index <= $count} {incr index} {
@@ -199,6 +230,8 @@ proc ::andelay::characterise::read_run {type corner_name folder log} {
     variable vgs_step
     variable vsb_values
     variable vds_step
+    variable cv_step
+    variable cv_top
     set corner [::andelay::spice::corner $corner_name]
     set vdd [dict get $corner vdd]
     set count [llength [dict get [device $type] lengths]]
@@ -207,6 +240,9 @@ proc ::andelay::characterise::read_run {type corner_name folder log} {
     for {set index 1} {$index <= $count} {incr index} {
         lappend names vth$index gm$index ib$index cgg$index cgd$index cdb$index sid$index \
             cggop$index cgdop$index cgl$index
+        for {set step 0} {$step < [points $cv_top $cv_step]} {incr step} {
+            lappend names cv${index}_$step cj${index}_$step
+        }
     }
     set figures [::andelay::spice::figures $log $names]
 

@@ -129,6 +129,7 @@ proc ::andelay::check::gate_rows {results} {
 # the pending key of a missed region: the grid regions, and every point under one key
 proc ::andelay::check::gate_key {type length region} {
     if {[string match point:cap_swing* $region]} { set region cgg_swing }
+    if {[string match point:pcap_swing* $region]} { set region pcap_swing }
     regsub {^point:} $region {point_} region
     return andelay:gate_${type}_${length}_$region
 }

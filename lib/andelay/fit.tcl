@@ -419,6 +419,11 @@ proc ::andelay::fit::corner {type corner_name run} {
         dict set row cdb [dict get $figures cdb$index]
         set row [dict merge $row [oxide $row $celsius [dict get $::andelay::characterise::bias $type] \
             $vdd [dict get $figures cgl$index]]]
+        set steps [::andelay::characterise::points $::andelay::characterise::cv_top $::andelay::characterise::cv_step]
+        for {set step 0} {$step < $steps} {incr step} {
+            dict lappend row cv [dict get $figures cv${index}_$step]
+            dict lappend row cj [dict get $figures cj${index}_$step]
+        }
         dict set row gamma_n [expr {$noise * $noise / (4.0 * $kT * $gm)}]
         dict set row vth_spice [dict get $figures vth$index]
         dict set row gm_spice $gm
@@ -525,6 +530,45 @@ proc ::andelay::fit::table_name {type length} {
     return ${type}_L$length.csv
 }
 
+proc ::andelay::fit::cv_name {type length} {
+    return cv_${type}_L$length.csv
+}
+
+# one C-V table: a dict from corner to {step V cgg {F ...} cj {F ...}}, the first value at 0 V
+proc ::andelay::fit::read_cv {path} {
+    variable title
+    if {![file readable $path]} { fail "C-V table $path is missing" }
+    set lines [split [string trim [::andelay::spice::slurp $path]] \n]
+    if {[lindex $lines 0] ne $title} { fail "C-V table $path does not begin with the generator line" }
+    set header [split [lindex $lines 1] ,]
+    set voltages [lrange $header 2 end]
+    if {[lrange $header 0 1] ne {corner kind} || [llength $voltages] < 2} {
+        fail "C-V table $path: header must be corner,kind and the voltages"
+    }
+    foreach value $voltages {
+        if {![string is double -strict $value]} { fail "C-V table $path: voltage '$value' is no number" }
+    }
+    set step [expr {[lindex $voltages 1] - [lindex $voltages 0]}]
+    set table {}
+    foreach line [lrange $lines 2 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} { fail "C-V table $path: bad row '$line'" }
+        lassign $fields corner kind
+        if {$kind ni {cgg cj}} { fail "C-V table $path: kind '$kind' is neither cgg nor cj" }
+        foreach value [lrange $fields 2 end] {
+            if {![string is double -strict $value] || $value <= 0} {
+                fail "C-V table $path: '$value' is no capacitance in '$line'"
+            }
+        }
+        dict set table $corner step $step
+        dict set table $corner $kind [lrange $fields 2 end]
+    }
+    dict for {corner row} $table {
+        if {![dict exists $row cgg] || ![dict exists $row cj]} { fail "C-V table $path: $corner lacks a row" }
+    }
+    return $table
+}
+
 # every table into one folder; nothing is written unless every row is there
 proc ::andelay::fit::write_tables {folder fits mismatch} {
     variable columns
@@ -535,6 +579,29 @@ proc ::andelay::fit::write_tables {folder fits mismatch} {
             lappend files [table_name $type $length] $columns $rows
         }
     }
+    # C-V tables: cgg at Vds = 0 against the gate and the drain junction against its reverse
+    # voltage, one row of each per corner
+    set step $::andelay::characterise::cv_step
+    dict for {type corners} $fits {
+        foreach length [dict get [::andelay::characterise::device $type] lengths] {
+            set rows {}
+            dict for {corner lengths} $corners {
+                set row [dict get $lengths $length]
+                foreach kind {cgg cj} key {cv cj} {
+                    set cv_row [dict create corner $corner kind $kind]
+                    set index 0
+                    foreach value [dict get $row $key] {
+                        dict set cv_row [format %.4g [expr {$index * $step}]] $value
+                        incr index
+                    }
+                    lappend rows $cv_row
+                }
+            }
+            set header [dict keys [lindex $rows 0]]
+            lappend files [cv_name $type $length] $header $rows
+        }
+    }
+
     set rows {}
     dict for {type sample} $mismatch { lappend rows {*}$sample }
     lappend files mismatch.csv {type width length samples sigma_vt sigma_beta a_vt a_beta} $rows

@@ -3,6 +3,7 @@ package require andelay::spice
 package require andelay::characterise
 package require andelay::model
 package require andelay::fit
+package require andelay::netlist
 
 namespace eval ::andelay::gate {
     variable vgs_step 0.05
@@ -33,26 +34,34 @@ proc ::andelay::gate::levels_deck {corner_name {kit sky130A}} {
 
 variable ::andelay::gate::level_names {vbal vtail vbias vhigh vlow vtail_switch}
 
-# the delay cell's device points from its levels: name type length vgs vds vsb quantity
-proc ::andelay::gate::cell_points {levels vdd} {
+# the delay cell's device points from its levels and sizes: name type length vgs vds vsb quantity
+proc ::andelay::gate::cell_points {levels vdd sizes} {
     dict with levels {}
+    set pair_length [dict get $sizes pair_length]
+    set load_length [dict get $sizes load_length]
     set pair [expr {$vbal - $vtail}]
     set on [expr {$vhigh - $vtail_switch}]
     set points [list \
-        [list pair_balance nfet 0.25 $pair $pair $vtail current] \
-        [list pair_switch nfet 0.25 $on [expr {$vlow - $vtail_switch}] $vtail_switch current] \
-        [list diode_balance pfet 0.35 [expr {$vdd - $vbal}] [expr {$vdd - $vbal}] 0 current] \
-        [list diode_full pfet 0.35 [expr {$vdd - $vlow}] [expr {$vdd - $vlow}] 0 current] \
-        [list gated_balance pfet 0.35 [expr {$vdd - $vbias}] [expr {$vdd - $vbal}] 0 current] \
-        [list gated_low pfet 0.35 [expr {$vdd - $vbias}] [expr {$vdd - $vlow}] 0 current]]
+        [list pair_balance nfet $pair_length $pair $pair $vtail current] \
+        [list pair_switch nfet $pair_length $on [expr {$vlow - $vtail_switch}] $vtail_switch current] \
+        [list diode_balance pfet $load_length [expr {$vdd - $vbal}] [expr {$vdd - $vbal}] 0 current] \
+        [list diode_full pfet $load_length [expr {$vdd - $vlow}] [expr {$vdd - $vlow}] 0 current] \
+        [list gated_balance pfet $load_length [expr {$vdd - $vbias}] [expr {$vdd - $vbal}] 0 current] \
+        [list gated_low pfet $load_length [expr {$vdd - $vbias}] [expr {$vdd - $vlow}] 0 current]]
     # the gated load near the high level is in triode; a static switch leaves it at no current,
     # so it is taken at the grid's 25 mV
-    lappend points [list gated_high pfet 0.35 [expr {$vdd - $vbias}] [expr {max($vdd - $vhigh, 0.025)}] 0 current]
-    # the load capacitor's gate over the swing, source and drain on vss
+    lappend points [list gated_high pfet $load_length [expr {$vdd - $vbias}] [expr {max($vdd - $vhigh, 0.025)}] 0 current]
+
+    # the load capacitors' gates over the swing, the channel on vss (nfet) or vdd (pfet)
     set steps 6
     for {set index 0} {$index <= $steps} {incr index} {
         set gate [expr {$vlow + ($vhigh - $vlow) * $index / double($steps)}]
-        lappend points [list cap_swing$index nfet 1 $gate 0 0 cgg]
+        if {[dict get $sizes cap_n_fingers] > 0} {
+            lappend points [list cap_swing$index nfet [dict get $sizes cap_length] $gate 0 0 cgg]
+        }
+        if {[dict get $sizes cap_p_fingers] > 0} {
+            lappend points [list pcap_swing$index pfet [dict get $sizes cap_length] [expr {$vdd - $gate}] 0 0 cgg]
+        }
     }
     return $points
 }
@@ -204,10 +213,11 @@ proc ::andelay::gate::run {corners types folder {kit sky130A}} {
     foreach corner $corners {
         lappend jobs [levels_deck $corner $kit] [file join $folder levels_$corner]
     }
+    set sizes [::andelay::netlist::read_sizes [file join $::andelay::spice::root data size ring4.csv]]
     set points {}
     foreach corner $corners log [::andelay::spice::pool $jobs] {
         set levels [::andelay::spice::figures $log $level_names]
-        dict set points $corner [cell_points $levels [dict get [::andelay::spice::corner $corner] vdd]]
+        dict set points $corner [cell_points $levels [dict get [::andelay::spice::corner $corner] vdd] $sizes]
     }
 
     set jobs {}

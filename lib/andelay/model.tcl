@@ -19,28 +19,27 @@ proc ::andelay::model::softplus {x} {
 # threshold with body effect and drain-induced lowering; vsb is the magnitude of the
 # source-bulk reverse bias, vt0 the threshold at Vds = 0
 proc ::andelay::model::threshold {parameters vsb {vds 0.0}} {
-    dict with parameters {
-        return [expr {$vt0 + $gamma * (sqrt($phi2 + $vsb) - sqrt($phi2)) - $eta * $vds}]
-    }
+    set phi2 [dict get $parameters phi2]
+    return [expr {[dict get $parameters vt0] + [dict get $parameters gamma] * (sqrt($phi2 + $vsb) - sqrt($phi2))
+        - [dict get $parameters eta] * $vds}]
 }
 
 # triode factor: the pinch-off voltage is the overdrive over it. The fitted m holds at Vsb = 0 and
 # follows the body factor 1 + gamma / (2 sqrt(2phiF + Vsb)) from there; without m, or with
 # `physical` set, the body factor itself is returned
 proc ::andelay::model::body_factor {parameters vsb {physical 0}} {
-    dict with parameters {
-        set factor [expr {1.0 + $gamma / (2.0 * sqrt($phi2 + $vsb))}]
-        if {$physical || ![info exists m]} { return $factor }
-        return [expr {$m * $factor / (1.0 + $gamma / (2.0 * sqrt($phi2)))}]
-    }
+    set gamma [dict get $parameters gamma]
+    set phi2 [dict get $parameters phi2]
+    set factor [expr {1.0 + $gamma / (2.0 * sqrt($phi2 + $vsb))}]
+    if {$physical || ![dict exists $parameters m]} { return $factor }
+    return [expr {[dict get $parameters m] * $factor / (1.0 + $gamma / (2.0 * sqrt($phi2)))}]
 }
 
 # the subthreshold slope factor at a source-bulk bias: n - 1 is the depletion over the oxide
 # capacitance, which falls as 1 / sqrt(2phiF + Vsb); the fitted n holds at Vsb = 0
 proc ::andelay::model::slope {parameters vsb} {
-    dict with parameters {
-        return [expr {1.0 + ($n - 1.0) * sqrt($phi2 / ($phi2 + $vsb))}]
-    }
+    set phi2 [dict get $parameters phi2]
+    return [expr {1.0 + ([dict get $parameters n] - 1.0) * sqrt($phi2 / ($phi2 + $vsb))}]
 }
 
 # the overdrive as the channel sees it: 2 n kT/q ln(1 + exp(Vov / (2 n kT/q))), which is Vov in
@@ -56,14 +55,14 @@ proc ::andelay::model::effective_overdrive {parameters celsius overdrive} {
 # 1 - exp(-Vds / (kT/q))
 proc ::andelay::model::overdrives {parameters celsius vgs vds vsb} {
     set n [slope $parameters $vsb]
-    dict set parameters n $n
     set overdrive [expr {$vgs - [threshold $parameters $vsb $vds]}]
     set scale [expr {2.0 * $n * [::andelay::noise::thermal_voltage $celsius]}]
     set weak [expr {1.0 / (1.0 + exp(min($overdrive / $scale, 500.0)))}]
     set factor [body_factor $parameters $vsb]
     set factor [expr {$factor + ($n - $factor) * $weak}]
-    return [list [effective_overdrive $parameters $celsius $overdrive] \
-        [effective_overdrive $parameters $celsius [expr {$overdrive - $factor * $vds}]] $weak $n]
+    set forward [expr {$scale * [softplus [expr {$overdrive / $scale}]]}]
+    set reverse [expr {$scale * [softplus [expr {($overdrive - $factor * $vds) / $scale}]]}]
+    return [list $forward $reverse $weak $n]
 }
 
 # drain current magnitude of one finger; voltages are magnitudes for either type. Forward minus
@@ -71,10 +70,8 @@ proc ::andelay::model::overdrives {parameters celsius vgs vds vsb} {
 # one expression that is smooth everywhere
 proc ::andelay::model::drain_current {parameters celsius vgs vds vsb} {
     lassign [overdrives $parameters $celsius $vgs $vds $vsb] forward reverse
-    dict with parameters {
-        return [expr {0.5 * $beta * (1.0 + $lambda * $vds) * ($forward * $forward - $reverse * $reverse)
-            / (1.0 + $theta * $forward)}]
-    }
+    return [expr {0.5 * [dict get $parameters beta] * (1.0 + [dict get $parameters lambda] * $vds)
+        * ($forward * $forward - $reverse * $reverse) / (1.0 + [dict get $parameters theta] * $forward)}]
 }
 
 # where a bias point lies: weak below 2 n kT/q of overdrive, triode below pinch-off, else saturation
@@ -104,10 +101,34 @@ proc ::andelay::model::meyer {parameters celsius vgs vds vsb} {
 # gate and gate-drain capacitance of one finger from the oxide (cox) and overlap (cov) columns
 proc ::andelay::model::capacitances {parameters celsius vgs vds vsb} {
     lassign [meyer $parameters $celsius $vgs $vds $vsb] source drain bulk
-    dict with parameters {
-        return [dict create cgg [expr {$cox * ($source + $drain + $bulk) + 2.0 * $cov}] \
-            cgd [expr {$cox * $drain + $cov}]]
+    set cox [dict get $parameters cox]
+    set cov [dict get $parameters cov]
+    return [dict create cgg [expr {$cox * ($source + $drain + $bulk) + 2.0 * $cov}] cgd [expr {$cox * $drain + $cov}]]
+}
+
+# a capacitance from a C-V row taken in equal steps from 0 V, interpolated linearly; the charge
+# between two voltages is its integral, and the large-signal value over a swing is charge over swing
+proc ::andelay::model::cv_at {values step voltage} {
+    set last [expr {[llength $values] - 1}]
+    set position [expr {$voltage / $step}]
+    if {$position < -1e-9 || $position > $last + 1e-9} {
+        return -code error -errorcode {ANDELAY MODEL} \
+            [format "%.3f V lies outside the C-V table (0 to %.3f V)" $voltage [expr {$last * $step}]]
     }
+    set index [expr {min(int(floor($position)), $last - 1)}]
+    set fraction [expr {$position - $index}]
+    return [expr {[lindex $values $index] * (1.0 - $fraction) + [lindex $values $index+1] * $fraction}]
+}
+
+proc ::andelay::model::cv_average {values step low high} {
+    if {abs($high - $low) < 1e-9} { return [cv_at $values $step $low] }
+    set count 40
+    set sum 0.0
+    for {set index 0} {$index < $count} {incr index} {
+        set voltage [expr {$low + ($high - $low) * ($index + 0.5) / $count}]
+        set sum [expr {$sum + [cv_at $values $step $voltage]}]
+    }
+    return [expr {$sum / $count}]
 }
 
 # small-signal conductances by central differences; the model is continuous in every region

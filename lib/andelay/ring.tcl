@@ -1,15 +1,17 @@
 package require Tcl 8.6
 package require andelay::spice
+package require andelay::netlist
 
 namespace eval ::andelay::ring {
     variable root $::andelay::spice::root
-    variable fingers {pair 4 diode 4 gated 4}
 }
 
 # small-signal stage gain at the balanced point from the device conductances of one .op
 proc ::andelay::ring::stage_gain_op {corner_name folder} {
     variable root
-    variable fingers
+    set sizes [::andelay::netlist::read_sizes [file join $root data size ring4.csv]]
+    set fingers [dict create pair [dict get $sizes pair_fingers] diode [dict get $sizes load_fingers] \
+        gated [dict get $sizes load_fingers]]
     set corner [::andelay::spice::corner $corner_name]
     set deck [::andelay::spice::compose [file join $root benches stage.sp] $corner \
         [list [file join $root netlist delay_cell.spice]]]
@@ -42,11 +44,12 @@ proc ::andelay::ring::stage_gain_op {corner_name folder} {
     return [dict merge $op [dict create gain $gain]]
 }
 
-# a trial bench on the delay_cell schematic at one corner, with its .param defaults replaced
+# a trial bench at one corner, with its .param defaults replaced. The trials ran on the cell as it
+# was hand-sized before make size, which benches/trial_cell.spice keeps
 proc ::andelay::ring::trial_deck {bench corner settings} {
     variable root
     set deck [::andelay::spice::compose [file join $root benches $bench.sp] \
-        [::andelay::spice::corner $corner] [list [file join $root netlist delay_cell.spice]]]
+        [::andelay::spice::corner $corner] [list [file join $root benches trial_cell.spice]]]
     dict for {name value} $settings {
         set deck [::andelay::spice::set_param $deck $name $value]
     }
@@ -91,6 +94,57 @@ proc ::andelay::ring::trials {list folder} {
         lappend results [list $name $status $text]
     }
     return $results
+}
+
+# the written ring4 with the datasheet load at one corner and control current
+proc ::andelay::ring::point_deck {corner_name ictl} {
+    variable root
+    set includes [lmap name {delay_cell tail_mirror bias_cell ring4} {file join $root netlist $name.spice}]
+    set deck [::andelay::spice::compose [file join $root benches ring4_point.sp] \
+        [::andelay::spice::corner $corner_name] $includes]
+    return [::andelay::spice::set_param $deck ictl [format %.6gu [expr {$ictl * 1e6}]]]
+}
+
+variable ::andelay::ring::point_figures {f_mhz core_ma vx tail_min swing_pp}
+
+# the predictions that make size wrote: a dict from corner to its row
+proc ::andelay::ring::read_predictions {path} {
+    if {![file readable $path]} { ::andelay::spice::fail "predictions $path are missing" }
+    set lines [split [string trim [::andelay::spice::slurp $path]] \n]
+    set header [split [lindex $lines 1] ,]
+    foreach name {corner ictl_100 current vx tail} {
+        if {$name ni $header} { ::andelay::spice::fail "predictions $path have no column $name" }
+    }
+    set table {}
+    foreach line [lrange $lines 2 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} { ::andelay::spice::fail "predictions $path: bad row '$line'" }
+        set row {}
+        foreach name $header value $fields {
+            if {$name ne "corner" && ![string is double -strict $value]} {
+                ::andelay::spice::fail "predictions $path: $name is no number in '$line'"
+            }
+            dict set row $name $value
+        }
+        dict set table [dict get $row corner] $row
+    }
+    return $table
+}
+
+# prediction against simulation at one corner: rows {figure predicted simulated error limit verdict},
+# the error being simulated over predicted less one; frequency and current are judged
+proc ::andelay::ring::point_rows {prediction figures {limit 0.15}} {
+    set rows {}
+    foreach {name predicted simulated judged} [list \
+        frequency 100e6 [expr {[dict get $figures f_mhz] * 1e6}] 1 \
+        current [dict get $prediction current] [expr {[dict get $figures core_ma] * 1e-3}] 1 \
+        crossing [dict get $prediction vx] [dict get $figures vx] 0 \
+        tail [dict get $prediction tail] [dict get $figures tail_min] 0] {
+        set error [expr {$simulated / $predicted - 1.0}]
+        set verdict [expr {!$judged ? "shown" : (abs($error) <= $limit ? "pass" : "MISS")}]
+        lappend rows [list $name $predicted $simulated $error [expr {$judged ? $limit : ""}] $verdict]
+    }
+    return $rows
 }
 
 package provide andelay::ring 0.1

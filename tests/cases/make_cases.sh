@@ -19,3 +19,9 @@ sed -n '2,$p' $source >$out/fit_no_title.csv
 sed '/^sid3 =/,$d' tests/fixtures/characterise/nfet/run.txt >$out/characterise_log_truncated.txt
 # the tt_27c row with beta (the fifth field) doubled, for the gate's refusal
 awk -F, 'BEGIN{OFS=","} $1 == "tt_27c" {$5 = 2 * $5} {print}' $source >$out/gate_fit_patched.csv
+# the first row of a C-V table with a number turned into text
+cv=data/fits/cv_nfet_L1.csv
+{ sed -n 1,2p $cv; sed -n 3p $cv | sed 's/,1\.[0-9]*e-14,/,1.6x,/'; sed -n '4,$p' $cv; } >$out/cv_garbled.csv
+# the predictions with the second row's iss turned into text
+prediction=data/size/prediction.csv
+{ sed -n 1,2p $prediction; sed -n 3p $prediction | awk -F, 'BEGIN{OFS=","} {$3 = "n/a"; print}'; sed -n '4,$p' $prediction; } >$out/prediction_garbled.csv

@@ -1,0 +1,336 @@
+package require Tcl 8.6
+package require andelay::equations
+package require andelay::check
+package require andelay::netlist
+
+namespace eval ::andelay::size {
+    # the sizing limits at every corner, with the datasheet load on outp and outn
+    variable limits {
+        f_low 80e6
+        f_high 120e6
+        margin 0.1
+        pushing 5.0
+        jitter 4e-12
+        jitter_aim 2.1e-12
+        current 0.8e-3
+        area 10000.0
+    }
+
+    # the ten signed corners; the core current counts at tt only
+    variable corners {tt_0c tt_85c ss_0c ss_85c ff_0c ff_85c fs_0c fs_85c sf_0c sf_85c}
+    variable current_corners {tt_0c tt_85c}
+
+    # the search looks at the corners that bind first, then checks the winner at all ten
+    variable screen {ss_0c tt_0c ff_85c}
+
+    # the datasheet range reaches 5 % past the widest corner on each side
+    variable range_margin 0.05
+
+    # the search begins at the best of these
+    variable starts {
+        {pair_length 2 pair_fingers 8 load_length 0.35 load_fingers 8 cap_length 1
+            cap_n_fingers 0 cap_p_fingers 0 tail_length 2 tail_fingers 80 reference_fingers 80}
+        {pair_length 1 pair_fingers 8 load_length 0.35 load_fingers 8 cap_length 1
+            cap_n_fingers 2 cap_p_fingers 0 tail_length 2 tail_fingers 64 reference_fingers 64}
+        {pair_length 1 pair_fingers 4 load_length 0.35 load_fingers 6 cap_length 1
+            cap_n_fingers 0 cap_p_fingers 0 tail_length 2 tail_fingers 96 reference_fingers 64}
+        {pair_length 0.5 pair_fingers 8 load_length 0.35 load_fingers 6 cap_length 1
+            cap_n_fingers 2 cap_p_fingers 0 tail_length 2 tail_fingers 64 reference_fingers 64}
+    }
+
+    # the values the search may give each size: characterised lengths and whole fingers. The pair
+    # is drawn in two-finger units, in ABBA order, so an even number of units keeps its centroid
+    variable choices {
+        pair_length {0.5 1 2}
+        pair_fingers {4 8 12 16 20}
+        load_fingers {4 6 8}
+        cap_n_fingers {0 1 2 3 4 6}
+        cap_p_fingers {0 2 4 8}
+        tail_length {1 2}
+        tail_fingers {48 64 80 96 128}
+        reference_fingers {16 32 48 64 96}
+    }
+    variable passes 3
+}
+
+proc ::andelay::size::fail {message} {
+    return -code error -errorcode {ANDELAY SIZE} $message
+}
+
+# silicon area estimate of the ring in um^2: each finger's gate and its share of source and drain
+# with spacing, doubled for wiring and wells, and the guard ring
+proc ::andelay::size::area {design} {
+    dict with design {}
+    set stages $::andelay::equations::stages
+    set finger [list apply {{width length count} {expr {$count * ($width + 0.6) * ($length + 0.85)}}}]
+    set cell [expr {[{*}$finger 2 $pair_length [expr {2 * $pair_fingers + 2}]]
+        + [{*}$finger 3 $load_length [expr {4 * $load_fingers + 4}]]
+        + [{*}$finger 2 $cap_length [expr {2 * $cap_n_fingers}]]
+        + [{*}$finger 3 $cap_length [expr {2 * $cap_p_fingers}]]
+        + [{*}$finger 2 1 2]}]
+    set mirror [{*}$finger 2 $tail_length [expr {$stages * $tail_fingers + $reference_fingers
+        + $tail_fingers / 2 + 4}]]
+    set replica [{*}$finger 3 $load_length $load_fingers]
+    set core [expr {2.0 * ($stages * $cell + $mirror + $replica)}]
+    # a guard ring 2 um wide round a square core
+    return [expr {$core + 4.0 * 2.0 * sqrt($core)}]
+}
+
+# the model regions of every device the equations use, at one corner and control current:
+# {type length region ...}
+proc ::andelay::size::regions {context design point} {
+    dict with design {}
+    dict with point {}
+    set celsius [dict get $context celsius]
+    set row [list apply {{context type length} {::andelay::equations::row $context $type $length}} $context]
+    set drop [expr {$vdd - $vx}]
+    set pair [expr {$vx - $tail}]
+    return [list \
+        nfet $pair_length [::andelay::model::region [{*}$row nfet $pair_length] $celsius $pair $pair $tail] \
+        pfet $load_length [::andelay::model::region [{*}$row pfet $load_length] $celsius $drop $drop 0] \
+        pfet $load_length [::andelay::model::region [{*}$row pfet $load_length] $celsius $swing $drop 0] \
+        pfet $load_length [::andelay::model::region [{*}$row pfet $load_length] $celsius $swing $swing 0] \
+        nfet $tail_length [::andelay::model::region [{*}$row nfet $tail_length] $celsius $vgs_ref $tail 0] \
+        nfet $tail_length [::andelay::model::region [{*}$row nfet $tail_length] $celsius $vgs_ref $vgs_ref 0]]
+}
+
+# every region asked of the gate; the first refusal is returned as an error
+proc ::andelay::size::ask_gate {verdicts corner regions} {
+    foreach {type length region} $regions {
+        ::andelay::check::gate_query $verdicts $type $length $corner $region
+    }
+}
+
+# the figures of a design at a list of corners: a dict from corner to the figures at 100 MHz
+proc ::andelay::size::evaluate {fits design corners verdicts} {
+    set result {}
+    foreach corner $corners {
+        set figures [::andelay::equations::corner_figures $fits $corner $design 100e6]
+        set context [::andelay::equations::context $fits $corner 1.8]
+        set regions [regions $context $design [dict get $figures point]]
+        ask_gate $verdicts $corner $regions
+        dict set figures regions $regions
+        dict set result $corner $figures
+    }
+    return $result
+}
+
+# how far a design is from its limits: the worst over the corners of pushing, jitter and the
+# tail margin, each against its limit, so that the search trades them evenly, and a twentieth of
+# their mean, so that a figure that does not bind still improves; the current at tt and the area
+# are hard bounds that add their excess
+proc ::andelay::size::score {design evaluation} {
+    variable limits
+    variable current_corners
+    set worst 0.0
+    set sum 0.0
+    set count 0
+    set penalty 0.0
+    dict for {corner figures} $evaluation {
+        set margin [dict get $figures margin_1v62]
+        set headroom [expr {$margin > 0 ? [dict get $limits margin] / $margin : 100.0 - $margin}]
+        set ratios [list [expr {abs([dict get $figures pushing]) / [dict get $limits pushing]}] \
+            [expr {[dict get $figures jitter sigma] / [dict get $limits jitter]}] $headroom]
+        set worst [expr {max($worst, [::tcl::mathfunc::max {*}$ratios])}]
+        set sum [expr {$sum + [::tcl::mathfunc::max {*}$ratios] + [::tcl::mathop::+ {*}$ratios]}]
+        incr count 4
+        if {$corner in $current_corners} {
+            set over [expr {[dict get $figures point current] / [dict get $limits current] - 1.0}]
+            if {$over > 0} { set penalty [expr {$penalty + 100.0 * $over}] }
+        }
+    }
+    set over [expr {[area $design] / [dict get $limits area] - 1.0}]
+    if {$over > 0} { set penalty [expr {$penalty + 100.0 * $over}] }
+    return [expr {$worst + 0.05 * $sum / $count + $penalty}]
+}
+
+# a design that can't be evaluated or that the gate refuses scores infinitely
+proc ::andelay::size::try {fits design corners verdicts} {
+    if {[dict get $design tail_fingers] % 2} { return [list Inf {} "odd tail fingers"] }
+    # the control current stays at or below Iss, so the mirror ratio is at least 1
+    if {[dict get $design reference_fingers] > [dict get $design tail_fingers]} {
+        return [list Inf {} "more reference than tail fingers"]
+    }
+    if {[catch {evaluate $fits $design $corners $verdicts} evaluation]} {
+        return [list Inf {} $evaluation]
+    }
+    return [list [score $design $evaluation] $evaluation ""]
+}
+
+# the gate at the corners that the screen leaves out, at the control current for 100 MHz
+proc ::andelay::size::gate_elsewhere {fits design verdicts} {
+    variable corners
+    variable screen
+    foreach corner $corners {
+        if {$corner in $screen} continue
+        set context [::andelay::equations::context $fits $corner 1.8]
+        set ictl [::andelay::equations::control_for $context $design 100e6]
+        set point [::andelay::equations::point $context $design $ictl]
+        ask_gate $verdicts $corner [regions $context $design $point]
+    }
+}
+
+# coordinate search from the best start design over the screening corners: each size in turn takes
+# the value that scores best, for a set number of passes
+proc ::andelay::size::search {fits verdicts} {
+    variable starts
+    variable choices
+    variable screen
+    variable passes
+    set best Inf
+    set reasons {}
+    set count 0
+    foreach start $starts {
+        lassign [try $fits $start $screen $verdicts] score - reason
+        incr count
+        if {$score < Inf && [catch {gate_elsewhere $fits $start $verdicts} reason]} { set score Inf }
+        if {$score < $best} {
+            set best $score
+            set design $start
+        } elseif {$score == Inf} {
+            lappend reasons $reason
+        }
+    }
+    if {$best == Inf} { fail "every start design fails: [join $reasons {; }]" }
+    for {set pass 0} {$pass < $passes} {incr pass} {
+        dict for {name values} $choices {
+            foreach value $values {
+                if {$value == [dict get $design $name]} continue
+                set trial [dict replace $design $name $value]
+                lassign [try $fits $trial $screen $verdicts] score
+                incr count
+                if {$score < $best && ![catch {gate_elsewhere $fits $trial $verdicts}]} {
+                    set best $score
+                    set design $trial
+                }
+            }
+        }
+    }
+    return [list $design $best $count]
+}
+
+# the datasheet control range: 5 % below the least current for 80 MHz and above the greatest
+# for 120 MHz over the corners
+proc ::andelay::size::control_range {fits design} {
+    variable corners
+    variable limits
+    variable range_margin
+    set low Inf
+    set high 0.0
+    foreach corner $corners {
+        set context [::andelay::equations::context $fits $corner 1.8]
+        set low [expr {min($low, [::andelay::equations::control_for $context $design [dict get $limits f_low]])}]
+        set high [expr {max($high, [::andelay::equations::control_for $context $design [dict get $limits f_high]])}]
+    }
+    return [list [expr {floor($low * (1.0 - $range_margin) * 1e7) / 1e7}] \
+        [expr {ceil($high * (1.0 + $range_margin) * 1e7) / 1e7}]]
+}
+
+# frequency at both ends of the range, and the tail margin at the top, per corner
+proc ::andelay::size::range_ends {fits design low high corners} {
+    set ends {}
+    foreach corner $corners {
+        set context [::andelay::equations::context $fits $corner 1.8]
+        set bottom [::andelay::equations::point $context $design $low]
+        set top [::andelay::equations::point $context $design $high]
+        dict set ends $corner [dict create f_min [dict get $bottom f] f_max [dict get $top f] \
+            margin_top [dict get $top margin]]
+    }
+    return $ends
+}
+
+# one row per corner and figure against its limit: {corner figure value limit sense margin verdict}
+proc ::andelay::size::table {design evaluation ends} {
+    variable limits
+    variable current_corners
+    set rows {}
+    dict for {corner figures} $evaluation {
+        set end [dict get $ends $corner]
+        set checks [list \
+            f_min [dict get $end f_min] [dict get $limits f_low] max \
+            f_max [dict get $end f_max] [dict get $limits f_high] min \
+            margin_top [dict get $end margin_top] 0.0 min \
+            margin_1v62 [dict get $figures margin_1v62] [dict get $limits margin] min \
+            pushing [expr {abs([dict get $figures pushing])}] [dict get $limits pushing] max \
+            jitter [dict get $figures jitter sigma] [dict get $limits jitter] max]
+        if {$corner in $current_corners} {
+            lappend checks current [dict get $figures point current] [dict get $limits current] max
+        }
+        foreach {figure value limit sense} $checks {
+            lappend rows [verdict $corner $figure $value $limit $sense]
+        }
+    }
+    lappend rows [verdict all area [area $design] [dict get $limits area] max]
+    set misses [lsearch -all -inline -index 6 $rows MISS]
+    set passes [lsearch -all -inline -index 6 $rows pass]
+    return [concat $misses $passes]
+}
+
+# margin is signed so that a positive margin passes, whichever side the limit binds
+proc ::andelay::size::verdict {corner figure value limit sense} {
+    switch -- $sense {
+        max { set margin [expr {$limit - $value}] }
+        min { set margin [expr {$value - $limit}] }
+        default { fail "no sense '$sense'" }
+    }
+    return [list $corner $figure $value $limit $sense $margin [expr {$margin >= 0 ? "pass" : "MISS"}]]
+}
+
+# the worst row of one figure over the corners: least margin; the first wins a tie
+proc ::andelay::size::worst {rows figure} {
+    set found {}
+    foreach row $rows {
+        if {[lindex $row 1] ne $figure} continue
+        if {$found eq "" || [lindex $row 5] < [lindex $found 5]} { set found $row }
+    }
+    if {$found eq ""} { fail "no row of $figure" }
+    return $found
+}
+
+# the printed table: a row per corner and figure, misses first
+proc ::andelay::size::format_table {rows} {
+    set scale {f_min {1e-6 MHz} f_max {1e-6 MHz} margin_top {1 V} margin_1v62 {1 V} pushing {1 %/V}
+        jitter {1e12 ps} current {1e3 mA} area {1 um^2}}
+    set lines [list [format "%-5s %-7s %-12s %10s %10s %10s %s" verdict corner figure value limit margin unit]]
+    foreach row $rows {
+        lassign $row corner figure value limit sense margin verdict
+        lassign [dict get $scale $figure] factor unit
+        lappend lines [format "%-5s %-7s %-12s %10.4g %10.4g %+10.3g %s (%s)" $verdict $corner $figure \
+            [expr {$value * $factor}] [expr {$limit * $factor}] [expr {$margin * $factor}] $unit \
+            [expr {$sense eq "max" ? "at most" : "at least"}]]
+    }
+    return [join $lines \n]
+}
+
+# the sizes table, the predictions per corner and the netlists: {relative-path text}
+proc ::andelay::size::views {design evaluation typical low high ends} {
+    set title "# generated by bin/andelay size (make size) from the committed fits"
+    set lines [list $title name,value,unit]
+    set units {pair_length um load_length um cap_length um tail_length um}
+    dict for {name value} $design {
+        lappend lines [join [list $name $value [expr {[dict exists $units $name] ? [dict get $units $name] : ""}]] ,]
+    }
+    lappend lines "replica_tail_fingers,[expr {[dict get $design tail_fingers] / 2}]," \
+        "replica_load_fingers,[dict get $design load_fingers]," \
+        [format "ictl_min,%.4g,A" $low] [format "ictl_max,%.4g,A" $high]
+    set sizes [join $lines \n]
+
+    set columns {corner ictl_100 iss vbp vx tail vdsat margin margin_1v62 load f_min f_max current pushing jitter pn1m_db}
+    set lines [list $title [join $columns ,]]
+    dict for {corner figures} [dict merge $evaluation $typical] {
+        set point [dict get $figures point]
+        set values [list $corner [dict get $figures ictl]]
+        foreach name {iss vbp vx tail vdsat margin} { lappend values [dict get $point $name] }
+        lappend values [dict get $figures margin_1v62] [dict get $point load] \
+            [dict get $ends $corner f_min] [dict get $ends $corner f_max] [dict get $point current] \
+            [dict get $figures pushing] [dict get $figures jitter sigma] [dict get $figures jitter pn1m_db]
+        lappend lines [join [lmap value $values {expr {[string is double -strict $value] ? [format %.5g $value] : $value}}] ,]
+    }
+    set predictions [join $lines \n]
+    set iss [dict get $typical tt_27c point iss]
+    return [list data/size/ring4.csv $sizes data/size/prediction.csv $predictions {*}[::andelay::netlist::views $design] \
+        benches/stage.sp [::andelay::netlist::stage_bench $design $iss] \
+        benches/gate_points.sp [::andelay::netlist::gate_points_bench $design $iss]]
+}
+
+package provide andelay::size 0.1

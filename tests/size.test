@@ -1,0 +1,275 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend ::auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require andelay::size
+package require andelay::ring
+
+set here [file dirname [file normalize [info script]]]
+set root [file join $here ..]
+proc case {name} { file join $::here cases $name }
+proc fixture {name} { file join $::here fixtures $name }
+set scratch [file join [temporaryDirectory] andelay-size-[pid]]
+file mkdir $scratch
+
+set fits [::andelay::equations::load_fits [file join $root data fits]]
+set design [::andelay::netlist::read_sizes [file join $root data size ring4.csv]]
+set context [::andelay::equations::context $fits tt_27c 1.8]
+set ictl 50e-6
+set point [::andelay::equations::point $context $design $ictl]
+
+proc relative {a b} { expr {abs($a - $b) / abs($b)} }
+
+# --- each equation against a hand calculation at tt 27 C
+
+test size-reference {the reference fingers carry the control current at vgs_ref} -body {
+    set current [::andelay::equations::current $context nfet [dict get $design tail_length] \
+        [dict get $design reference_fingers] [dict get $point vgs_ref] [dict get $point vgs_ref] 0]
+    expr {[relative $current $ictl] < 1e-4}
+} -result 1
+
+test size-replica {the replica load carries the replica tail at Vsw, and vbp is VDD - Vsw} -body {
+    dict with point {}
+    set load [::andelay::equations::current $context pfet [dict get $design load_length] \
+        [dict get $design load_fingers] $swing $swing 0]
+    list [expr {[relative $load $replica] < 1e-4}] [expr {abs($vbp - (1.8 - $swing)) < 1e-9}]
+} -result {1 1}
+
+test size-crossing {the crossing lies 0.59 Vsw below VDD, and the pair carries Iss/2 there} -body {
+    dict with point {}
+    set pair [::andelay::equations::current $context nfet [dict get $design pair_length] \
+        [dict get $design pair_fingers] [expr {$vx - $tail}] [expr {$vx - $tail}] $tail]
+    list [expr {abs($vx - (1.8 - 0.590 * $swing)) < 1e-9}] [expr {[relative $pair [expr {$iss / 2}]] < 1e-3}]
+} -result {1 1}
+
+test size-frequency-hand {f = 1 / (2 (3 t_d + t_d with 20 fF)), t_d = k C_L Vsw / Iss} -body {
+    dict with point {}
+    set delay [expr {0.627 * $load * $swing / $iss}]
+    set last [expr {0.627 * ($load + 20e-15) * $swing / $iss}]
+    expr {[relative $f [expr {1.0 / (2 * (3 * $delay + $last))}]] < 1e-9}
+} -result 1
+
+test size-current-hand {core current is four tails, the replica and the control current once} -body {
+    dict with point {}
+    expr {[relative $current [expr {4 * $iss + $replica + $ictl}]] < 1e-9}
+} -result 1
+
+test size-capacitance-parts {C_L is the sum of its parts, each positive, the wiring 3 fF} -body {
+    lassign [::andelay::equations::load_capacitance $context $design $point] total parts
+    set sum 0.0
+    dict for {name value} $parts { set sum [expr {$sum + $value}] }
+    list [expr {[relative $total $sum] < 1e-12}] [dict get $parts wiring] \
+        [expr {[::tcl::mathfunc::min {*}[lmap {name value} $parts {expr {$name in {cap_n cap_p} ? 1 : $value}}]] > 0}]
+} -result {1 3e-15 1}
+
+# the node noise of one transition by hand: sqrt(4 kT (gn gm_pair + gp (gm_d + gm_g)) t_d / 2) / C_L,
+# over sqrt(2) times the slope pi f Vsw
+test size-jitter-hand {the per-transition sigma of the node noise by hand} -body {
+    set jitter [::andelay::equations::jitter $context $design $point]
+    dict with point {}
+    set kT [expr {1.380649e-23 * 300.15}]
+    set gn [dict get [::andelay::equations::row $context nfet [dict get $design pair_length]] gamma_n]
+    set gp [dict get [::andelay::equations::row $context pfet [dict get $design load_length]] gamma_n]
+    set noise [expr {4 * $kT * ($gn * [dict get $jitter gm_pair] + $gp * ([dict get $jitter gm_diode] + [dict get $jitter gm_gated]))}]
+    set hand [expr {sqrt($noise * $delay / 2) / $load / (sqrt(2) * 3.14159265 * $f * $swing)}]
+    expr {[relative [dict get $jitter transition] $hand] < 1e-6}
+} -result 1
+
+test size-phase-noise {-L(1 MHz) = -10 log10(f^3 sigma^2 / (1 MHz)^2)} -body {
+    set jitter [::andelay::equations::jitter $context $design $point]
+    set f [dict get $point f]
+    set hand [expr {-10 * log10($f ** 3 * [dict get $jitter sigma] ** 2 / 1e12)}]
+    expr {abs([dict get $jitter pn1m_db] - $hand) < 1e-9}
+} -result 1
+
+test size-spread-hand {the reference's share of the spread by Pelgrom, a single device at 1/sqrt(2) of the pair sigma} -body {
+    set mismatch [::andelay::equations::read_mismatch [file join $root data fits mismatch.csv]]
+    set spread [::andelay::equations::spread $context $design $point $mismatch]
+    dict with point {}
+    set length [dict get $design tail_length]
+    set gm [::andelay::equations::gm $context nfet $length 1 $vgs_ref $tail 0]
+    set id [::andelay::equations::current $context nfet $length 1 $vgs_ref $tail 0]
+    set hand [expr {sqrt(($gm / $id * [dict get $mismatch nfet a_vt]) ** 2 + [dict get $mismatch nfet a_beta] ** 2)
+        / sqrt(2.0 * 2 * $length * [dict get $design reference_fingers])}]
+    list [expr {[relative [dict get $spread reference] $hand] < 1e-9}] \
+        [expr {[dict get $spread sigma_f_over_f] > [dict get $spread reference]}]
+} -result {1 1}
+
+test size-mismatch-garbled {a mismatch table with a bad header fails} -body {
+    ::andelay::equations::read_mismatch [case fit_no_title.csv]
+} -returnCodes error -match glob -result {mismatch table *: header is *}
+
+test size-control-for {the control current found gives 100 MHz within 0.01 %} -body {
+    set found [::andelay::equations::control_for $context $design 100e6]
+    expr {[relative [dict get [::andelay::equations::point $context $design $found] f] 100e6] < 1e-4}
+} -result 1
+
+test size-pushing-hand {pushing is the largest neighbouring step per volt over f at 1.8 V} -body {
+    lassign [::andelay::equations::pushing $fits tt_27c $design $ictl] push frequencies
+    set worst 0.0
+    foreach a [lrange $frequencies 0 end-1] b [lrange $frequencies 1 end] {
+        set step [expr {($b - $a) / 0.09 / [lindex $frequencies 2] * 100}]
+        if {abs($step) > abs($worst)} { set worst $step }
+    }
+    expr {abs($push - $worst) < 1e-9}
+} -result 1
+
+# --- the constants chosen once at tt 27 C follow from their recorded run
+
+proc last_figure {text name} {
+    set value ""
+    foreach line [split $text \n] {
+        regexp "^$name = (\\S+)" $line -> value
+    }
+    return $value
+}
+
+test size-constants-run {k and the crossing fraction follow from the first ring4 run at tt 27 C} -body {
+    set text [::andelay::spice::slurp [fixture ring4_point_first.txt]]
+    set f [last_figure $text f_mhz]
+    set vx [last_figure $text vx]
+    set swing [expr {[last_figure $text swing_pp] / 2}]
+    list [format %.3f [expr {0.785 * 100 / $f}]] [format %.3f [expr {(1.8 - $vx) / $swing}]]
+} -result {0.627 0.590}
+
+# --- limits, verdicts and the worst pick
+
+dict for {figure sense} {f_min max f_max min margin_1v62 min pushing max jitter max current max area max} {
+    test size-verdict-$figure "$figure: at its limit passes, just past it misses" -body {
+        set limit 1.0
+        set past [expr {$sense eq "max" ? 1.001 : 0.999}]
+        list [lindex [::andelay::size::verdict tt_0c $figure $limit $limit $sense] 6] \
+            [lindex [::andelay::size::verdict tt_0c $figure $past $limit $sense] 6]
+    } -result {pass MISS}
+}
+
+test size-worst-first {the least margin wins when it comes first} -body {
+    lindex [::andelay::size::worst [list {ss_0c jitter 9 4 max -5 MISS} {tt_0c jitter 7 4 max -3 MISS}] jitter] 0
+} -result ss_0c
+
+test size-worst-last {the least margin wins when it comes last} -body {
+    lindex [::andelay::size::worst [list {tt_0c jitter 7 4 max -3 MISS} {ss_0c jitter 9 4 max -5 MISS}] jitter] 0
+} -result ss_0c
+
+test size-worst-none {a figure with no row fails} -body {
+    ::andelay::size::worst {} jitter
+} -returnCodes error -result {no row of jitter}
+
+test size-table-misses-first {misses come before passes} -body {
+    set rows [::andelay::size::table $design \
+        [dict create tt_0c [dict create margin_1v62 0.2 pushing 9.0 jitter {sigma 3e-12} point {current 5e-4}]] \
+        [dict create tt_0c {f_min 70e6 f_max 130e6 margin_top 0.2}]]
+    lmap row [lrange $rows 0 1] { lrange $row 1 1 }
+} -result {pushing f_min}
+
+# --- the search on a synthetic landscape whose best design is known
+
+test size-search-known {the coordinate search finds the known best of a bowl} -setup {
+    rename ::andelay::size::try ::andelay::size::try_kept
+    rename ::andelay::size::gate_elsewhere ::andelay::size::gate_kept
+    proc ::andelay::size::try {fits design corners verdicts} {
+        set score [expr {abs([dict get $design pair_fingers] - 12) + abs([dict get $design load_fingers] - 6)
+            + abs([dict get $design tail_fingers] - 96) / 16.0 + [dict get $design cap_n_fingers]}]
+        return [list $score {} ""]
+    }
+    proc ::andelay::size::gate_elsewhere args {}
+} -body {
+    lassign [::andelay::size::search {} {}] found score
+    list [dict get $found pair_fingers] [dict get $found load_fingers] [dict get $found tail_fingers] \
+        [dict get $found cap_n_fingers] $score
+} -cleanup {
+    rename ::andelay::size::try {}
+    rename ::andelay::size::gate_elsewhere {}
+    rename ::andelay::size::try_kept ::andelay::size::try
+    rename ::andelay::size::gate_kept ::andelay::size::gate_elsewhere
+} -result {12 6 96 0 0.0}
+
+test size-search-limit {a tighter area limit changes the choice} -body {
+    set small [dict replace $design tail_fingers 64]
+    set large [dict replace $design tail_fingers 80]
+    set limits $::andelay::size::limits
+    dict set ::andelay::size::limits area [expr {([::andelay::size::area $small] + [::andelay::size::area $large]) / 2}]
+    set evaluation [dict create tt_0c [dict create margin_1v62 0.2 pushing 1.0 jitter {sigma 1e-12} point {current 1e-4}]]
+    set result [list [expr {[::andelay::size::score $small $evaluation] < [::andelay::size::score $large $evaluation]}]]
+    set ::andelay::size::limits $limits
+    lappend result [expr {[::andelay::size::score $small $evaluation] == [::andelay::size::score $large $evaluation]}]
+} -result {1 1}
+
+# --- refusals and bad inputs write nothing
+
+proc size_command {args} {
+    set status [catch {exec tclsh [file join $::root bin andelay] size {*}$args} output options]
+    set code [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}]
+    return [list $code [lindex [split [string trim $output] \n] 0]]
+}
+
+test size-refuses {a gate that judged nothing refuses every design and nothing is written} -body {
+    set out [file join $scratch refused]
+    list {*}[size_command -fits [file join $root data fits] -gate [case gate_no_verdicts.csv] -out $out] \
+        [file exists $out]
+} -match glob -result {1 {andelay: every start design fails: gate: no verdict for *} 0}
+
+test size-fits-missing {a fit folder without a C-V table fails and writes nothing} -body {
+    set folder [file join $scratch fits-missing]
+    file delete -force $folder
+    file copy [file join $root data fits] $folder
+    file delete [file join $folder cv_pfet_L0.35.csv]
+    set out [file join $scratch missing]
+    list {*}[size_command -fits $folder -out $out] [file exists $out]
+} -match glob -result {1 {andelay: C-V table */cv_pfet_L0.35.csv is missing} 0}
+
+test size-fits-garbled {a garbled C-V table fails with its row} -body {
+    ::andelay::fit::read_cv [case cv_garbled.csv]
+} -returnCodes error -match glob -result {C-V table *: '1.6x' is no capacitance in *}
+
+test size-cv-outside {a voltage past the C-V table fails} -body {
+    ::andelay::model::cv_at {1 2 3} 0.1 0.25
+} -returnCodes error -result {0.250 V lies outside the C-V table (0 to 0.200 V)}
+
+test size-cv-interpolate {C-V values are interpolated linearly and averaged as charge over swing} -body {
+    list [format %.4f [::andelay::model::cv_at {1.0 2.0 4.0} 0.1 0.15]] [format %.4f [::andelay::model::cv_average {1.0 2.0 4.0} 0.1 0 0.2]]
+} -result {3.0000 2.2500}
+
+test size-sizes-garbled {a sizes table with a bad row fails} -body {
+    ::andelay::netlist::read_sizes [case sizes_garbled.csv]
+} -returnCodes error -match glob -result {sizes table *: bad row 'pair_fingers,ten,'}
+
+# --- the written views
+
+test size-netlist-fingers {the written delay cell repeats every finger, with no m=} -body {
+    set text [::andelay::netlist::delay_cell $design]
+    list [regexp -all {\nxma[0-9]+ outn inp tail vss} $text] [regexp -all {\nxmgn[0-9]+ outn vbp vdd vdd} $text] \
+        [regexp -all {m=} $text] [string match "* generated by*" [lindex [split $text \n] 0]]
+} -result [list [dict get $design pair_fingers] [dict get $design load_fingers] 0 1]
+
+test size-ring-wiring {stage 1 takes stage 4's outputs crossed, and only stage 1 holds} -body {
+    set text [::andelay::netlist::ring4 $design]
+    list [regexp {\nx1 outn outp s1p s1n t1 vbp hold hold_b vdd vss delay_cell} $text] \
+        [regexp {\nx4 s3p s3n outp outn t4 vbp vss vdd vdd vss delay_cell} $text] \
+        [regexp -all {\nx[0-9] [^\n]* hold } $text]
+} -result {1 1 1}
+
+# --- the one point against ngspice
+
+test size-point-rows {errors carry their sign, and frequency and current are judged at 15 %} -body {
+    set prediction {current 1e-3 vx 1.2 tail 0.4}
+    set rows [::andelay::ring::point_rows $prediction {f_mhz 116 core_ma 0.86 vx 1.1 tail_min 0.5}]
+    lmap row $rows { list [lindex $row 0] [format %+.3f [lindex $row 3]] [lindex $row 5] }
+} -result {{frequency +0.160 MISS} {current -0.140 pass} {crossing -0.083 shown} {tail +0.250 shown}}
+
+test size-point-recorded {the recorded point run reads with every figure} -body {
+    set figures [::andelay::spice::figures [::andelay::spice::slurp [fixture ring4_point_tt_27c.txt]] \
+        $::andelay::ring::point_figures]
+    lsort [dict keys $figures]
+} -result {core_ma f_mhz swing_pp tail_min vx}
+
+test size-point-truncated {a point run cut before its figures fails} -body {
+    set text [::andelay::spice::slurp [fixture ring4_point_tt_27c.txt]]
+    ::andelay::spice::figures [string range $text 0 [string first "core_ma =" $text]-1] $::andelay::ring::point_figures
+} -returnCodes error -result {figure core_ma is missing from the output}
+
+test size-predictions-garbled {a predictions table with text for a number fails} -body {
+    ::andelay::ring::read_predictions [case prediction_garbled.csv]
+} -returnCodes error -match glob -result {predictions *: iss is no number in *}
+
+file delete -force $scratch
+cleanupTests

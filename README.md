@@ -5,17 +5,18 @@ The tool characterises the devices at every corner, fits a square-law hand model
 against ngspice and then sizes the ring. The first product is `ring4`, a four-stage differential
 ring for 100 MHz built from `delay_cell` stages with symmetric loads. Today the repository holds
 the delay cell (schematic, Magic layout, stage testbench), the device characterisation with its
-fit tables, the gate that checks the hand model against ngspice, and the start of the Tcl tool. The rest
+fit tables, the gate that checks the hand model against ngspice, the sizing equations with the
+netlists they write, and the start of the Tcl tool. The rest
 of the plan is listed as open items in `signoff/pending`.
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make signoff` | the main job for now: draws the delay cell, writes its GDS, rebuilds the fit tables and signs both off with `signoff run signoff/delay_cell.toml` |
+| `make size` | the main job's first half: sizes `ring4` from the committed fits, prints the corner table and writes the sizes, predictions, netlists and generated benches into `build/size` (`doc/ring4.md`) |
+| `make signoff` | the main job: sizes the ring, draws the delay cell from the sizes, writes its GDS, rebuilds the fit tables and signs them off with `signoff run signoff/delay_cell.toml` |
 | `make test` | the fit tables, the model gate, the tcltest suite, every `signoff run` of the project, the open items and each stage's wall time, closing with a line `N passed, N failed` |
 
-Sizing will take over the main job as `make size` once the tool can size the ring.
 
 ## Sign-off
 
@@ -39,6 +40,8 @@ checks that the rest is present.
 | `make fits` | the same into `build/fits`, which sign-off compares with the committed `data/fits` |
 | `bin/andelay check-model -listed signoff/pending` | the hand model of the committed fits against ngspice on a grid and at the delay cell's own points, every corner (`doc/model_check.md`); exit 1 when every miss is listed, 3 when one is not, 2 when a run can't be read |
 | `make check-model` | the same into `build/gate/verdicts.csv`; passes when every miss is a row of `signoff/pending` |
+| `bin/andelay size -out .` | sizes the ring and writes `data/size`, `netlist/` and the generated benches in place |
+| `make point` | `netlist/ring4.spice` in ngspice at tt 27 °C at the predicted control current for 100 MHz, against the prediction |
 | `make layout` | redraws `mag/*.mag` from the Magic scripts into `build/mag/` |
 | `make gds` | writes `build/gds/*.gds` from `mag/*.mag` |
 | `make trials` | the hand-sizing and start-up runs of `doc/delay_cell.md`, listed in `benches/trials.csv` |
@@ -47,11 +50,11 @@ checks that the rest is present.
 
 | folder | contents |
 |---|---|
-| `netlist/` | SPICE netlists of the cells |
+| `netlist/` | SPICE netlists of the cells, written by `bin/andelay size` |
 | `mag/` | Magic drawing scripts and the `.mag` files they write (committed, regenerated in CI) |
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `bin/`, `lib/andelay/` | the tool |
-| `data/` | corner table and the fit tables in `data/fits` |
+| `data/` | corner table, the fit and C-V tables in `data/fits`, and the sizes and predictions in `data/size` (both generated, rebuilt in CI) |
 | `tests/` | tcltest files, `cases/` (inputs we wrote), `fixtures/` (recorded tool output), `faults/` |
 | `doc/` | design notes, the review table and the CI budget |

@@ -26,6 +26,9 @@ ammeters, and runs:
 | AC at 1 MHz, gate driven | cgg per finger |
 | AC at 1 MHz, drain driven | cgd and cdb per finger (overlap and junction included) |
 | `.noise` at 1 MHz per finger | the thermal `id` term, read through a 1 ohm transresistance |
+| AC at 1 MHz, gate driven, Vgs = VDD and Vds = 0 | cgg in full inversion, for the oxide capacitance |
+| AC at 1 MHz, Vgs 0 to 2.0 V in 0.1 V steps at Vds = 0 | cgg against the gate (C-V) |
+| AC at 1 MHz, drain driven, Vds 0 to 2.0 V in 0.1 V steps at Vgs = 0 | the drain junction against its reverse voltage (C-V) |
 | DC, Vgs 0 to VDD in 10 mV steps, Vsb 0 to 1.0 V in 0.25 V steps | Id at Vds = 50 mV and at Vds = VDD |
 | DC, Vds 0 to VDD in 20 mV steps, Vgs 0.6 to 1.8 V in 0.2 V steps | the output family |
 
@@ -100,7 +103,8 @@ computed by hand from a recorded log.
 ## Results
 
 The tables are `data/fits/<type>_L<length>.csv` with one row per corner, and
-`data/fits/mismatch.csv`. They are written with six significant digits, so a rebuild on the same
+`data/fits/mismatch.csv`, and the C-V tables `data/fits/cv_<type>_L<length>.csv` with a cgg row
+and a junction row per corner. They are written with six significant digits, so a rebuild on the same
 inputs gives the same files, and the `[[rebuilt]]` entry of `signoff/delay_cell.toml` compares
 the tables that `make fits` writes into `build/fits` with the committed ones. All parameters per
 corner, type and length are listed in [fit_tables.md](fit_tables.md), which `doc/fit_tables.tcl`

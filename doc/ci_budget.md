@@ -5,23 +5,16 @@ time of every stage, and `.ci/run` prints the install time and the total.
 
 ## Measured
 
-Both runs were `bash .ci/run` on a clean clone of the commit that added the differential
-start-up hold, on this machine (8 cores). The second was pinned to two cores with
-`taskset -c 0,1`, where `nproc` reports 2.
+`bash .ci/run` on a clean clone of the commit that added the hand-model gate (this machine,
+8 cores) took 424 s: install 3 s, layout and gds 1 s, fits 138 s, check-model 67 s, tcltest
+(156 cases) 208 s, `signoff run signoff/delay_cell.toml` 6 s and `signoff run signoff/ring.toml`
+1 s. The fits and the comparison of the gate each run in one Tcl process after their
+simulations. Pinned to two cores with `taskset -c 0,1`, `make fits` took 177.9 s and `make
+check-model` 130.0 s (`doc/characterisation.md`, `doc/model_check.md`).
 
-| stage | 8 cores | 2 cores |
-|---|---|---|
-| install (apt-get update and install) | 3 s | 3 s |
-| layout and gds (`make layout gds`) | 1 s | 1 s |
-| tcltest (44 cases, with the trial and hold transients) | 132 s | 135 s |
-| `signoff run signoff/delay_cell.toml` | 5 s | 4 s |
-| `signoff run signoff/ring.toml` | 1 s | 0 s |
-| total | 141 s | 143 s |
-
-The tcltest stage takes about the same time on both, because its files run one after another and
-most of their ngspice runs are single transients. In these runs the clone had no `../shared`
-beside it, so signoff's lock check reported N/A and compared nothing. In CI the copy of the shared
-folder is present and the check runs.
+The sizing step adds `make size` (about 50 s in one Tcl process) and `make point` (one ngspice
+transient of the whole ring, about 125 s). The clean-clone run of the sizing commit is recorded
+in `doc/ring4.md`.
 
 ## Plan for the later steps
 

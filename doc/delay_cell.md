@@ -22,28 +22,27 @@ start the ring from an unbalanced state.
 
 ## Devices
 
-Every device is a whole unit finger, repeated as separate instances in `netlist/delay_cell.spice`.
+Every device is a whole unit finger, repeated as separate instances in `netlist/delay_cell.spice`,
+which `bin/andelay size` writes from the sizes in `data/size/ring4.csv` (`doc/ring4.md`).
 
 | devices | type | finger W/L (um) | fingers | connection |
 |---|---|---|---|---|
-| pair | nfet_01v8 | 2 / 0.25 | 4 + 4 | AA BB BB AA, sources on `tail` |
-| diode loads | pfet_01v8 | 3 / 0.35 | 4 + 4 | gate and drain on the output |
-| gated loads | pfet_01v8 | 3 / 0.35 | 4 + 4 | gate on `vbp` |
-| load capacitors | nfet_01v8 | 2 / 1 | 8 + 8 | gate on the output, source and drain on `vss` |
+| pair | nfet_01v8 | 2 / 1 | 4 + 4 | ABBA units of two fingers, sources on `tail` |
+| diode loads | pfet_01v8 | 3 / 0.35 | 6 + 6 | gate and drain on the output |
+| gated loads | pfet_01v8 | 3 / 0.35 | 6 + 6 | gate on `vbp` |
 | hold pull-down | nfet_01v8 | 2 / 1 | 1 + 1 | `outp` to `vss` gated by `hold`, twin on `outn` gated by `vss` |
 | hold pull-up | pfet_01v8 | 3 / 0.35 | 1 + 1 | `outn` to `vdd` gated by `hold_b`, twin on `outp` gated by `vdd` |
-| dummies | nfet_01v8 | 2 / 0.25 | 2 | ends of the pair row, all terminals on `tail` and `vss` |
+| dummies | nfet_01v8 | 2 / 1 | 2 | ends of the pair row, all terminals on `tail` and `vss` |
 
-The capacitors stay close to full inversion over most of the swing (13.9 fF per finger at 0.8 V
-against 15.2 fF at 1.5 V), because the output never falls below `vbp` (0.64 V at tt 27 °C). They are the same unit
-finger the tool characterises, so the hand model already knows their capacitance. Each hold
-device has an idle twin on the other output, so both outputs carry the same junction and
-overlap load, and the hold fingers stand at the ends of the capacitor and load rows in place of
-dummies.
+Sizing chose no load capacitors. The hand-sized cell below had sixteen NMOS capacitors on `vss`,
+which pushed the frequency as VDD moved, and the sized cell takes its delay from the next pair's
+gate and the loads. Each hold device has an idle twin on the other output, so both outputs carry
+the same junction and overlap load.
 
 ## Hand sizing
 
-The budget is 0.8 mA at tt for four stages, the replica and the reference. With the replica
+This section records the first cell, sized by hand before `make size` existed. Its netlist is
+kept as `benches/trial_cell.spice` for the trial benches (`make trials`). The budget is 0.8 mA at tt for four stages, the replica and the reference. With the replica
 and the reference each near a quarter of one tail, the total is about 4.5 Iss, so Iss must stay
 under 178 uA at 100 MHz. We sized for 140 uA and let the control current bring the ring to
 100 MHz. The kit's numbers come from one `.op` of single devices at tt 27 °C
@@ -82,19 +81,17 @@ single-ended output of stage 2, and the tcltest case `trial-frequency` holds the
 
 ## Gain at the balanced point
 
-The `stage` testbench feeds each input from the opposite output through a large inductor, so the
-cell settles where input and output levels agree, and then measures the low-frequency
-differential gain. At that point the gated load is saturated and the diode load carries only the
-few microamps that the gated one does not, so it sits below threshold. The gain is
-gm_pair / (gds_pair + gm_diode + gds_diode + gds_gated) per side, about 14.7 at tt 27 °C from
-`bin/andelay stage-gain`, against 14.66 from the testbench. The tcltest case `stage-gain-hand`
-holds the two within 5 %. A four-stage ring needs more than sqrt(2), and the limit is 1.5.
+The `stage` testbench (written by `bin/andelay size` with the tail current for 100 MHz at tt
+27 °C and the replica of the sized load) feeds each input from the opposite output through a
+large inductor, so the cell settles where input and output levels agree, and then measures the
+low-frequency differential gain. At that point the gated load is saturated and the diode load
+carries only the few microamps that the gated one does not, so it sits below threshold. The
+gain is gm_pair / (gds_pair + gm_diode + gds_diode + gds_gated) per side, 13.5 at tt 27 °C from
+`bin/andelay stage-gain`. The tcltest case `stage-gain-hand` holds it within 5 % of the
+testbench. A four-stage ring needs more than sqrt(2), and the limit is 1.5.
 
-Note that the balanced point is low. The outputs settle near VDD - |VTP| (0.91 V at tt 27 °C),
-so the tail node of the bench sits near 0.09 V with an ideal tail source. In the running ring the
-outputs cross higher, but headroom for the tail mirror at ss 0 °C and 1.62 V is still the open
-item `andelay:headroom_1v62`, to be settled by the sizing step. Sizing there will re-derive these
-sizes from the fitted model, and a redraw of the cell is expected.
+Note that the balanced point is low. The outputs settle near VDD - |VTP|, well below the
+crossing of the running ring, which the sizing equations use (`doc/ring4.md`).
 
 ## Start-up hold
 
@@ -118,31 +115,27 @@ own residue and reached 0.9 Vsw after 11.2 ns, which no design should rest on. T
 
 ## Layout
 
-`mag/delay_cell.tcl` draws the cell layer by layer with the helpers in `mag/draw.tcl`, and
-`mag/delay_cell.mag` is its output (CI redraws it and compares the two). The cell is
-24.00 x 14.58 um (349.9 um2). From the bottom up it holds the `vss` rail in met1 over a p-tap
-strip, the capacitor row with the hold device and its twin at the ends, the met1 tracks for the
-outputs and inputs between `vss` shields, the input pair between its dummies, and the load row
-in its n-well with the pull-up hold and its twin at the ends, under an n-tap strip and the
-`vdd` rail.
-
-| row | order |
-|---|---|
-| capacitors | outp, hold, caps P N N P P N N P N P P N N P P N, twin, outn |
-| pair | dummy A A B B B B A A dummy |
-| loads | outp, twin, Dp Gp Gn Dn Dn Gn Gp Dp, hold, outn |
+`mag/delay_cell.tcl` reads `data/size/ring4.csv` and draws the cell layer by layer with the
+helpers in `mag/draw.tcl`. `mag/delay_cell.mag` is its output, and CI redraws it and compares the
+two. The sized cell is 18.7 x 14.58 um. From the bottom up it holds the `vss` rail in met1 over a
+p-tap strip, the capacitor row (now only the hold device and its twin), the met1 tracks for the
+outputs and inputs between `vss` shields, the input pair in ABBA units between its dummies, and
+the load row in its n-well in blocks of four with the pull-up hold and its twin at the ends,
+under an n-tap strip and the `vdd` rail. The script stops with a message on a missing or garbled
+sizes table, on an odd pair or load count, and on PMOS load capacitors, which would need a row
+of their own.
 
 | port | layer | place |
 |---|---|---|
-| `inp`, `inn` | met2 | left edge, y 5.19 to 5.45 and 5.64 to 5.90 um |
-| `outp`, `outn` | met2 | right edge, y 3.84 to 4.10 and 4.29 to 4.55 um |
-| `tail` | met2 | vertical at x 12.0 um, down to the bottom edge |
-| `vbp` | met2 | vertical at x 12.0 um, up to the top edge |
-| `hold` | met2 | vertical at x 1.12 um, down to the bottom edge |
-| `hold_b` | met2 | vertical at x 17.36 um, up to the top edge |
+| `inp`, `inn` | met2 | left edge |
+| `outp`, `outn` | met2 | right edge |
+| `tail`, `vbp` | met2 | vertical at the centre, to the bottom and top edges |
+| `hold`, `hold_b` | met2 | vertical, to the bottom and top edges, where the rows put them |
 | `vss`, `vdd` | met1 | full-width rails along the bottom and top edges |
 
 The rails run the full width at the same height on both sides, and the n-well and taps stay
-inside the side edges, so cells can be tiled side by side. The outp and outn trunks are mirrored
-about the centre. In the extracted netlist of the signoff run the wiring adds 20.8 fF to `outp`
-and 21.3 fF to `outn`, which the sizing step will count in C_L.
+inside the side edges, so cells can be tiled side by side. The pin positions move with the
+sizes, so the ring tiler will have to read them from the layout. The wiring on `outp` and
+`outn` differs by a few fF, because the output track next to the pair faces a `vss` shield on
+one side and its own gate track on the other. A fourth shield would balance them and has not
+been drawn.

@@ -50,16 +50,20 @@ non-inverting loop latch at the levels of a switched stage. From these levels
 
 | point | device | bias |
 |---|---|---|
-| pair_balance | nfet 0.25 | Vgs = Vds = Vbal - Vtail, Vsb = Vtail |
-| pair_switch | nfet 0.25 | the on device at full switch, in deep triode |
-| diode_balance, diode_full | pfet 0.35 | the diode load at Vbal and at the low level |
-| gated_balance, gated_low, gated_high | pfet 0.35 | the gated load at Vbp, drain at Vbal, the low level and 25 mV |
-| cap_swing0 to cap_swing6 | nfet 1 | the load capacitor's cgg at Vds = 0, seven gate voltages across the swing |
+| pair_balance | nfet, the pair's length | Vgs = Vds = Vbal - Vtail, Vsb = Vtail |
+| pair_switch | nfet, the pair's length | the on device at full switch, in deep triode |
+| diode_balance, diode_full | pfet, the load's length | the diode load at Vbal and at the low level |
+| gated_balance, gated_low, gated_high | pfet, the load's length | the gated load at Vbp, drain at Vbal, the low level and 25 mV |
+| cap_swing0 to cap_swing6 | nfet, the capacitor's length | an NMOS load capacitor's cgg at Vds = 0, seven gate voltages across the swing |
+| pcap_swing0 to pcap_swing6 | pfet, the capacitor's length | the same for a PMOS load capacitor, its channel on `vdd` |
 
-At tt 27 °C the levels are Vbal 0.908 V, Vtail 0.093 V, Vbp 0.636 V, high 1.800 V, low 0.636 V and
-the switched tail 0.586 V. The points are a list of `{name type length vgs vds vsb quantity}`, and
-`::andelay::gate::deck` takes any such list, so sizing can hand in the points of a new design.
-Each point is set with `alter` and read from `.op` (Id and `@m[gm]`) or from AC at 1 MHz (cgg).
+The lengths and which capacitors exist come from `data/size/ring4.csv`, and `benches/gate_points.sp`
+is written by `bin/andelay size` with the sized replica and the tail current for 100 MHz at tt
+27 °C. For the sized cell (pair at L = 1 um, loads at 0.35 um, no load capacitors) the levels at
+tt 27 °C are Vbal 0.986 V, Vtail 0.199 V, Vbp 0.774 V, high 1.801 V, low 0.774 V and the switched
+tail 0.691 V. The points are a list of `{name type length vgs vds vsb quantity}`, and
+`::andelay::gate::deck` takes any such list. Each point is set with `alter` and read from `.op`
+(Id and `@m[gm]`) or from AC at 1 MHz (cgg).
 
 ## Limits
 
@@ -78,24 +82,30 @@ A cell point is judged by the limit of the region the model puts it in, and cgg 
 
 ## Results
 
-The run below is `make check-model` on the committed fit tables. Nine regions miss. Each is a row
-of `signoff/pending` with the worst figure over the eleven corners.
+The run below is `make check-model` on the committed fit tables, with the points of the sized
+delay cell (`doc/ring4.md`). Seven regions miss. Each is a row of `signoff/pending` with the
+worst figure over the eleven corners.
 
 | device | region | worst error | corner | Vgs, Vds, Vsb (V) | limit |
 |---|---|---|---|---|---|
 | nfet 0.25 | triode gm | -179.2 % | ff 85 °C | 1.80, 0.025, 0 | 50 % |
 | nfet 0.25 | weak Id | -102.6 % | ff 0 °C | 0.75, 0.50, 1.0 | 50 % |
 | nfet 1 | weak Id | -80.3 % | ff 0 °C | 0.65, 0.70, 1.0 | 50 % |
-| nfet 0.25 | pair_switch gm | -74.2 % | sf 0 °C | 1.30, 0.034, 0.51 | 50 % |
 | nfet 0.5 | weak Id | -69.7 % | tt 0 °C | 0.70, 0.60, 1.0 | 50 % |
 | nfet 0.5 | triode gm | -62.5 % | ff 85 °C | 1.70, 0.025, 0 | 50 % |
-| nfet 1 | cgg over the swing | -33.7 % | ss 0 °C | 0.57, 0, 0 | 15 % |
 | pfet 1 | saturation Id | +22.5 % | ff 0 °C | 1.30, 0.20, 1.0 | 15 % |
 | nfet 0.25 | saturation Id | -18.3 % | sf 0 °C | 0.95, 0.60, 1.0 | 15 % |
 
-Every pfet 0.35 region passes at every corner, and so do the pair at balance and both loads.
-The worst error per corner, region and quantity is in [gate_tables.md](gate_tables.md), which
+Every pfet 0.35 region passes at every corner, and so does every point of the sized cell. The
+hand-sized cell before it had two more misses: the on device of its L = 0.25 um pair at full
+switch (gm 1.74 times low at sf 0 °C, in deep triode) and its NMOS load capacitors at the low
+level (cgg 34 % low at ss 0 °C, just above threshold). The sized cell has neither. The worst
+error per corner, region and quantity is in [gate_tables.md](gate_tables.md), which
 `doc/gate_tables.tcl` writes from the run's `build/gate/verdicts.csv`.
+
+Sizing asks the gate about each device and region it uses. Because the nfet weak regions of
+L = 0.25 to 1 um miss at 0 °C (at Vsb = 1.0 V), sizing may not use those lengths below
+threshold at any Vsb, and the sized pair and tail avoid them.
 
 The misses fall into three groups.
 
@@ -103,16 +113,14 @@ The misses fall into three groups.
   velocity saturation in the short nfet (2.06 /V at L = 0.25 um). In deep triode the lateral field
   is small, yet the model still divides by 1 + theta Vov. Its triode Id stays within 25 % because
   m is fitted at Vds = 50 mV, but gm falls as 1/(1 + theta Vov)^2 and ends up 2.8 times low at
-  Vgs = 1.8 V. The on device of the pair at full switch sits in this region, so sizing must not
-  use the model's gm there. Its Id is within 25 %.
+  Vgs = 1.8 V.
 - **the weak region with the source raised.** At Vsb = 1.0 V the measured gm/Id below threshold
   matches the model's n(Vsb), but the current lies about 20 mV of threshold lower than the
   saturation fits put it, so the model is low by a factor of 1.7 to 2. At Vsb = 0 and 0.5 V the
   weak region passes.
-- **near threshold.** cgg at the bottom of the swing at ss 0 °C (0.57 V, just above VT) is 34 %
-  low, because Meyer's inversion weight follows the fitted threshold. From 0.83 V up it is within
-  11 % at tt 27 °C. The pfet L = 1 um and nfet L = 0.25 um saturation misses are at Vsb = 1.0 V in
-  moderate inversion, where 15 % of current is about 5 to 8 mV of threshold.
+- **near threshold with the source raised.** The pfet L = 1 um and nfet L = 0.25 um saturation
+  misses are at Vsb = 1.0 V in moderate inversion, where 15 % of current is about 5 to 8 mV of
+  threshold.
 
 ## Pictures
 
@@ -163,7 +171,9 @@ saturation: id error +112.2 % at Vgs 1.000 Vds 0.300 Vsb 0.00, limit 15 %`). A t
 On this machine (8 cores) `make check-model` took 57.6 s of wall time: 29.4 s for the delay
 cell's levels and the 22 grid decks (4.2 to 6.3 s each) and 28.2 s for the comparison, which runs
 in one Tcl process. Pinned to two cores with `taskset -c 0,1` it took 130.0 s (100.3 s of
-simulation). The budget is 3 minutes on 2 cores.
+simulation). The budget is 3 minutes on 2 cores. Those runs had the hand-sized cell. With the
+sized cell and the faster model of the sizing step, the last run took 37.5 s of simulation and
+7.5 s of comparison on 8 cores.
 
 `bin/andelay check-model` exits 0 with no miss, 1 when every miss is listed in the file given
 with `-listed`, 3 when a miss is not listed and 2 when a fit table or a run can't be read. `make

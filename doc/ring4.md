@@ -1,0 +1,175 @@
+# ring4
+
+`ring4` is a four-stage differential ring oscillator for a 100 MHz clock. Each stage is a
+`delay_cell`: an NMOS pair whose tail current is steered between two symmetric PMOS loads. One
+control current `ictl` sets every tail through the tail mirror, and a replica of one load in
+the bias cell sets `vbp`, which places the low level of the swing. The closing wires from stage 4
+to stage 1 are crossed, and `outp` and `outn` are the outputs of stage 4. `bin/andelay size`
+chooses every size from the fit tables, writes the netlists and predicts frequency, current,
+pushing, tail margin and period jitter at every corner.
+
+## Blocks and ports
+
+| netlist | contents | ports |
+|---|---|---|
+| `netlist/delay_cell.spice` | pair with two dummies, diode and gated loads, hold devices with idle twins | `inp inn outp outn tail vbp hold hold_b vdd vss` |
+| `netlist/tail_mirror.spice` | the reference diode, one tail per stage, the replica's tail (half a stage) and two dummies, all on `vbn` | `vbn tail1 tail2 tail3 tail4 trep vss` |
+| `netlist/bias_cell.spice` | the replica load (one side's fingers, all diode-connected) | `vbp vdd` |
+| `netlist/ring4.spice` | four stages, the mirror and the replica | `vdd vss ictl hold hold_b outp outn` |
+
+All four are written by `bin/andelay size` and repeat every finger as its own instance. The
+control current flows into `vbn`, the drain and gate of the reference diode. Enable and the
+start-up hold stay in the bench until the bias cell of step 7 drives `hold` and `hold_b`.
+
+## Sizes
+
+The committed sizes are in `data/size/ring4.csv` and the predictions per corner in
+`data/size/prediction.csv`. Both come from `make size` on the committed fits.
+
+| device | type | finger W/L (um) | fingers |
+|---|---|---|---|
+| pair | nfet_01v8 | 2 / 1 | 4 per side, 2 dummies |
+| diode and gated loads | pfet_01v8 | 3 / 0.35 | 6 + 6 per side |
+| load capacitors | | | none |
+| tail, per stage | nfet_01v8 | 2 / 2 | 96 |
+| reference diode | nfet_01v8 | 2 / 2 | 64 |
+| replica tail and load | nfet_01v8, pfet_01v8 | 2 / 2, 3 / 0.35 | 48, 6 |
+
+The datasheet control range is 21.2 to 52.3 uA. It reaches 5 % below the least control current
+for 80 MHz and 5 % above the greatest for 120 MHz over the ten corners, with the 20 fF load on
+`outp` and `outn`. The area estimate is 9646 um^2 against 10 000 um^2 (each finger with its
+source and drain share and spacing, doubled for wiring and wells, and a 2 um guard ring).
+
+## Equations
+
+Everything comes from the fit and C-V tables through the hand model (`lib/andelay/equations.tcl`).
+The numbers below are at tt 27 °C and 100 MHz.
+
+| quantity | equation | tt 27 °C |
+|---|---|---|
+| reference | `vgs_ref` where the 64 reference fingers carry `ictl` | 36.0 uA, 0.601 V |
+| replica | Vsw where 6 diode-connected load fingers carry the replica tail (48 fingers at `vgs_ref`, drain at `vbp`) | 27.5 uA, Vsw 1.028 V, `vbp` 0.772 V |
+| crossing | Vx = VDD - 0.590 Vsw | 1.194 V |
+| tail node | where the pair (gate and drain at Vx, source on the tail) carries Iss/2 | 0.370 V |
+| Iss | the tail's 96 fingers at `vgs_ref` with their drain on the tail node | 52.8 uA |
+| tail Vds,sat | smoothed overdrive over the triode factor | 0.058 V |
+| C_L | sum of the parts below, each averaged over the swing as charge over voltage | 97.4 fF |
+| t_d, f | t_d = k C_L Vsw / Iss with k = 0.627, f = 1 / (2 (3 t_d + t_d with 20 fF more)) | 1.19 ns, 100.0 MHz |
+| core current | 4 Iss + replica + `ictl` | 0.275 mA |
+| pushing | `ictl` held, VDD in 0.09 V steps from 1.62 to 1.98 V, largest step per volt over f at 1.8 V | 10.9 %/V |
+| jitter | below | 13.7 ps |
+| phase noise | -L(1 MHz) = -10 log10(f^3 sigma^2 / (1 MHz)^2) | 97.3 dB |
+| frequency spread | below | 0.52 % |
+
+C_L per output at tt 27 °C, in fF: the next pair's gate 36.0, the diode and gated loads' gates
+29.4, load junctions 16.8, the Miller-doubled Cgd of both pairs 6.0, pair junctions 3.4, hold
+devices 2.9 and wiring 3.0 (an estimate until the ring is extracted). The 20 fF datasheet load
+sits on stage 4 only. The C-V tables (`data/fits/cv_*.csv`) hold cgg at Vds = 0 against the gate
+and the drain junction against its reverse voltage, per finger and corner, from 0 to 2.0 V. The
+junctions and any load capacitor use them, and the gates of working devices use Meyer's fractions
+on the fitted model. A capacitor referenced to `vss` sees the output voltage and one referenced
+to `vdd` sees VDD minus it, so a capacitance that moves with VDD enters the pushing prediction.
+
+The period jitter adds three parts in power. Each node's white noise, 4 kT (gamma_n gm_pair +
+gamma_n,p (gm_diode + gm_gated)) at the crossing, is integrated into C_L over one stage delay and
+read at the slope of a sine of amplitude Vsw/2, both outputs against twice the slope, over the
+2N transitions of a period (2.2 ps per transition). Each tail's own noise moves its stage's
+delay as it moves Iss (2.7 ps per transition). The reference, scaled by the mirror ratio, and
+the replica, through Vsw, reach every stage at once and are added over a whole period (9.6 ps
+and 1.0 ps). The frequency spread adds the reference's mismatch (common to all stages) to the
+tails' and the loads' (each stage's own, averaged over four) from A_VT and A_beta.
+
+## The constants chosen at tt 27 °C
+
+Two constants are chosen once at tt 27 °C, from the first written ring4 (pair 10 fingers per side
+at L = 0.5 um, loads 8 + 8, four NMOS load capacitors, tails 64 fingers at L = 2 um) in
+`benches/ring4_point.sp` at 140.1 uA. That run is kept as `tests/fixtures/ring4_point_first.txt`,
+and `tests/size.test` derives both constants from it.
+
+- k: the run gave 125.2 MHz where k = pi/4 (a linear four-stage ring at 45 degrees per stage)
+  predicted 100 MHz, so k = 0.785 x 100 / 125.2 = 0.627.
+- The crossing: the run crossed at 1.160 V with Vsw = 1.085 V, so the crossing lies 0.590 Vsw
+  below VDD. Mid-swing would have put it 0.1 V higher and overstated the tail margin by as much.
+  The static load equation can't place it, because with Vsw close to |VTP| the gated load is a
+  current source over most of the swing.
+
+## Sizing
+
+The search starts from the best of three start designs and changes one size at a time through
+its list of values (characterised lengths and whole fingers, pair fingers in multiples of four
+so that its ABBA units stay common-centroid), three passes over all sizes. Each design is
+judged at ss 0 °C, tt 0 °C and ff 85 °C. Its score is the worst over those corners of pushing
+over 5 %/V, jitter over 4 ps and 0.1 V over the tail margin at 1.62 V, plus a twentieth of their
+mean, and the current at tt and the area are hard bounds. Before a design is kept, the gate is
+asked about every device and region it uses at all ten corners (the pair at the crossing, the
+diode and gated loads, the replica load, the tail and the reference), and a refusal drops it.
+If the chosen design is refused, nothing is written. The winner is then worked out at all ten
+corners, and the control range follows.
+
+`make size` on this machine took 49.5 s for 79 designs, against a budget of one second. It is
+listed as `andelay:size_time`.
+
+### Result per corner
+
+Worst figures of `make size` over the ten corners, against the sizing limits:
+
+| figure | limit | worst | corner | verdict |
+|---|---|---|---|---|
+| f at the bottom of the range | at most 80 MHz | 71.2 MHz | tt 85 °C | pass at every corner |
+| f at the top of the range | at least 120 MHz | 137 MHz | ff 0 °C | pass at every corner |
+| tail margin at the top of the range, 1.8 V | at least 0 V | 0.261 V | ff 0 °C | pass at every corner |
+| tail margin at 1.62 V | at least 0.1 V | 0.097 V | ss 0 °C | miss, nine corners pass |
+| pushing | at most 5 %/V | 19.1 %/V | ss 0 °C | miss at every corner |
+| jitter | at most 4 ps, aim 2.1 ps | 16.2 ps | fs 85 °C | miss at every corner |
+| core current at 100 MHz | at most 0.8 mA (tt) | 0.29 mA | tt 0 °C | pass |
+| area | at most 10 000 um^2 | 9646 um^2 | | pass |
+
+### Why pushing and jitter miss together
+
+The tail node follows the crossing, which hangs from VDD, so at 1.62 V the tail sits close to
+its knee. The kit's nfet has a large output conductance there (ngspice gives about 5 % more
+current per 0.1 V of Vds for L = 1 um at Vgs = 0.75 V, which the fitted eta and lambda follow),
+so Iss rises with VDD. More current lowers the jitter but pushes the tail further into its knee
+at ss 0 °C: a design with a 0.8 mA core (pair 16 fingers per side, tails of 128 fingers)
+predicts 6.9 to 8.6 ps, but 25 %/V at ss 0 °C, a tail margin of 0.074 V and 14 110 um^2. With |VTP| near 1 V
+the swing can't fall much below 1 V, the crossing stays near 1.0 V at 1.62 V, and the pair's
+gate-source voltage takes most of it. The gate also forbids the nfet of L = 0.25 to 1 um in the
+weak region at 0 °C, which rules out a wide pair near threshold. Under the hand model, no design
+in the search space meets the pushing row of 8 %/V and the jitter row of 6 ps at every corner.
+Both predicted misses, the headroom shortfall and the sizing time are listed in
+`signoff/pending` with their figures.
+
+## Faults of the hand-sized cell
+
+- **Pushing from load capacitors on `vss`.** The hand-sized cell hung its NMOS capacitors from
+  the outputs to `vss`, and they left strong inversion as VDD fell (-11 %/V at tt 27 °C). The
+  equations now take every capacitor at its own voltage, and the search chose no load capacitor
+  at all: the pair's gate (L = 1 um) and the loads carry the delay. The pushing that remains
+  comes from the tail, as above.
+- **Headroom.** The equations work at the crossing of the running ring, not at the static
+  balanced point. At 1.62 V the tail keeps 0.097 V above Vds,sat at ss 0 °C and at least 0.1 V
+  elsewhere. The margin is tight, as expected, and 3 mV short at ss 0 °C.
+
+## One point against simulation
+
+`make point` runs `netlist/ring4.spice` with 20 fF on `outp` and `outn` at tt 27 °C and the
+control current predicted for 100 MHz (`benches/ring4_point.sp`, 240 ns, frequency over rising
+crossings 10 to 20 of `outp - outn`, supply current averaged over the same periods).
+
+| figure | predicted | ngspice | error | limit |
+|---|---|---|---|---|
+| frequency | 100.0 MHz | 118.6 MHz | +18.6 % | 15 %, miss |
+| core current | 0.275 mA | 0.280 mA | +2.0 % | 15 % |
+| crossing | 1.194 V | 1.194 V | +0.0 % | shown |
+| tail node at the crossing | 0.370 V | 0.416 V (least over the periods) | +12.2 % | shown |
+
+The run took 122.9 s on one core. The frequency misses because k came from a ring whose load
+was mostly NMOS capacitors, while this one is loaded by device gates and junctions, whose
+averaged Meyer and C-V values overstate the charge the running ring moves. It is listed as
+`andelay:point_frequency`. The whole check at every corner is `andelay verify`, the next step.
+
+## Layout
+
+`mag/delay_cell.tcl` reads `data/size/ring4.csv` and draws every row from it, so `make layout`
+redraws the cell after `make size`. The sized cell is 18.7 x 14.58 um. `signoff run
+signoff/delay_cell.toml` checks DRC, LVS, extraction, the rebuilt files and the stage gain.
