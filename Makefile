@@ -71,3 +71,17 @@ trials:
 	@# no pipe into tee, so a failed trial fails make
 	bin/andelay trials benches/trials.csv -dir build/trials >build/trials.txt; status=$$?; \
 		cat build/trials.txt; exit $$status
+
+# the written ring4 in ngspice at the ten corners against the predictions; listed misses pass here
+.PHONY: verify
+verify:
+	@mkdir -p build
+	bin/andelay verify -dir build/verify -listed signoff/pending >build/verify.txt; status=$$?; \
+		cat build/verify.txt; case $$status in 0|1) ;; *) echo "verify failed with status $$status"; exit 1 ;; esac
+
+# pushing by the specification at the ten corners, about 400 s of ngspice per corner, outside CI
+.PHONY: verify-pushing
+verify-pushing:
+	@mkdir -p build
+	bin/andelay verify -pushing -dir build/verify-pushing -listed signoff/pending >build/verify-pushing.txt; \
+		status=$$?; cat build/verify-pushing.txt; case $$status in 0|1) ;; *) exit 1 ;; esac

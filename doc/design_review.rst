@@ -55,7 +55,11 @@ First review of the plan
      - medium
      - ``ictl`` has its own source and is added to the ``vdd`` current once, and the figure is
        compared once with the ``.op`` branch sum.
-     - Step 8 op100 bench, open as ``ring:spec:core_current``.
+     - ``bin/andelay verify`` takes the control current from its own source and adds it to the
+       supply pin's current once, and compares the ``.op`` supply current with the branch sum of
+       the tails and the replica tail once (0.1968 mA against 0.1968 mA at tt 0 °C,
+       ``make verify``). The signed-off figure is the step 8 op100 bench, open as
+       ``ring:spec:core_current``.
    * - 5
      - The hand-model gate covered only strong saturation
      - At balance the diode load sits near threshold and the pair sees Vsb near 0.9 V. A 2x error
@@ -91,7 +95,10 @@ First review of the plan
        sized ring keeps 0.097 V at ss 0 °C and at least 0.1 V elsewhere (``make size``,
        ``doc/ring4.md``), open as ``andelay:headroom_1v62``. At tt 27 °C the written ring's
        crossing in ngspice matched the prediction and its tail node sat 0.046 V above it
-       (``make point``). The crossings are step 4's verify, open as ``andelay:crossings``.
+       (``make point``). At the seven crossings of ``benches/crossings.tcl`` the schematic ring
+       oscillates at full swing and the tail keeps 0.153 to 0.516 V over the kit's ``vdsat``
+       (``doc/ring4.md``). The extracted ring's crossings are step 8, open as
+       ``andelay:crossings``.
    * - 8
      - The CI budget broke the 60-minute limit
      - The plan allowed 100 minutes on 2 cores, and the count was nearer 160 core-minutes.
@@ -118,7 +125,9 @@ First review of the plan
        eta) and from every capacitance at its own voltages, at 1.62 to 1.98 V in 0.09 V steps
        (``tests/size.test``, case ``size-pushing-hand``). The sized ring is predicted at
        19.1 %/V at ss 0 °C and 7.2 to 14.3 %/V elsewhere, because the tail sits near its knee at
-       1.62 V (``doc/ring4.md``). Open as ``andelay:size_pushing`` and ``ring:spec:pushing``.
+       1.62 V (``doc/ring4.md``). ``make verify-pushing`` ran the specification's pushing on
+       the schematic ring at the ten corners: 14.9 to 20.6 %/V against 8 %/V. Open as
+       ``andelay:size_pushing``, ``andelay:verify_pushing_*`` and ``ring:spec:pushing``.
    * - 11
      - Mismatch had no model, and enable had no DC path
      - Thirty samples give sigma within 13 % with nothing to size against, and with ``en`` low

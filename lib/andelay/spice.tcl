@@ -217,7 +217,8 @@ proc ::andelay::spice::figures {text names} {
     return $result
 }
 
-# a wrdata table (wr_singlescale, wr_vecnames) with the named columns and exactly `rows` rows
+# a wrdata table (wr_singlescale, wr_vecnames) with the named columns and exactly `rows` rows, or
+# with `rows` "any" at least two
 proc ::andelay::spice::columns {path names rows} {
     variable number_pattern
     if {![file readable $path]} { fail "ngspice wrote no table $path" }
@@ -241,7 +242,11 @@ proc ::andelay::spice::columns {path names rows} {
             dict lappend table $name [expr {double($value)}]
         }
     }
-    if {$index != $rows} { fail "table $path has $index rows, not $rows" }
+    if {$rows eq "any"} {
+        if {$index < 2} { fail "table $path has $index rows" }
+    } elseif {$index != $rows} {
+        fail "table $path has $index rows, not $rows"
+    }
     return $table
 }
 

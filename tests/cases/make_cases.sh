@@ -25,3 +25,9 @@ cv=data/fits/cv_nfet_L1.csv
 # the predictions with the second row's iss turned into text
 prediction=data/size/prediction.csv
 { sed -n 1,2p $prediction; sed -n 3p $prediction | awk -F, 'BEGIN{OFS=","} {$3 = "n/a"; print}'; sed -n '4,$p' $prediction; } >$out/prediction_garbled.csv
+# the running ring's record with its differential output fading by exp(-(t - 20 ns) / 1.7 us), so
+# that the last five of its periods keep under 98 % of the swing of the five before
+mkdir -p $out/verify_decaying
+cp tests/fixtures/verify/running/run.txt $out/verify_decaying/run.txt
+awk 'NR == 1 {print; next} {t = $1; f = (t > 20e-9) ? exp(-(t - 20e-9) / 1.7e-6) : 1; printf " %.8e %.8e %s %s %s\n", t, $2 * f, $3, $4, $5}' \
+    tests/fixtures/verify/running/record.txt >$out/verify_decaying/record.txt

@@ -1,0 +1,193 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend ::auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require andelay::verify
+
+set here [file dirname [file normalize [info script]]]
+set root [file join $here ..]
+proc case {args} { file join $::here cases {*}$args }
+proc fixture {args} { file join $::here fixtures verify {*}$args }
+set scratch [file join [temporaryDirectory] andelay-verify-[pid]]
+file mkdir $scratch
+
+proc recorded {folder {ictl 36e-6}} {
+    ::andelay::verify::read_run $folder [::andelay::spice::slurp [file join $folder run.txt]] tt_27c $ictl
+}
+
+# --- the recorded runs and the oscillation rule
+
+test verify-running {a running ring: frequency over its last 10 periods, current, tail and .op} -body {
+    set run [recorded [fixture running]]
+    list [dict get $run oscillates] [expr {abs([dict get $run f] / 118.5e6 - 1) < 0.01}] \
+        [expr {[dict get $run swing] >= 0.8 * 2 * [dict get $run vsw]}] \
+        [expr {[dict get $run core] > 36e-6}] [expr {[dict get $run margin] > 0}]
+} -result {1 1 1 1 1}
+
+test verify-dead {a ring held for the whole record prints 0 MHz and the record length} -body {
+    set run [recorded [fixture held]]
+    list [dict get $run f] [dict get $run why]
+} -result {0.0 {0 rising crossings in a record of 60.0 ns}}
+
+test verify-starved {a ring starved of current dies within its first periods} -body {
+    set run [recorded [fixture starved] 2e-6]
+    list [dict get $run f] [string match {* rising crossings in a record of 400.0 ns} [dict get $run why]]
+} -result {0.0 1}
+
+test verify-decaying {a swing that fades over the last 10 periods prints 0 MHz} -body {
+    set run [recorded [case verify_decaying]]
+    list [dict get $run f] [string match {decaying, *} [dict get $run why]]
+} -result {0.0 1}
+
+proc copy_run {name} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file copy [fixture running] $folder
+    return $folder
+}
+
+test verify-truncated {a record cut to one row fails} -body {
+    set folder [copy_run truncated]
+    set path [file join $folder record.txt]
+    set lines [split [::andelay::spice::slurp $path] \n]
+    set channel [open $path w]
+    puts $channel [join [lrange $lines 0 1] \n]
+    close $channel
+    recorded $folder
+} -returnCodes error -match glob -result {table */record.txt has 1 rows}
+
+test verify-garbled {a record with text for a number fails} -body {
+    set folder [copy_run garbled]
+    set path [file join $folder record.txt]
+    set text [::andelay::spice::slurp $path]
+    set channel [open $path w]
+    puts -nonewline $channel [regsub {(\n\s*\S+\s+)\S+} $text {\1x}]
+    close $channel
+    recorded $folder
+} -returnCodes error -match glob -result {table */record.txt: row 1 has no number in d: 'x'}
+
+test verify-log-cut {a log without the .op figures fails} -body {
+    set folder [copy_run cut]
+    set path [file join $folder run.txt]
+    set text [::andelay::spice::slurp $path]
+    set channel [open $path w]
+    puts -nonewline $channel [string range $text 0 [string first "idd_op =" $text]-1]
+    close $channel
+    recorded $folder
+} -returnCodes error -result {figure idd_op is missing from the output}
+
+test verify-missing {a run without its record fails} -body {
+    set folder [copy_run missing]
+    file delete [file join $folder record.txt]
+    recorded $folder
+} -returnCodes error -match glob -result {ngspice wrote no table */record.txt}
+
+test verify-crossings {rising and falling zero crossings by linear interpolation} -body {
+    list [::andelay::verify::crossings {0 1 2 3 4} {-1 1 -1 1 -1}] [::andelay::verify::crossings {0 1 2 3 4} {-1 1 -1 1 -1} fall]
+} -result {{0.5 2.5} {1.5 3.5}}
+
+# --- the search
+
+test verify-next-one {from one run the current scales with the frequency} -body {
+    ::andelay::verify::next_current [list {ictl 40e-6 f 120e6}] 100e6
+} -result 3.3333333333333335e-5
+
+test verify-next-two {from two runs the log-log line through them} -body {
+    # f = 2.5e12 ictl, slope 1; the nearer run to 100 MHz is kept first
+    format %.4e [::andelay::verify::next_current [list {ictl 40e-6 f 100e6} {ictl 20e-6 f 50e6}] 120e6]
+} -result 4.8000e-05
+
+test verify-next-dead {with no run oscillating the search has nothing to go on} -body {
+    ::andelay::verify::next_current [list {ictl 40e-6 f 0.0}] 100e6
+} -returnCodes error -result {no run oscillated, so the search has nothing to go on}
+
+test verify-search-count {the search stops after four runs of a corner, even off target} -setup {
+    rename ::andelay::spice::pool_results ::andelay::spice::pool_kept
+    rename ::andelay::verify::read_run ::andelay::verify::read_kept
+    # a ring whose frequency never moves: every step misses, and the count must end the search
+    proc ::andelay::spice::pool_results {jobs} { lmap {deck folder} $jobs { list ok "" 0.0 } }
+    proc ::andelay::verify::read_run {folder log corner ictl} {
+        dict create f 90e6 oscillates 1 ictl $ictl core 1e-4 margin 0.1
+    }
+} -body {
+    lassign [::andelay::verify::run tt_0c \
+        [dict create tt_0c {f_min 60e6 f_max 130e6 ictl_100 30e-6}] {ictl_min 20e-6 ictl_max 50e-6} $scratch] runs count
+    list $count [lsort [dict keys [dict get $runs tt_0c]]]
+} -cleanup {
+    rename ::andelay::spice::pool_results {}
+    rename ::andelay::verify::read_run {}
+    rename ::andelay::spice::pool_kept ::andelay::spice::pool_results
+    rename ::andelay::verify::read_kept ::andelay::verify::read_run
+} -result {6 {f_max f_min search1 search2 search3 search4}}
+
+# --- errors, verdicts and the worst pick
+
+test verify-error-sign {the error is simulated over predicted less one, so a fast ring is positive} -body {
+    list [format %+.3f [lindex [::andelay::verify::compare tt_0c frequency 100e6 118e6 0.15] 4]] \
+        [format %+.3f [lindex [::andelay::verify::compare tt_0c current 1e-3 0.86e-3 0.15] 4]] \
+        [lindex [::andelay::verify::compare tt_0c frequency 100e6 118e6 0.15] 6] \
+        [lindex [::andelay::verify::compare tt_0c current 1e-3 0.86e-3 0.15] 6]
+} -result {+0.180 -0.140 MISS pass}
+
+test verify-error-edge {just inside and just past 15 %} -body {
+    list [lindex [::andelay::verify::compare tt_0c f 100 114.9 0.15] 6] [lindex [::andelay::verify::compare tt_0c f 100 115.1 0.15] 6] \
+        [lindex [::andelay::verify::compare tt_0c f 100 85.1 0.15] 6] [lindex [::andelay::verify::compare tt_0c f 100 84.9 0.15] 6]
+} -result {pass MISS pass MISS}
+
+test verify-dead-row {a step that never oscillated is a miss} -body {
+    lindex [::andelay::verify::compare tt_0c f_min 60e6 0.0 0.15] 6
+} -result MISS
+
+test verify-worst-first {the largest error wins when it comes first} -body {
+    lindex [::andelay::verify::worst [list {ss_0c frequency 1 1 0.2 0.15 MISS} {tt_0c frequency 1 1 -0.1 0.15 pass}] frequency] 0
+} -result ss_0c
+
+test verify-worst-last {the largest error wins when it comes last} -body {
+    lindex [::andelay::verify::worst [list {tt_0c frequency 1 1 -0.1 0.15 pass} {ss_0c frequency 1 1 -0.2 0.15 MISS}] frequency] 0
+} -result ss_0c
+
+test verify-keys {pending keys of a missed row} -body {
+    list [::andelay::verify::key {ss_0c frequency}] [::andelay::verify::key {tt_85c spec:f_low}]
+} -result {andelay:verify_frequency_ss_0c andelay:verify_f_low_tt_85c}
+
+test verify-spec-limits {the locked limits of the rows that verify holds} -body {
+    set spec [::andelay::verify::spec_limits [file join $root signoff ring.limits.toml]]
+    list [dict get $spec f_low] [dict get $spec f_high] [lrange [dict get $spec core_current] 0 1] \
+        [dict get $spec core_current corners] [dict get $spec pushing]
+} -result {{max 80} {min 120} {max 0.8} {tt_0c tt_85c} {max 8}}
+
+test verify-spec-missing {limits without one of the rows fail} -body {
+    set path [file join $scratch limits.toml]
+    set channel [open $path w]
+    puts $channel "\[\[spec\]\]\nname = \"f_low\"\nmax = 80"
+    close $channel
+    ::andelay::verify::spec_limits $path
+} -returnCodes error -match glob -result {limits * have no spec row f_high}
+
+# --- pushing from a recorded staircase is not in CI; its arithmetic is
+
+test verify-pushing-figures {pushing is the largest neighbouring step per volt over f at 1.8 V} -body {
+    # five steps of 50 periods at 1.00, 1.01, 1.02, 1.03 and 1.05 times 100 MHz
+    set record {time {} d {}}
+    set time 0.0
+    set step [expr {50 / 100e6}]
+    foreach scale {1.00 1.01 1.02 1.03 1.05} index {0 1 2 3 4} {
+        set period [expr {1.0 / (100e6 * $scale)}]
+        set start [expr {20e-9 + $index * $step}]
+        for {set t [expr {$start + $period / 4}]} {$t < $start + $step} {set t [expr {$t + $period / 2}]} {
+            dict lappend record time $t
+            dict lappend record d [expr {int(($t - $start) / ($period / 2)) % 2 ? 1.0 : -1.0}]
+        }
+    }
+    lassign [::andelay::verify::pushing_figures $record 100e6] push
+    format %.1f $push
+} -result 21.8
+
+# --- the corners
+
+test verify-unknown-corner {a corner missing from data/corners.csv fails before any run} -body {
+    set status [catch {exec tclsh [file join $root bin andelay] verify -corners nocorner -dir [file join $scratch none]} output]
+    list $status [string match "*unknown corner 'nocorner'*" $output] [file exists [file join $scratch none]]
+} -result {1 1 0}
+
+file delete -force $scratch
+cleanupTests

@@ -42,6 +42,8 @@ checks that the rest is present.
 | `make check-model` | the same into `build/gate/verdicts.csv`; passes when every miss is a row of `signoff/pending` |
 | `bin/andelay size -out .` | sizes the ring and writes `data/size`, `netlist/` and the generated benches in place |
 | `make point` | `netlist/ring4.spice` in ngspice at tt 27 °C at the predicted control current for 100 MHz, against the prediction |
+| `make verify` | the same ring at the ten corners: both ends of the control range, the search for 100 MHz, core current and tail margin, against the predictions and the specification's rows; passes when every miss is listed |
+| `make verify-pushing` | the same with pushing by the specification (outside CI, about 250 s of ngspice per corner) |
 | `make layout` | redraws `mag/*.mag` from the Magic scripts into `build/mag/` |
 | `make gds` | writes `build/gds/*.gds` from `mag/*.mag` |
 | `make trials` | the hand-sizing and start-up runs of `doc/delay_cell.md`, listed in `benches/trials.csv` |

@@ -12,9 +12,13 @@ time of every stage, and `.ci/run` prints the install time and the total.
 simulations. Pinned to two cores with `taskset -c 0,1`, `make fits` took 177.9 s and `make
 check-model` 130.0 s (`doc/characterisation.md`, `doc/model_check.md`).
 
-The sizing step adds `make size` (about 50 s in one Tcl process) and `make point` (one ngspice
-transient of the whole ring, about 125 s). The clean-clone run of the sizing commit is recorded
-in `doc/ring4.md`.
+The clean-clone run of the sizing commit took 487 s on this machine, with `make size` (61 s in
+one Tcl process) and `make point` (one ngspice transient of the whole ring, 114 s) added. `make
+verify` then adds 40 ngspice runs of the whole ring at the ten corners, 226 s of wall time on 8
+workers and about 27 core-minutes, against the 12 core-minutes of the plan
+(`andelay:verify_time`). On two cores that is about 14 minutes of the 45. Pushing by the
+specification would add about 42 core-minutes more, so it stays outside CI
+(`make verify-pushing`).
 
 ## Plan for the later steps
 

@@ -166,7 +166,97 @@ crossings 10 to 20 of `outp - outn`, supply current averaged over the same perio
 The run took 122.9 s on one core. The frequency misses because k came from a ring whose load
 was mostly NMOS capacitors, while this one is loaded by device gates and junctions, whose
 averaged Meyer and C-V values overstate the charge the running ring moves. It is listed as
-`andelay:point_frequency`. The whole check at every corner is `andelay verify`, the next step.
+`andelay:point_frequency`. The whole check at every corner follows.
+
+## Verification at every corner
+
+`make verify` (`bin/andelay verify`) runs `netlist/ring4.spice` with 20 fF on `outp` and `outn`
+at the ten corners, one ngspice process per corner and run, in a pool
+(`benches/ring4_verify.sp`, 100 ps largest step, the record linearised at 20 ps). Each corner
+runs both ends of the datasheet control range and the search for 100 MHz: the first run at the
+predicted current, then the log-log line through the two runs nearest 100 MHz, at most four
+runs, stopping within 0.5 %. A run oscillates when `outp - outn` over its last 10 periods swings
+at least 80 % of 2 Vsw (Vsw from `vbp` at the end of the record) and its last 5 periods keep
+98 % of the swing of the 5 before. Otherwise it prints 0 MHz and the record length. The core
+current is the supply current over the measured periods plus the control current from its own
+source, once. The tail margin is the lowest tail node of stage 4 over those periods (where its
+inputs cross) less the tail's `vdsat` from the `.op`. At tt 0 °C the `.op` supply current is
+compared with the branch sum of 4 tails and the replica tail, 0.1968 mA against 0.1968 mA.
+
+The last run (40 ngspice runs, 226 s of wall time on 8 workers) gave these errors, simulated
+over predicted less one, across the ten corners:
+
+| figure | error over the corners | limit | corners that miss |
+|---|---|---|---|
+| frequency at the predicted current for 100 MHz | +13.0 to +21.9 % | 15 % | 7 |
+| frequency at the bottom of the range | +17.6 to +28.4 % | 15 % | 10 |
+| frequency at the top of the range | +6.2 to +18.2 % | 15 % | 5 |
+| control current found for 100 MHz | -22.1 to -14.8 % | 15 % | 9 |
+| core current at 100 MHz | -19.7 to -13.2 % | 15 % | 7 |
+| final search error | 0.0 to 0.2 % | 0.5 % | 0 |
+| tail margin at 1.8 V | 0.29 to 0.48 V simulated | at least 0 V | 0 |
+
+The ring runs 13 to 22 % faster than predicted at every corner, which is the one-point miss at
+tt 27 °C seen at the other corners too, so the current for 100 MHz and the core current come out
+low by as much. Held as schematic figures against the specification, `f_high` and `core_current`
+pass at every corner where they apply, and `f_low` misses at five corners (80.1 to 91.0 MHz at
+the bottom of the range), because the range was placed from the low predictions. Every miss is
+a row of `signoff/pending` (`andelay:verify_<figure>_<corner>`). The run costs about 27
+core-minutes against the 12 of the plan, listed as `andelay:verify_time`.
+
+### Pushing
+
+Pushing by the specification holds the control current for 100 MHz at 1.8 V and steps VDD from
+1.62 to 1.98 V in 0.09 V steps of 50 periods each, in one transient per corner, with each step's
+frequency from its last 40 periods. That is about 250 s of ngspice per corner, so it runs outside
+CI with `make verify-pushing`. Its run at the ten corners (474 s of wall time on 8 workers) gave
+14.9 to 20.6 %/V, worst at fs 0 °C, against 8 %/V. The prediction had 7.2 to 19.1 %/V, low at
+the 85 °C corners. Each corner is a row `andelay:verify_pushing_<corner>`.
+
+### The crossings
+
+`tclsh benches/crossings.tcl` (after `make verify`, outside CI) runs the shortest bench at the
+control current found for 100 MHz at 1.8 V, at the supply of each crossing:
+
+| corner | VDD (V) | f (MHz) | swing of 2 Vsw (V) | tail node (V) | Vds,sat (V) | margin (V) |
+|---|---|---|---|---|---|---|
+| ss 0 °C | 1.62 | 96.95 | 2.165 of 2.169 | 0.241 | 0.068 | 0.174 |
+| ff 85 °C | 1.62 | 97.08 | 1.731 of 1.755 | 0.398 | 0.079 | 0.319 |
+| ff 0 °C | 1.98 | 103.28 | 2.065 of 2.077 | 0.581 | 0.065 | 0.516 |
+| sf 0 °C | 1.62 | 97.71 | 2.248 of 2.249 | 0.221 | 0.068 | 0.153 |
+| sf 85 °C | 1.62 | 97.41 | 1.926 of 1.935 | 0.332 | 0.083 | 0.249 |
+| fs 0 °C | 1.62 | 96.56 | 1.982 of 1.998 | 0.301 | 0.065 | 0.236 |
+| fs 85 °C | 1.62 | 96.96 | 1.649 of 1.675 | 0.412 | 0.079 | 0.334 |
+
+Every block keeps oscillating at full swing, and the tail keeps at least 0.15 V over the kit's own
+`vdsat` at every crossing (7 runs, 32 s). The equations predicted 0.097 V at ss 0 °C and 1.62 V,
+so the margin is larger in simulation than predicted; the row `andelay:headroom_1v62` stays open
+on the prediction, because sizing is judged on its own figures.
+
+### What the design costs in simulation
+
+`make size` runs no simulation: it judged 79 designs from the equations in 49.5 s of one Tcl
+process, after the characterisation (22 corner runs and 2 mismatch runs) and the gate (11 level
+runs and 22 grid runs) that it stands on. `make verify` then ran 40 ngspice processes of the
+whole ring in 226 s on 8 workers, so the sized ring cost 40 ring simulations to check at ten
+corners.
+
+For comparison, `tclsh benches/brute_size.tcl` sizes by simulation alone at tt 27 °C: it keeps
+the pair, tail and mirror of the sized ring, tries 4, 6 and 8 load fingers, bisects the control
+current for 100 MHz in nine halvings of its logarithm with ngspice in the loop and then checks
+the tail margin at 1.62 V. It ran right after, on the same machine:
+
+| load fingers | control current (uA) | f of the last step (MHz) | core current (mA) | tail margin at 1.62 V (V) |
+|---|---|---|---|---|
+| 4 | 25.92 | 100.25 | 0.203 | 0.232 |
+| 6 | 29.04 | 100.25 | 0.227 | 0.224 |
+| 8 | 32.28 | 100.21 | 0.252 | 0.214 |
+
+That took 30 ngspice runs of the ring and 345.9 s of wall time on 8 workers, for two variables
+at one corner, without pushing or jitter. Sweeping the eight sizes of the search at ten corners
+the same way would take thousands of ring runs, each about 40 s on one core. The equations find
+a design in under a minute, but, as the verification shows, their frequency is 13 to 22 % low,
+which the brute force does not suffer from.
 
 ## Layout
 
