@@ -20,6 +20,10 @@ workers and about 27 core-minutes, against the 12 core-minutes of the plan
 specification would add about 42 core-minutes more, so it stays outside CI
 (`make verify-pushing`).
 
+The clean-clone run of the commit that added `make verify` took 563 s on this machine (8 cores):
+layout and gds 1 s, fits 74 s, check-model 35 s, size 50 s, point 87 s, verify 155 s, tcltest
+(221 cases) 154 s, and the two signoff runs 4 s and 0 s. It has not been timed on two cores.
+
 ## Plan for the later steps
 
 The plan counts about 100 core-minutes once the ring is signed off at ten corners: 40 to 50 for
