@@ -154,24 +154,18 @@ proc ::andelay::characterise::deck {type corner_name {kit sky130A}} {
     # reverse voltage with the gate at the source
     set count_cv [points $cv_top $cv_step]
     # each AC run is a plot of its own, so its figures are printed before the next
-    for {set step 0} {$step < $count_cv} {incr step} {
-        lappend lines "alter vgs dc=[format %.4g [expr {$step * $cv_step}]]" "ac lin 1 $frequency $frequency"
-        set names {}
-        for {set index 1} {$index <= $count} {incr index} {
-            lappend lines "let cv${index}_$step = $sign * imag(i(vig$index)) / $omega"
-            lappend names cv${index}_$step
+    foreach {name source meter scale before} [list cv vgs vig $sign {} \
+            cj vds vib [expr {-$sign}] {{alter vgs dc=0} {alter @vgs[acmag]=0} {alter @vds[acmag]=1}}] {
+        lappend lines {*}$before
+        for {set step 0} {$step < $count_cv} {incr step} {
+            lappend lines "alter $source dc=[format %.4g [expr {$step * $cv_step}]]" "ac lin 1 $frequency $frequency"
+            set names {}
+            for {set index 1} {$index <= $count} {incr index} {
+                lappend lines "let $name${index}_$step = $scale * imag(i($meter$index)) / $omega"
+                lappend names $name${index}_$step
+            }
+            lappend lines "print [join $names]"
         }
-        lappend lines "print [join $names]"
-    }
-    lappend lines "alter vgs dc=0" {alter @vgs[acmag]=0} {alter @vds[acmag]=1}
-    for {set step 0} {$step < $count_cv} {incr step} {
-        lappend lines "alter vds dc=[format %.4g [expr {$step * $cv_step}]]" "ac lin 1 $frequency $frequency"
-        set names {}
-        for {set index 1} {$index <= $count} {incr index} {
-            lappend lines "let cj${index}_$step = [expr {-$sign}] * imag(i(vib$index)) / $omega"
-            lappend names cj${index}_$step
-        }
-        lappend lines "print [join $names]"
     }
     lappend lines {alter @vds[acmag]=0} {alter @vgs[acmag]=1} \
         "alter vgs dc=[dict get $bias $type vgs]" "alter vds dc=[dict get $bias $type vds]"
@@ -301,16 +295,11 @@ proc ::andelay::characterise::run {corners types folder {kit sky130A}} {
         lappend jobs [mismatch_deck $type $kit] [file join $folder mismatch_$type]
         lappend keys [list mismatch $type]
     }
-    set results [::andelay::spice::pool_results $jobs]
-    set failures {}
-    foreach result $results {
-        if {[lindex $result 0] ne "ok"} { lappend failures [lindex $result 1] }
-    }
-    if {[llength $failures]} { fail [join $failures \n] }
+    set results [::andelay::spice::pool_timed $jobs]
 
     set runs {}
     foreach key $keys result $results {folder_deck folder} $jobs {
-        lassign $result - log seconds
+        lassign $result log seconds
         if {[lindex $key 0] eq "corner"} {
             lassign $key - type corner
             if {[catch {read_run $type $corner $folder $log} run]} {

@@ -286,13 +286,15 @@ proc ::andelay::equations::control_for {context design target {low 5e-6} {steps 
     fail "$what: none below [format %.4g $below] A"
 }
 
-# pushing: the control current held, VDD in 0.09 V steps from 1.62 to 1.98 V, the largest change
-# between neighbours per volt over the frequency at 1.8 V, in %/V
-proc ::andelay::equations::pushing {fits corner design ictl} {
-    set supplies {1.62 1.71 1.8 1.89 1.98}
-    set frequencies {}
-    foreach vdd $supplies {
-        lappend frequencies [dict get [point [context $fits $corner $vdd] $design $ictl] f]
+# the pushing supplies: 1.62 to 1.98 V in 0.09 V steps, the middle one nominal
+variable ::andelay::equations::supplies {1.62 1.71 1.8 1.89 1.98}
+
+# the largest change between neighbouring supplies per volt over the frequency at 1.8 V, in %/V:
+# {pushing frequencies}
+proc ::andelay::equations::steepest {frequencies} {
+    variable supplies
+    if {[llength $frequencies] != [llength $supplies]} {
+        fail "[llength $frequencies] frequencies for [llength $supplies] supplies"
     }
     set nominal [lindex $frequencies 2]
     set worst 0.0
@@ -302,6 +304,16 @@ proc ::andelay::equations::pushing {fits corner design ictl} {
         if {abs($slope) > abs($worst)} { set worst $slope }
     }
     return [list $worst $frequencies]
+}
+
+# pushing: the control current held while VDD steps over the supplies
+proc ::andelay::equations::pushing {fits corner design ictl} {
+    variable supplies
+    set frequencies {}
+    foreach vdd $supplies {
+        lappend frequencies [dict get [point [context $fits $corner $vdd] $design $ictl] f]
+    }
+    return [steepest $frequencies]
 }
 
 # period jitter from the thermal noise of every device at the crossing: the pair and loads of

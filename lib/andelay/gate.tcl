@@ -179,30 +179,17 @@ proc ::andelay::gate::read_run {type corner_name points folder log} {
         incr bias
     }
 
-    set names {}
+    # each point of this type is numbered as the deck numbered it: {name {quantity figure ...}}
+    set wanted {}
     set number 0
     foreach point $points {
         if {[lindex $point 1] ne $type} continue
         incr number
-        if {[lindex $point 6] eq "cgg"} {
-            lappend names p${number}_cgg
-        } else {
-            lappend names p${number}_id p${number}_gm
-        }
+        set quantities [expr {[lindex $point 6] eq "cgg" ? {cgg} : {id gm}}]
+        dict set wanted [lindex $point 0] [concat {*}[lmap quantity $quantities {list $quantity p${number}_$quantity}]]
     }
-    set figures [::andelay::spice::figures $log $names]
-    set measured {}
-    set number 0
-    foreach point $points {
-        if {[lindex $point 1] ne $type} continue
-        incr number
-        if {[lindex $point 6] eq "cgg"} {
-            dict set measured [lindex $point 0] [dict create cgg [dict get $figures p${number}_cgg]]
-        } else {
-            dict set measured [lindex $point 0] [dict create id [dict get $figures p${number}_id] \
-                gm [dict get $figures p${number}_gm]]
-        }
-    }
+    set figures [::andelay::spice::figures $log [concat {*}[lmap {name pairs} $wanted {dict values $pairs}]]]
+    set measured [dict map {name pairs} $wanted {dict map {quantity figure} $pairs {dict get $figures $figure}}]
     return [dict create grid $grid points $measured]
 }
 
@@ -228,16 +215,11 @@ proc ::andelay::gate::run {corners types folder {kit sky130A}} {
             lappend keys [list $type $corner]
         }
     }
-    set results [::andelay::spice::pool_results $jobs]
-    set failures {}
-    foreach result $results {
-        if {[lindex $result 0] ne "ok"} { lappend failures [lindex $result 1] }
-    }
-    if {[llength $failures]} { fail [join $failures \n] }
+    set results [::andelay::spice::pool_timed $jobs]
     set runs {}
     foreach key $keys result $results {deck job_folder} $jobs {
         lassign $key type corner
-        lassign $result - log seconds
+        lassign $result log seconds
         if {[catch {read_run $type $corner [dict get $points $corner] $job_folder $log} run]} {
             fail "$corner $type: $run"
         }

@@ -88,18 +88,15 @@ proc ::andelay::spice::run {deck folder} {
 
 # runs {deck folder ...} with at most `workers` ngspice processes at once; logs in the same order
 proc ::andelay::spice::pool {jobs {workers 0}} {
-    set logs {}
-    set failures {}
-    foreach result [pool_results $jobs $workers] {
-        lassign $result status text
-        if {$status eq "ok"} {
-            lappend logs $text
-        } else {
-            lappend failures $text
-        }
-    }
+    return [lmap result [pool_timed $jobs $workers] {lindex $result 0}]
+}
+
+# the same with {log seconds} for every job; one failed run fails the pool with every message
+proc ::andelay::spice::pool_timed {jobs {workers 0}} {
+    set results [pool_results $jobs $workers]
+    set failures [lmap result $results {expr {[lindex $result 0] eq "ok" ? [continue] : [lindex $result 1]}}]
     if {[llength $failures]} { fail [join $failures \n] }
-    return $logs
+    return [lmap result $results {lrange $result 1 2}]
 }
 
 # the same, with {ok log seconds} or {error message seconds} for every job

@@ -2,6 +2,7 @@ package require Tcl 8.6
 package require andelay::spice
 package require andelay::ring
 package require andelay::netlist
+package require andelay::equations
 
 namespace eval ::andelay::verify {
     variable corners {tt_0c tt_85c ss_0c ss_85c ff_0c ff_85c fs_0c fs_85c sf_0c sf_85c}
@@ -219,12 +220,11 @@ proc ::andelay::verify::final {corner_runs} {
 # pushing as the specification defines it: the control current held, VDD from 1.62 to 1.98 V in
 # 0.09 V steps of 50 periods each, in one transient; each step's frequency comes from its last
 # 40 periods
-variable ::andelay::verify::supplies {1.62 1.71 1.8 1.89 1.98}
 variable ::andelay::verify::step_periods 50
 variable ::andelay::verify::step_measured 40
 
 proc ::andelay::verify::pushing_deck {corner ictl frequency} {
-    variable supplies
+    set supplies $::andelay::equations::supplies
     variable step_periods
     variable settle
     set step [expr {$step_periods / $frequency}]
@@ -244,7 +244,7 @@ proc ::andelay::verify::pushing_deck {corner ictl frequency} {
 
 # the frequency of each supply step and the pushing in %/V: {pushing frequencies}
 proc ::andelay::verify::pushing_figures {record frequency} {
-    variable supplies
+    set supplies $::andelay::equations::supplies
     variable step_periods
     variable step_measured
     variable settle
@@ -261,14 +261,7 @@ proc ::andelay::verify::pushing_figures {record frequency} {
         lappend frequencies [expr {$step_measured / ([lindex $inside end] - [lindex $inside end-$step_measured])}]
         set start $stop
     }
-    set nominal [lindex $frequencies 2]
-    set worst 0.0
-    for {set index 1} {$index < [llength $supplies]} {incr index} {
-        set slope [expr {([lindex $frequencies $index] - [lindex $frequencies $index-1])
-            / ([lindex $supplies $index] - [lindex $supplies $index-1]) / $nominal * 100.0}]
-        if {abs($slope) > abs($worst)} { set worst $slope }
-    }
-    return [list $worst $frequencies]
+    return [::andelay::equations::steepest $frequencies]
 }
 
 # the specification's limits for the rows that verify holds as schematic figures
