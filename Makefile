@@ -41,7 +41,10 @@ check-model:
 .PHONY: size point
 size: build/gate/verdicts.csv
 	rm -rf build/size
-	bin/andelay size -fits data/fits -gate build/gate/verdicts.csv -out build/size
+	@mkdir -p build
+	@# the output is kept in build/size.txt, from which doc/ring4_size_table.tcl takes its table
+	bin/andelay size -fits data/fits -gate build/gate/verdicts.csv -out build/size >build/size.txt; \
+		status=$$?; cat build/size.txt; exit $$status
 
 build/gate/verdicts.csv:
 	$(MAKE) --no-print-directory check-model

@@ -1,9 +1,10 @@
 Design review table
 ===================
 
-One row for each finding of the first design review of the plan and of the review of its first
-landing, then the cases of the second review (issue 5) and the rows of the review of the
-start-up hold and output-load change. A row
+One row for each finding of the first design review of the plan, of the review of its first
+landing and of the review of the sizing and verification, then the cases of the second review
+(issue 5), the rows of the review of the start-up hold and output-load change and the faults of
+the review of ``verify`` and the test runner (issue 12). A row
 names the testbench, test or run that covers it, or the step and the open item in
 ``signoff/pending`` that will.
 
@@ -56,9 +57,10 @@ First review of the plan
      - ``ictl`` has its own source and is added to the ``vdd`` current once, and the figure is
        compared once with the ``.op`` branch sum.
      - ``bin/andelay verify`` takes the control current from its own source and adds it to the
-       supply pin's current once, and compares the ``.op`` supply current with the branch sum of
-       the tails and the replica tail once (0.1968 mA against 0.1968 mA at tt 0 °C,
-       ``make verify``). The signed-off figure is the step 8 op100 bench, open as
+       supply pin's current once (``tests/verify.test``, ``verify-running``, which recomputes it
+       from the record within 1 %). It prints the ``.op`` supply current beside the branch sum of
+       the tails and the replica tail at the first corner (0.1968 mA against 0.1968 mA at tt
+       0 °C, ``make verify``); that line is printed, not checked against a tolerance. The signed-off figure is the step 8 op100 bench, open as
        ``ring:spec:core_current``.
    * - 5
      - The hand-model gate covered only strong saturation
@@ -72,7 +74,7 @@ First review of the plan
        ``tests/fit.test``, ``doc/characterisation.md``). ``make check-model`` compares the model
        with ngspice on that grid and at the delay cell's own points at all eleven corners, in
        CI. The error is the larger ratio less one, so a factor of 2 either way is 100 % and
-       misses every region (``tests/gate.test``, case ``gate-factor-two``). Nine regions miss
+       misses every region (``tests/gate.test``, case ``gate-factor-two``). Seven regions miss
        and are open as ``andelay:gate_*`` rows, among them the nfet weak region with the source
        raised to 1.0 V (a factor of 2.03 at ff 0 °C) and the on device of the pair at full
        switch (gm 1.74 times low at sf 0 °C). ``doc/model_check.md`` gives the figures.
@@ -178,6 +180,156 @@ Findings measured at the review of the first landing
        ring crossed at 1.194 V at tt 27 °C against 1.194 V predicted (``make point``). The
        other corners are step 4's verify, open as ``andelay:verify_frequency`` and
        ``andelay:crossings``.
+
+Findings measured at the review of the sizing and verification
+--------------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 14
+     - The pair's body effect pushes the frequency
+     - With ideal tail currents the landed ring still pushed 11.3 to 12.2 %/V at ss 0 °C,
+       tt 27 °C and ff 85 °C; with the pair's bulk tied to its tail, -0.4 to -0.3 %/V (the
+       reviewer's runs on copies of the netlists).
+     - high
+     - The pair and its dummies in an isolated p-well over a deep n-well per stage, tied to
+       the stage's tail.
+     - Not built. Issue 15; open as the ``andelay:verify_pushing_*`` rows and
+       ``andelay:size_pushing``.
+   * - 15
+     - The tail mirror's current follows VDD
+     - The tail current rose about 11 %/V (45.8 to 47.6 uA at ss 0 °C); an ideal amplifier
+       holding the reference's drain at a replica's tail node made it flat and pushing 7.4 to
+       8.9 %/V (the reviewer's runs).
+     - high
+     - A bias cell whose amplifier of kit transistors holds the reference's drain at a
+       half-stage replica's tail node and drives ``vbn``.
+     - Not built. Issue 13; open as ``andelay:bias_cell`` and the pushing rows.
+   * - 16
+     - The regulated reference has a state with no current
+     - A transient ``.op`` of the reviewer's five-transistor amplifier found the loop with no
+       current at ff 85 °C and at ss 0 °C.
+     - high
+     - A start-up circuit, a power-up bench with a control current of real compliance at every
+       corner and both supply ends, and a loop bench that prints the phase margin.
+     - Not built. Issue 13; open as ``andelay:bias_cell``.
+   * - 17
+     - The jitter equation's parts are wrong, though its total is near
+     - Measured 10.4 ps against 13.7 ps predicted at tt 27 °C; tails 3.2 ps (7.6), reference
+       3.7 ps (9.6), replica 5.6 ps (1.0) (the reviewer's noise transients).
+     - high
+     - Tail noise split into both outputs, the reference through the ``vbn`` pole and
+       d ln f / d ln ictl, the replica through ``vbp`` and the gated loads.
+     - Not built. Issue 14; open as ``andelay:verify_jitter`` and ``andelay:size_jitter``.
+
+Review of ``verify``, the test runner and the documents (issue 12)
+------------------------------------------------------------------
+
+A reading of ``lib/andelay/``, ``bin/andelay``, ``tests/`` and ``doc/`` at the landed main.
+Each case is a test; the new tests were also run once against the landed library and
+``tests/all.tcl`` (a worktree of commit 9cb6c85 with only ``tests/`` replaced), where the
+cases named "fails on the landed code" below failed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - A test file that stops early is not counted
+     - A suite of two files, one of which fails its ``package require``, printed ``1 passed,
+       0 failed`` and exited 0.
+     - high
+     - ``tests/all.tcl`` keeps the value of ``runAllTests`` and exits 1 on it; ``tests/run``
+       prints the ``Test file error`` lines.
+     - ``tests/runner.test`` (``runner-stopped-file``, fails on the landed code;
+       ``runner-passing-suite``), on ``tests/cases/suite_stopped``.
+   * - V2
+     - ``verify-running`` can't fail on a wrong current or margin
+     - A copy whose core current averages the tail voltage column (0.65) passed
+       ``core > 36e-6``.
+     - medium
+     - The test recomputes the core current from the record's supply column over the measured
+       periods plus ``ictl`` (within 1 %) and the margin from the least tail voltage less
+       ``vdsat_tail`` (within 1 mV).
+     - ``verify-running``; ``verify-running-patched`` applies the deliberate test bug
+       ``tests/faults/verify_core_from_tail.patch`` to a copy of ``lib/`` and the check reads 0.
+   * - V3
+     - A dead ring passes the spec rows
+     - A step at 0 Hz passed ``spec:f_low`` (0 is at most 80 MHz), and its miss took the key
+       of the listed 15 % frequency error, so ``make verify`` passed.
+     - high
+     - A spec row misses at zero or below, and a frequency or current row of a step that did
+       not oscillate has its own key ``andelay:verify_dead_<figure>_<corner>``, which is not
+       listed.
+     - ``verify-command-dead`` (``bin/andelay verify`` with stubbed runs,
+       ``tests/cases/verify_stubbed.tcl``, exits 3) and ``verify-spec-dead``, both failing on
+       the landed code; ``verify-spec-f-low``, ``-f-high``, ``-current`` (0.1 % each side of
+       80 MHz, 120 MHz and 0.8 mA), ``verify-spec-corners``, ``verify-key-margin``.
+   * - V4
+     - The pushing deck can run at one supply
+     - With the bench line ``vdd vdd 0 dc {vdd}`` the staircase was never written and all five
+       steps ran at 1.62 V.
+     - medium
+     - ``verify::pushing_deck`` fails unless the bench has exactly one line ``vdd vdd 0 {vdd}``.
+     - ``verify-pushing-deck-line`` (fails on the landed code), ``verify-pushing-deck`` (the
+       pwl holds 1.62, 1.71, 1.8, 1.89 and 1.98 V).
+   * - V5
+     - The search crashes when corners converge at different steps
+     - A corner that met 100 MHz at its first run has no ``search2``, and ``verify::run`` threw
+       ``key "search2" not known in dictionary``.
+     - medium
+     - Each step takes the last run of a corner with ``verify::final``.
+     - ``verify-search-two-corners`` (tt 0 °C at its first run, ss 0 °C at its third; fails on
+       the landed code).
+   * - V6
+     - The both-order tests test unused procs
+     - ``verify::worst`` and ``size::worst`` were called by no product code, and the largest
+       miss per pending key in ``check-model`` had no test.
+     - low
+     - The pick is ``check::worst_misses``, called by ``bin/andelay check-model``.
+       ``verify::worst`` and its tests are deleted. ``size::worst`` is kept and is now called
+       by ``size::worst_table``, which ``bin/andelay size`` prints and ``doc/ring4.md`` takes.
+     - ``gate-worst-miss-first``, ``gate-worst-miss-last``, ``gate-worst-miss-pass``;
+       ``size-worst-first``, ``size-worst-last``, ``size-worst-table``.
+   * - V7
+     - ``doc/ring4.md`` disagrees with the committed design
+     - The document gave 71.2 MHz at tt 85 °C, 137 MHz at ff 0 °C and 0.261 V at ff 0 °C as
+       the worst figures (largest values, not least margins) and three start designs.
+     - low
+     - The table is generated by ``doc/ring4_size_table.tcl`` from ``make size``'s output
+       (``build/size.txt``) and names its run: 76.4 MHz at fs 85 °C, 125.3 MHz at sf 0 °C,
+       0.204 V at ss 0 °C. The text says four start designs.
+     - ``doc/ring4.md``, "Result per corner".
+   * - V8
+     - The gate answers for one corner, the document for all
+     - A verdict file with nfet L = 0.5 weak missing at tt 0 °C and passing at tt 85 °C let
+       ``gate_query ... tt_85c weak`` pass.
+     - high
+     - ``check::gate_query`` refuses a region that misses at any corner of the table and names
+       that corner. ``make size`` chose the same design with this gate (2026-12-25 run).
+     - ``gate-query-any-corner`` (``tests/cases/gate_weak_tt_0c.csv``; fails on the landed
+       code), ``gate-query-other-region``, ``gate-query-verdict-garbled``.
+   * - V9
+     - Two smaller ones: the count of missed gate regions, and the ``.op`` branch sum
+     - Row 5 said nine regions miss where seven are listed; row 4 called the printed ``.op``
+       branch-sum line a comparison.
+     - low
+     - Row 5 says seven; row 4 says the line is printed and not checked.
+     - This table.
 
 Second review of the plan (issue 5)
 -----------------------------------

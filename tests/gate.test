@@ -122,6 +122,27 @@ test gate-larger-tie {of equal magnitudes the first stays} -body {
     ::andelay::check::larger [list 0.2 a] [list -0.2 b]
 } -result {0.2 a}
 
+# the largest miss per pending key over the corners, which check-model reports
+set miss_rows {
+    {ss_0c nfet 0.5 weak id -0.56 {0.75 0.6 1.0} 0.5 MISS}
+    {tt_0c nfet 0.5 weak id -0.70 {0.7 0.6 1.0} 0.5 MISS}
+    {tt_0c nfet 0.5 weak gm -0.30 {0.7 0.6 1.0} 0.5 pass}
+    {ff_0c pfet 1 saturation id 0.225 {1.3 0.2 1.0} 0.15 MISS}
+}
+test gate-worst-miss-last {the larger miss of a key wins when it comes last} -body {
+    set keys [::andelay::check::worst_misses $miss_rows]
+    list [lsort [dict keys $keys]] [lrange [dict get $keys andelay:gate_nfet_0.5_weak] 0 2]
+} -result {{andelay:gate_nfet_0.5_weak andelay:gate_pfet_1_saturation} {-0.70 id tt_0c}}
+
+test gate-worst-miss-first {the larger miss of a key wins when it comes first} -body {
+    set keys [::andelay::check::worst_misses [lreverse $miss_rows]]
+    lrange [dict get $keys andelay:gate_nfet_0.5_weak] 0 2
+} -result {-0.70 id tt_0c}
+
+test gate-worst-miss-pass {a passing row of larger error is no miss} -body {
+    dict keys [::andelay::check::worst_misses {{tt_0c nfet 1 triode gm -0.9 {1.8 0.025 0} 0.5 pass}}]
+} -result {}
+
 # two saturation points, 5 % and -8 %, in both orders
 proc two_points {first second} {
     set grid {vgs {} vds {} vsb {} id {} gm {}}
@@ -319,7 +340,23 @@ test gate-query-pass {the committed table passes the pair in saturation at tt_27
 
 test gate-query-refusal {a table with beta doubled is refused, naming device, corner and region} -body {
     ::andelay::check::gate_query [verdict_file [case gate_fit_patched.csv] patched.csv] nfet 0.25 tt_27c saturation
-} -returnCodes error -match glob -result {gate: nfet L=0.25 at tt_27c misses in saturation: id error +* at Vgs * Vds * Vsb *, limit 15 %}
+} -returnCodes error -match glob -result {gate: nfet L=0.25 misses in saturation, asked at tt_27c: id error +* at tt_27c, Vgs * Vds * Vsb *, limit 15 %}
+
+test gate-query-any-corner {a region that misses at one corner is refused at a corner where it passed} -body {
+    ::andelay::check::gate_query [case gate_weak_tt_0c.csv] nfet 0.5 tt_85c weak
+} -returnCodes error -result {gate: nfet L=0.5 misses in weak, asked at tt_85c: id error -69.7 % at tt_0c, Vgs 0.700 Vds 0.600 Vsb 1.00, limit 50 %}
+
+test gate-query-other-region {a miss of one region does not refuse another region of the device} -body {
+    ::andelay::check::gate_query [case gate_weak_tt_0c.csv] nfet 0.5 tt_85c saturation
+} -result ok
+
+test gate-query-verdict-garbled {a verdict that is neither pass nor MISS fails} -body {
+    set path [file join $scratch verdict_garbled.csv]
+    set channel [open $path w]
+    puts $channel "# title\ncorner,type\ntt_27c,nfet,0.25,saturation,id,0.01,1.2,1.2,0.0,0.15,maybe"
+    close $channel
+    ::andelay::check::gate_query $path nfet 0.25 tt_27c saturation
+} -returnCodes error -match glob -result {gate verdicts *: verdict 'maybe' in *}
 
 test gate-query-missing {no verdict file fails} -body {
     ::andelay::check::gate_query [file join $scratch none.csv] nfet 0.25 tt_27c saturation

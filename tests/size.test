@@ -154,6 +154,20 @@ test size-worst-none {a figure with no row fails} -body {
     ::andelay::size::worst {} jitter
 } -returnCodes error -result {no row of jitter}
 
+test size-worst-table {the table of worst figures names the least margin and counts the corners that miss} -body {
+    set rows {}
+    foreach figure {f_min f_max margin_top margin_1v62 pushing jitter current} sense {max min min min max max max} {
+        lappend rows [::andelay::size::verdict tt_0c $figure 2e6 1e6 $sense] [::andelay::size::verdict ss_0c $figure 1.5e6 1e6 $sense]
+    }
+    lappend rows [::andelay::size::verdict all area 9000 10000 max]
+    set lines [split [::andelay::size::worst_table $rows] \n]
+    list [llength $lines] [lindex $lines 2] [lindex $lines 3]
+} -result {10 {| f at the bottom of the range | at most 1.0 MHz | 2.0 MHz | tt 0 °C | 2 of 2 |} {| f at the top of the range | at least 1.0 MHz | 1.5 MHz | ss 0 °C | 0 of 2 |}}
+
+test size-worst-table-missing {a table without a figure's rows fails} -body {
+    ::andelay::size::worst_table [list [::andelay::size::verdict tt_0c f_min 1 2 max]]
+} -returnCodes error -result {no row of f_max}
+
 test size-table-misses-first {misses come before passes} -body {
     set rows [::andelay::size::table $design \
         [dict create tt_0c [dict create margin_1v62 0.2 pushing 9.0 jitter {sigma 3e-12} point {current 5e-4}]] \

@@ -16,12 +16,63 @@ proc recorded {folder {ictl 36e-6}} {
 
 # --- the recorded runs and the oscillation rule
 
-test verify-running {a running ring: frequency over its last 10 periods, current, tail and .op} -body {
+# the core current and the tail margin of a run, checked against the record itself: the supply
+# column averaged over the measured periods plus ictl within 1 %, and the least tail voltage
+# there less vdsat_tail from the log within 1 mV; {core_ok margin_ok}
+proc running_check {run folder ictl} {
+    set channel [open [file join $folder record.txt]]
+    gets $channel header
+    set time {}
+    set idd {}
+    set tail {}
+    while {[gets $channel line] >= 0} {
+        lassign $line t - - v i
+        lappend time $t
+        lappend tail $v
+        lappend idd $i
+    }
+    close $channel
+    set first [dict get $run first]
+    set last [dict get $run last]
+    set sum 0.0
+    set count 0
+    set least Inf
+    foreach t $time i $idd v $tail {
+        if {$t < $first || $t > $last} continue
+        set sum [expr {$sum + $i}]
+        incr count
+        set least [expr {min($least, $v)}]
+    }
+    regexp -line {^vdsat_tail = (\S+)} [::andelay::spice::slurp [file join $folder run.txt]] -> vdsat
+    set core [expr {$sum / $count + $ictl}]
+    list [expr {abs([dict get $run core] / $core - 1) <= 0.01}] \
+        [expr {abs([dict get $run margin] - ($least - $vdsat)) <= 1e-3}]
+}
+
+test verify-running {a running ring: frequency over its last 10 periods, core current and tail margin from its record} -body {
     set run [recorded [fixture running]]
     list [dict get $run oscillates] [expr {abs([dict get $run f] / 118.5e6 - 1) < 0.01}] \
         [expr {[dict get $run swing] >= 0.8 * 2 * [dict get $run vsw]}] \
-        [expr {[dict get $run core] > 36e-6}] [expr {[dict get $run margin] > 0}]
+        {*}[running_check $run [fixture running] 36e-6]
 } -result {1 1 1 1 1}
+
+# tests/faults/verify_core_from_tail.patch, a deliberate test bug, on a copy of lib/
+test verify-running-patched {a copy that averages the tail voltage for the core current fails the check} -body {
+    set copy [file join $scratch patched]
+    file delete -force $copy
+    file mkdir $copy
+    file copy [file join $root lib] [file join $copy lib]
+    exec patch -s -p1 -d $copy -i [file join $here faults verify_core_from_tail.patch]
+    set child [interp create]
+    # a new interpreter has the default auto_path, without the product's lib/
+    $child eval [list lappend ::auto_path [file join $copy lib]]
+    $child eval {package require andelay::verify}
+    set folder [fixture running]
+    set run [$child eval [list ::andelay::verify::read_run $folder \
+        [::andelay::spice::slurp [file join $folder run.txt]] tt_27c 36e-6 1.8]]
+    interp delete $child
+    list [format %.2f [dict get $run core]] {*}[running_check $run $folder 36e-6]
+} -result {0.65 0 1}
 
 test verify-dead {a ring held for the whole record prints 0 MHz and the record length} -body {
     set run [recorded [fixture held]]
@@ -119,7 +170,7 @@ test verify-search-count {the search stops after four runs of a corner, even off
     rename ::andelay::verify::read_kept ::andelay::verify::read_run
 } -result {6 {f_max f_min search1 search2 search3 search4}}
 
-# --- errors, verdicts and the worst pick
+# --- errors, verdicts and keys
 
 test verify-error-sign {the error is simulated over predicted less one, so a fast ring is positive} -body {
     list [format %+.3f [lindex [::andelay::verify::compare tt_0c frequency 100e6 118e6 0.15] 4]] \
@@ -136,14 +187,6 @@ test verify-error-edge {just inside and just past 15 %} -body {
 test verify-dead-row {a step that never oscillated is a miss} -body {
     lindex [::andelay::verify::compare tt_0c f_min 60e6 0.0 0.15] 6
 } -result MISS
-
-test verify-worst-first {the largest error wins when it comes first} -body {
-    lindex [::andelay::verify::worst [list {ss_0c frequency 1 1 0.2 0.15 MISS} {tt_0c frequency 1 1 -0.1 0.15 pass}] frequency] 0
-} -result ss_0c
-
-test verify-worst-last {the largest error wins when it comes last} -body {
-    lindex [::andelay::verify::worst [list {tt_0c frequency 1 1 -0.1 0.15 pass} {ss_0c frequency 1 1 -0.2 0.15 MISS}] frequency] 0
-} -result ss_0c
 
 test verify-keys {pending keys of a missed row} -body {
     list [::andelay::verify::key {ss_0c frequency}] [::andelay::verify::key {tt_85c spec:f_low}]
@@ -162,6 +205,102 @@ test verify-spec-missing {limits without one of the rows fail} -body {
     close $channel
     ::andelay::verify::spec_limits $path
 } -returnCodes error -match glob -result {limits * have no spec row f_high}
+
+# --- the spec rows of verify::rows just past each limit, the corner filter and a dead ring
+
+set spec [::andelay::verify::spec_limits [file join $root signoff ring.limits.toml]]
+set predicted {f_min 70e6 f_max 130e6 current 0.3e-3 ictl_100 30e-6 margin 0.2}
+
+# the runs of one corner: both ends of the range and one search run at 100 MHz
+proc one_corner {f_min f_max core} {
+    dict create \
+        f_min [dict create f $f_min oscillates [expr {$f_min > 0}]] \
+        f_max [dict create f $f_max oscillates [expr {$f_max > 0}]] \
+        search1 [dict create f 100e6 oscillates 1 core $core ictl 30e-6 margin 0.2]
+}
+
+proc spec_verdict {corner runs name} {
+    set rows [::andelay::verify::rows [dict create $corner $runs] [dict create $corner $::predicted] $::spec]
+    set row [lsearch -inline -index 1 $rows spec:$name]
+    expr {$row eq "" ? "none" : [lindex $row 6]}
+}
+
+test verify-spec-f-low {the bottom of the range at 79.9 MHz passes and at 80.1 MHz misses} -body {
+    list [spec_verdict tt_0c [one_corner 79.9e6 130e6 0.3e-3] f_low] [spec_verdict tt_0c [one_corner 80.1e6 130e6 0.3e-3] f_low]
+} -result {pass MISS}
+
+test verify-spec-f-high {the top of the range at 120.1 MHz passes and at 119.9 MHz misses} -body {
+    list [spec_verdict tt_0c [one_corner 70e6 120.1e6 0.3e-3] f_high] [spec_verdict tt_0c [one_corner 70e6 119.9e6 0.3e-3] f_high]
+} -result {pass MISS}
+
+test verify-spec-current {a core current of 0.799 mA passes and of 0.801 mA misses} -body {
+    list [spec_verdict tt_85c [one_corner 70e6 130e6 0.799e-3] core_current] \
+        [spec_verdict tt_85c [one_corner 70e6 130e6 0.801e-3] core_current]
+} -result {pass MISS}
+
+test verify-spec-corners {the core current row holds at tt only, so ss_0c has none even at 0.9 mA} -body {
+    list [spec_verdict ss_0c [one_corner 70e6 130e6 0.9e-3] core_current] [spec_verdict tt_0c [one_corner 70e6 130e6 0.9e-3] core_current]
+} -result {none MISS}
+
+test verify-spec-dead {a bottom of the range that never oscillated misses f_low, under its own key} -body {
+    set rows [::andelay::verify::rows [dict create tt_85c [one_corner 0.0 130e6 0.3e-3]] [dict create tt_85c $predicted] $spec]
+    lmap row [lsearch -all -inline -index 6 $rows MISS] { ::andelay::verify::key $row }
+} -result {andelay:verify_dead_f_min_tt_85c andelay:verify_dead_f_low_tt_85c}
+
+test verify-key-margin {a negative tail margin is a miss of the margin, not a dead ring} -body {
+    ::andelay::verify::key {ss_0c tail_margin 0.2 -0.01 {} 0.0 MISS}
+} -result andelay:verify_tail_margin_ss_0c
+
+# bin/andelay verify with the pool and the reading stubbed: tt_85c dead at the bottom of the range
+test verify-command-dead {make verify fails on a ring that does not run at the bottom of the range} -body {
+    set status [catch {exec tclsh [case verify_stubbed.tcl] [file join $scratch stubbed] \
+        [file join $root signoff pending]} output]
+    list $status [regexp -line {^misses not in .*pending: (.*)$} $output -> unlisted] $unlisted
+} -result {1 1 {andelay:verify_dead_f_low_tt_85c, andelay:verify_dead_f_min_tt_85c}}
+
+# --- the search when corners reach the target at different steps
+
+test verify-search-two-corners {tt_0c meets 100 MHz at its first run and ss_0c needs three} -setup {
+    rename ::andelay::spice::pool_results ::andelay::spice::pool_kept
+    rename ::andelay::verify::read_run ::andelay::verify::read_kept
+    proc ::andelay::spice::pool_results {jobs} { lmap {deck folder} $jobs { list ok "" 0.0 } }
+    # the frequency of each run by its folder's name
+    proc ::andelay::verify::read_run {folder log corner ictl} {
+        set f [dict get {tt_0c_f_min 60e6 tt_0c_f_max 130e6 tt_0c_search1 100e6
+            ss_0c_f_min 55e6 ss_0c_f_max 125e6 ss_0c_search1 80e6 ss_0c_search2 95e6 ss_0c_search3 100.2e6} [file tail $folder]]
+        dict create f $f oscillates 1 ictl $ictl core 1e-4 margin 0.1
+    }
+} -body {
+    set prediction [dict create tt_0c {f_min 60e6 f_max 130e6 ictl_100 30e-6} ss_0c {f_min 55e6 f_max 125e6 ictl_100 32e-6}]
+    lassign [::andelay::verify::run {tt_0c ss_0c} $prediction {ictl_min 20e-6 ictl_max 50e-6} $scratch] runs count
+    list $count [lsort [dict keys [dict get $runs tt_0c]]] [lsort [dict keys [dict get $runs ss_0c]]] \
+        [dict get [::andelay::verify::final [dict get $runs ss_0c]] f]
+} -cleanup {
+    rename ::andelay::spice::pool_results {}
+    rename ::andelay::verify::read_run {}
+    rename ::andelay::spice::pool_kept ::andelay::spice::pool_results
+    rename ::andelay::verify::read_kept ::andelay::verify::read_run
+} -result {8 {f_max f_min search1} {f_max f_min search1 search2 search3} 100.2e6}
+
+# --- the pushing deck
+
+test verify-pushing-deck {the deck steps the supply through the five supplies in one pwl} -body {
+    set deck [::andelay::verify::pushing_deck tt_27c 30e-6 100e6]
+    regexp -line {^vdd vdd 0 pwl\((.*)\)$} $deck -> points
+    list [lsort -unique -real [lmap {t v} $points {set v}]] [regexp -line {^vdd vdd 0 \{vdd\}} $deck]
+} -result {{1.62 1.71 1.8 1.89 1.98} 0}
+
+test verify-pushing-deck-line {a bench whose supply line differs fails, rather than run every step at one supply} -setup {
+    rename ::andelay::verify::deck ::andelay::verify::deck_kept
+    proc ::andelay::verify::deck {args} {
+        string map [list "vdd vdd 0 {vdd}" "vdd vdd 0 dc {vdd}"] [::andelay::verify::deck_kept {*}$args]
+    }
+} -body {
+    ::andelay::verify::pushing_deck tt_27c 30e-6 100e6
+} -cleanup {
+    rename ::andelay::verify::deck {}
+    rename ::andelay::verify::deck_kept ::andelay::verify::deck
+} -returnCodes error -result {the bench has 0 lines 'vdd vdd 0 {vdd}' for the supply staircase, not one}
 
 # --- pushing from a recorded staircase is not in CI; its arithmetic is
 

@@ -126,6 +126,21 @@ proc ::andelay::check::gate_rows {results} {
     return [concat $misses $passes]
 }
 
+# the largest miss of each pending key over the corners: a dict from key to
+# {error quantity corner limit where}; the larger magnitude wins, the first a tie
+proc ::andelay::check::worst_misses {rows} {
+    set keys {}
+    foreach row $rows {
+        lassign $row corner type length region quantity error where limit verdict
+        if {$verdict ne "MISS"} continue
+        set key [gate_key $type $length $region]
+        if {![dict exists $keys $key] || abs($error) > abs([lindex [dict get $keys $key] 0])} {
+            dict set keys $key [list $error $quantity $corner $limit $where]
+        }
+    }
+    return $keys
+}
+
 # the pending key of a missed region: the grid regions, and every point under one key
 proc ::andelay::check::gate_key {type length region} {
     if {[string match point:cap_swing* $region]} { set region cgg_swing }
@@ -146,7 +161,9 @@ proc ::andelay::check::gate_table {rows} {
     return [join $lines \n]
 }
 
-# the refusal sizing calls: error unless the gate passed this device, corner and region
+# the refusal sizing calls: error unless the gate has a verdict for this device and region at the
+# corner asked and passed it at every corner of the table, since a region may be used only where
+# the model holds at all corners (doc/model_check.md); the first miss in the table is named
 proc ::andelay::check::gate_query {path type length corner region} {
     if {![file readable $path]} {
         return -code error -errorcode {ANDELAY GATE} "gate verdicts $path are missing"
@@ -155,22 +172,29 @@ proc ::andelay::check::gate_query {path type length corner region} {
     set lines [lrange [split [string trim [read $channel]] \n] 2 end]
     close $channel
     set found 0
+    set miss ""
     foreach line $lines {
         set fields [split $line ,]
         if {[llength $fields] != 11} {
             return -code error -errorcode {ANDELAY GATE} "gate verdicts $path: bad row '$line'"
         }
         lassign $fields row_corner row_type row_length row_region quantity error vgs vds vsb limit verdict
-        if {$row_corner ne $corner || $row_type ne $type || $row_length != $length || $row_region ne $region} continue
-        incr found
-        if {$verdict ne "pass"} {
-            return -code error -errorcode {ANDELAY GATE} [format \
-                "gate: %s L=%s at %s misses in %s: %s error %+.1f %% at Vgs %s Vds %s Vsb %s, limit %.0f %%" \
-                $type $length $corner $region $quantity [expr {100 * $error}] $vgs $vds $vsb [expr {100 * $limit}]]
+        if {$row_type ne $type || $row_length != $length || $row_region ne $region} continue
+        if {$verdict ni {pass MISS}} {
+            return -code error -errorcode {ANDELAY GATE} "gate verdicts $path: verdict '$verdict' in '$line'"
+        }
+        if {$row_corner eq $corner} { incr found }
+        if {$verdict ne "pass" && $miss eq ""} {
+            set miss [format "%s error %+.1f %% at %s, Vgs %s Vds %s Vsb %s, limit %.0f %%" \
+                $quantity [expr {100 * $error}] $row_corner $vgs $vds $vsb [expr {100 * $limit}]]
         }
     }
     if {$found == 0} {
         return -code error -errorcode {ANDELAY GATE} "gate: no verdict for $type L=$length at $corner in $region"
+    }
+    if {$miss ne ""} {
+        return -code error -errorcode {ANDELAY GATE} \
+            "gate: $type L=$length misses in $region, asked at $corner: $miss"
     }
     return ok
 }

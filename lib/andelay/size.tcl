@@ -287,6 +287,34 @@ proc ::andelay::size::worst {rows figure} {
     return $found
 }
 
+# the worst row of each figure over the corners, as markdown table rows for doc/ring4.md:
+# figure, limit, worst value, its corner and how many corners miss
+proc ::andelay::size::worst_table {rows} {
+    set shown {
+        f_min {{f at the bottom of the range} 1e-6 MHz %.1f}
+        f_max {{f at the top of the range} 1e-6 MHz %.1f}
+        margin_top {{tail margin at the top of the range, 1.8 V} 1 V %.3f}
+        margin_1v62 {{tail margin at 1.62 V} 1 V %.3f}
+        pushing {pushing 1 %/V %.1f}
+        jitter {jitter 1e12 ps %.1f}
+        current {{core current at 100 MHz (tt)} 1e3 mA %.3f}
+        area {{area estimate} 1 um^2 %.0f}
+    }
+    set lines [list "| figure | limit | worst | corner | corners that miss |" "|---|---|---|---|---|"]
+    dict for {figure style} $shown {
+        lassign $style label factor unit pattern
+        set found [worst $rows $figure]
+        lassign $found corner - value limit sense
+        set all [lsearch -all -inline -index 1 $rows $figure]
+        set missed [llength [lsearch -all -inline -index 6 $all MISS]]
+        lappend lines [format "| %s | %s %s %s | %s %s | %s | %d of %d |" $label \
+            [expr {$sense eq "max" ? "at most" : "at least"}] [format $pattern [expr {$limit * $factor}]] $unit \
+            [format $pattern [expr {$value * $factor}]] $unit [string map {_ " " c " \u00b0C"} $corner] \
+            $missed [llength $all]]
+    }
+    return [join $lines \n]
+}
+
 # the printed table: a row per corner and figure, misses first
 proc ::andelay::size::format_table {rows} {
     set scale {f_min {1e-6 MHz} f_max {1e-6 MHz} margin_top {1 V} margin_1v62 {1 V} pushing {1 %/V}

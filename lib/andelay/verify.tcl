@@ -176,7 +176,8 @@ proc ::andelay::verify::run {corners prediction sizes folder} {
         foreach corner $corners {
             set tried [lmap name [dict keys [dict get $runs $corner]] {
                 expr {[string match search* $name] ? [dict get $runs $corner $name] : [continue]}}]
-            set last [dict get $runs $corner search[expr {$step - 1}]]
+            # a corner that met the target at an earlier step has no run of the step before
+            set last [final [dict get $runs $corner]]
             if {[dict get $last f] > 0 && abs([dict get $last f] / $target - 1.0) <= $::andelay::verify::tolerance} continue
             set known [concat $tried [list [dict get $runs $corner f_min] [dict get $runs $corner f_max]]]
             set ictl [next_current $known $target]
@@ -237,8 +238,15 @@ proc ::andelay::verify::pushing_deck {corner ictl frequency} {
     }
     set deck [deck $corner $ictl $time]
     set deck [::andelay::spice::set_param $deck tstep 50p]
-    # the hold swings to the first supply, and the staircase replaces the fixed supply
-    set deck [string map [list "vdd vdd 0 {vdd}" "vdd vdd 0 pwl([join $points])"] $deck]
+    # the hold swings to the first supply, and the staircase replaces the fixed supply; a bench
+    # without that exact line would run every step at one supply, so it fails
+    set supply_line "vdd vdd 0 {vdd}"
+    set lines [split $deck \n]
+    set found [lsearch -all -exact [lmap line $lines {string trim $line}] $supply_line]
+    if {[llength $found] != 1} {
+        fail "the bench has [llength $found] lines '$supply_line' for the supply staircase, not one"
+    }
+    set deck [join [lreplace $lines $found $found "vdd vdd 0 pwl([join $points])"] \n]
     return [::andelay::spice::set_param $deck vdd [lindex $supplies 0]]
 }
 
@@ -320,7 +328,8 @@ proc ::andelay::verify::rows {runs prediction spec} {
             set scale [expr {$name eq "core_current" ? 1e-3 : 1e6}]
             if {[dict exists $spec $name corners] && $corner ni [dict get $spec $name corners]} continue
             set bound [expr {$bound * $scale}]
-            set ok [expr {$sense eq "max" ? $value <= $bound : $value >= $bound}]
+            # a ring that does not run has no frequency or current, and passes no row
+            set ok [expr {$value > 0 && ($sense eq "max" ? $value <= $bound : $value >= $bound)}]
             lappend rows [list $corner spec:$name "" $value "" "$sense $bound" [expr {$ok ? "pass" : "MISS"}]]
         }
     }
@@ -337,22 +346,16 @@ proc ::andelay::verify::compare {corner figure predicted simulated limit} {
     return [list $corner $figure $predicted $simulated $error $limit [expr {abs($error) <= $limit ? "pass" : "MISS"}]]
 }
 
-# the worst row of a figure: the largest error in magnitude; the first wins a tie
-proc ::andelay::verify::worst {rows figure} {
-    set found {}
-    foreach row $rows {
-        if {[lindex $row 1] ne $figure} continue
-        if {$found eq "" || abs([lindex $row 4]) > abs([lindex $found 4])} { set found $row }
-    }
-    if {$found eq ""} { fail "no row of $figure" }
-    return $found
-}
-
-# the pending key of a missed row
+# the pending key of a missed row; a figure of a step that did not oscillate (0 Hz, or no core
+# current) has its own key, so that a listed miss of the same figure can't stand for a dead ring
+variable ::andelay::verify::running_figures {frequency f_min f_max search_error current ictl_100
+    spec:f_low spec:f_high spec:core_current}
 proc ::andelay::verify::key {row} {
-    lassign $row corner figure
+    variable running_figures
+    lassign $row corner figure - simulated
+    set dead [expr {$figure in $running_figures && [string is double -strict $simulated] && $simulated <= 0}]
     regsub {^spec:} $figure {} figure
-    return andelay:verify_${figure}_$corner
+    return andelay:verify_[expr {$dead ? "dead_" : ""}]${figure}_$corner
 }
 
 package provide andelay::verify 0.1
