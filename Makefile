@@ -76,6 +76,13 @@ trials:
 		cat build/trials.txt; exit $$status
 
 # the written ring4 in ngspice at the ten corners against the predictions; listed misses pass here
+# the bias loop's step at every corner and the ring's power-up at both supply ends
+.PHONY: bias
+bias:
+	@mkdir -p build
+	bin/andelay bias -dir build/bias -listed signoff/pending >build/bias.txt; status=$$?; \
+		cat build/bias.txt; case $$status in 0|1) ;; *) echo "bias failed with status $$status"; exit 1 ;; esac
+
 .PHONY: verify
 verify:
 	@mkdir -p build

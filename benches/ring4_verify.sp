@@ -30,8 +30,10 @@ op
 let vdsat_tail = @m.xring.xmirror.xmt4_1.msky130_fd_pr__nfet_01v8[vdsat]
 let id_tail = @m.xring.xmirror.xmt4_1.msky130_fd_pr__nfet_01v8[id]
 let id_replica = @m.xring.xmirror.xmtr1.msky130_fd_pr__nfet_01v8[id]
+let id_half = @m.xring.xbias.xmht1.msky130_fd_pr__nfet_01v8[id]
+let id_bias = @m.xring.xbias.xmbn1.msky130_fd_pr__nfet_01v8[id]
 let idd_op = -i(vdd)
-print vdsat_tail id_tail id_replica idd_op
+print vdsat_tail id_tail id_replica id_half id_bias idd_op
 
 tran $&tstep $&tstop 0 $&maxstep
 let d = v(outp) - v(outn)

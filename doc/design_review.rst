@@ -202,7 +202,7 @@ Findings measured at the review of the sizing and verification
      - high
      - The pair and its dummies in an isolated p-well over a deep n-well per stage, tied to
        the stage's tail.
-     - Not built. Issue 15; open as the ``andelay:verify_pushing_*`` rows and
+     - Not built. Issue 15; open as the ``andelay:verify_pushing_*`` rows that miss and
        ``andelay:size_pushing``.
    * - 15
      - The tail mirror's current follows VDD
@@ -210,17 +210,30 @@ Findings measured at the review of the sizing and verification
        holding the reference's drain at a replica's tail node made it flat and pushing 7.4 to
        8.9 %/V (the reviewer's runs).
      - high
-     - A bias cell whose amplifier of kit transistors holds the reference's drain at a
-       half-stage replica's tail node and drives ``vbn``.
-     - Not built. Issue 13; open as ``andelay:bias_cell`` and the pushing rows.
+     - The bias cell holds the reference's drain at the tail node of a half-stage replica with an
+       amplifier of kit transistors (pfet input pair, nfet mirror, tail biased from ``vbn``) and
+       drives ``vbn`` (``doc/bias_cell.md``). The equations solve the regulated reference, the
+       amplifier's error and the replica, and sizing chooses the amplifier and the replica.
+     - ``tests/verify.test`` (``verify-tail-current-supply``: stage 4's tail current at tt 27 °C
+       changes -1.58 %/V in ngspice against -1.96 %/V predicted over 1.62 to 1.98 V),
+       ``tests/size.test`` (``size-reference``, ``size-regulated-drain``,
+       ``size-current-hand``), ``make verify-pushing`` (``doc/ring4.md``, pushing). What the body
+       effect leaves is issue 15, open as the ``andelay:verify_pushing_*`` rows that miss.
    * - 16
      - The regulated reference has a state with no current
      - A transient ``.op`` of the reviewer's five-transistor amplifier found the loop with no
        current at ff 85 °C and at ss 0 °C.
      - high
-     - A start-up circuit, a power-up bench with a control current of real compliance at every
-       corner and both supply ends, and a loop bench that prints the phase margin.
-     - Not built. Issue 13; open as ``andelay:bias_cell``.
+     - A follower from ``vdd`` with its gate on the reference's drain lifts ``vbn`` while the
+       reference is off. A power-up bench ramps VDD and a control current from a kit pfet
+       mirror from zero, at every corner and both supply ends, and a step bench prints the
+       loop's overshoot at every corner against the equations' step response.
+     - ``make bias`` (``bin/andelay bias``, in CI): ``vbn`` within 1 % of its ``.op`` value
+       0.80 to 1.30 us after the start of a 1 us ramp, full swing in the first period after
+       the release at all 20 runs, overshoot 12.5 to 15.4 % against 11.1 to 14.9 % predicted
+       (2026-12-25). ``tests/bias.test``: ``bias-powerup-no-follower`` (a record with the
+       follower removed from a copy of the netlist at ff 85 °C and 1.62 V, whose ``.op`` rests
+       with no current and whose ring never starts), the verdict rows just past each limit.
    * - 17
      - The jitter equation's parts are wrong, though its total is near
      - Measured 10.4 ps against 13.7 ps predicted at tt 27 °C; tails 3.2 ps (7.6), reference
@@ -259,8 +272,8 @@ cases named "fails on the landed code" below failed.
        ``runner-passing-suite``), on ``tests/cases/suite_stopped``.
    * - V2
      - ``verify-running`` can't fail on a wrong current or margin
-     - A copy whose core current averages the tail voltage column (0.65) passed
-       ``core > 36e-6``.
+     - A copy whose core current averages the tail voltage column (0.65 on the fixture of the
+       review, 0.66 on the fixture of the regulated ring) passed ``core > 36e-6``.
      - medium
      - The test recomputes the core current from the record's supply column over the measured
        periods plus ``ictl`` (within 1 %) and the margin from the least tail voltage less

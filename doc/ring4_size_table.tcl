@@ -24,8 +24,8 @@ foreach line [lrange $lines $start+1 end] {
     if {![string match |* $line]} break
     lappend table $line
 }
-# the header, the rule and the eight figures of size::worst_table
-if {[llength $table] != 10} { fail "$output: the table has [llength $table] lines, not 10" }
+# the header, the rule and the ten figures of size::worst_table
+if {[llength $table] != 12} { fail "$output: the table has [llength $table] lines, not 12" }
 set took [lsearch -inline -regexp $lines {^sizing took [0-9.]+ s$}]
 set tried [lsearch -inline -regexp $lines {designs tried$}]
 if {$took eq "" || $tried eq ""} { fail "$output lacks the lines of the sizing time and the designs tried" }

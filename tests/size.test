@@ -21,10 +21,14 @@ proc relative {a b} { expr {abs($a - $b) / abs($b)} }
 
 # --- each equation against a hand calculation at tt 27 C
 
-test size-reference {the reference fingers carry the control current at vgs_ref} -body {
+test size-reference {the reference fingers carry the control current at vbn with their drain at vref} -body {
     set current [::andelay::equations::current $context nfet [dict get $design tail_length] \
-        [dict get $design reference_fingers] [dict get $point vgs_ref] [dict get $point vgs_ref] 0]
+        [dict get $design reference_fingers] [dict get $point vgs_ref] [dict get $point vref] 0]
     expr {[relative $current $ictl] < 1e-4}
+} -result 1
+
+test size-regulated-drain {the amplifier holds the reference's drain within 1 mV of the half-stage's tail node} -body {
+    expr {abs([dict get $point vref] - [dict get $point th]) < 1e-3}
 } -result 1
 
 test size-replica {the replica load carries the replica tail at Vsw, and vbp is VDD - Vsw} -body {
@@ -48,9 +52,9 @@ test size-frequency-hand {f = 1 / (2 (3 t_d + t_d with 20 fF)), t_d = k C_L Vsw 
     expr {[relative $f [expr {1.0 / (2 * (3 * $delay + $last))}]] < 1e-9}
 } -result 1
 
-test size-current-hand {core current is four tails, the replica and the control current once} -body {
+test size-current-hand {core current is four tails, both replicas, the amplifier and the control current once} -body {
     dict with point {}
-    expr {[relative $current [expr {4 * $iss + $replica + $ictl}]] < 1e-9}
+    expr {[relative $current [expr {4 * $iss + $replica + $half_current + $amp_current + $ictl}]] < 1e-9}
 } -result 1
 
 test size-capacitance-parts {C_L is the sum of its parts, each positive, the wiring 3 fF} -body {
@@ -131,6 +135,53 @@ test size-constants-run {k and the crossing fraction follow from the first ring4
     list [format %.3f [expr {0.785 * 100 / $f}]] [format %.3f [expr {(1.8 - $vx) / $swing}]]
 } -result {0.627 0.590}
 
+# --- the numerics of the equations
+
+test size-root-count {the root finder takes 9 evaluations for exp(x) = 2 on 0 to 1.8} -body {
+    set ::evaluations 0
+    set value [::andelay::equations::root {apply {{x} { incr ::evaluations; expr {exp($x) - 2.0} }}} 0.0 1.8 "exp"]
+    list [format %.6f $value] [expr {$::evaluations <= 9}]
+} -result {0.693147 1}
+
+test size-root-bracket {a root outside the bracket fails} -body {
+    ::andelay::equations::root {apply {{x} { expr {$x + 1.0} }}} 0.0 1.0 "x + 1"
+} -returnCodes error -result {x + 1 has no solution between 0 and 1}
+
+test size-poly {polynomials multiply and add in rising powers} -body {
+    list [::andelay::equations::poly_mul {1.0 2.0} {3.0 1.0}] [::andelay::equations::poly_add {1.0 2.0} {1.0 0.0 5.0}]
+} -result {{3.0 7.0 2.0} {2.0 2.0 5.0}}
+
+test size-stable {Routh-Hurwitz: a1 a2 just above and just below a0 a3, and a negative coefficient} -body {
+    list [::andelay::equations::stable {1.0 1.0 1.001 1.0}] [::andelay::equations::stable {1.0 1.0 0.999 1.0}] \
+        [::andelay::equations::stable {1.0 -1.0 1.0}]
+} -result {1 0 0}
+
+# a second-order system with damping 0.5 overshoots exp(-pi 0.5 / sqrt(0.75)) = 16.30 % and peaks
+# at pi / (wn sqrt(0.75)), 3.628 us for wn = 1e6
+test size-step-hand {the step of 1 / (s^2 + s wn + wn^2) against the closed form, within 1 %} -body {
+    set wn 1e6
+    lassign [::andelay::equations::step_peak [list [expr {$wn ** 2}]] [list [expr {$wn ** 2}] $wn 1.0]] overshoot peak
+    list [expr {abs($overshoot / exp(-acos(-1) * 0.5 / sqrt(0.75)) - 1) < 0.01}] \
+        [expr {abs($peak / (acos(-1) / ($wn * sqrt(0.75))) - 1) < 0.01}]
+} -result {1 1}
+
+test size-step-improper {a numerator of the denominator's order fails} -body {
+    ::andelay::equations::step_peak {1.0 1.0} {1.0 1.0}
+} -returnCodes error -result {the step response needs a proper transfer function}
+
+test size-half-stage {the half-stage replica divides every finger count, and fails where it can't} -body {
+    set half [::andelay::equations::half_stage [dict replace $design replica_divisor 2 pair_fingers 4 load_fingers 6 tail_fingers 96]]
+    list $half [catch {::andelay::equations::half_stage [dict replace $design replica_divisor 4 pair_fingers 4 load_fingers 6 tail_fingers 96]} message] $message
+} -result {{pair 2 load 3 tail 24} 1 {the half-stage replica can't divide 6 load fingers by 4}}
+
+# the MIM constants of the equations against ngspice at tt
+test size-mim-kit {the MIM capacitance of the equations matches the kit's model within 1 % at 10 and 20 um} -body {
+    set deck [::andelay::spice::compose [file join $root benches mim_cap.sp] [::andelay::spice::corner tt_27c] {}]
+    set figures [::andelay::spice::figures [::andelay::spice::run $deck [file join $scratch mim]] {c_small c_large}]
+    list [::andelay::check::within [::andelay::equations::mim 10] [dict get $figures c_small] 0.01] \
+        [::andelay::check::within [::andelay::equations::mim 20] [dict get $figures c_large] 0.01]
+} -result {1 1}
+
 # --- limits, verdicts and the worst pick
 
 dict for {figure sense} {f_min max f_max min margin_1v62 min pushing max jitter max current max area max} {
@@ -156,13 +207,14 @@ test size-worst-none {a figure with no row fails} -body {
 
 test size-worst-table {the table of worst figures names the least margin and counts the corners that miss} -body {
     set rows {}
-    foreach figure {f_min f_max margin_top margin_1v62 pushing jitter current} sense {max min min min max max max} {
+    foreach figure {f_min f_max margin_top margin_1v62 pushing jitter loop_overshoot amp_margin_1v62 current} \
+            sense {max min min min max max max min max} {
         lappend rows [::andelay::size::verdict tt_0c $figure 2e6 1e6 $sense] [::andelay::size::verdict ss_0c $figure 1.5e6 1e6 $sense]
     }
     lappend rows [::andelay::size::verdict all area 9000 10000 max]
     set lines [split [::andelay::size::worst_table $rows] \n]
     list [llength $lines] [lindex $lines 2] [lindex $lines 3]
-} -result {10 {| f at the bottom of the range | at most 1.0 MHz | 2.0 MHz | tt 0 °C | 2 of 2 |} {| f at the top of the range | at least 1.0 MHz | 1.5 MHz | ss 0 °C | 0 of 2 |}}
+} -result {12 {| f at the bottom of the range | at most 1.0 MHz | 2.0 MHz | tt 0 °C | 2 of 2 |} {| f at the top of the range | at least 1.0 MHz | 1.5 MHz | ss 0 °C | 0 of 2 |}}
 
 test size-worst-table-missing {a table without a figure's rows fails} -body {
     ::andelay::size::worst_table [list [::andelay::size::verdict tt_0c f_min 1 2 max]]
@@ -170,7 +222,8 @@ test size-worst-table-missing {a table without a figure's rows fails} -body {
 
 test size-table-misses-first {misses come before passes} -body {
     set rows [::andelay::size::table $design \
-        [dict create tt_0c [dict create margin_1v62 0.2 pushing 9.0 jitter {sigma 3e-12} point {current 5e-4}]] \
+        [dict create tt_0c [dict create margin_1v62 0.2 pushing 9.0 jitter {sigma 3e-12} point {current 5e-4} \
+            loop {overshoot 0.1} amp_headroom_1v62 0.4 amp_vdsat_1v62 0.1]] \
         [dict create tt_0c {f_min 70e6 f_max 130e6 margin_top 0.2}]]
     lmap row [lrange $rows 0 1] { lrange $row 1 1 }
 } -result {pushing f_min}
@@ -198,11 +251,12 @@ test size-search-known {the coordinate search finds the known best of a bowl} -s
 } -result {12 6 96 0 0.0}
 
 test size-search-limit {a tighter area limit changes the choice} -body {
-    set small [dict replace $design tail_fingers 64]
-    set large [dict replace $design tail_fingers 80]
+    set small [dict replace $design tail_fingers 16]
+    set large [dict replace $design tail_fingers 24]
     set limits $::andelay::size::limits
     dict set ::andelay::size::limits area [expr {([::andelay::size::area $small] + [::andelay::size::area $large]) / 2}]
-    set evaluation [dict create tt_0c [dict create margin_1v62 0.2 pushing 1.0 jitter {sigma 1e-12} point {current 1e-4}]]
+    set evaluation [dict create tt_0c [dict create margin_1v62 0.2 pushing 1.0 jitter {sigma 1e-12} point {current 1e-4} \
+        loop {overshoot 0.1} amp_headroom_1v62 0.4 amp_vdsat_1v62 0.1]]
     set result [list [expr {[::andelay::size::score $small $evaluation] < [::andelay::size::score $large $evaluation]}]]
     set ::andelay::size::limits $limits
     lappend result [expr {[::andelay::size::score $small $evaluation] == [::andelay::size::score $large $evaluation]}]

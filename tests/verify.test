@@ -51,7 +51,7 @@ proc running_check {run folder ictl} {
 
 test verify-running {a running ring: frequency over its last 10 periods, core current and tail margin from its record} -body {
     set run [recorded [fixture running]]
-    list [dict get $run oscillates] [expr {abs([dict get $run f] / 118.5e6 - 1) < 0.01}] \
+    list [dict get $run oscillates] [expr {abs([dict get $run f] / 116.7e6 - 1) < 0.01}] \
         [expr {[dict get $run swing] >= 0.8 * 2 * [dict get $run vsw]}] \
         {*}[running_check $run [fixture running] 36e-6]
 } -result {1 1 1 1 1}
@@ -72,7 +72,7 @@ test verify-running-patched {a copy that averages the tail voltage for the core 
         [::andelay::spice::slurp [file join $folder run.txt]] tt_27c 36e-6 1.8]]
     interp delete $child
     list [format %.2f [dict get $run core]] {*}[running_check $run $folder 36e-6]
-} -result {0.65 0 1}
+} -result {0.66 0 1}
 
 test verify-dead {a ring held for the whole record prints 0 MHz and the record length} -body {
     set run [recorded [fixture held]]
@@ -320,6 +320,50 @@ test verify-pushing-figures {pushing is the largest neighbouring step per volt o
     lassign [::andelay::verify::pushing_figures $record 100e6] push
     format %.1f $push
 } -result 21.8
+
+# --- the regulated tail current over the supply, equations against ngspice at tt 27 C
+
+test verify-tail-current-supply {stage 4's tail current changes with VDD as the equations predict, within 1 %/V} -body {
+    set prediction [dict get [::andelay::ring::read_predictions [file join $root data size prediction.csv]] tt_27c]
+    set ictl [dict get $prediction ictl_100]
+    set jobs {}
+    foreach vdd {1.62 1.98} {
+        lappend jobs [::andelay::verify::tail_deck tt_27c $ictl $vdd 160e-9] [file join $scratch tail_$vdd]
+    }
+    set simulated {}
+    foreach result [::andelay::spice::pool_results $jobs] vdd {1.62 1.98} {
+        lassign $result status log
+        if {$status ne "ok"} { error "ngspice at $vdd V: $log" }
+        set record [::andelay::spice::columns [file join $scratch tail_$vdd record.txt] {time d vbp tail idd itail} any]
+        lappend simulated [::andelay::verify::tail_current $record]
+    }
+    set fits [::andelay::equations::load_fits [file join $root data fits]]
+    set design [::andelay::netlist::read_sizes [file join $root data size ring4.csv]]
+    set predicted [lmap vdd {1.62 1.98} {
+        dict get [::andelay::equations::levels [::andelay::equations::context $fits tt_27c $vdd] $design $ictl] iss
+    }]
+    set slope [list apply {{pair} { expr {([lindex $pair 1] / [lindex $pair 0] - 1.0) / 0.36 * 100.0} }}]
+    set difference [expr {[{*}$slope $simulated] - [{*}$slope $predicted]}]
+    puts [format "tail current over 1.62 to 1.98 V at tt_27c: %+.2f %%/V simulated, %+.2f %%/V predicted" \
+        [{*}$slope $simulated] [{*}$slope $predicted]]
+    expr {abs($difference) <= 1.0}
+} -result 1
+
+test verify-tail-current-short {a record with fewer than 11 rising crossings has no tail current} -body {
+    ::andelay::verify::tail_current {time {0 1 2 3} d {-1 1 -1 1} itail {1 1 1 1}}
+} -returnCodes error -result {2 rising crossings, not 11}
+
+test verify-tail-deck-line {a bench without the lines the tail deck extends fails} -setup {
+    rename ::andelay::verify::deck ::andelay::verify::deck_kept
+    proc ::andelay::verify::deck {args} {
+        string map [list "wrdata record.txt d vbp tail idd" "wrdata record.txt d vbp tail"] [::andelay::verify::deck_kept {*}$args]
+    }
+} -body {
+    ::andelay::verify::tail_deck tt_27c 30e-6 1.62 100e-9
+} -cleanup {
+    rename ::andelay::verify::deck {}
+    rename ::andelay::verify::deck_kept ::andelay::verify::deck
+} -returnCodes error -result {the bench has 0 lines 'wrdata record.txt d vbp tail idd', not one}
 
 # --- the corners
 

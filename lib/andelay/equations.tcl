@@ -1,5 +1,4 @@
 package require Tcl 8.6
-package require math::calculus
 package require andelay::model
 package require andelay::noise
 package require andelay::fit
@@ -36,25 +35,39 @@ proc ::andelay::equations::fail {message} {
     return -code error -errorcode {ANDELAY EQUATIONS} $message
 }
 
-# a root of a command prefix between two points with tcllib's Brent method; nested calls stack
-proc ::andelay::equations::function {x} {
-    variable roots
-    return [{*}[lindex $roots end] $x]
-}
-
+# a root of a command prefix between two points that bracket it, by regula falsi with the
+# Illinois modification: tcllib's root_brent took 47 evaluations for exp(x) = 2 on 0..1.8 where
+# this takes 9 (tests/size.test), and the sizing search solves nested roots at every design
 proc ::andelay::equations::root {command low high what} {
-    variable roots
-    set at_low [{*}$command $low]
-    set at_high [{*}$command $high]
-    if {$at_low * $at_high > 0} {
+    set a $low
+    set b $high
+    set fa [{*}$command $a]
+    set fb [{*}$command $b]
+    if {$fa == 0} { return $a }
+    if {$fb == 0} { return $b }
+    if {$fa * $fb > 0} {
         fail [format "%s has no solution between %.4g and %.4g" $what $low $high]
     }
-    lappend roots $command
     set tolerance [expr {1e-7 * max(abs($low), abs($high))}]
-    set status [catch {::math::calculus::root_brent ::andelay::equations::function $low $high $tolerance} value]
-    set roots [lrange $roots 0 end-1]
-    if {$status} { fail "$what: $value" }
-    return $value
+    set side 0
+    for {set step 0} {$step < 200} {incr step} {
+        set c [expr {$b - $fb * ($b - $a) / ($fb - $fa)}]
+        set fc [{*}$command $c]
+        if {$fc == 0 || abs($b - $a) < $tolerance} { return $c }
+        if {$fc * $fb < 0} {
+            set a $b
+            set fa $fb
+            set side 0
+        } else {
+            # the same end kept twice: halve its value, so that it moves next time
+            set fa [expr {$fa / 2.0}]
+            incr side
+        }
+        set b $c
+        set fb $fc
+        if {abs($b - $a) < $tolerance} { return $b }
+    }
+    fail [format "%s: no convergence between %.4g and %.4g in 200 steps" $what $low $high]
 }
 
 # the fit rows and C-V rows of every type and length at one corner, and the supply
@@ -108,6 +121,7 @@ proc ::andelay::equations::balance {target context type length fingers mode a b 
     switch -- $mode {
         diode { set value [current $context $type $length $fingers $x $x $a] }
         tail { set value [current $context $type $length $fingers $a $x 0] }
+        gate { set value [current $context $type $length $fingers $x $a 0] }
         default { fail "no mode $mode" }
     }
     return [expr {$value - $target}]
@@ -131,21 +145,131 @@ proc ::andelay::equations::pair_error {context design vx iss tail} {
     return [expr {[current $context nfet $pair_length $pair_fingers $overdrive $overdrive $tail] - $iss / 2.0}]
 }
 
-# the DC levels of a running stage at one control current: the reference, the replica's swing,
-# the crossing of both outputs and the tail node there
+# the half-stage replica's fingers: one side's loads, one pair half and half a tail, each divided
+# by replica_divisor, so that the replica keeps the stage's voltages at a fraction of its current
+proc ::andelay::equations::half_stage {design} {
+    dict with design {}
+    foreach {name count} [list pair $pair_fingers load $load_fingers tail [expr {$tail_fingers / 2}]] {
+        if {$count % $replica_divisor} {
+            fail "the half-stage replica can't divide $count $name fingers by $replica_divisor"
+        }
+        dict set result $name [expr {$count / $replica_divisor}]
+    }
+    return $result
+}
+
+# the half-stage replica at vbn and vbp: its tail node th and output xh, where the loads, the
+# pair half (gate on its drain) and the tail carry one current: {th xh current}. For an output
+# level the loads give the current, the pair half its tail node, and the tail must carry the same
+proc ::andelay::equations::half_stage_error {context design half vbn vbp xh} {
+    dict with design {}
+    set vdd [dict get $context vdd]
+    set drop [expr {$vdd - $xh}]
+    set load [expr {[current $context pfet $load_length [dict get $half load] $drop $drop 0]
+        + [current $context pfet $load_length [dict get $half load] [expr {$vdd - $vbp}] $drop 0]}]
+    set th [half_stage_tail $context $design $half $load $xh]
+    return [expr {[current $context nfet $tail_length [dict get $half tail] $vbn $th 0] - $load}]
+}
+
+# the tail node under the pair half at an output level and current; 0 where the pair can't carry it
+proc ::andelay::equations::half_stage_tail {context design half load xh} {
+    dict with design {}
+    set pair [list apply {{context design half current xh th} {
+        dict with design {}
+        set overdrive [expr {$xh - $th}]
+        expr {[::andelay::equations::current $context nfet $pair_length [dict get $half pair] $overdrive $overdrive $th] - $current}
+    }} $context $design $half $load $xh]
+    if {[{*}$pair 0.0] <= 0} { return 0.0 }
+    return [root $pair 0.0 $xh "the half-stage tail node"]
+}
+
+proc ::andelay::equations::half_stage_levels {context design vbn vbp} {
+    set half [half_stage $design]
+    set vdd [dict get $context vdd]
+    set xh [root [list ::andelay::equations::half_stage_error $context $design $half $vbn $vbp] 0.05 $vdd \
+        "the half-stage output"]
+    set drop [expr {$vdd - $xh}]
+    dict with design {}
+    set load [expr {[current $context pfet $load_length [dict get $half load] $drop $drop 0]
+        + [current $context pfet $load_length [dict get $half load] [expr {$vdd - $vbp}] $drop 0]}]
+    return [list [half_stage_tail $context $design $half $load $xh] $xh $load]
+}
+
+# the amplifier at the reference's drain `vref` and output vbn: its bias from the leg on vbn, the
+# pair's source, the mirror's diode, gain, gm, output conductance and current
+proc ::andelay::equations::amplifier {context design vbn vref} {
+    dict with design {}
+    set vdd [dict get $context vdd]
+    # the bias leg on vbn into the pfet diode; the leg's Vds is the diode's gate
+    set pb [expr {$vdd - 0.8}]
+    for {set pass 0} {$pass < 3} {incr pass} {
+        set bias [current $context nfet $tail_length $amp_bias_fingers $vbn $pb 0]
+        set vsg [root [list ::andelay::equations::balance $bias $context pfet $amp_tail_length $amp_tail_fingers diode 0 0] \
+            0.01 $vdd "the amplifier's bias diode"]
+        set pb [expr {$vdd - $vsg}]
+    }
+    # the amplifier's tail mirrors the diode; each side of the pair carries half, bulk on source
+    set half [expr {$bias / 2.0}]
+    set vsg_pair [root [list ::andelay::equations::balance $half $context pfet $amp_length $amp_fingers diode 0 0] \
+        0.01 $vdd "the amplifier's pair"]
+    set source [expr {$vref + $vsg_pair}]
+    set headroom [expr {$vdd - $source}]
+    set aa [root [list ::andelay::equations::balance $half $context nfet $amp_load_length $amp_load_fingers diode 0 0] \
+        0.01 $vdd "the amplifier's mirror diode"]
+    set gm_amp [gm $context pfet $amp_length $amp_fingers $vsg_pair [expr {$source - $vbn}] 0]
+    set row_p [row $context pfet $amp_length]
+    set row_n [row $context nfet $amp_load_length]
+    set celsius [dict get $context celsius]
+    set g_out [expr {$amp_fingers * [::andelay::model::output_conductance $row_p $celsius $vsg_pair [expr {$source - $vbn}] 0]
+        + $amp_load_fingers * [::andelay::model::output_conductance $row_n $celsius $aa $vbn 0]}]
+    return [dict create amp_bias $bias amp_pb $pb amp_source $source amp_headroom $headroom amp_aa $aa \
+        amp_vsg $vsg_pair gm_amp $gm_amp g_amp $g_out amp_gain [expr {$gm_amp / $g_out}] \
+        amp_current [expr {2.0 * $bias}]]
+}
+
+# the DC levels of a running stage at one control current. The bias cell's amplifier holds the
+# reference's drain at the half-stage replica's tail node, less the error its finite gain leaves:
+# to hold vbn away from the mirror diode's level aa, the inputs differ by (vbn - aa) / gain. vbn,
+# the replica levels and that error are found in turn until vbn moves by less than 1 uV
 proc ::andelay::equations::levels {context design ictl} {
     dict with design {}
     set vdd [dict get $context vdd]
-    set vgs_ref [root [list ::andelay::equations::balance $ictl $context nfet $tail_length $reference_fingers diode 0 0] \
-        0.01 $vdd "the reference diode at [format %.4g $ictl] A"]
+    set vref 0.3
+    set vgs_ref 0.0
+    set settled 0
+    for {set pass 0} {$pass < 20} {incr pass} {
+        set previous $vgs_ref
+        set vgs_ref [root [list ::andelay::equations::balance $ictl $context nfet $tail_length $reference_fingers gate $vref 0] \
+            0.01 $vdd "the reference at [format %.4g $ictl] A"]
+        set swing [root [list ::andelay::equations::replica_error $context $design $vgs_ref] 0.01 [expr {$vdd - 0.01}] \
+            "the replica swing"]
+        lassign [half_stage_levels $context $design $vgs_ref [expr {$vdd - $swing}]] th xh half_current
+        set vref $th
+        if {$pass > 0 && abs($vgs_ref - $previous) < 1e-5} {
+            set settled 1
+            break
+        }
+    }
+    if {!$settled} {
+        fail [format "the regulated reference did not settle at %.4g A: vbn moved %.3g V in the last pass" \
+            $ictl [expr {$vgs_ref - $previous}]]
+    }
+    # the amplifier's error, worked out once vbn has settled, moves the reference's drain and vbn
+    # once more; the replica's levels move far less than the 10 uV to which vbn has settled
+    set amp [amplifier $context $design $vgs_ref $vref]
+    set offset [expr {($vgs_ref - [dict get $amp amp_aa]) / [dict get $amp amp_gain]}]
+    set vref [expr {$th + $offset}]
+    set vgs_ref [root [list ::andelay::equations::balance $ictl $context nfet $tail_length $reference_fingers gate $vref 0] \
+        0.01 $vdd "the reference at [format %.4g $ictl] A"]
     set swing [root [list ::andelay::equations::replica_error $context $design $vgs_ref] 0.01 [expr {$vdd - 0.01}] \
         "the replica swing"]
+    if {$vref <= 0} { fail [format "the reference's drain sits at %.3f V" $vref] }
 
     # The static load equation can't place the crossing, because the gated half is a current
     # source over most of the swing when Vsw is close to |VTP|, so the crossing is a fixed
     # fraction of the swing below VDD. Iss follows the tail node through the tail's Vds
     set vx [expr {$vdd - $::andelay::equations::crossing * $swing}]
-    set iss [current $context nfet $tail_length $tail_fingers $vgs_ref $vgs_ref 0]
+    set iss [current $context nfet $tail_length $tail_fingers $vgs_ref $vref 0]
     for {set pass 0} {$pass < 4} {incr pass} {
         if {[pair_error $context $design $vx $iss 0.0] < 0} {
             fail [format "the pair cannot carry Iss/2 = %.4g A at the crossing %.3f V" [expr {$iss / 2}] $vx]
@@ -162,9 +286,10 @@ proc ::andelay::equations::levels {context design ictl} {
         / [::andelay::model::body_factor $row 0]}]
     set replica [current $context nfet $tail_length [expr {$tail_fingers * $::andelay::equations::replica_scale}] \
         $vgs_ref [expr {$vdd - $swing}] 0]
-    return [dict create vdd $vdd ictl $ictl vgs_ref $vgs_ref swing $swing vbp [expr {$vdd - $swing}] \
+    return [dict merge [dict create vdd $vdd ictl $ictl vgs_ref $vgs_ref vref $vref offset $offset th $th xh $xh \
+        half_current $half_current swing $swing vbp [expr {$vdd - $swing}] \
         iss $iss vx $vx tail $tail vdsat $vdsat margin [expr {$tail - $vdsat}] replica $replica \
-        tail_region [::andelay::model::region $row [dict get $context celsius] $vgs_ref $tail 0]]
+        tail_region [::andelay::model::region $row [dict get $context celsius] $vgs_ref $tail 0]] $amp]
 }
 
 # Meyer's gate capacitances of a device of several fingers: {cgs cgd cgb}, overlap included
@@ -256,11 +381,12 @@ proc ::andelay::equations::point {context design ictl} {
     return [dict merge $levels $timing [dict create current [core_current $levels]]]
 }
 
-# core current: every tail, the replica and the control current into the reference, once
+# core current: every tail, the vbp replica, the half-stage replica, the amplifier with its bias
+# leg, and the control current into the reference, once
 proc ::andelay::equations::core_current {levels} {
     variable stages
     dict with levels {
-        return [expr {$stages * $iss + $replica + $ictl}]
+        return [expr {$stages * $iss + $replica + $half_current + $amp_current + $ictl}]
     }
 }
 
@@ -284,6 +410,211 @@ proc ::andelay::equations::control_for {context design target {low 5e-6} {steps 
         set below $above
     }
     fail "$what: none below [format %.4g $below] A"
+}
+
+# the amplifier tail's Vds,sat: its smoothed overdrive over the triode factor
+proc ::andelay::equations::amp_vdsat {context design levels} {
+    set row [row $context pfet [dict get $design amp_tail_length]]
+    set overdrive [expr {[dict get $levels vdd] - [dict get $levels amp_pb] - [::andelay::model::threshold $row 0 0]}]
+    return [expr {[::andelay::model::effective_overdrive $row [dict get $context celsius] $overdrive]
+        / [::andelay::model::body_factor $row 0]}]
+}
+
+# the kit's MIM capacitor per um^2 and per um of edge, from an .ac run of a 10 x 10 and a
+# 20 x 20 um capacitor at tt (206.0 and 812.0 fF; benches/mim_cap.sp, tests/size.test)
+variable ::andelay::equations::mim_area 2.0e-15
+variable ::andelay::equations::mim_edge 0.15e-15
+
+proc ::andelay::equations::mim {side} {
+    variable mim_area
+    variable mim_edge
+    return [expr {$mim_area * $side * $side + $mim_edge * 4.0 * $side}]
+}
+
+# the gate capacitance of a device of several fingers, every part counted
+proc ::andelay::equations::gate_capacitance {context type length fingers vgs vds vsb} {
+    return [::tcl::mathop::+ {*}[meyer $context $type $length $fingers $vgs $vds $vsb]]
+}
+
+# the bias loop at one point, as two nodes: vbn (the amplifier's output, every gate on vbn) and
+# the reference's drain, joined by the compensation capacitor and the reference's own cgd. The
+# amplifier drives vbn from the reference's drain less the half-stage's tail node, which vbn moves
+# through the replica by -k_r. The closed loop from the control current to a tail's current is
+# gm_t (gm_amp + s Cc) / (a2 s^2 + a1 s + a0); the figures are its natural frequency, damping,
+# overshoot and time to the peak of a step, and the Miller figures of the open loop
+proc ::andelay::equations::loop {context design levels} {
+    variable stages
+    dict with design {}
+    dict with levels {}
+    set vdd [dict get $context vdd]
+    set celsius [dict get $context celsius]
+    set half [half_stage $design]
+
+    # vbn: the gates of the tails, both replica tails, the reference and the amplifier's bias leg
+    set c_vbn [expr {$stages * [gate_capacitance $context nfet $tail_length $tail_fingers $vgs_ref $tail 0]
+        + [gate_capacitance $context nfet $tail_length [expr {$tail_fingers / 2}] $vgs_ref $vbp 0]
+        + [gate_capacitance $context nfet $tail_length [dict get $half tail] $vgs_ref $th 0]
+        + [gate_capacitance $context nfet $tail_length $amp_bias_fingers $vgs_ref $amp_pb 0]}]
+    lassign [meyer $context nfet $tail_length $reference_fingers $vgs_ref $vref 0] ref_gs ref_gd ref_gb
+    set c_vbn [expr {$c_vbn + $ref_gs + $ref_gb
+        + $amp_load_fingers * [cv $context nfet $amp_load_length cj $vgs_ref]
+        + $amp_fingers * [cv $context pfet $amp_length cj [expr {$amp_source - $vgs_ref}]]}]
+    # the reference's drain: its junction, the amplifier's input gate and the follower's gate
+    set c_ref [expr {$reference_fingers * [cv $context nfet $tail_length cj $vref]
+        + [gate_capacitance $context pfet $amp_length $amp_fingers $amp_vsg [expr {$amp_source - $amp_aa}] 0]
+        + [gate_capacitance $context nfet $tail_length 1 [expr {$vref - $vgs_ref}] [expr {$vdd - $vgs_ref}] $vgs_ref]}]
+    set c_c [expr {[mim $cc_side] + $ref_gd}]
+
+    set gm_ref [gm $context nfet $tail_length $reference_fingers $vgs_ref $vref 0]
+    set g_ref [expr {$reference_fingers * [::andelay::model::output_conductance [row $context nfet $tail_length] \
+        $celsius $vgs_ref $vref 0]}]
+    set gm_t [gm $context nfet $tail_length $tail_fingers $vgs_ref $tail 0]
+
+    # the replica: vbn moves th by -k_r, through the half tail's gm into the loads and the pair half
+    set step 1e-4
+    set load [list apply {{context design half vdd vbp x} {
+        dict with design {}
+        set drop [expr {$vdd - $x}]
+        expr {[::andelay::equations::current $context pfet $load_length [dict get $half load] $drop $drop 0]
+            + [::andelay::equations::current $context pfet $load_length [dict get $half load] [expr {$vdd - $vbp}] $drop 0]}
+    }} $context $design $half $vdd $vbp]
+    set g_load [expr {([{*}$load [expr {$xh - $step}]] - [{*}$load [expr {$xh + $step}]]) / (2 * $step)}]
+    set pair [list apply {{context design half xh th} {
+        dict with design {}
+        ::andelay::equations::current $context nfet $pair_length [dict get $half pair] [expr {$xh - $th}] [expr {$xh - $th}] $th
+    }} $context $design $half]
+    set a [expr {([{*}$pair [expr {$xh + $step}] $th] - [{*}$pair [expr {$xh - $step}] $th]) / (2 * $step)}]
+    set b [expr {([{*}$pair $xh [expr {$th - $step}]] - [{*}$pair $xh [expr {$th + $step}]]) / (2 * $step)}]
+    set gm_ht [gm $context nfet $tail_length [dict get $half tail] $vgs_ref $th 0]
+    set g_ht [expr {[dict get $half tail] * [::andelay::model::output_conductance [row $context nfet $tail_length] \
+        $celsius $vgs_ref $th 0]}]
+    set k_r [expr {$gm_ht * (1 + $a / $g_load) / ($b + $g_ht * (1 + $a / $g_load))}]
+
+    # the replica's output and tail node move together behind the pair half, so the path is one
+    # pole: k_r / (1 + s tau), tau = C_r k_r / gm_ht with C_r every capacitance on xh and th
+    set drop [expr {$vdd - $xh}]
+    set swing_h [expr {$vdd - $vbp}]
+    lassign [meyer $context pfet $load_length [dict get $half load] $drop $drop 0] load_gs - load_gb
+    lassign [meyer $context pfet $load_length [dict get $half load] $swing_h $drop 0] - gated_gd
+    lassign [meyer $context nfet $pair_length [dict get $half pair] [expr {$xh - $th}] [expr {$xh - $th}] $th] - - pair_gb
+    set c_r [expr {$load_gs + $load_gb + $gated_gd + 2 * [dict get $half load] * [cv $context pfet $load_length cj $drop]
+        + $pair_gb + [dict get $half pair] * ([cv $context nfet $pair_length cj $xh] + [cv $context nfet $pair_length cj $th])
+        + [dict get $half tail] * [cv $context nfet $tail_length cj $th]}]
+    set tau [expr {$c_r * $k_r / $gm_ht}]
+    # vbp follows vbn too, through the vbp replica's tail, and its gated loads carry more as the
+    # half tail does, so the replica's net gain is the change of th with vbp re-solved; the vbp
+    # node's own pole (tens of MHz) is left out
+    set moved {}
+    foreach delta {-5e-4 5e-4} {
+        set at [expr {$vgs_ref + $delta}]
+        set swing_at [root [list ::andelay::equations::replica_error $context $design $at] 0.01 [expr {$vdd - 0.01}] \
+            "the replica swing"]
+        lappend moved [lindex [half_stage_levels $context $design $at [expr {$vdd - $swing_at}]] 0]
+    }
+    set k_fixed $k_r
+    set k_r [expr {-([lindex $moved 1] - [lindex $moved 0]) / 1e-3}]
+
+    # node 1: [(g_amp + s(C1 + Cc))(1 + s tau) - gm_amp k_r] v1 - (gm_amp + s Cc)(1 + s tau) v2 = 0
+    # node 2: (gm_ref - s Cc) v1 + (g_ref + s(C2 + Cc)) v2 = i
+    set lag [list 1.0 $tau]
+    set y11 [poly_add [poly_mul [list $g_amp [expr {$c_vbn + $c_c}]] $lag] [list [expr {-$gm_amp * $k_r}]]]
+    set y12 [poly_mul [list $gm_amp $c_c] $lag]
+    set y21 [list $gm_ref [expr {-$c_c}]]
+    set y22 [list $g_ref [expr {$c_ref + $c_c}]]
+    set denominator [poly_add [poly_mul $y11 $y22] [poly_mul $y12 $y21]]
+    set numerator $y12
+    if {![stable $denominator]} {
+        fail "the bias loop is unstable: characteristic polynomial [lmap c $denominator {format %.3g $c}] (rising powers of s)"
+    }
+    set a0 [lindex $denominator 0]
+    set wn [expr {pow($a0 / [lindex $denominator end], 1.0 / ([llength $denominator] - 1))}]
+    lassign [step_peak $numerator $denominator] overshoot peak_time settle_time
+    # the Miller figures: the dominant pole, the unity-gain frequency gm_amp / Cc, the second pole
+    set p1 [expr {$g_amp * $g_ref / ($gm_ref * $c_c)}]
+    set unity [expr {$gm_amp / $c_c}]
+    set p2 [expr {$gm_ref * $c_c / ($c_vbn * $c_ref + $c_c * ($c_vbn + $c_ref))}]
+    set margin [expr {90.0 - atan($unity / $p2) * 180.0 / acos(-1)}]
+    return [dict create c_vbn $c_vbn c_ref $c_ref c_c $c_c gm_ref $gm_ref g_ref $g_ref gm_amp $gm_amp \
+        g_amp $g_amp k_r $k_r k_fixed $k_fixed tau_replica $tau c_replica $c_r gm_tail $gm_t wn $wn overshoot $overshoot peak_time $peak_time \
+        settle_time $settle_time p1 $p1 unity $unity p2 $p2 phase_margin $margin]
+}
+
+# polynomials as coefficient lists in rising powers of s
+proc ::andelay::equations::poly_mul {p q} {
+    set result [lrepeat [expr {[llength $p] + [llength $q] - 1}] 0.0]
+    foreach i [lsearch -all $p *] a $p {
+        foreach j [lsearch -all $q *] b $q {
+            lset result [expr {$i + $j}] [expr {[lindex $result [expr {$i + $j}]] + $a * $b}]
+        }
+    }
+    return $result
+}
+
+proc ::andelay::equations::poly_add {p q} {
+    set result {}
+    for {set i 0} {$i < max([llength $p], [llength $q])} {incr i} {
+        set a [expr {$i < [llength $p] ? [lindex $p $i] : 0.0}]
+        set b [expr {$i < [llength $q] ? [lindex $q $i] : 0.0}]
+        lappend result [expr {$a + $b}]
+    }
+    return $result
+}
+
+# Routh-Hurwitz for a polynomial of order 2 or 3 in rising powers: every coefficient of one sign,
+# and for order 3 also a1 a2 > a0 a3
+proc ::andelay::equations::stable {p} {
+    if {[llength $p] < 3 || [llength $p] > 4} { fail "stability is decided for order 2 or 3, not [expr {[llength $p] - 1}]" }
+    foreach c $p { if {$c <= 0} { return 0 } }
+    if {[llength $p] == 4} {
+        lassign $p a0 a1 a2 a3
+        return [expr {$a1 * $a2 > $a0 * $a3}]
+    }
+    return 1
+}
+
+# the unit step response of numerator / denominator (rising powers of s, the numerator of lower
+# order), normalised to its final value, by fourth-order Runge-Kutta over 40 periods of the
+# denominator's natural frequency in 8000 steps: {overshoot peak_time settle_time}, the settling
+# time being the last time outside 1 % of the final value
+proc ::andelay::equations::step_peak {numerator denominator} {
+    set order [expr {[llength $denominator] - 1}]
+    if {$order < 1 || [llength $numerator] > $order} { fail "the step response needs a proper transfer function" }
+    set top [lindex $denominator end]
+    set a0 [lindex $denominator 0]
+    if {$top <= 0 || $a0 <= 0} { fail "the step response needs positive end coefficients, not $a0 and $top" }
+    # controllable form: x^(n) = (u - sum a_i x^(i)) / a_n, y = sum b_i x^(i)
+    set wn [expr {pow($a0 / $top, 1.0 / $order)}]
+    set count 8000
+    set h [expr {40.0 * 2.0 * acos(-1) / $wn / $count}]
+    set state [lrepeat $order 0.0]
+    set final [expr {[lindex $numerator 0] / $a0}]
+    set derivative [list apply {{denominator order state} {
+        set result [lrange $state 1 end]
+        set sum 1.0
+        foreach a [lrange $denominator 0 end-1] x $state { set sum [expr {$sum - $a * $x}] }
+        lappend result [expr {$sum / [lindex $denominator end]}]
+    }} $denominator $order]
+    set add [list apply {{state k h} { lmap x $state d $k { expr {$x + $h * $d} } }}]
+    set peak 0.0
+    set peak_time 0.0
+    set settle 0.0
+    for {set index 1} {$index <= $count} {incr index} {
+        set k1 [{*}$derivative $state]
+        set k2 [{*}$derivative [{*}$add $state $k1 [expr {$h / 2}]]]
+        set k3 [{*}$derivative [{*}$add $state $k2 [expr {$h / 2}]]]
+        set k4 [{*}$derivative [{*}$add $state $k3 $h]]
+        set state [lmap x $state d1 $k1 d2 $k2 d3 $k3 d4 $k4 { expr {$x + $h / 6 * ($d1 + 2 * $d2 + 2 * $d3 + $d4)} }]
+        set y 0.0
+        foreach b $numerator x $state { if {$b ne ""} { set y [expr {$y + $b * $x}] } }
+        set y [expr {$y / $final}]
+        set t [expr {$index * $h}]
+        if {$y > $peak} {
+            set peak $y
+            set peak_time $t
+        }
+        if {abs($y - 1.0) > 0.01} { set settle $t }
+    }
+    return [list [expr {max($peak - 1.0, 0.0)}] $peak_time $settle]
 }
 
 # the pushing supplies: 1.62 to 1.98 V in 0.09 V steps, the middle one nominal
@@ -333,7 +664,7 @@ proc ::andelay::equations::jitter {context design point} {
     set gm_diode [gm $context pfet $load_length $load_fingers $drop $drop 0]
     set gm_gated [gm $context pfet $load_length $load_fingers $swing $drop 0]
     set gm_tail [gm $context nfet $tail_length $tail_fingers $vgs_ref $tail 0]
-    set gm_reference [gm $context nfet $tail_length $reference_fingers $vgs_ref $vgs_ref 0]
+    set gm_reference [gm $context nfet $tail_length $reference_fingers $vgs_ref $vref 0]
     set replica_fingers [expr {2 * $load_fingers * $::andelay::equations::replica_scale}]
     set gm_replica [gm $context pfet $load_length $replica_fingers $swing $swing 0]
     set gm_replica_tail [gm $context nfet $tail_length [expr {$tail_fingers * $::andelay::equations::replica_scale}] \
@@ -425,7 +756,9 @@ proc ::andelay::equations::corner_figures {fits corner design target} {
     set jitter [jitter $nominal $design $point]
     set low_supply [levels [context $fits $corner 1.62] $design $ictl]
     lassign [pushing $fits $corner $design $ictl] push frequencies
+    set loop [loop $nominal $design $point]
     return [dict create ictl $ictl point $point jitter $jitter margin_1v62 [dict get $low_supply margin] \
         tail_1v62 [dict get $low_supply tail] vdsat_1v62 [dict get $low_supply vdsat] pushing $push \
-        push_frequencies $frequencies]
+        push_frequencies $frequencies loop $loop amp_headroom_1v62 [dict get $low_supply amp_headroom] \
+        amp_vdsat_1v62 [amp_vdsat [context $fits $corner 1.62] $design $low_supply]]
 }

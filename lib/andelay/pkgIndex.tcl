@@ -10,3 +10,4 @@ package ifneeded andelay::equations 0.1 [list source [file join $dir equations.t
 package ifneeded andelay::size 0.1 [list source [file join $dir size.tcl]]
 package ifneeded andelay::netlist 0.1 [list source [file join $dir netlist.tcl]]
 package ifneeded andelay::verify 0.1 [list source [file join $dir verify.tcl]]
+package ifneeded andelay::bias 0.1 [list source [file join $dir bias.tcl]]

@@ -9,6 +9,8 @@ namespace eval ::andelay::size {
         f_low 80e6
         f_high 120e6
         margin 0.1
+        amp_headroom 0.1
+        loop_overshoot 0.25
         pushing 5.0
         jitter 4e-12
         jitter_aim 2.1e-12
@@ -29,13 +31,17 @@ namespace eval ::andelay::size {
     # the search begins at the best of these
     variable starts {
         {pair_length 2 pair_fingers 8 load_length 0.35 load_fingers 8 cap_length 1
-            cap_n_fingers 0 cap_p_fingers 0 tail_length 2 tail_fingers 80 reference_fingers 80}
+            cap_n_fingers 0 cap_p_fingers 0 tail_length 2 tail_fingers 80 reference_fingers 80
+            replica_divisor 2 amp_fingers 2 amp_bias_fingers 4 cc_side 20}
         {pair_length 1 pair_fingers 8 load_length 0.35 load_fingers 8 cap_length 1
-            cap_n_fingers 2 cap_p_fingers 0 tail_length 2 tail_fingers 64 reference_fingers 64}
+            cap_n_fingers 2 cap_p_fingers 0 tail_length 2 tail_fingers 64 reference_fingers 64
+            replica_divisor 2 amp_fingers 2 amp_bias_fingers 4 cc_side 20}
         {pair_length 1 pair_fingers 4 load_length 0.35 load_fingers 6 cap_length 1
-            cap_n_fingers 0 cap_p_fingers 0 tail_length 2 tail_fingers 96 reference_fingers 64}
+            cap_n_fingers 0 cap_p_fingers 0 tail_length 2 tail_fingers 96 reference_fingers 64
+            replica_divisor 2 amp_fingers 2 amp_bias_fingers 4 cc_side 20}
         {pair_length 0.5 pair_fingers 8 load_length 0.35 load_fingers 6 cap_length 1
-            cap_n_fingers 2 cap_p_fingers 0 tail_length 2 tail_fingers 64 reference_fingers 64}
+            cap_n_fingers 2 cap_p_fingers 0 tail_length 2 tail_fingers 64 reference_fingers 64
+            replica_divisor 2 amp_fingers 2 amp_bias_fingers 4 cc_side 20}
     }
 
     # the values the search may give each size: characterised lengths and whole fingers. The pair
@@ -44,12 +50,19 @@ namespace eval ::andelay::size {
         pair_length {0.5 1 2}
         pair_fingers {4 8 12 16 20}
         load_fingers {4 6 8}
-        cap_n_fingers {0 1 2 3 4 6}
-        cap_p_fingers {0 2 4 8}
         tail_length {1 2}
         tail_fingers {48 64 80 96 128}
         reference_fingers {16 32 48 64 96}
+        cap_n_fingers {0 1 2 3 4 6}
+        cap_p_fingers {0 2 4 8}
+        replica_divisor {1 2}
+        amp_fingers {1 2 4}
+        amp_bias_fingers {2 4 8}
+        cc_side {14 20 28}
     }
+
+    # the amplifier's devices the search does not vary: long pfet pair and tail, long nfet mirror
+    variable fixed {amp_length 2 amp_load_length 2 amp_load_fingers 2 amp_tail_length 2 amp_tail_fingers 2}
     variable passes 3
 }
 
@@ -68,10 +81,17 @@ proc ::andelay::size::area {design} {
         + [{*}$finger 2 $cap_length [expr {2 * $cap_n_fingers}]]
         + [{*}$finger 3 $cap_length [expr {2 * $cap_p_fingers}]]
         + [{*}$finger 2 1 2]}]
-    set mirror [{*}$finger 2 $tail_length [expr {$stages * $tail_fingers + $reference_fingers
-        + $tail_fingers / 2 + 4}]]
+    set mirror [{*}$finger 2 $tail_length [expr {$stages * $tail_fingers + $tail_fingers / 2 + 2}]]
     set replica [{*}$finger 3 $load_length $load_fingers]
-    set core [expr {2.0 * ($stages * $cell + $mirror + $replica)}]
+    set half [::andelay::equations::half_stage $design]
+    set bias [expr {$replica + [{*}$finger 2 $tail_length $reference_fingers]
+        + [{*}$finger 3 $load_length [expr {2 * [dict get $half load]}]]
+        + [{*}$finger 2 $pair_length [dict get $half pair]] + [{*}$finger 2 $tail_length [dict get $half tail]]
+        + [{*}$finger 3 $amp_length [expr {2 * $amp_fingers}]] + [{*}$finger 2 $amp_load_length [expr {2 * $amp_load_fingers}]]
+        + [{*}$finger 3 $amp_tail_length [expr {2 * $amp_tail_fingers}]] + [{*}$finger 2 $tail_length [expr {$amp_bias_fingers + 1}]]}]
+    # the MIM capacitor is counted beside the devices, with 1 um round it
+    set capacitor [expr {($cc_side + 2.0) ** 2}]
+    set core [expr {2.0 * ($stages * $cell + $mirror + $bias) + $capacitor}]
     # a guard ring 2 um wide round a square core
     return [expr {$core + 4.0 * 2.0 * sqrt($core)}]
 }
@@ -91,7 +111,15 @@ proc ::andelay::size::regions {context design point} {
         pfet $load_length [::andelay::model::region [{*}$row pfet $load_length] $celsius $swing $drop 0] \
         pfet $load_length [::andelay::model::region [{*}$row pfet $load_length] $celsius $swing $swing 0] \
         nfet $tail_length [::andelay::model::region [{*}$row nfet $tail_length] $celsius $vgs_ref $tail 0] \
-        nfet $tail_length [::andelay::model::region [{*}$row nfet $tail_length] $celsius $vgs_ref $vgs_ref 0]]
+        nfet $tail_length [::andelay::model::region [{*}$row nfet $tail_length] $celsius $vgs_ref $vref 0] \
+        nfet $tail_length [::andelay::model::region [{*}$row nfet $tail_length] $celsius $vgs_ref $th 0] \
+        nfet $pair_length [::andelay::model::region [{*}$row nfet $pair_length] $celsius [expr {$xh - $th}] [expr {$xh - $th}] $th] \
+        pfet $load_length [::andelay::model::region [{*}$row pfet $load_length] $celsius [expr {$vdd - $xh}] [expr {$vdd - $xh}] 0] \
+        pfet $load_length [::andelay::model::region [{*}$row pfet $load_length] $celsius $swing [expr {$vdd - $xh}] 0] \
+        pfet $amp_length [::andelay::model::region [{*}$row pfet $amp_length] $celsius $amp_vsg [expr {$amp_source - $amp_aa}] 0] \
+        nfet $amp_load_length [::andelay::model::region [{*}$row nfet $amp_load_length] $celsius $amp_aa $amp_aa 0] \
+        pfet $amp_tail_length [::andelay::model::region [{*}$row pfet $amp_tail_length] $celsius [expr {$vdd - $amp_pb}] $amp_headroom 0] \
+        nfet $tail_length [::andelay::model::region [{*}$row nfet $tail_length] $celsius $vgs_ref $amp_pb 0]]
 }
 
 # every region asked of the gate; the first refusal is returned as an error
@@ -117,8 +145,8 @@ proc ::andelay::size::evaluate {fits design corners verdicts} {
 
 # how far a design is from its limits: the worst over the corners of pushing, jitter and the
 # tail margin, each against its limit, so that the search trades them evenly, and a twentieth of
-# their mean, so that a figure that does not bind still improves; the current at tt and the area
-# are hard bounds that add their excess
+# their mean, so that a figure that does not bind still improves; the current at tt, the area, the
+# tail and amplifier margins at 1.62 V and the loop's overshoot are hard bounds that add their excess
 proc ::andelay::size::score {design evaluation} {
     variable limits
     variable current_corners
@@ -132,8 +160,17 @@ proc ::andelay::size::score {design evaluation} {
         set ratios [list [expr {abs([dict get $figures pushing]) / [dict get $limits pushing]}] \
             [expr {[dict get $figures jitter sigma] / [dict get $limits jitter]}] $headroom]
         set worst [expr {max($worst, [::tcl::mathfunc::max {*}$ratios])}]
+        # the tail's margin at 1.62 V is a hard bound too: with the regulated reference, pushing
+        # no longer ties it to the other figures, and a design that traded it for jitter stopped
+        # oscillating at 1.62 V at ss_0c and sf_0c (make verify-pushing, 2026-12-25)
+        set short [expr {1.0 - $margin / [dict get $limits margin]}]
+        if {$short > 0} { set penalty [expr {$penalty + 100.0 * $short}] }
         set sum [expr {$sum + [::tcl::mathfunc::max {*}$ratios] + [::tcl::mathop::+ {*}$ratios]}]
         incr count 4
+        set over [expr {[dict get $figures loop overshoot] / [dict get $limits loop_overshoot] - 1.0}]
+        if {$over > 0} { set penalty [expr {$penalty + 100.0 * $over}] }
+        set short [expr {1.0 - ([dict get $figures amp_headroom_1v62] - [dict get $figures amp_vdsat_1v62]) / [dict get $limits amp_headroom]}]
+        if {$short > 0} { set penalty [expr {$penalty + 100.0 * $short}] }
         if {$corner in $current_corners} {
             set over [expr {[dict get $figures point current] / [dict get $limits current] - 1.0}]
             if {$over > 0} { set penalty [expr {$penalty + 100.0 * $over}] }
@@ -179,8 +216,10 @@ proc ::andelay::size::search {fits verdicts} {
     variable passes
     set best Inf
     set reasons {}
+    variable fixed
     set count 0
     foreach start $starts {
+        set start [dict merge $start $fixed]
         lassign [try $fits $start $screen $verdicts] score - reason
         incr count
         if {$score < Inf && [catch {gate_elsewhere $fits $start $verdicts} reason]} { set score Inf }
@@ -252,7 +291,10 @@ proc ::andelay::size::table {design evaluation ends} {
             margin_top [dict get $end margin_top] 0.0 min \
             margin_1v62 [dict get $figures margin_1v62] [dict get $limits margin] min \
             pushing [expr {abs([dict get $figures pushing])}] [dict get $limits pushing] max \
-            jitter [dict get $figures jitter sigma] [dict get $limits jitter] max]
+            jitter [dict get $figures jitter sigma] [dict get $limits jitter] max \
+            loop_overshoot [dict get $figures loop overshoot] [dict get $limits loop_overshoot] max \
+            amp_margin_1v62 [expr {[dict get $figures amp_headroom_1v62] - [dict get $figures amp_vdsat_1v62]}] \
+                [dict get $limits amp_headroom] min]
         if {$corner in $current_corners} {
             lappend checks current [dict get $figures point current] [dict get $limits current] max
         }
@@ -297,6 +339,8 @@ proc ::andelay::size::worst_table {rows} {
         margin_1v62 {{tail margin at 1.62 V} 1 V %.3f}
         pushing {pushing 1 %/V %.1f}
         jitter {jitter 1e12 ps %.1f}
+        loop_overshoot {{bias loop overshoot, control current step} 100 % %.1f}
+        amp_margin_1v62 {{amplifier tail margin at 1.62 V} 1 V %.3f}
         current {{core current at 100 MHz (tt)} 1e3 mA %.3f}
         area {{area estimate} 1 um^2 %.0f}
     }
@@ -318,6 +362,7 @@ proc ::andelay::size::worst_table {rows} {
 # the printed table: a row per corner and figure, misses first
 proc ::andelay::size::format_table {rows} {
     set scale {f_min {1e-6 MHz} f_max {1e-6 MHz} margin_top {1 V} margin_1v62 {1 V} pushing {1 %/V}
+        loop_overshoot {100 %} amp_margin_1v62 {1 V}
         jitter {1e12 ps} current {1e3 mA} area {1 um^2}}
     set lines [list [format "%-5s %-7s %-12s %10s %10s %10s %s" verdict corner figure value limit margin unit]]
     foreach row $rows {
@@ -343,7 +388,8 @@ proc ::andelay::size::views {design evaluation typical low high ends} {
         [format "ictl_min,%.4g,A" $low] [format "ictl_max,%.4g,A" $high]
     set sizes [join $lines \n]
 
-    set columns {corner ictl_100 iss vbp vx tail vdsat margin margin_1v62 load f_min f_max current pushing jitter pn1m_db}
+    set columns {corner ictl_100 iss vbp vx tail vdsat margin margin_1v62 load f_min f_max current pushing jitter pn1m_db
+        vbn vref half_current amp_current overshoot peak_time settle_time loop_p1 loop_unity loop_p2 phase_margin}
     set lines [list $title [join $columns ,]]
     dict for {corner figures} [dict merge $evaluation $typical] {
         set point [dict get $figures point]
@@ -351,7 +397,11 @@ proc ::andelay::size::views {design evaluation typical low high ends} {
         foreach name {iss vbp vx tail vdsat margin} { lappend values [dict get $point $name] }
         lappend values [dict get $figures margin_1v62] [dict get $point load] \
             [dict get $ends $corner f_min] [dict get $ends $corner f_max] [dict get $point current] \
-            [dict get $figures pushing] [dict get $figures jitter sigma] [dict get $figures jitter pn1m_db]
+            [dict get $figures pushing] [dict get $figures jitter sigma] [dict get $figures jitter pn1m_db] \
+            [dict get $point vgs_ref] [dict get $point vref] [dict get $point half_current] [dict get $point amp_current] \
+            [dict get $figures loop overshoot] [dict get $figures loop peak_time] [dict get $figures loop settle_time] \
+            [dict get $figures loop p1] [dict get $figures loop unity] [dict get $figures loop p2] \
+            [dict get $figures loop phase_margin]
         lappend lines [join [lmap value $values {expr {[string is double -strict $value] ? [format %.5g $value] : $value}}] ,]
     }
     set predictions [join $lines \n]

@@ -26,7 +26,7 @@ namespace eval ::andelay::verify {
     variable limit 0.15
 
     variable columns {time d vbp tail idd}
-    variable op_figures {vdsat_tail id_tail id_replica idd_op}
+    variable op_figures {vdsat_tail id_tail id_replica id_half id_bias idd_op}
 }
 
 proc ::andelay::verify::fail {message} {
@@ -248,6 +248,33 @@ proc ::andelay::verify::pushing_deck {corner ictl frequency} {
     }
     set deck [join [lreplace $lines $found $found "vdd vdd 0 pwl([join $points])"] \n]
     return [::andelay::spice::set_param $deck vdd [lindex $supplies 0]]
+}
+
+# one transient at a supply with the current of stage 4's tail recorded as well, for the check
+# of the regulated mirror's tail current against the equations
+proc ::andelay::verify::tail_deck {corner ictl vdd stop} {
+    set deck [::andelay::spice::set_param [deck $corner $ictl $stop] vdd $vdd]
+    set device "@m.xring.xmirror.xmt4_1.msky130_fd_pr__nfet_01v8\[id\]"
+    set fingers [dict get [::andelay::netlist::read_sizes [file join $::andelay::spice::root data size ring4.csv]] tail_fingers]
+    set tran "tran \$&tstep \$&tstop 0 \$&maxstep"
+    foreach {old new} [list $tran "save all $device\n$tran" \
+            "let idd = -i(vdd)" "let idd = -i(vdd)\nlet itail = $device * $fingers" \
+            "linearize d vbp tail idd" "linearize d vbp tail idd itail" \
+            "wrdata record.txt d vbp tail idd" "wrdata record.txt d vbp tail idd itail"] {
+        set count [llength [lsearch -all -exact [split $deck \n] $old]]
+        if {$count != 1} { fail "the bench has $count lines '$old', not one" }
+        set deck [join [lmap line [split $deck \n] {expr {$line eq $old ? $new : $line}}] \n]
+    }
+    return $deck
+}
+
+# the mean tail current over the last 10 periods of a tail_deck record
+proc ::andelay::verify::tail_current {record} {
+    variable periods
+    set rises [crossings [dict get $record time] [dict get $record d]]
+    if {[llength $rises] < $periods + 1} { fail "[llength $rises] rising crossings, not [expr {$periods + 1}]" }
+    set values [window $record itail [lindex $rises end-$periods] [lindex $rises end]]
+    return [expr {[::tcl::mathop::+ {*}$values] / [llength $values]}]
 }
 
 # the frequency of each supply step and the pushing in %/V: {pushing frequencies}

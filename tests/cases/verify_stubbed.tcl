@@ -11,7 +11,7 @@ set ::stub_prediction [dict get [::andelay::ring::read_predictions [file join $r
 proc ::andelay::spice::pool_results {jobs} { lmap {deck run_folder} $jobs { list ok "" 0.0 } }
 proc ::andelay::verify::read_run {run_folder log corner ictl {vdd ""}} {
     set row $::stub_prediction
-    set op {vdsat_tail 0.08 id_tail 5e-7 id_replica 5e-7 idd_op 2e-4}
+    set op {vdsat_tail 0.08 id_tail 5e-7 id_replica 5e-7 id_half 5e-7 id_bias 5e-7 idd_op 2e-4}
     switch -- [file tail $run_folder] {
         tt_85c_f_min {
             return [dict merge $op [dict create f 0.0 swing 0.0 vsw 1.0 oscillates 0 ictl $ictl \

@@ -1,0 +1,286 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend ::auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require andelay::bias
+
+set here [file dirname [file normalize [info script]]]
+set root [file join $here ..]
+proc case {args} { file join $::here cases bias {*}$args }
+proc fixture {args} { file join $::here fixtures bias {*}$args }
+set scratch [file join [temporaryDirectory] andelay-bias-[pid]]
+file mkdir $scratch
+
+proc log_of {folder} { ::andelay::spice::slurp [file join $folder run.txt] }
+proc step_run {folder} { ::andelay::bias::read_step $folder [log_of $folder] }
+proc powerup_run {folder {vsupply 1.62}} { ::andelay::bias::read_powerup $folder [log_of $folder] $vsupply 2e-6 }
+proc pick {figures names} {
+    lmap name $names {
+        set value [dict get $figures $name]
+        expr {[string match *time $name] ? [format %.1f [expr {$value * 1e9}]] : [format %.4g $value]}
+    }
+}
+
+# --- the recorded runs
+
+test bias-step-recorded {the bias loop at tt_27c overshoots by 5 to 40 % and settles within 500 ns} -body {
+    set run [step_run [fixture step]]
+    dict with run {}
+    list [expr {$overshoot >= 0.05 && $overshoot <= 0.40}] [expr {$settle_time > 0 && $settle_time < 500e-9}] \
+        [expr {abs(($i1 - $i0) / $i0 - 0.05) < 0.005}] [expr {$vbn_op > 0 && $vref_op > 0}]
+} -result {1 1 1 1}
+
+test bias-powerup-recorded {the ring at tt_27c and 1.62 V settles before release and starts within 20 cycles} -body {
+    set run [powerup_run [fixture powerup]]
+    dict with run {}
+    list $settled $started [expr {$cycles >= 1 && $cycles <= 20}] [expr {abs($vbn_release / $vbn_op - 1) <= 0.01}] \
+        [expr {$settle_time < 1.8e-6}]
+} -result {1 1 1 1 1}
+
+# --- step response
+
+test bias-step-peak-first {of two peaks, the larger and first one is the overshoot} -body {
+    pick [step_run [case step_peak_first]] {i0 i1 overshoot peak_time settle_time}
+} -result {0.0002 0.00021 0.3 100.0 515.0}
+
+test bias-step-peak-last {of two peaks, the larger and last one is the overshoot} -body {
+    pick [step_run [case step_peak_last]] {overshoot peak_time settle_time}
+} -result {0.3 300.0 515.0}
+
+test bias-step-seen {a step of 1.01 % of i0 is seen, and settles at the end of its ramp} -body {
+    set run [step_run [case step_seen]]
+    list [expr {[dict get $run overshoot] < 1e-9}] {*}[pick $run settle_time]
+} -result {1 15.0}
+
+test bias-step-no-overshoot {a response that never passes i1 has no overshoot} -body {
+    set run [::andelay::bias::step_figures {time {0 0.95e-6 1e-6 1.02e-6 1.04e-6 2.9e-6 3e-6}
+        itail {100.0 100.0 100.0 101.0 102.0 102.0 102.0}}]
+    pick $run {i0 i1 overshoot peak_time settle_time}
+} -result {100 102 0 0.0 20.0}
+
+test bias-step-small {a step of 0.99 % of i0 is no step} -body {
+    step_run [case step_small]
+} -returnCodes error -match glob -result {no step seen: i1 - i0 = * A is under 1 % of i0 = 0.0002 A}
+
+test bias-step-short {a record that ends at 2.999 us fails} -body {
+    step_run [case step_short]
+} -returnCodes error -result {the record ends at 2.999 us, before 3 us}
+
+test bias-step-late {a record that starts at the step has no level before it} -body {
+    step_run [case step_late]
+} -returnCodes error -result {the record has no samples in the 100 ns before the step}
+
+test bias-step-garbled {a record with text for a number fails} -body {
+    step_run [case step_garbled]
+} -returnCodes error -match glob -result {table */step.txt: row 4 has no number in itail: '2.0x-04'}
+
+test bias-step-no-column {a record without the current fails} -body {
+    step_run [case step_no_column]
+} -returnCodes error -match glob -result {table */step.txt: header is 'time', not 'time itail'}
+
+test bias-step-missing {a run without its record fails} -body {
+    step_run [case step_missing]
+} -returnCodes error -match glob -result {ngspice wrote no table */step.txt}
+
+test bias-step-log-cut {a log without vref_op fails} -body {
+    step_run [case step_log_cut]
+} -returnCodes error -result {figure vref_op is missing from the output}
+
+test bias-step-dict {a record dict without itail fails} -body {
+    ::andelay::bias::step_figures {time {0 1e-6 3e-6}}
+} -returnCodes error -result {the record has no column itail}
+
+test bias-step-unsorted {a record whose time goes back fails} -body {
+    ::andelay::bias::step_figures {time {0 2e-6 1e-6} itail {1 1 1}}
+} -returnCodes error -result {time does not rise at '1e-6'}
+
+# --- power-up
+
+test bias-powerup-started {periods at 89.9 % and then 90.1 % of Vsw: the ring starts in the third} -body {
+    pick [powerup_run [case powerup_started]] {settle_time settled vbn_release vsw cycles started}
+} -result {1180.0 1 0.6 1.03 3 1}
+
+test bias-powerup-unsettled {vbn still ramping at release is not settled} -body {
+    pick [powerup_run [case powerup_unsettled]] {settle_time settled vbn_release}
+} -result {2000.0 0 0.5455}
+
+test bias-powerup-dead {d near zero after release: no start, and the cycles are the 30 recorded periods} -body {
+    pick [powerup_run [case powerup_dead]] {started cycles}
+} -result {0 30}
+
+test bias-powerup-swing-both {a swing of 90.1 % one way and 89.9 % the other is no start, in both orders} -body {
+    concat [pick [powerup_run [case powerup_high_short]] {started cycles}] \
+        [pick [powerup_run [case powerup_low_short]] {started cycles}]
+} -result {0 30 0 30}
+
+test bias-powerup-band-inside {vbn at 0.995 % above and below vbn_op before release is settled} -body {
+    pick [powerup_run [case powerup_band_inside]] {settle_time settled}
+} -result {1180.0 1}
+
+test bias-powerup-band-outside {vbn at 1.005 % above or below vbn_op 100 ns before release is not settled} -body {
+    concat [pick [powerup_run [case powerup_band_high]] {settle_time settled}] \
+        [pick [powerup_run [case powerup_band_low]] {settle_time settled}]
+} -result {1900.0 0 1900.0 0}
+
+test bias-powerup-band-early {vbn outside the band 220 ns before release is settled, and sets the settle time} -body {
+    pick [powerup_run [case powerup_band_early]] {settle_time settled}
+} -result {1780.0 1}
+
+test bias-powerup-short {a record that ends 299.5 ns after release fails} -body {
+    powerup_run [case powerup_short]
+} -returnCodes error -result {the record ends at 2299.5 ns, before release + 300 ns}
+
+test bias-powerup-garbled {a record with text for a number fails} -body {
+    powerup_run [case powerup_garbled]
+} -returnCodes error -match glob -result {table */powerup.txt: row 121 has no number in d: '0.4x'}
+
+test bias-powerup-no-column {a record without vbp fails} -body {
+    powerup_run [case powerup_no_column]
+} -returnCodes error -match glob -result {table */powerup.txt: header is 'time d vbn', not 'time d vbn vbp'}
+
+test bias-powerup-missing {a run without its record fails} -body {
+    powerup_run [case powerup_missing]
+} -returnCodes error -match glob -result {ngspice wrote no table */powerup.txt}
+
+test bias-powerup-log-cut {a log without vbn_op fails} -body {
+    powerup_run [case powerup_log_cut]
+} -returnCodes error -result {figure vbn_op is missing from the output}
+
+test bias-powerup-dict {a record dict without vbp fails} -body {
+    ::andelay::bias::powerup_figures {time {0 1e-6} d {0 0} vbn {0 0}} 0.6 1.62 2e-6
+} -returnCodes error -result {the record has no column vbp}
+
+test bias-powerup-supply {Vsw of zero at release is undecided and fails} -body {
+    ::andelay::bias::powerup_figures {time {0 2e-6 2.4e-6} d {0 0 0} vbn {0.6 0.6 0.6} vbp {1.62 1.62 1.62}} 0.6 1.62 2e-6
+} -returnCodes error -result {Vsw at release is 0 V}
+
+# --- decks
+
+test bias-step-deck {the step deck holds the tails at the given vtail and steps the given current} -body {
+    set deck [::andelay::bias::step_deck tt_27c 36.044e-6 0.37037]
+    list [regexp -line {^\.param ictl=36\.044u$} $deck] [regexp -line {^\.param vtail=0\.37037$} $deck] \
+        [regexp -line {^set num_threads=1$} $deck] [regexp -all -line {^\.include .*/(tail_mirror|bias_cell)\.spice$} $deck] \
+        [regexp {\mm=} $deck]
+} -result {1 1 1 2 0}
+
+test bias-powerup-deck {the power-up deck sets the supply and current, and stops 400 ns after release} -body {
+    set deck [::andelay::bias::powerup_deck tt_27c 36.044e-6 1.62 1.5e-6]
+    list [regexp -line {^\.param vsupply=1\.62$} $deck] [regexp -line {^\.param release=1500n$} $deck] \
+        [regexp -line {^\.csparam tstop=\{release \+ 400n\}$} $deck] [regexp -line {^set num_threads=1$} $deck] \
+        [regexp -all -line {^\.include .*/(delay_cell|tail_mirror|bias_cell|ring4)\.spice$} $deck] [regexp {\mm=} $deck]
+} -result {1 1 1 1 4 0}
+
+test bias-powerup-deck-release {the release defaults to 2 us} -body {
+    regexp -line {^\.param release=2000n$} [::andelay::bias::powerup_deck tt_27c 36e-6 1.8]
+} -result 1
+
+test bias-deck-corner {an unknown corner fails before any run} -body {
+    ::andelay::bias::step_deck nocorner 36e-6 0.37
+} -returnCodes error -match glob -result {unknown corner 'nocorner'*}
+
+# --- runs, with the pool stubbed
+
+# the stub copies a case folder into every job's folder; a folder named in failing gets an error
+proc stub_pool {source failing} {
+    rename ::andelay::spice::pool_results ::andelay::spice::pool_kept
+    proc ::andelay::spice::pool_results {jobs {workers 0}} [string map [list @source@ $source @failing@ $failing] {
+        lmap {deck folder} $jobs {
+            if {[file tail $folder] in {@failing@}} { list error "ngspice failed on $folder" 1.0 } else {
+                file delete -force $folder
+                file mkdir [file dirname $folder]
+                file copy @source@ $folder
+                list ok [::andelay::spice::slurp [file join $folder run.txt]] 2.5
+            }
+        }
+    }]
+}
+proc unstub_pool {} {
+    rename ::andelay::spice::pool_results {}
+    rename ::andelay::spice::pool_kept ::andelay::spice::pool_results
+}
+
+test bias-run-step {run_step gives each corner its figures and seconds} -setup {
+    stub_pool [case step_peak_first] {}
+} -body {
+    set runs [::andelay::bias::run_step {tt_27c ss_0c} [file join $scratch step]]
+    list [dict keys $runs] [pick [dict get $runs ss_0c] {overshoot seconds}]
+} -cleanup unstub_pool -result {{tt_27c ss_0c} {0.3 2.5}}
+
+test bias-run-powerup {run_powerup reads each supply with its own Vsw, so the same swing starts at 1.62 V only} -setup {
+    stub_pool [case powerup_started] {}
+} -body {
+    set runs [::andelay::bias::run_powerup tt_27c {1.62 1.98} [file join $scratch powerup]]
+    list [dict keys [dict get $runs tt_27c]] [pick [dict get $runs tt_27c 1.62] {started cycles seconds}] \
+        [pick [dict get $runs tt_27c 1.98] {vsw started cycles}]
+} -cleanup unstub_pool -result {{1.62 1.98} {1 3 2.5} {1.39 0 30}}
+
+test bias-run-failures {a failed run and a run that can't be read fail the call, both listed} -setup {
+    stub_pool [case step_missing] tt_0c_step
+} -body {
+    ::andelay::bias::run_step {tt_0c tt_85c} [file join $scratch failing]
+} -cleanup unstub_pool -returnCodes error -match glob \
+    -result "tt_0c: ngspice failed on */tt_0c_step\ntt_85c: ngspice wrote no table */step.txt"
+
+test bias-run-corner {a corner without predictions fails before any run} -body {
+    ::andelay::bias::run_step nocorner [file join $scratch none]
+} -returnCodes error -result {the predictions have no corner nocorner}
+
+test bias-powerup-no-follower {without its start-up follower the bias cell at ff_85c and 1.62 V rests with no current} -body {
+    # the .op of that copy lands in the state with no current, so vbn is judged against the
+    # equations' vbn at ff_85c
+    set folder [fixture powerup_no_follower]
+    set vbn_op [dict get [::andelay::spice::figures [log_of $folder] vbn_op] vbn_op]
+    set expected [dict get [::andelay::bias::predictions] ff_85c vbn]
+    set record [::andelay::spice::columns [file join $folder powerup.txt] $::andelay::bias::powerup_columns any]
+    set run [::andelay::bias::powerup_figures $record $expected 1.62 2e-6]
+    list [expr {$vbn_op < 0.05}] [dict get $run settled] [dict get $run started]
+} -result {1 0 0}
+
+# --- the verdict rows, just inside and just past each limit
+
+set predicted {tt_27c {overshoot 0.14 peak_time 30e-9 settle_time 80e-9} ss_0c {overshoot 0.14 peak_time 30e-9 settle_time 80e-9}}
+proc verdict {rows where figure} {
+    lindex [lsearch -inline -index 1 [lsearch -all -inline -index 0 $rows $where] $figure] 5
+}
+proc step_of {overshoot {peak 30e-9}} { dict create overshoot $overshoot peak_time $peak settle_time 80e-9 }
+proc start_of {settled cycles {started 1}} { dict create settle_time 1.3e-6 settled $settled cycles $cycles started $started }
+
+test bias-rows-overshoot {an overshoot of 24.9 % passes and of 25.1 % misses} -body {
+    list [verdict [::andelay::bias::rows [dict create ss_0c [step_of 0.249]] {} $predicted] ss_0c overshoot] \
+        [verdict [::andelay::bias::rows [dict create ss_0c [step_of 0.251]] {} $predicted] ss_0c overshoot]
+} -result {pass MISS}
+
+test bias-rows-hand {the equations' overshoot within 5 points and peak time within a factor of 1.4, both senses} -body {
+    set found {}
+    foreach overshoot {0.189 0.191 0.091 0.089} {
+        lappend found [verdict [::andelay::bias::rows [dict create tt_27c [step_of $overshoot]] {} $predicted] tt_27c hand_overshoot]
+    }
+    foreach peak {41.9e-9 42.1e-9 21.5e-9 21.3e-9} {
+        lappend found [verdict [::andelay::bias::rows [dict create tt_27c [step_of 0.14 $peak]] {} $predicted] tt_27c hand_peak_time]
+    }
+    set found
+} -result {pass MISS pass MISS pass MISS pass MISS}
+
+test bias-rows-hand-corner {the hand comparison is made at tt_27c only} -body {
+    llength [lsearch -all -index 1 [::andelay::bias::rows [dict create ss_0c [step_of 0.9]] {} $predicted] hand_*]
+} -result 0
+
+test bias-rows-start {full swing in 20 periods passes, in 21 misses, and a ring that never starts misses} -body {
+    set found {}
+    foreach {cycles started} {20 1 21 1 3 0} {
+        lappend found [verdict [::andelay::bias::rows {} [dict create ss_0c [dict create 1.62 [start_of 1 $cycles $started]]] \
+            $predicted] ss_0c_1.62 start_cycles]
+    }
+    set found
+} -result {pass MISS MISS}
+
+test bias-rows-settled {vbn not settled before the release misses, under its own key} -body {
+    set rows [::andelay::bias::rows {} [dict create ff_85c [dict create 1.98 [start_of 0 1]]] $predicted]
+    list [verdict $rows ff_85c_1.98 vbn_settled] [::andelay::bias::key [lindex $rows 0]]
+} -result {MISS andelay:bias_vbn_settled_ff_85c_1.98}
+
+test bias-rows-no-prediction {a step run at a corner the predictions lack fails} -body {
+    ::andelay::bias::rows [dict create ff_0c [step_of 0.1]] {} $predicted
+} -returnCodes error -result {the predictions have no overshoot at ff_0c}
+
+file delete -force $scratch
+cleanupTests

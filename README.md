@@ -28,7 +28,7 @@ that every failure is on the list of open items in `signoff/pending`, each with 
 ## Other tools
 
 ngspice 45, Magic, Netgen and KLayout with the sky130A PDK under `$PDK_ROOT` (default
-`/opt/pdk`), and Tcl 8.6 with tcllib. `.ci/run` installs Tcl, tcllib and make from Debian and
+`/opt/pdk`), and Tcl 8.6 with tcllib. `.ci/run` installs Tcl, tcllib, make and patch from Debian and
 checks that the rest is present.
 
 | command | what it does |
@@ -44,6 +44,7 @@ checks that the rest is present.
 | `make point` | `netlist/ring4.spice` in ngspice at tt 27 °C at the predicted control current for 100 MHz, against the prediction |
 | `make verify` | the same ring at the ten corners: both ends of the control range, the search for 100 MHz, core current and tail margin, against the predictions and the specification's rows; passes when every miss is listed |
 | `make verify-pushing` | the same with pushing by the specification (outside CI, about 250 s of ngspice per corner) |
+| `make bias` | the bias loop's step response at eleven corners against the equations, and the ring's power-up from zero at ten corners and 1.62 and 1.98 V (`doc/bias_cell.md`); passes when every miss is listed |
 | `make layout` | redraws `mag/*.mag` from the Magic scripts into `build/mag/` |
 | `make gds` | writes `build/gds/*.gds` from `mag/*.mag` |
 | `make trials` | the hand-sizing and start-up runs of `doc/delay_cell.md`, listed in `benches/trials.csv` |

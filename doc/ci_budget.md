@@ -24,6 +24,15 @@ The clean-clone run of the commit that added `make verify` took 563 s on this ma
 layout and gds 1 s, fits 74 s, check-model 35 s, size 50 s, point 87 s, verify 155 s, tcltest
 (221 cases) 154 s, and the two signoff runs 4 s and 0 s. It has not been timed on two cores.
 
+The clean-clone run of the review repairs (issue 12), pinned to two cores with `taskset -c 0,1`,
+took 822 s: fits 87 s, check-model 84 s, size 37 s, point 62 s, verify 384 s, tcltest (240 cases)
+157 s, and the two signoff runs 7 s and 0 s.
+
+The regulated reference adds `make bias` (31 ngspice runs: the step of the bias loop at eleven
+corners and the ring's power-up at ten corners and two supplies), 1966 s of ngspice on a shared
+machine, and makes `make size` longer (196 s for 105 designs, because every design's bias loop is
+solved at every corner it is judged at).
+
 ## Plan for the later steps
 
 The plan counts about 100 core-minutes once the ring is signed off at ten corners: 40 to 50 for

@@ -28,8 +28,8 @@ which `bin/andelay size` writes from the sizes in `data/size/ring4.csv` (`doc/ri
 | devices | type | finger W/L (um) | fingers | connection |
 |---|---|---|---|---|
 | pair | nfet_01v8 | 2 / 1 | 4 + 4 | ABBA units of two fingers, sources on `tail` |
-| diode loads | pfet_01v8 | 3 / 0.35 | 6 + 6 | gate and drain on the output |
-| gated loads | pfet_01v8 | 3 / 0.35 | 6 + 6 | gate on `vbp` |
+| diode loads | pfet_01v8 | 3 / 0.35 | 4 + 4 | gate and drain on the output |
+| gated loads | pfet_01v8 | 3 / 0.35 | 4 + 4 | gate on `vbp` |
 | hold pull-down | nfet_01v8 | 2 / 1 | 1 + 1 | `outp` to `vss` gated by `hold`, twin on `outn` gated by `vss` |
 | hold pull-up | pfet_01v8 | 3 / 0.35 | 1 + 1 | `outn` to `vdd` gated by `hold_b`, twin on `outp` gated by `vdd` |
 | dummies | nfet_01v8 | 2 / 1 | 2 | ends of the pair row, all terminals on `tail` and `vss` |
@@ -86,8 +86,8 @@ The `stage` testbench (written by `bin/andelay size` with the tail current for 1
 large inductor, so the cell settles where input and output levels agree, and then measures the
 low-frequency differential gain. At that point the gated load is saturated and the diode load
 carries only the few microamps that the gated one does not, so it sits below threshold. The
-gain is gm_pair / (gds_pair + gm_diode + gds_diode + gds_gated) per side, 13.5 at tt 27 °C from
-`bin/andelay stage-gain`. The tcltest case `stage-gain-hand` holds it within 5 % of the
+gain is gm_pair / (gds_pair + gm_diode + gds_diode + gds_gated) per side, 14.6 at tt 27 °C from
+`bin/andelay stage-gain` on the sizes of 2026-12-25. The tcltest case `stage-gain-hand` holds it within 5 % of the
 testbench. A four-stage ring needs more than sqrt(2), and the limit is 1.5.
 
 Note that the balanced point is low. The outputs settle near VDD - |VTP|, well below the
@@ -117,7 +117,8 @@ own residue and reached 0.9 Vsw after 11.2 ns, which no design should rest on. T
 
 `mag/delay_cell.tcl` reads `data/size/ring4.csv` and draws the cell layer by layer with the
 helpers in `mag/draw.tcl`. `mag/delay_cell.mag` is its output, and CI redraws it and compares the
-two. The sized cell is 18.7 x 14.58 um. From the bottom up it holds the `vss` rail in met1 over a
+two. The sized cell of 2026-12-25 covers 223 um^2 (the area `signoff run signoff/delay_cell.toml`
+prints). From the bottom up it holds the `vss` rail in met1 over a
 p-tap strip, the capacitor row (now only the hold device and its twin), the met1 tracks for the
 outputs and inputs between `vss` shields, the input pair in ABBA units between its dummies, and
 the load row in its n-well in blocks of four with the pull-up hold and its twin at the ends,
