@@ -242,7 +242,9 @@ proc verdict {rows where figure} {
     lindex [lsearch -inline -index 1 [lsearch -all -inline -index 0 $rows $where] $figure] 5
 }
 proc step_of {overshoot {peak 30e-9}} { dict create overshoot $overshoot peak_time $peak settle_time 80e-9 }
-proc start_of {settled cycles {started 1}} { dict create settle_time 1.3e-6 settled $settled cycles $cycles started $started }
+proc start_of {settled cycles {started 1} {running 1}} {
+    dict create settle_time 1.3e-6 settled $settled cycles $cycles started $started running $running
+}
 
 test bias-rows-overshoot {an overshoot of 24.9 % passes and of 25.1 % misses} -body {
     list [verdict [::andelay::bias::rows [dict create ss_0c [step_of 0.249]] {} $predicted] ss_0c overshoot] \
@@ -272,6 +274,25 @@ test bias-rows-start {full swing in 20 periods passes, in 21 misses, and a ring 
     }
     set found
 } -result {pass MISS MISS}
+
+test bias-rows-running {a ring that starts and then stops before the end of the record misses} -body {
+    verdict [::andelay::bias::rows {} [dict create ss_0c [dict create 1.62 [start_of 1 1 1 0]]] $predicted] ss_0c_1.62 start_cycles
+} -result MISS
+
+# a ring released at 2 us with full swing for its first 10 periods, then a swing that has died
+test bias-powerup-dies {a record whose swing dies after release has started but is not running} -body {
+    set record {time {} d {} vbn {} vbp {}}
+    for {set index 0} {$index <= 2400} {incr index} {
+        set t [expr {$index * 1e-9}]
+        set amplitude [expr {$t < 2e-6 ? 0.0 : ($t < 2.1e-6 ? 1.0 : 0.05)}]
+        dict lappend record time $t
+        dict lappend record d [expr {$amplitude * sin(2 * acos(-1) * 1e8 * ($t - 2e-6) - 0.3)}]
+        dict lappend record vbn 0.6
+        dict lappend record vbp 0.8
+    }
+    set run [::andelay::bias::powerup_figures $record 0.6 1.8 2e-6]
+    list [dict get $run started] [dict get $run running]
+} -result {1 0}
 
 test bias-rows-settled {vbn not settled before the release misses, under its own key} -body {
     set rows [::andelay::bias::rows {} [dict create ff_85c [dict create 1.98 [start_of 0 1]]] $predicted]

@@ -212,8 +212,16 @@ proc ::andelay::bias::powerup_figures {record vbn_op vsupply release} {
             break
         }
     }
+    # the ring must still run at the end of the record: its last whole period spans the same swing
+    set running 0
+    if {[llength $rises] >= 2} {
+        set values [lmap t $later_time v $later_d {
+            expr {$t >= [lindex $rises end-1] && $t <= [lindex $rises end] ? $v : [continue]}}]
+        set running [expr {[llength $values] > 0 && [::tcl::mathfunc::max {*}$values] >= $high
+            && [::tcl::mathfunc::min {*}$values] <= -$high}]
+    }
     return [dict create settle_time $settle_time settled $settled vbn_release $vbn_release vsw $vsw \
-        cycles $cycles started $started]
+        cycles $cycles started $started running $running]
 }
 
 # one finished run read back
@@ -324,7 +332,8 @@ proc ::andelay::bias::rows {step powerup prediction} {
         dict for {supply figures} $supplies {
             lappend rows [list ${corner}_$supply vbn_settled "" [dict get $figures settle_time] "1 % before release" \
                 [expr {[dict get $figures settled] ? "pass" : "MISS"}]]
-            set started [expr {[dict get $figures started] && [dict get $figures cycles] <= $start_cycles}]
+            set started [expr {[dict get $figures started] && [dict get $figures running]
+                && [dict get $figures cycles] <= $start_cycles}]
             lappend rows [list ${corner}_$supply start_cycles "" [dict get $figures cycles] "max $start_cycles" \
                 [expr {$started ? "pass" : "MISS"}]]
         }

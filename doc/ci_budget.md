@@ -29,9 +29,11 @@ took 822 s: fits 87 s, check-model 84 s, size 37 s, point 62 s, verify 384 s, tc
 157 s, and the two signoff runs 7 s and 0 s.
 
 The regulated reference adds `make bias` (31 ngspice runs: the step of the bias loop at eleven
-corners and the ring's power-up at ten corners and two supplies), 1966 s of ngspice on a shared
-machine, and makes `make size` longer (196 s for 105 designs, because every design's bias loop is
-solved at every corner it is judged at).
+corners and the ring's power-up at ten corners and two supplies) and makes `make size` longer,
+because every design's bias loop is solved at every corner it is judged at. The clean-clone run
+of that commit (cce70bd), pinned to two cores, took 1244 s: fits 89 s, check-model 81 s, size
+168 s, point 55 s, verify 368 s, bias 300 s (580 s of ngspice), tcltest (288 cases) 175 s and the
+two signoff runs 4 s and 1 s. That is 21 of the 45 minutes we plan for.
 
 ## Plan for the later steps
 
