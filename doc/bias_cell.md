@@ -50,7 +50,8 @@ With `vbn` at ground the reference is off, the control current lifts its drain t
 amplifier's inputs are both off and its bias leg carries nothing. That state has no current and
 is stable without help. The follower `xms` has its gate on the reference's drain and its source on
 `vbn`, so in that state it pulls `vbn` up until the reference takes the control current. In
-operation its gate sits 0.3 to 0.5 V below its source, and it carries nothing.
+operation its gate sits 0.08 to 0.41 V below its source over the corners at 1.8 V (the predicted
+`vbn` and `vref`), far under its threshold with the source raised, and it carries nothing.
 
 ## Loop
 
