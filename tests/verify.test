@@ -300,7 +300,7 @@ test verify-pushing-deck-line {a bench whose supply line differs fails, rather t
 } -cleanup {
     rename ::andelay::verify::deck {}
     rename ::andelay::verify::deck_kept ::andelay::verify::deck
-} -returnCodes error -result {the bench has 0 lines 'vdd vdd 0 {vdd}' for the supply staircase, not one}
+} -returnCodes error -result {the bench has 0 lines 'vdd vdd 0 {vdd}', not one}
 
 # --- pushing from a recorded staircase is not in CI; its arithmetic is
 

@@ -200,26 +200,22 @@ proc ::andelay::bias::powerup_figures {record vbn_op vsupply release} {
     }
     set rises [::andelay::verify::crossings $later_time $later_d]
     set high [expr {$start_share * $vsw}]
+    set full [list apply {{time values from to high} {
+        set inside [lmap t $time v $values { expr {$t >= $from && $t <= $to ? $v : [continue]} }]
+        expr {[llength $inside] > 0 && [::tcl::mathfunc::max {*}$inside] >= $high
+            && [::tcl::mathfunc::min {*}$inside] <= -$high}
+    }} $later_time $later_d]
     set started 0
     set cycles [expr {max(0, [llength $rises] - 1)}]
     for {set index 0} {$index < [llength $rises] - 1} {incr index} {
-        set values [lmap t $later_time v $later_d {
-            expr {$t >= [lindex $rises $index] && $t <= [lindex $rises $index+1] ? $v : [continue]}}]
-        if {[llength $values] == 0} continue
-        if {[::tcl::mathfunc::max {*}$values] >= $high && [::tcl::mathfunc::min {*}$values] <= -$high} {
+        if {[{*}$full [lindex $rises $index] [lindex $rises $index+1] $high]} {
             set started 1
             set cycles [expr {$index + 1}]
             break
         }
     }
     # the ring must still run at the end of the record: its last whole period spans the same swing
-    set running 0
-    if {[llength $rises] >= 2} {
-        set values [lmap t $later_time v $later_d {
-            expr {$t >= [lindex $rises end-1] && $t <= [lindex $rises end] ? $v : [continue]}}]
-        set running [expr {[llength $values] > 0 && [::tcl::mathfunc::max {*}$values] >= $high
-            && [::tcl::mathfunc::min {*}$values] <= -$high}]
-    }
+    set running [expr {[llength $rises] >= 2 && [{*}$full [lindex $rises end-1] [lindex $rises end] $high]}]
     return [dict create settle_time $settle_time settled $settled vbn_release $vbn_release vsw $vsw \
         cycles $cycles started $started running $running]
 }

@@ -28,7 +28,6 @@ namespace eval ::andelay::equations {
     # samples of each capacitance over the swing
     variable samples 12
 
-    variable roots {}
 }
 
 proc ::andelay::equations::fail {message} {
@@ -49,19 +48,16 @@ proc ::andelay::equations::root {command low high what} {
         fail [format "%s has no solution between %.4g and %.4g" $what $low $high]
     }
     set tolerance [expr {1e-7 * max(abs($low), abs($high))}]
-    set side 0
     for {set step 0} {$step < 200} {incr step} {
         set c [expr {$b - $fb * ($b - $a) / ($fb - $fa)}]
         set fc [{*}$command $c]
-        if {$fc == 0 || abs($b - $a) < $tolerance} { return $c }
+        if {$fc == 0} { return $c }
         if {$fc * $fb < 0} {
             set a $b
             set fa $fb
-            set side 0
         } else {
-            # the same end kept twice: halve its value, so that it moves next time
+            # the same end kept again: halve its value, so that it moves next time
             set fa [expr {$fa / 2.0}]
-            incr side
         }
         set b $c
         set fb $fc
@@ -162,13 +158,18 @@ proc ::andelay::equations::half_stage {design} {
 # pair half (gate on its drain) and the tail carry one current: {th xh current}. For an output
 # level the loads give the current, the pair half its tail node, and the tail must carry the same
 proc ::andelay::equations::half_stage_error {context design half vbn vbp xh} {
-    dict with design {}
+    set load [half_stage_load $context $design $half $vbp $xh]
+    set th [half_stage_tail $context $design $half $load $xh]
+    return [expr {[current $context nfet [dict get $design tail_length] [dict get $half tail] $vbn $th 0] - $load}]
+}
+
+# the current of the replica's loads at an output level: the diode half and the half gated by vbp
+proc ::andelay::equations::half_stage_load {context design half vbp xh} {
     set vdd [dict get $context vdd]
     set drop [expr {$vdd - $xh}]
-    set load [expr {[current $context pfet $load_length [dict get $half load] $drop $drop 0]
-        + [current $context pfet $load_length [dict get $half load] [expr {$vdd - $vbp}] $drop 0]}]
-    set th [half_stage_tail $context $design $half $load $xh]
-    return [expr {[current $context nfet $tail_length [dict get $half tail] $vbn $th 0] - $load}]
+    set length [dict get $design load_length]
+    return [expr {[current $context pfet $length [dict get $half load] $drop $drop 0]
+        + [current $context pfet $length [dict get $half load] [expr {$vdd - $vbp}] $drop 0]}]
 }
 
 # the tail node under the pair half at an output level and current; 0 where the pair can't carry it
@@ -188,10 +189,7 @@ proc ::andelay::equations::half_stage_levels {context design vbn vbp} {
     set vdd [dict get $context vdd]
     set xh [root [list ::andelay::equations::half_stage_error $context $design $half $vbn $vbp] 0.05 $vdd \
         "the half-stage output"]
-    set drop [expr {$vdd - $xh}]
-    dict with design {}
-    set load [expr {[current $context pfet $load_length [dict get $half load] $drop $drop 0]
-        + [current $context pfet $load_length [dict get $half load] [expr {$vdd - $vbp}] $drop 0]}]
+    set load [half_stage_load $context $design $half $vbp $xh]
     return [list [half_stage_tail $context $design $half $load $xh] $xh $load]
 }
 
@@ -229,8 +227,8 @@ proc ::andelay::equations::amplifier {context design vbn vref} {
 
 # the DC levels of a running stage at one control current. The bias cell's amplifier holds the
 # reference's drain at the half-stage replica's tail node, less the error its finite gain leaves:
-# to hold vbn away from the mirror diode's level aa, the inputs differ by (vbn - aa) / gain. vbn,
-# the replica levels and that error are found in turn until vbn moves by less than 1 uV
+# to hold vbn away from the mirror diode's level aa, the inputs differ by (vbn - aa) / gain. vbn
+# and the replica levels are found in turn until vbn moves by less than 10 uV, then the error
 proc ::andelay::equations::levels {context design ictl} {
     dict with design {}
     set vdd [dict get $context vdd]
@@ -439,9 +437,9 @@ proc ::andelay::equations::gate_capacitance {context type length fingers vgs vds
 # the bias loop at one point, as two nodes: vbn (the amplifier's output, every gate on vbn) and
 # the reference's drain, joined by the compensation capacitor and the reference's own cgd. The
 # amplifier drives vbn from the reference's drain less the half-stage's tail node, which vbn moves
-# through the replica by -k_r. The closed loop from the control current to a tail's current is
-# gm_t (gm_amp + s Cc) / (a2 s^2 + a1 s + a0); the figures are its natural frequency, damping,
-# overshoot and time to the peak of a step, and the Miller figures of the open loop
+# through the replica by -k_r behind one pole. The closed loop from the control current to a
+# tail's current is third order; the figures are the overshoot, time to peak and settling of its
+# step, and the Miller figures of the open loop
 proc ::andelay::equations::loop {context design levels} {
     variable stages
     dict with design {}
@@ -470,28 +468,27 @@ proc ::andelay::equations::loop {context design levels} {
         $celsius $vgs_ref $vref 0]}]
     set gm_t [gm $context nfet $tail_length $tail_fingers $vgs_ref $tail 0]
 
-    # the replica: vbn moves th by -k_r, through the half tail's gm into the loads and the pair half
-    set step 1e-4
-    set load [list apply {{context design half vdd vbp x} {
-        dict with design {}
-        set drop [expr {$vdd - $x}]
-        expr {[::andelay::equations::current $context pfet $load_length [dict get $half load] $drop $drop 0]
-            + [::andelay::equations::current $context pfet $load_length [dict get $half load] [expr {$vdd - $vbp}] $drop 0]}
-    }} $context $design $half $vdd $vbp]
-    set g_load [expr {([{*}$load [expr {$xh - $step}]] - [{*}$load [expr {$xh + $step}]]) / (2 * $step)}]
-    set pair [list apply {{context design half xh th} {
-        dict with design {}
-        ::andelay::equations::current $context nfet $pair_length [dict get $half pair] [expr {$xh - $th}] [expr {$xh - $th}] $th
-    }} $context $design $half]
-    set a [expr {([{*}$pair [expr {$xh + $step}] $th] - [{*}$pair [expr {$xh - $step}] $th]) / (2 * $step)}]
-    set b [expr {([{*}$pair $xh [expr {$th - $step}]] - [{*}$pair $xh [expr {$th + $step}]]) / (2 * $step)}]
+    # the replica's gain from vbn to th, -d th / d vbn: k_fixed with vbp held, where the replica's
+    # output is a high-impedance node at balance, and k_r with vbp re-solved, because vbp follows
+    # vbn through the vbp replica's tail and its gated loads carry more as the half tail does; the
+    # vbp node's own pole (tens of MHz) is left out
+    foreach {name follow} {k_fixed 0 k_r 1} {
+        set moved {}
+        foreach delta {-5e-4 5e-4} {
+            set at [expr {$vgs_ref + $delta}]
+            set vbp_at $vbp
+            if {$follow} {
+                set vbp_at [expr {$vdd - [root [list ::andelay::equations::replica_error $context $design $at] \
+                    0.01 [expr {$vdd - 0.01}] "the replica swing"]}]
+            }
+            lappend moved [lindex [half_stage_levels $context $design $at $vbp_at] 0]
+        }
+        set $name [expr {-([lindex $moved 1] - [lindex $moved 0]) / 1e-3}]
+    }
     set gm_ht [gm $context nfet $tail_length [dict get $half tail] $vgs_ref $th 0]
-    set g_ht [expr {[dict get $half tail] * [::andelay::model::output_conductance [row $context nfet $tail_length] \
-        $celsius $vgs_ref $th 0]}]
-    set k_r [expr {$gm_ht * (1 + $a / $g_load) / ($b + $g_ht * (1 + $a / $g_load))}]
 
     # the replica's output and tail node move together behind the pair half, so the path is one
-    # pole: k_r / (1 + s tau), tau = C_r k_r / gm_ht with C_r every capacitance on xh and th
+    # pole: k_r / (1 + s tau), tau = C_r k_fixed / gm_ht with C_r every capacitance on xh and th
     set drop [expr {$vdd - $xh}]
     set swing_h [expr {$vdd - $vbp}]
     lassign [meyer $context pfet $load_length [dict get $half load] $drop $drop 0] load_gs - load_gb
@@ -500,19 +497,7 @@ proc ::andelay::equations::loop {context design levels} {
     set c_r [expr {$load_gs + $load_gb + $gated_gd + 2 * [dict get $half load] * [cv $context pfet $load_length cj $drop]
         + $pair_gb + [dict get $half pair] * ([cv $context nfet $pair_length cj $xh] + [cv $context nfet $pair_length cj $th])
         + [dict get $half tail] * [cv $context nfet $tail_length cj $th]}]
-    set tau [expr {$c_r * $k_r / $gm_ht}]
-    # vbp follows vbn too, through the vbp replica's tail, and its gated loads carry more as the
-    # half tail does, so the replica's net gain is the change of th with vbp re-solved; the vbp
-    # node's own pole (tens of MHz) is left out
-    set moved {}
-    foreach delta {-5e-4 5e-4} {
-        set at [expr {$vgs_ref + $delta}]
-        set swing_at [root [list ::andelay::equations::replica_error $context $design $at] 0.01 [expr {$vdd - 0.01}] \
-            "the replica swing"]
-        lappend moved [lindex [half_stage_levels $context $design $at [expr {$vdd - $swing_at}]] 0]
-    }
-    set k_fixed $k_r
-    set k_r [expr {-([lindex $moved 1] - [lindex $moved 0]) / 1e-3}]
+    set tau [expr {$c_r * $k_fixed / $gm_ht}]
 
     # node 1: [(g_amp + s(C1 + Cc))(1 + s tau) - gm_amp k_r] v1 - (gm_amp + s Cc)(1 + s tau) v2 = 0
     # node 2: (gm_ref - s Cc) v1 + (g_ref + s(C2 + Cc)) v2 = i

@@ -240,13 +240,7 @@ proc ::andelay::verify::pushing_deck {corner ictl frequency} {
     set deck [::andelay::spice::set_param $deck tstep 50p]
     # the hold swings to the first supply, and the staircase replaces the fixed supply; a bench
     # without that exact line would run every step at one supply, so it fails
-    set supply_line "vdd vdd 0 {vdd}"
-    set lines [split $deck \n]
-    set found [lsearch -all -exact [lmap line $lines {string trim $line}] $supply_line]
-    if {[llength $found] != 1} {
-        fail "the bench has [llength $found] lines '$supply_line' for the supply staircase, not one"
-    }
-    set deck [join [lreplace $lines $found $found "vdd vdd 0 pwl([join $points])"] \n]
+    set deck [replace_line $deck "vdd vdd 0 {vdd}" "vdd vdd 0 pwl([join $points])"]
     return [::andelay::spice::set_param $deck vdd [lindex $supplies 0]]
 }
 
@@ -261,11 +255,18 @@ proc ::andelay::verify::tail_deck {corner ictl vdd stop} {
             "let idd = -i(vdd)" "let idd = -i(vdd)\nlet itail = $device * $fingers" \
             "linearize d vbp tail idd" "linearize d vbp tail idd itail" \
             "wrdata record.txt d vbp tail idd" "wrdata record.txt d vbp tail idd itail"] {
-        set count [llength [lsearch -all -exact [split $deck \n] $old]]
-        if {$count != 1} { fail "the bench has $count lines '$old', not one" }
-        set deck [join [lmap line [split $deck \n] {expr {$line eq $old ? $new : $line}}] \n]
+        set deck [replace_line $deck $old $new]
     }
     return $deck
+}
+
+# a deck with its one line `old` (spaces round it ignored) replaced; a deck without exactly one
+# such line fails, because the bench it came from is not the one the caller extends
+proc ::andelay::verify::replace_line {deck old new} {
+    set lines [split $deck \n]
+    set found [lsearch -all -exact [lmap line $lines {string trim $line}] $old]
+    if {[llength $found] != 1} { fail "the bench has [llength $found] lines '$old', not one" }
+    return [join [lreplace $lines $found $found $new] \n]
 }
 
 # the mean tail current over the last 10 periods of a tail_deck record
