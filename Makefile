@@ -90,6 +90,22 @@ verify:
 		cat build/verify.txt; case $$status in 0|1) ;; *) echo "verify failed with status $$status"; exit 1 ;; esac
 
 # pushing by the specification at the ten corners, about 400 s of ngspice per corner, outside CI
+# the delay equation where it was not tuned: two further designs of the search space
+# (tests/cases/designs), each sized from its table and run at three corners at both ends of its
+# control range and for 100 MHz against its own predictions; listed misses pass here
+DESIGNS := wide long
+.PHONY: verify-designs
+verify-designs: build/gate/verdicts.csv
+	@mkdir -p build/designs
+	@for design in $(DESIGNS); do \
+		bin/andelay size -design tests/cases/designs/$$design.csv -fits data/fits -gate build/gate/verdicts.csv \
+			-out build/designs/$$design >build/designs/$$design.txt || { cat build/designs/$$design.txt; exit 1; }; \
+		grep -E '^(control range|at tt 27)' build/designs/$$design.txt; \
+		bin/andelay verify -from build/designs/$$design -tag $$design -corners ss_0c,tt_0c,ff_85c \
+			-dir build/verify-designs/$$design -listed signoff/pending >build/designs/$$design-verify.txt; status=$$?; \
+		cat build/designs/$$design-verify.txt; case $$status in 0|1) ;; *) exit 1 ;; esac; \
+	done
+
 .PHONY: verify-pushing
 verify-pushing:
 	@mkdir -p build

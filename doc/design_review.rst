@@ -173,12 +173,12 @@ Findings measured at the review of the first landing
      - The stage bench balances at 0.91 V while the running ring crossed at 1.18 V at tt
        27 °C, and at 0.99 V with the tail node at 0.115 V at ss 0 °C and 1.62 V.
      - high
-     - The equations work at the crossing of the running ring, 0.590 Vsw below VDD, a fraction
-       chosen once at tt 27 °C from the first written ring, because the static load equation
-       can't place it when Vsw is close to |VTP|.
-     - ``tests/size.test`` (``size-crossing``, ``size-constants-run``). The second written
-       ring crossed at 1.194 V at tt 27 °C against 1.194 V predicted (``make point``). The
-       other corners are step 4's verify, open as ``andelay:verify_frequency`` and
+     - The equations work at the crossing of the running ring, which one stage's large-signal
+       transition, integrated to the ring's fixed point, now finds (issue 14; until then a
+       fraction 0.590 Vsw below VDD chosen once at tt 27 °C).
+     - ``tests/size.test`` (``size-crossing``) and ``tests/transition.test``. The sized ring
+       crossed at 1.195 V at tt 27 °C against 1.247 V predicted, its tail node at 0.388 V
+       against 0.406 V (``make point``, 2026-12-25). The blocks at the crossings are open as
        ``andelay:crossings``.
 
 Findings measured at the review of the sizing and verification
@@ -239,9 +239,16 @@ Findings measured at the review of the sizing and verification
      - Measured 10.4 ps against 13.7 ps predicted at tt 27 °C; tails 3.2 ps (7.6), reference
        3.7 ps (9.6), replica 5.6 ps (1.0) (the reviewer's noise transients).
      - high
-     - Tail noise split into both outputs, the reference through the ``vbn`` pole and
-       d ln f / d ln ictl, the replica through ``vbp`` and the gated loads.
-     - Not built. Issue 14; open as ``andelay:verify_jitter`` and ``andelay:size_jitter``.
+     - Tail noise through d ln t_d / d ln Iss with ``vbp`` held (0.34 there, from the
+       transition), the reference through the ``vbn`` pole (or the bias loop's transfer when
+       regulated) and d ln f / d ln ictl, the replica through ``vbp``'s pole and d ln f / d vbp
+       from the transition, each shared part as the variance of its mean over a period; the
+       amplifier's input noise gets its own part (issue 14).
+     - ``tests/jitter.test`` on the finding's ring (``tests/cases/finding17_ring4.csv``):
+       node 5.31 ps (x0.77), tails 3.06 (x0.96), reference 5.13 (x1.39), replica 6.62
+       (x1.18), total 10.38 (x1.00), all within 1.5. ``vbp``'s pole is 147 against 70 MHz,
+       open as ``andelay:jitter_vbp_pole``; the project's own noise transient is open as
+       ``andelay:verify_jitter``.
 
 Review of ``verify``, the test runner and the documents (issue 12)
 ------------------------------------------------------------------
@@ -464,3 +471,64 @@ simulations of its own with an NMOS tail mirror and a diode replica.
        counts the pair and load devices.
      - Steps 5 and 6, open as ``delay_cell:spec:noise_sources`` (the rule is in its reason)
        and ``ring:spec:jitter_prediction``.
+
+The delay equation's rework (issue 14)
+---------------------------------------
+
+Found while replacing the constant k with the stage's transition. Each row is a case that the
+named test or run now covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The netlists had no source and drain geometry, the C-V tables had end strips
+     - A tail finger (W = 2, L = 2 um) at 0.5 V, tt 27 °C: 0.34 fF of junction in ngspice
+       without geometry, 1.06 fF with the characterisation's end strip (ad = 0.58 um^2), 0.65 fF
+       with the shared gap that Magic extracts (ad = 0.28 um^2). The committed ring ran 115.6 MHz
+       at 15 uA without geometry and 97.8 MHz with the end strips, against 94.3 MHz from the
+       transition on the end-strip tables.
+     - high
+     - Every finger is characterised and written with half a shared 0.28 um gap (ad = 0.14 W,
+       pd = W + 0.28 um), as Magic extracts an inner finger of the delay cell.
+     - ``lib/andelay/characterise.tcl`` (``diffusion``), ``lib/andelay/netlist.tcl``, the
+       rebuilt fits compared by ``signoff run signoff/delay_cell.toml``, ``make verify``.
+   * - D2
+     - The junction from the bulk's AC current turns negative at Vds = 0
+     - With the shared-gap geometry, nfet L = 2 um at tt 85 °C read -0.18 fF at 0 V, and the
+       C-V reader refused the table.
+     - medium
+     - The junction column is the model's own ``capbd`` at each operating point.
+     - ``make fits`` (every corner), the C-V reader's refusal of a negative value
+       (``tests/size.test``, ``size-cv-negative``).
+   * - D3
+     - The fixed point jumped between step splits
+     - A stage whose tail node needed the split step in some passes and not in others never
+       settled (start design 3 at ss 0 °C, 15 uA: the outputs moved 98 mV between passes).
+     - medium
+     - The split that worked is kept for every later pass of the same point.
+     - ``tests/transition.test`` (``transition-linear-split``); ``make size`` evaluates every
+       start design.
+   * - D4
+     - A warm start settled on its first pass
+     - Started from the solution at 1.8 V, the point at 1.71 V stopped after one pass with its
+       delay within 0.05 % but its waveform still moving, and pushing came out +26 %/V against
+       +7.6 %/V from cold starts.
+     - high
+     - The fixed point also needs the outputs to move by less than 2 mV between passes.
+     - ``tests/transition.test`` (``transition-warm-start``).
+   * - D5
+     - The long pair runs slower than predicted
+     - The further design ``long`` (pair L = 2 um) at ff 85 °C: control current for 100 MHz
+       +20.5 % and core current +21.2 % against the predictions.
+     - medium
+     - None yet: its tail node sits 0.06 V over ``vdsat`` in ngspice against 0.22 V predicted.
+     - ``make verify-designs``; open as ``andelay:verify_long_current_ff_85c`` and
+       ``andelay:verify_long_ictl_100_ff_85c``.

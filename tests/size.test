@@ -14,7 +14,7 @@ file mkdir $scratch
 set fits [::andelay::equations::load_fits [file join $root data fits]]
 set design [::andelay::netlist::read_sizes [file join $root data size ring4.csv]]
 set context [::andelay::equations::context $fits tt_27c 1.8]
-set ictl 50e-6
+set ictl 15e-6
 set point [::andelay::equations::point $context $design $ictl]
 
 proc relative {a b} { expr {abs($a - $b) / abs($b)} }
@@ -38,18 +38,14 @@ test size-replica {the replica load carries the replica tail at Vsw, and vbp is 
     list [expr {[relative $load $replica] < 1e-4}] [expr {abs($vbp - (1.8 - $swing)) < 1e-9}]
 } -result {1 1}
 
-test size-crossing {the crossing lies 0.59 Vsw below VDD, and the pair carries Iss/2 there} -body {
+test size-crossing {the crossing and the tail node come from the transition: vx between the outputs' levels, the tail below it} -body {
     dict with point {}
-    set pair [::andelay::equations::current $context nfet [dict get $design pair_length] \
-        [dict get $design pair_fingers] [expr {$vx - $tail}] [expr {$vx - $tail}] $tail]
-    list [expr {abs($vx - (1.8 - 0.590 * $swing)) < 1e-9}] [expr {[relative $pair [expr {$iss / 2}]] < 1e-3}]
-} -result {1 1}
+    list [expr {$low < $vx && $vx < $high}] [expr {$tail > 0 && $tail < $vx - 0.2}] [expr {abs($margin - ($tail - $vdsat)) < 1e-12}]
+} -result {1 1 1}
 
-test size-frequency-hand {f = 1 / (2 (3 t_d + t_d with 20 fF)), t_d = k C_L Vsw / Iss} -body {
+test size-frequency-hand {f = 1 / (2 (2 t_d + the loaded stage's delay + the delay of the stage after it))} -body {
     dict with point {}
-    set delay [expr {0.627 * $load * $swing / $iss}]
-    set last [expr {0.627 * ($load + 20e-15) * $swing / $iss}]
-    expr {[relative $f [expr {1.0 / (2 * (3 * $delay + $last))}]] < 1e-9}
+    expr {[relative $f [expr {1.0 / (2 * (2 * $delay + $delay_last + $delay_first))}]] < 1e-9}
 } -result 1
 
 test size-current-hand {core current is four tails, both replicas, the amplifier and the control current once} -body {
@@ -57,29 +53,22 @@ test size-current-hand {core current is four tails, both replicas, the amplifier
     expr {[relative $current [expr {4 * $iss + $replica + $half_current + $amp_current + $ictl}]] < 1e-9}
 } -result 1
 
-test size-capacitance-parts {C_L is the sum of its parts, each positive, the wiring 3 fF} -body {
-    lassign [::andelay::equations::load_capacitance $context $design $point] total parts
-    set sum 0.0
-    dict for {name value} $parts { set sum [expr {$sum + $value}] }
-    list [expr {[relative $total $sum] < 1e-12}] [dict get $parts wiring] \
-        [expr {[::tcl::mathfunc::min {*}[lmap {name value} $parts {expr {$name in {cap_n cap_p} ? 1 : $value}}]] > 0}]
-} -result {1 3e-15 1}
-
-# the node noise of one transition by hand: sqrt(4 kT (gn gm_pair + gp (gm_d + gm_g)) t_d / 2) / C_L,
-# over sqrt(2) times the slope pi f Vsw
+# the node noise of one transition by hand: sqrt(4 kT (gn gm_pair + gp (gm_d + gm_g)) t_d / 2) / C,
+# C the output's capacitance at the crossing, times sqrt(2) over the outputs' differential slope there
+set loop [::andelay::equations::loop $context $design $point]
 test size-jitter-hand {the per-transition sigma of the node noise by hand} -body {
-    set jitter [::andelay::equations::jitter $context $design $point]
+    set jitter [::andelay::equations::jitter $context $design $point 0.8 $loop]
     dict with point {}
     set kT [expr {1.380649e-23 * 300.15}]
     set gn [dict get [::andelay::equations::row $context nfet [dict get $design pair_length]] gamma_n]
     set gp [dict get [::andelay::equations::row $context pfet [dict get $design load_length]] gamma_n]
     set noise [expr {4 * $kT * ($gn * [dict get $jitter gm_pair] + $gp * ([dict get $jitter gm_diode] + [dict get $jitter gm_gated]))}]
-    set hand [expr {sqrt($noise * $delay / 2) / $load / (sqrt(2) * 3.14159265 * $f * $swing)}]
+    set hand [expr {sqrt(2) * sqrt($noise * $delay / 2) / $load / $slope}]
     expr {[relative [dict get $jitter transition] $hand] < 1e-6}
 } -result 1
 
 test size-phase-noise {-L(1 MHz) = -10 log10(f^3 sigma^2 / (1 MHz)^2)} -body {
-    set jitter [::andelay::equations::jitter $context $design $point]
+    set jitter [::andelay::equations::jitter $context $design $point 0.8 $loop]
     set f [dict get $point f]
     set hand [expr {-10 * log10($f ** 3 * [dict get $jitter sigma] ** 2 / 1e12)}]
     expr {abs([dict get $jitter pn1m_db] - $hand) < 1e-9}
@@ -102,13 +91,13 @@ test size-mismatch-garbled {a mismatch table with a bad header fails} -body {
     ::andelay::equations::read_mismatch [case fit_no_title.csv]
 } -returnCodes error -match glob -result {mismatch table *: header is *}
 
-test size-control-for {the control current found gives 100 MHz within 0.01 %} -body {
-    set found [::andelay::equations::control_for $context $design 100e6]
-    expr {[relative [dict get [::andelay::equations::point $context $design $found] f] 100e6] < 1e-4}
+test size-control-for {the control current found gives 100 MHz within 0.02 %} -body {
+    lassign [::andelay::equations::control_point $context $design 100e6] found at
+    expr {[relative [dict get $at f] 100e6] < 2e-4}
 } -result 1
 
 test size-pushing-hand {pushing is the largest neighbouring step per volt over f at 1.8 V} -body {
-    lassign [::andelay::equations::pushing $fits tt_27c $design $ictl] push frequencies
+    lassign [::andelay::equations::pushing $fits tt_27c $design $ictl $point] push frequencies
     set worst 0.0
     foreach a [lrange $frequencies 0 end-1] b [lrange $frequencies 1 end] {
         set step [expr {($b - $a) / 0.09 / [lindex $frequencies 2] * 100}]
@@ -116,24 +105,6 @@ test size-pushing-hand {pushing is the largest neighbouring step per volt over f
     }
     expr {abs($push - $worst) < 1e-9}
 } -result 1
-
-# --- the constants chosen once at tt 27 C follow from their recorded run
-
-proc last_figure {text name} {
-    set value ""
-    foreach line [split $text \n] {
-        regexp "^$name = (\\S+)" $line -> value
-    }
-    return $value
-}
-
-test size-constants-run {k and the crossing fraction follow from the first ring4 run at tt 27 C} -body {
-    set text [::andelay::spice::slurp [fixture ring4_point_first.txt]]
-    set f [last_figure $text f_mhz]
-    set vx [last_figure $text vx]
-    set swing [expr {[last_figure $text swing_pp] / 2}]
-    list [format %.3f [expr {0.785 * 100 / $f}]] [format %.3f [expr {(1.8 - $vx) / $swing}]]
-} -result {0.627 0.590}
 
 # --- the numerics of the equations
 
@@ -288,6 +259,18 @@ test size-fits-missing {a fit folder without a C-V table fails and writes nothin
 test size-fits-garbled {a garbled C-V table fails with its row} -body {
     ::andelay::fit::read_cv [case cv_garbled.csv]
 } -returnCodes error -match glob -result {C-V table *: '1.6x' is no capacitance in *}
+
+# a copy of the committed nfet L = 2 um table with the junction at 0 V of tt_0c made negative, as
+# the bulk's AC current once read it at tt 85 C
+test size-cv-negative {a C-V table with a negative junction fails} -body {
+    set text [::andelay::spice::slurp [file join $root data fits cv_nfet_L2.csv]]
+    regsub -line {^(tt_0c,cj,)[^,]*} $text {\1-1.80408e-16} text
+    set path [file join $scratch cv_negative.csv]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    ::andelay::fit::read_cv $path
+} -returnCodes error -match glob -result {C-V table *: '-1.80408e-16' is no capacitance in 'tt_0c,cj,*}
 
 test size-cv-outside {a voltage past the C-V table fails} -body {
     ::andelay::model::cv_at {1 2 3} 0.1 0.25

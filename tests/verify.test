@@ -340,7 +340,7 @@ test verify-tail-current-supply {stage 4's tail current changes with VDD as the 
     set fits [::andelay::equations::load_fits [file join $root data fits]]
     set design [::andelay::netlist::read_sizes [file join $root data size ring4.csv]]
     set predicted [lmap vdd {1.62 1.98} {
-        dict get [::andelay::equations::levels [::andelay::equations::context $fits tt_27c $vdd] $design $ictl] iss
+        dict get [::andelay::equations::point [::andelay::equations::context $fits tt_27c $vdd] $design $ictl] iss
     }]
     set slope [list apply {{pair} { expr {([lindex $pair 1] / [lindex $pair 0] - 1.0) / 0.36 * 100.0} }}]
     set difference [expr {[{*}$slope $simulated] - [{*}$slope $predicted]}]

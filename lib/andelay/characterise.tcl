@@ -8,8 +8,10 @@ namespace eval ::andelay::characterise {
         pfet {width 3 lengths {0.35 0.5 1 2}}
     }
 
-    # source and drain are the 0.29 um end strip of a row, as mag/draw.tcl draws it
-    variable strip 0.29
+    # source and drain are each half of the 0.28 um gap that a finger shares with the next one in a
+    # row of mag/draw.tcl; Magic extracts an inner finger of the delay cell so (ad = 0.28 um^2,
+    # pd = 2.28 um at W = 2 um), and the netlists give every finger the same
+    variable strip 0.14
 
     # bias magnitudes of the .op, the capacitances and the noise, near the delay cell's own
     # points (pair at 0.79 V, diode load at 1.16 V)
@@ -76,11 +78,16 @@ proc ::andelay::characterise::sources {type vgs vds} {
 }
 
 proc ::andelay::characterise::finger {name drain gate bulk type width length} {
+    return "$name $drain $gate 0 $bulk [model $type] w=$width l=$length [diffusion $width]"
+}
+
+# the source and drain geometry of one finger of a width: each terminal half a shared gap, its
+# perimeter the width and the gap's two ends, as Magic counts it
+proc ::andelay::characterise::diffusion {width} {
     variable strip
     set area [format %.4g [expr {$width * $strip}]]
-    set perimeter [format %.4g [expr {2.0 * ($width + $strip)}]]
-    return "$name $drain $gate 0 $bulk [model $type] w=$width l=$length\
-        ad=$area as=$area pd=$perimeter ps=$perimeter"
+    set perimeter [format %.4g [expr {$width + 2.0 * $strip}]]
+    return "ad=$area as=$area pd=$perimeter ps=$perimeter"
 }
 
 # one deck for one corner and type, with every length side by side on its own ammeters
@@ -150,22 +157,31 @@ proc ::andelay::characterise::deck {type corner_name {kit sky130A}} {
     }
     lappend lines "print [join $names]"
 
-    # C-V per finger: cgg against the gate at Vds = 0, then the drain junction against its
-    # reverse voltage with the gate at the source
+    # C-V per finger: cgg against the gate at Vds = 0 from the gate's AC current, then the drain
+    # junction against its reverse voltage with the gate at the source, as the model's own
+    # junction capacitance at the operating point. The drain-to-bulk AC current would also carry
+    # the channel's intrinsic drain-bulk part, which turns the figure negative at Vds = 0 for the
+    # shared-gap geometry at tt 85 C
     set count_cv [points $cv_top $cv_step]
     # each AC run is a plot of its own, so its figures are printed before the next
-    foreach {name source meter scale before} [list cv vgs vig $sign {} \
-            cj vds vib [expr {-$sign}] {{alter vgs dc=0} {alter @vgs[acmag]=0} {alter @vds[acmag]=1}}] {
-        lappend lines {*}$before
-        for {set step 0} {$step < $count_cv} {incr step} {
-            lappend lines "alter $source dc=[format %.4g [expr {$step * $cv_step}]]" "ac lin 1 $frequency $frequency"
-            set names {}
-            for {set index 1} {$index <= $count} {incr index} {
-                lappend lines "let $name${index}_$step = $scale * imag(i($meter$index)) / $omega"
-                lappend names $name${index}_$step
-            }
-            lappend lines "print [join $names]"
+    for {set step 0} {$step < $count_cv} {incr step} {
+        lappend lines "alter vgs dc=[format %.4g [expr {$step * $cv_step}]]" "ac lin 1 $frequency $frequency"
+        set names {}
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend lines "let cv${index}_$step = $sign * imag(i(vig$index)) / $omega"
+            lappend names cv${index}_$step
         }
+        lappend lines "print [join $names]"
+    }
+    lappend lines {alter vgs dc=0} {alter @vgs[acmag]=0}
+    for {set step 0} {$step < $count_cv} {incr step} {
+        lappend lines "alter vds dc=[format %.4g [expr {$step * $cv_step}]]" op
+        set names {}
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend lines "let cj${index}_$step = @m.x$index.m$model\[capbd\]"
+            lappend names cj${index}_$step
+        }
+        lappend lines "print [join $names]"
     }
     lappend lines {alter @vds[acmag]=0} {alter @vgs[acmag]=1} \
         "alter vgs dc=[dict get $bias $type vgs]" "alter vds dc=[dict get $bias $type vds]"

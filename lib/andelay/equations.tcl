@@ -3,18 +3,10 @@ package require andelay::model
 package require andelay::noise
 package require andelay::fit
 package require andelay::characterise
+package require andelay::transition
 
 namespace eval ::andelay::equations {
     variable stages 4
-
-    # t_d = k C_L Vsw / Iss. A linear four-stage ring at 45 degrees per stage would give pi/4, but
-    # the first written ring4 ran 125.2 MHz at tt 27 C where pi/4 predicted 100 MHz, so k is chosen
-    # once there, from that run (doc/ring4.md): 0.785 x 100 / 125.2
-    variable k 0.627
-
-    # the running ring crosses this fraction of Vsw below VDD; chosen once from the same run
-    # (crossing 1.160 V, Vsw 1.085 V), where mid-swing would have put it 0.1 V too high
-    variable crossing 0.590
 
     # wiring per output node, an estimate until the ring4 layout is extracted
     variable wiring 3e-15
@@ -24,9 +16,6 @@ namespace eval ::andelay::equations {
 
     # the replica is half a stage: half the tail fingers into one side's diode-connected load
     variable replica_scale 0.5
-
-    # samples of each capacitance over the swing
-    variable samples 12
 
 }
 
@@ -134,13 +123,6 @@ proc ::andelay::equations::replica_error {context design vgs_ref swing} {
     return [expr {$load - $tail}]
 }
 
-# one side of the pair at the crossing: gate and drain at Vx, source at the tail node
-proc ::andelay::equations::pair_error {context design vx iss tail} {
-    dict with design {}
-    set overdrive [expr {$vx - $tail}]
-    return [expr {[current $context nfet $pair_length $pair_fingers $overdrive $overdrive $tail] - $iss / 2.0}]
-}
-
 # the half-stage replica's fingers: one side's loads, one pair half and half a tail, each divided
 # by replica_divisor, so that the replica keeps the stage's voltages at a fraction of its current
 proc ::andelay::equations::half_stage {design} {
@@ -225,11 +207,14 @@ proc ::andelay::equations::amplifier {context design vbn vref} {
         amp_current [expr {2.0 * $bias}]]
 }
 
-# the DC levels of a running stage at one control current. The bias cell's amplifier holds the
-# reference's drain at the half-stage replica's tail node, less the error its finite gain leaves:
-# to hold vbn away from the mirror diode's level aa, the inputs differ by (vbn - aa) / gain. vbn
-# and the replica levels are found in turn until vbn moves by less than 10 uV, then the error
+# the bias at one control current: vbn, vbp and the swing, the bias cell's replicas and
+# amplifier. The bias cell's amplifier holds the reference's drain at the half-stage replica's tail
+# node, less the error its finite gain leaves: to hold vbn away from the mirror diode's level aa,
+# the inputs differ by (vbn - aa) / gain. vbn and the replica levels are found in turn until vbn
+# moves by less than 10 uV, then the error. A design without the regulated reference's sizes (the
+# ring of review finding 17) has the plain mirror, its reference diode-connected on vbn
 proc ::andelay::equations::levels {context design ictl} {
+    if {![dict exists $design replica_divisor]} { return [plain_levels $context $design $ictl] }
     dict with design {}
     set vdd [dict get $context vdd]
     set vref 0.3
@@ -262,32 +247,24 @@ proc ::andelay::equations::levels {context design ictl} {
     set swing [root [list ::andelay::equations::replica_error $context $design $vgs_ref] 0.01 [expr {$vdd - 0.01}] \
         "the replica swing"]
     if {$vref <= 0} { fail [format "the reference's drain sits at %.3f V" $vref] }
-
-    # The static load equation can't place the crossing, because the gated half is a current
-    # source over most of the swing when Vsw is close to |VTP|, so the crossing is a fixed
-    # fraction of the swing below VDD. Iss follows the tail node through the tail's Vds
-    set vx [expr {$vdd - $::andelay::equations::crossing * $swing}]
-    set iss [current $context nfet $tail_length $tail_fingers $vgs_ref $vref 0]
-    for {set pass 0} {$pass < 4} {incr pass} {
-        if {[pair_error $context $design $vx $iss 0.0] < 0} {
-            fail [format "the pair cannot carry Iss/2 = %.4g A at the crossing %.3f V" [expr {$iss / 2}] $vx]
-        }
-        set tail [root [list ::andelay::equations::pair_error $context $design $vx $iss] 0.0 [expr {$vx - 0.01}] \
-            "the tail node"]
-        set iss [current $context nfet $tail_length $tail_fingers $vgs_ref $tail 0]
-    }
-
-    # the tail's Vds,sat is its smoothed overdrive over the triode factor
-    set row [row $context nfet $tail_length]
-    set overdrive [expr {$vgs_ref - [::andelay::model::threshold $row 0 $tail]}]
-    set vdsat [expr {[::andelay::model::effective_overdrive $row [dict get $context celsius] $overdrive]
-        / [::andelay::model::body_factor $row 0]}]
     set replica [current $context nfet $tail_length [expr {$tail_fingers * $::andelay::equations::replica_scale}] \
         $vgs_ref [expr {$vdd - $swing}] 0]
     return [dict merge [dict create vdd $vdd ictl $ictl vgs_ref $vgs_ref vref $vref offset $offset th $th xh $xh \
-        half_current $half_current swing $swing vbp [expr {$vdd - $swing}] \
-        iss $iss vx $vx tail $tail vdsat $vdsat margin [expr {$tail - $vdsat}] replica $replica \
-        tail_region [::andelay::model::region $row [dict get $context celsius] $vgs_ref $tail 0]] $amp]
+        half_current $half_current swing $swing vbp [expr {$vdd - $swing}] replica $replica] $amp]
+}
+
+# the plain mirror: the reference diode-connected on vbn, and only the vbp replica
+proc ::andelay::equations::plain_levels {context design ictl} {
+    dict with design {}
+    set vdd [dict get $context vdd]
+    set vgs_ref [root [list ::andelay::equations::balance $ictl $context nfet $tail_length $reference_fingers diode 0 0] \
+        0.01 $vdd "the reference diode at [format %.4g $ictl] A"]
+    set swing [root [list ::andelay::equations::replica_error $context $design $vgs_ref] 0.01 [expr {$vdd - 0.01}] \
+        "the replica swing"]
+    set replica [current $context nfet $tail_length [expr {$tail_fingers * $::andelay::equations::replica_scale}] \
+        $vgs_ref [expr {$vdd - $swing}] 0]
+    return [dict create vdd $vdd ictl $ictl vgs_ref $vgs_ref vref $vgs_ref offset 0.0 th 0.0 xh 0.0 half_current 0.0 \
+        swing $swing vbp [expr {$vdd - $swing}] replica $replica amp_current 0.0 plain 1]
 }
 
 # Meyer's gate capacitances of a device of several fingers: {cgs cgd cgb}, overlap included
@@ -305,109 +282,97 @@ proc ::andelay::equations::cv {context type length kind voltage} {
     return [::andelay::model::cv_at [dict get $table $kind] [dict get $table step] $voltage]
 }
 
-# the capacitance on one output, each part at its own voltages and averaged over the swing from
-# Vbp to VDD as charge over swing: {total parts}
-proc ::andelay::equations::load_capacitance {context design levels} {
-    variable samples
-    variable wiring
-    dict with design {}
-    dict with levels {}
-    set names {pair_junction pair_miller next_gate load_gates load_junctions hold cap_n cap_p}
-    foreach name $names { set part($name) 0.0 }
-
-    # Miller-doubled gate-drain capacitance of this and the next stage's pair, at the crossing
-    set overdrive [expr {$vx - $tail}]
-    lassign [meyer $context nfet $pair_length $pair_fingers $overdrive $overdrive $tail] - pair_cgd
-    set part(pair_miller) [expr {3.0 * $pair_cgd}]
-
-    for {set index 0} {$index < $samples} {incr index} {
-        set voltage [expr {$vbp + ($vdd - $vbp) * ($index + 0.5) / $samples}]
-        set drop [expr {$vdd - $voltage}]
-
-        set part(pair_junction) [expr {$part(pair_junction)
-            + $pair_fingers * [cv $context nfet $pair_length cj $voltage]}]
-
-        # the next pair's gate, source on the tail node and drain near the crossing; its cgd is
-        # counted once more in pair_miller
-        lassign [meyer $context nfet $pair_length $pair_fingers [expr {$voltage - $tail}] \
-            [expr {$vx - $tail}] $tail] gs gd gb
-        set part(next_gate) [expr {$part(next_gate) + $gs + $gb}]
-
-        # diode half: gate and drain on this node, so its gate-source and gate-bulk parts count;
-        # gated half: gate on vbp, so its gate-drain part counts
-        lassign [meyer $context pfet $load_length $load_fingers $drop $drop 0] gs gd gb
-        lassign [meyer $context pfet $load_length $load_fingers $swing $drop 0] - gated_gd
-        set part(load_gates) [expr {$part(load_gates) + $gs + $gb + $gated_gd}]
-        set part(load_junctions) [expr {$part(load_junctions)
-            + 2 * $load_fingers * [cv $context pfet $load_length cj $drop]}]
-
-        # the start-up hold devices, one nfet and one pfet finger on each output, both off
-        set part(hold) [expr {$part(hold) + [cv $context nfet 1 cj $voltage] + [cv $context pfet $load_length cj $drop]
-            + [dict get [row $context nfet 1] cov] + [dict get [row $context pfet $load_length] cov]}]
-
-        # load capacitors: nfet gates over a channel on vss, pfet gates over a channel on vdd
-        set part(cap_n) [expr {$part(cap_n) + $cap_n_fingers * [cv $context nfet $cap_length cgg $voltage]}]
-        set part(cap_p) [expr {$part(cap_p) + $cap_p_fingers * [cv $context pfet $cap_length cgg $drop]}]
-    }
-    foreach name {pair_junction next_gate load_gates load_junctions hold cap_n cap_p} {
-        set part($name) [expr {$part($name) / $samples}]
-    }
-    set part(wiring) $wiring
-    set total 0.0
-    foreach name [array names part] { set total [expr {$total + $part($name)}] }
-    return [list $total [array get part]]
+# the stage's first delay guess for the fixed point: the output's capacitance at mid-swing with
+# the next pair's oxide, charged over the swing by the tail current at half the supply
+proc ::andelay::equations::delay_guess {stage design levels} {
+    set swing [dict get $levels swing]
+    set pair [dict get $stage pair]
+    set c [expr {[::andelay::transition::lookup [dict get $stage output] [expr {[dict get $levels vdd] - 0.5 * $swing}]]
+        + [dict get $design pair_fingers] * [dict get $pair cox]}]
+    set i [::andelay::transition::lookup [dict get $stage tail_current] [expr {0.5 * [dict get $levels vdd] - 0.4}]]
+    return [expr {0.7 * $c * $swing / $i}]
 }
 
-# frequency of the ring with the datasheet load on the last stage
-proc ::andelay::equations::frequency {context design levels} {
-    variable k
+# the ring's timing from one stage's transition (lib/andelay/transition.tcl), with the datasheet
+# load on the last stage's outputs, and the stage's figures at the crossing: the outputs' crossing
+# vx, the tail node at its lowest, where the pair's inputs cross, the tail current's mean over a
+# half period, the tail's Vds,sat there and its margin; `from` is a solution to start from
+proc ::andelay::equations::timing {context design levels {from {}}} {
     variable stages
     variable output_load
-    lassign [load_capacitance $context $design $levels] load parts
-    set swing [dict get $levels swing]
-    set iss [dict get $levels iss]
-    set delay [expr {$k * $load * $swing / $iss}]
-    set last [expr {$k * ($load + $output_load) * $swing / $iss}]
-    set period [expr {2.0 * (($stages - 1) * $delay + $last)}]
-    return [dict create f [expr {1.0 / $period}] load $load parts $parts delay $delay delay_last $last]
+    dict with design {}
+    set stage [::andelay::transition::stage $context $design $levels]
+    set ring [::andelay::transition::ring $stage $stages $output_load [delay_guess $stage $design $levels] $from]
+    set tail [dict get $ring tail_low]
+    set vgs_ref [dict get $levels vgs_ref]
+    # the tail's Vds,sat is its smoothed overdrive over the triode factor
+    set row [row $context nfet $tail_length]
+    set overdrive [expr {$vgs_ref - [::andelay::model::threshold $row 0 $tail]}]
+    set vdsat [expr {[::andelay::model::effective_overdrive $row [dict get $context celsius] $overdrive]
+        / [::andelay::model::body_factor $row 0]}]
+    return [dict create f [dict get $ring f] delay [dict get $ring delay] delay_last [dict get $ring delay_last] \
+        delay_first [dict get $ring delay_first] vx [dict get $ring vx] tail $tail iss [dict get $ring iss] \
+        vdsat $vdsat margin [expr {$tail - $vdsat}] load [dict get $ring c_x] slope [dict get $ring slope] \
+        high [dict get $ring high] low [dict get $ring low] passes [dict get $ring passes] \
+        tail_region [::andelay::model::region $row [dict get $context celsius] $vgs_ref $tail 0] \
+        solution [dict get $ring solution]]
 }
 
 # every figure at one control current
-proc ::andelay::equations::point {context design ictl} {
+proc ::andelay::equations::point {context design ictl {from {}}} {
     set levels [levels $context $design $ictl]
-    set timing [frequency $context $design $levels]
-    return [dict merge $levels $timing [dict create current [core_current $levels]]]
+    set point [dict merge $levels [timing $context $design $levels $from]]
+    return [dict merge $point [dict create current [core_current $point]]]
 }
 
 # core current: every tail, the vbp replica, the half-stage replica, the amplifier with its bias
 # leg, and the control current into the reference, once
-proc ::andelay::equations::core_current {levels} {
+proc ::andelay::equations::core_current {point} {
     variable stages
-    dict with levels {
+    dict with point {
         return [expr {$stages * $iss + $replica + $half_current + $amp_current + $ictl}]
     }
 }
 
-proc ::andelay::equations::frequency_error {context design target ictl} {
-    return [expr {[dict get [point $context $design $ictl] f] - $target}]
+# the control current for a frequency: the secant of ln f against ln ictl from `start`, each step
+# at most a factor of 3, until the frequency is within `tolerance`; each point starts from the
+# last one's solution. {ictl point slope}, the slope d ln f / d ln ictl of the last two points
+variable ::andelay::equations::control_tolerance 2e-4
+proc ::andelay::equations::control_point {context design target {start 15e-6} {steps 12}} {
+    variable control_tolerance
+    set what [format "the control current for %.4g MHz" [expr {$target / 1e6}]]
+    set x [expr {log($start)}]
+    set known {}
+    set from {}
+    for {set step 0} {$step < $steps} {incr step} {
+        set ictl [expr {exp($x)}]
+        if {[catch {point $context $design $ictl $from} point]} {
+            if {[llength $known] == 0} { fail "$what: at [format %.4g $ictl] A, $point" }
+            # back halfway towards the last point that ran
+            set x [expr {0.5 * ($x + [lindex $known end 0])}]
+            continue
+        }
+        set from [dict get $point solution]
+        set y [expr {log([dict get $point f] / $target)}]
+        lappend known [list $x $y $point]
+        if {abs($y) < $control_tolerance} {
+            set slope [expr {[llength $known] > 1 ? ([lindex $known end-1 1] - $y) / ([lindex $known end-1 0] - $x) : 0.8}]
+            return [list $ictl $point $slope]
+        }
+        if {[llength $known] == 1} {
+            set slope 0.8
+        } else {
+            set slope [expr {([lindex $known end-1 1] - $y) / ([lindex $known end-1 0] - $x)}]
+            if {$slope <= 0.05} { set slope 0.8 }
+        }
+        set move [expr {-$y / $slope}]
+        set x [expr {$x + max(-log(3.0), min(log(3.0), $move))}]
+    }
+    fail "$what: not within [expr {100 * $control_tolerance}] % after $steps points"
 }
 
-# the control current for a frequency: steps of 1.5 times up from `low` until the frequency passes
-# the target, at most `steps` of them, then Brent's method between the last two
-proc ::andelay::equations::control_for {context design target {low 5e-6} {steps 16}} {
-    set what [format "the control current for %.4g MHz" [expr {$target / 1e6}]]
-    set below $low
-    for {set step 0} {$step < $steps} {incr step} {
-        set above [expr {$below * 1.5}]
-        if {[catch {frequency_error $context $design $target $above} error]} {
-            fail "$what: at [format %.4g $above] A, $error"
-        }
-        if {$error >= 0} {
-            return [root [list ::andelay::equations::frequency_error $context $design $target] $below $above $what]
-        }
-        set below $above
-    }
-    fail "$what: none below [format %.4g $below] A"
+proc ::andelay::equations::control_for {context design target args} {
+    return [lindex [control_point $context $design $target {*}$args] 0]
 }
 
 # the amplifier tail's Vds,sat: its smoothed overdrive over the triode factor
@@ -519,7 +484,7 @@ proc ::andelay::equations::loop {context design levels} {
     set unity [expr {$gm_amp / $c_c}]
     set p2 [expr {$gm_ref * $c_c / ($c_vbn * $c_ref + $c_c * ($c_vbn + $c_ref))}]
     set margin [expr {90.0 - atan($unity / $p2) * 180.0 / acos(-1)}]
-    return [dict create c_vbn $c_vbn c_ref $c_ref c_c $c_c gm_ref $gm_ref g_ref $g_ref gm_amp $gm_amp \
+    return [dict create numerator $numerator denominator $denominator c_vbn $c_vbn c_ref $c_ref c_c $c_c gm_ref $gm_ref g_ref $g_ref gm_amp $gm_amp \
         g_amp $g_amp k_r $k_r k_fixed $k_fixed tau_replica $tau c_replica $c_r gm_tail $gm_t wn $wn overshoot $overshoot peak_time $peak_time \
         settle_time $settle_time p1 $p1 unity $unity p2 $p2 phase_margin $margin]
 }
@@ -622,24 +587,108 @@ proc ::andelay::equations::steepest {frequencies} {
     return [list $worst $frequencies]
 }
 
-# pushing: the control current held while VDD steps over the supplies
-proc ::andelay::equations::pushing {fits corner design ictl} {
+# pushing: the control current held while VDD steps over the supplies, each point started from the
+# solution at 1.8 V: {pushing frequencies points}
+proc ::andelay::equations::pushing {fits corner design ictl nominal} {
     variable supplies
     set frequencies {}
+    set points {}
     foreach vdd $supplies {
-        lappend frequencies [dict get [point [context $fits $corner $vdd] $design $ictl] f]
+        if {$vdd == [dict get $nominal vdd]} {
+            set at $nominal
+        } else {
+            set at [point [context $fits $corner $vdd] $design $ictl [dict get $nominal solution]]
+        }
+        lappend frequencies [dict get $at f]
+        lappend points $at
     }
-    return [steepest $frequencies]
+    return [list {*}[steepest $frequencies] $points]
 }
 
-# period jitter from the thermal noise of every device at the crossing: the pair and loads of
-# each stage over its own transitions, the tail of each stage through its current, and the
-# reference and the replica, which reach every stage at once, over a whole period
-proc ::andelay::equations::jitter {context design point} {
+# the variance of a noise's mean over a time T, for a one-sided spectrum S0 |H(f)|^2: the
+# integral of S0 |H|^2 sinc^2(pi f T) over f, on a logarithmic grid from 10 kHz to 100 / T by the
+# trapezoid rule; `transfer` returns |H|^2 at a frequency
+proc ::andelay::equations::window_variance {s0 transfer period} {
+    set low 1e4
+    set high [expr {100.0 / $period}]
+    set count 400
+    set ratio [expr {pow($high / $low, 1.0 / $count)}]
+    set sum 0.0
+    set previous_f 0.0
+    set previous_y [expr {$s0 * [{*}$transfer 0.0]}]
+    set f $low
+    for {set index 0} {$index <= $count} {incr index} {
+        set x [expr {acos(-1) * $f * $period}]
+        set y [expr {$s0 * [{*}$transfer $f] * (sin($x) / $x) ** 2}]
+        set sum [expr {$sum + 0.5 * ($y + $previous_y) * ($f - $previous_f)}]
+        set previous_f $f
+        set previous_y $y
+        set f [expr {$f * $ratio}]
+    }
+    return $sum
+}
+
+# |H|^2 of one pole at fp
+proc ::andelay::equations::one_pole {fp f} {
+    return [expr {1.0 / (1.0 + ($f / $fp) ** 2)}]
+}
+
+# |N(j w) / N(0)|^2 / |D(j w) / D(0)|^2 for polynomials in rising powers of s
+proc ::andelay::equations::ratio_transfer {numerator denominator f} {
+    set w [expr {2.0 * acos(-1) * $f}]
+    set result 1.0
+    foreach {poly sense} [list $numerator 1 $denominator -1] {
+        set re 0.0
+        set im 0.0
+        set power 1.0
+        foreach c $poly index [lsearch -all $poly *] {
+            switch -- [expr {$index % 4}] {
+                0 { set re [expr {$re + $c * $power}] }
+                1 { set im [expr {$im + $c * $power}] }
+                2 { set re [expr {$re - $c * $power}] }
+                3 { set im [expr {$im - $c * $power}] }
+            }
+            set power [expr {$power * $w}]
+        }
+        set magnitude [expr {($re ** 2 + $im ** 2) / [lindex $poly 0] ** 2}]
+        set result [expr {$sense > 0 ? $result * $magnitude : $result / $magnitude}]
+    }
+    return $result
+}
+
+# the delay's sensitivities from the transition at one point, each from one more integration
+# started from the point's solution: eps, d ln t_d / d ln Iss with vbp held, and dvbp,
+# d ln f / d vbp with the tails held
+proc ::andelay::equations::sensitivities {context design point} {
+    variable stages
+    variable output_load
+    set from [dict get $point solution]
+    set stage [::andelay::transition::stage $context $design $point]
+    set guess [lindex $from 1]
+    set base [dict get [::andelay::transition::ring $stage $stages $output_load $guess $from] f]
+    set scaled [::andelay::transition::scale_tail $stage 1.02]
+    set up [dict get [::andelay::transition::ring $scaled $stages $output_load $guess $from] f]
+    set moved [dict replace $point vbp [expr {[dict get $point vbp] + 0.01}] swing [expr {[dict get $point swing] - 0.01}]]
+    set stage [::andelay::transition::stage $context $design $moved]
+    set shifted [dict get [::andelay::transition::ring $stage $stages $output_load $guess $from] f]
+    return [dict create eps [expr {log($up / $base) / log(1.02)}] dvbp [expr {log($shifted / $base) / 0.01}]]
+}
+
+# period jitter from the thermal noise of every device. Each stage's own: the pair and loads as
+# white current into the output's capacitance at the crossing over a stage delay, read at the
+# outputs' own slope there from the transition, and the tail through the delay's sensitivity to
+# its current with vbp held (most of a tail's noise is common to both outputs). Shared by every
+# stage: the reference through the vbn path (one pole, gm_ref over the gates on vbn, for the plain
+# mirror; the bias loop's own transfer when regulated) and d ln f / d ln ictl (eta); the vbp
+# replica through vbp's pole and d ln f / d vbp from the transition; and when regulated the
+# amplifier's input noise, which moves the reference's drain and so vbn. A slow shared noise moves
+# a whole period: the variance of its mean over one period
+proc ::andelay::equations::jitter {context design point eta {loop {}}} {
     variable stages
     dict with design {}
     dict with point {}
-    set kT [::andelay::noise::kT [dict get $context celsius]]
+    set celsius [dict get $context celsius]
+    set kT [::andelay::noise::kT $celsius]
     set gamma_n [dict get [row $context nfet $pair_length] gamma_n]
     set gamma_p [dict get [row $context pfet $load_length] gamma_n]
     set gamma_t [dict get [row $context nfet $tail_length] gamma_n]
@@ -651,36 +700,88 @@ proc ::andelay::equations::jitter {context design point} {
     set gm_tail [gm $context nfet $tail_length $tail_fingers $vgs_ref $tail 0]
     set gm_reference [gm $context nfet $tail_length $reference_fingers $vgs_ref $vref 0]
     set replica_fingers [expr {2 * $load_fingers * $::andelay::equations::replica_scale}]
+    set replica_tail [expr {$tail_fingers * $::andelay::equations::replica_scale}]
     set gm_replica [gm $context pfet $load_length $replica_fingers $swing $swing 0]
-    set gm_replica_tail [gm $context nfet $tail_length [expr {$tail_fingers * $::andelay::equations::replica_scale}] \
-        $vgs_ref $vbp 0]
-
-    # one node: white current noise into C_L over a stage delay, read at the crossing slope of a
-    # sine of amplitude Vsw/2; both nodes of a stage count, against twice the slope
-    set node_noise [expr {4.0 * $kT * ($gamma_n * $gm_pair + $gamma_p * ($gm_diode + $gm_gated))}]
+    set g_replica [expr {$gm_replica + $replica_fingers * [::andelay::model::output_conductance \
+        [row $context pfet $load_length] $celsius $swing $swing 0]}]
+    set gm_replica_tail [gm $context nfet $tail_length $replica_tail $vgs_ref $vbp 0]
+    set sense [sensitivities $context $design $point]
     set period [expr {1.0 / $f}]
-    set slope [expr {acos(-1) * $f * $swing}]
+
+    # one node: white current noise into the capacitance at the crossing over a stage delay; both
+    # outputs of a stage count, against the slope of their difference
+    set node_noise [expr {4.0 * $kT * ($gamma_n * $gm_pair + $gamma_p * ($gm_diode + $gm_gated))}]
     set sigma_node [expr {sqrt($node_noise * $delay / 2.0) / $load}]
-    set transition [expr {$sigma_node / (sqrt(2.0) * $slope)}]
+    set transition [expr {sqrt(2.0) * $sigma_node / $slope}]
+    set node [expr {sqrt(2.0 * $stages) * $transition}]
 
-    # the tail's own noise moves that stage's delay as its current does
+    # a tail's own noise, its mean over a stage delay, through eps
     set tail_noise [expr {4.0 * $kT * $gamma_t * $gm_tail}]
-    set tail_transition [expr {$delay * sqrt($tail_noise / (2.0 * $delay)) / $iss}]
-    set own [expr {sqrt(2.0 * $stages * ($transition ** 2 + $tail_transition ** 2))}]
+    set tail_transition [expr {$delay * abs([dict get $sense eps]) * sqrt($tail_noise / (2.0 * $delay)) / $iss}]
+    set tails [expr {sqrt(2.0 * $stages) * $tail_transition}]
 
-    # shared: the reference through the mirror ratio, and vbp through the swing
+    # the reference: the tails' relative current noise, through the vbn path, times eta
     set ratio [expr {double($tail_fingers) / $reference_fingers}]
-    set reference_noise [expr {$ratio ** 2 * 4.0 * $kT * $gamma_t * $gm_reference}]
-    set shared_reference [expr {$period * sqrt($reference_noise / (2.0 * $period)) / $iss}]
-    set replica_noise [expr {4.0 * $kT * ($gamma_p * $gm_replica + $gamma_t * $gm_replica_tail) / $gm_replica ** 2}]
-    set shared_replica [expr {$period * sqrt($replica_noise / (2.0 * $period)) / $swing}]
-    set shared [expr {sqrt($shared_reference ** 2 + $shared_replica ** 2)}]
+    set relative [expr {$ratio ** 2 * 4.0 * $kT * $gamma_t * $gm_reference / ($ratio * $ictl) ** 2}]
+    set c_vbn [expr {$stages * [gate_capacitance $context nfet $tail_length $tail_fingers $vgs_ref $tail 0]
+        + [gate_capacitance $context nfet $tail_length $replica_tail $vgs_ref $vbp 0]
+        + [::tcl::mathop::+ {*}[lrange [meyer $context nfet $tail_length $reference_fingers $vgs_ref $vref 0] 0 2]]}]
+    if {[dict exists $point plain]} {
+        set vbn_pole [expr {$gm_reference / (2.0 * acos(-1) * $c_vbn)}]
+        set path [list ::andelay::equations::one_pole $vbn_pole]
+    } else {
+        if {$loop eq ""} { fail "the regulated reference's jitter needs the bias loop" }
+        set vbn_pole [expr {[dict get $loop wn] / (2.0 * acos(-1))}]
+        set path [list ::andelay::equations::ratio_transfer [dict get $loop numerator] [dict get $loop denominator]]
+    }
+    set reference [expr {$period * abs($eta) * sqrt([window_variance $relative $path $period])}]
 
+    # the vbp replica: its load's and tail's noise into vbp's own conductance, behind vbp's pole
+    # from the gated loads' gates of every stage, each the mean over the output's levels from the
+    # transition's low to its high (the gated load's channel fills as the output rises), and the
+    # replica load's own
+    set gated 0.0
+    foreach share {0.0 0.25 0.5 0.75 1.0} {
+        set y [expr {$low + $share * ($high - $low)}]
+        set gated [expr {$gated + 0.2 * [::tcl::mathop::+ {*}[meyer $context pfet $load_length $load_fingers $swing \
+            [expr {max($vdd - $y, 0.0)}] 0]]}]
+    }
+    lassign [meyer $context pfet $load_length $replica_fingers $swing $swing 0] replica_gs - replica_gb
+    set c_vbp [expr {2 * $stages * $gated + $replica_gs + $replica_gb}]
+    if {![dict exists $point plain]} {
+        set half [half_stage $design]
+        lassign [meyer $context pfet $load_length [dict get $half load] $swing [expr {$vdd - $xh}] 0] hg_gs hg_gd hg_gb
+        set c_vbp [expr {$c_vbp + $hg_gs + $hg_gd + $hg_gb}]
+    }
+    set vbp_pole [expr {$g_replica / (2.0 * acos(-1) * $c_vbp)}]
+    set vbp_noise [expr {4.0 * $kT * ($gamma_p * $gm_replica + $gamma_t * $gm_replica_tail) / $g_replica ** 2}]
+    set replica [expr {$period * abs([dict get $sense dvbp]) \
+        * sqrt([window_variance $vbp_noise [list ::andelay::equations::one_pole $vbp_pole] $period])}]
+
+    # the amplifier: its input noise (pfet pair and nfet mirror) moves the reference's drain; with
+    # ictl fixed, vbn moves by -g_ref / (gm_ref - g_ref k_r) of it, which the reference reads as a
+    # relative change of ictl of gm_ref / ictl times that
+    set amplifier 0.0
+    if {![dict exists $point plain]} {
+        set gm_amp [dict get $loop gm_amp]
+        set gm_mirror [gm $context nfet $amp_load_length $amp_load_fingers $amp_aa $amp_aa 0]
+        set gamma_a [dict get [row $context pfet $amp_length] gamma_n]
+        set gamma_m [dict get [row $context nfet $amp_load_length] gamma_n]
+        set input_noise [expr {2.0 * 4.0 * $kT * ($gamma_a / $gm_amp + $gamma_m * $gm_mirror / $gm_amp ** 2)}]
+        set g_ref [dict get $loop g_ref]
+        set gain [expr {$g_ref / ([dict get $loop gm_ref] - $g_ref * [dict get $loop k_r]) * [dict get $loop gm_ref] / $ictl}]
+        set amplifier [expr {$period * abs($eta) * $gain * sqrt([window_variance $input_noise $path $period])}]
+    }
+
+    set own [expr {sqrt($node ** 2 + $tails ** 2)}]
+    set shared [expr {sqrt($reference ** 2 + $replica ** 2 + $amplifier ** 2)}]
     set sigma [expr {sqrt($own ** 2 + $shared ** 2)}]
     set phase_noise [expr {-10.0 * log10($f ** 3 * $sigma ** 2 / 1e12)}]
-    return [dict create sigma $sigma own $own shared $shared transition $transition \
-        tail_transition $tail_transition shared_reference $shared_reference shared_replica $shared_replica \
-        gm_pair $gm_pair gm_diode $gm_diode gm_gated $gm_gated gm_tail $gm_tail pn1m_db $phase_noise]
+    return [dict create sigma $sigma own $own shared $shared node $node tails $tails reference $reference \
+        replica $replica amplifier $amplifier transition $transition tail_transition $tail_transition \
+        eps [dict get $sense eps] dvbp [dict get $sense dvbp] eta $eta vbn_pole $vbn_pole vbp_pole $vbp_pole \
+        c_vbn $c_vbn c_vbp $c_vbp gm_pair $gm_pair gm_diode $gm_diode gm_gated $gm_gated gm_tail $gm_tail \
+        pn1m_db $phase_noise]
 }
 
 # the Pelgrom coefficients of data/fits/mismatch.csv: a dict from type to {a_vt V.um a_beta um}
@@ -730,20 +831,26 @@ proc ::andelay::equations::spread {context design point mismatch} {
     return [dict create sigma_f_over_f $relative_sigma tail $tail_sigma reference $reference_sigma swing $swing_sigma]
 }
 
-package provide andelay::equations 0.1
-
 # the figures of one design at one corner: the control current for a frequency at 1.8 V, and
-# there the tail margin at 1.62 V, pushing, jitter and current
+# there pushing, the tail margin at 1.62 V (the pushing point there), the bias loop, jitter and
+# current
 proc ::andelay::equations::corner_figures {fits corner design target} {
+    variable supplies
     set nominal [context $fits $corner 1.8]
-    set ictl [control_for $nominal $design $target]
-    set point [point $nominal $design $ictl]
-    set jitter [jitter $nominal $design $point]
-    set low_supply [levels [context $fits $corner 1.62] $design $ictl]
-    lassign [pushing $fits $corner $design $ictl] push frequencies
-    set loop [loop $nominal $design $point]
-    return [dict create ictl $ictl point $point jitter $jitter margin_1v62 [dict get $low_supply margin] \
+    lassign [control_point $nominal $design $target] ictl point eta
+    lassign [pushing $fits $corner $design $ictl $point] push frequencies points
+    set low_supply [lindex $points [lsearch -exact -real $supplies 1.62]]
+    set loop {}
+    if {![dict exists $point plain]} { set loop [loop $nominal $design $point] }
+    set jitter [jitter $nominal $design $point $eta $loop]
+    set figures [dict create ictl $ictl eta $eta point $point jitter $jitter margin_1v62 [dict get $low_supply margin] \
         tail_1v62 [dict get $low_supply tail] vdsat_1v62 [dict get $low_supply vdsat] pushing $push \
-        push_frequencies $frequencies loop $loop amp_headroom_1v62 [dict get $low_supply amp_headroom] \
-        amp_vdsat_1v62 [amp_vdsat [context $fits $corner 1.62] $design $low_supply]]
+        push_frequencies $frequencies loop $loop]
+    if {$loop ne ""} {
+        dict set figures amp_headroom_1v62 [dict get $low_supply amp_headroom]
+        dict set figures amp_vdsat_1v62 [amp_vdsat [context $fits $corner 1.62] $design $low_supply]
+    }
+    return $figures
 }
+
+package provide andelay::equations 0.1

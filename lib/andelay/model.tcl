@@ -69,9 +69,21 @@ proc ::andelay::model::overdrives {parameters celsius vgs vds vsb} {
 # reverse, so the triode region, pinch-off and the weak region's dependence on Vds come out of
 # one expression that is smooth everywhere
 proc ::andelay::model::drain_current {parameters celsius vgs vds vsb} {
-    lassign [overdrives $parameters $celsius $vgs $vds $vsb] forward reverse
+    return [current_of $parameters $vds [overdrives $parameters $celsius $vgs $vds $vsb]]
+}
+
+# the drain current from the overdrives of one bias point
+proc ::andelay::model::current_of {parameters vds overdrives} {
+    lassign $overdrives forward reverse
     return [expr {0.5 * [dict get $parameters beta] * (1.0 + [dict get $parameters lambda] * $vds)
         * ($forward * $forward - $reverse * $reverse) / (1.0 + [dict get $parameters theta] * $forward)}]
+}
+
+# the drain current and Meyer's fractions of one finger at one bias, from one evaluation of the
+# overdrives: {id gs gd gb}
+proc ::andelay::model::state {parameters celsius vgs vds vsb} {
+    set overdrives [overdrives $parameters $celsius $vgs $vds $vsb]
+    return [list [current_of $parameters $vds $overdrives] {*}[meyer_of $overdrives]]
 }
 
 # where a bias point lies: weak below 2 n kT/q of overdrive, triode below pinch-off, else saturation
@@ -89,7 +101,11 @@ proc ::andelay::model::region {parameters celsius vgs vds vsb} {
 # half each at Vds = 0 to two thirds on the source side at pinch-off; below threshold the
 # inversion charge fades and the gate sees the depletion capacitance in series, (n - 1) / n
 proc ::andelay::model::meyer {parameters celsius vgs vds vsb} {
-    lassign [overdrives $parameters $celsius $vgs $vds $vsb] forward reverse weak n
+    return [meyer_of [overdrives $parameters $celsius $vgs $vds $vsb]]
+}
+
+proc ::andelay::model::meyer_of {overdrives} {
+    lassign $overdrives forward reverse weak n
     set sum [expr {$forward + $reverse}]
     set source [expr {2.0 / 3.0 * (1.0 - ($reverse / $sum) ** 2)}]
     set drain [expr {2.0 / 3.0 * (1.0 - ($forward / $sum) ** 2)}]

@@ -25,6 +25,12 @@ namespace eval ::andelay::verify {
     # the predictions and the simulations may differ by 15 % in frequency and current
     variable limit 0.15
 
+    # the folder of the netlists that the decks include (empty: the project's netlist/) and the
+    # name of a further design, which its pending keys carry; a further design is checked against
+    # its own predictions only, since the specification's rows are the sized ring's
+    variable netlists ""
+    variable tag ""
+
     variable columns {time d vbp tail idd}
     variable op_figures {vdsat_tail id_tail id_replica id_half id_bias idd_op}
 }
@@ -35,8 +41,10 @@ proc ::andelay::verify::fail {message} {
 
 # one transient of the written ring at a corner and control current
 proc ::andelay::verify::deck {corner ictl stop} {
+    variable netlists
     set root $::andelay::spice::root
-    set includes [lmap name {delay_cell tail_mirror bias_cell ring4} {file join $root netlist $name.spice}]
+    set folder [expr {$netlists eq "" ? [file join $root netlist] : $netlists}]
+    set includes [lmap name {delay_cell tail_mirror bias_cell ring4} {file join $folder $name.spice}]
     set deck [::andelay::spice::compose [file join $root benches ring4_verify.sp] \
         [::andelay::spice::corner $corner] $includes]
     set deck [::andelay::spice::set_param $deck ictl [format %.6gu [expr {$ictl * 1e6}]]]
@@ -331,6 +339,7 @@ proc ::andelay::verify::rows {runs prediction spec} {
     variable limit
     variable tolerance
     variable target
+    variable tag
     set rows {}
     dict for {corner corner_runs} $runs {
         set row [dict get $prediction $corner]
@@ -349,6 +358,7 @@ proc ::andelay::verify::rows {runs prediction spec} {
                 [expr {[dict get $last margin] >= 0 ? "pass" : "MISS"}]]
             # the core current against the branch sum of the .op is printed once, at tt 0 C
         }
+        if {$tag ne ""} continue
         foreach {name figure value} [list f_low f_min [dict get $corner_runs f_min f] \
                 f_high f_max [dict get $corner_runs f_max f] \
                 core_current current [expr {[dict get $last f] > 0 ? [dict get $last core] : 0.0}]] {
@@ -380,10 +390,11 @@ variable ::andelay::verify::running_figures {frequency f_min f_max search_error 
     spec:f_low spec:f_high spec:core_current}
 proc ::andelay::verify::key {row} {
     variable running_figures
+    variable tag
     lassign $row corner figure - simulated
     set dead [expr {$figure in $running_figures && [string is double -strict $simulated] && $simulated <= 0}]
     regsub {^spec:} $figure {} figure
-    return andelay:verify_[expr {$dead ? "dead_" : ""}]${figure}_$corner
+    return andelay:verify_[expr {$tag ne "" ? "${tag}_" : ""}][expr {$dead ? "dead_" : ""}]${figure}_$corner
 }
 
 package provide andelay::verify 0.1

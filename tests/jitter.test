@@ -1,0 +1,70 @@
+package require tcltest
+namespace import ::tcltest::*
+lappend ::auto_path [file join [file dirname [file normalize [info script]]] .. lib]
+package require andelay::equations
+package require andelay::netlist
+
+set here [file dirname [file normalize [info script]]]
+set root [file join $here ..]
+proc case {name} { file join $::here cases $name }
+
+set fits [::andelay::equations::load_fits [file join $root data fits]]
+set context [::andelay::equations::context $fits tt_27c 1.8]
+
+# Review finding 17 of the design review measured the ring landed before the regulated reference
+# (its sizes in tests/cases/finding17_ring4.csv, the plain mirror) at tt 27 C, 1.8 V and 28.97 uA,
+# with a trrandom source on every working device, part by part: pair and loads 6.9 ps, the four
+# tails 3.2, the reference 3.7, the replica 5.6, all 10.4. Each part of the equations must come
+# within a factor of 1.5 of it there. That netlist had no source and drain geometry on its
+# fingers, while the C-V tables now hold the shared-gap geometry, so the equations run it at
+# 87 MHz where it ran 100 MHz
+set plain [::andelay::netlist::read_sizes [case finding17_ring4.csv] $::andelay::netlist::plain_names]
+set at [::andelay::equations::point $context $plain 28.97e-6]
+set up [::andelay::equations::point $context $plain [expr {28.97e-6 * 1.02}] [dict get $at solution]]
+set eta [expr {log([dict get $up f] / [dict get $at f]) / log(1.02)}]
+set parts [::andelay::equations::jitter $context $plain $at $eta]
+proc within {part measured} {
+    set ratio [expr {[dict get $::parts $part] / $measured}]
+    puts [format "finding 17, %s: %.2f ps predicted against %.1f ps measured (x%.2f)" $part \
+        [expr {[dict get $::parts $part] * 1e12}] [expr {$measured * 1e12}] $ratio]
+    expr {$ratio <= 1.5 && $ratio >= 1.0 / 1.5}
+}
+
+test jitter-finding17-node {the pair and loads within a factor of 1.5 of 6.9 ps} -body { within node 6.9e-12 } -result 1
+test jitter-finding17-tails {the four tails within a factor of 1.5 of 3.2 ps} -body { within tails 3.2e-12 } -result 1
+test jitter-finding17-reference {the reference within a factor of 1.5 of 3.7 ps} -body { within reference 3.7e-12 } -result 1
+test jitter-finding17-replica {the replica within a factor of 1.5 of 5.6 ps} -body { within replica 5.6e-12 } -result 1
+test jitter-finding17-total {all of them within a factor of 1.5 of 10.4 ps} -body { within sigma 10.4e-12 } -result 1
+
+# the vbn pole, 9.0 MHz in finding 17, from the reference's gm over the gates on vbn
+test jitter-finding17-vbn-pole {the plain mirror's vbn pole within a factor of 1.5 of 9.0 MHz} -body {
+    set ratio [expr {[dict get $parts vbn_pole] / 9.0e6}]
+    expr {$ratio <= 1.5 && $ratio >= 1.0 / 1.5}
+} -result 1
+
+# vbp's pole, 70 MHz in finding 17, from the replica load's conductance over the gated loads'
+# gates: outside a factor of 1.5 it must stand as a row of signoff/pending
+test jitter-finding17-vbp-pole {the vbp pole within a factor of 1.5 of 70 MHz, or listed} -body {
+    set ratio [expr {[dict get $parts vbp_pole] / 70e6}]
+    puts [format "finding 17, vbp pole: %.0f MHz predicted against 70 MHz measured (x%.2f)" \
+        [expr {[dict get $parts vbp_pole] / 1e6}] $ratio]
+    set listed [regexp -line {^andelay:jitter_vbp_pole\s} [::andelay::spice::slurp [file join $root signoff pending]]]
+    expr {($ratio <= 1.5 && $ratio >= 1.0 / 1.5) != $listed}
+} -result 1
+
+# d ln f / d ln ictl was 0.79 there
+test jitter-finding17-eta {d ln f / d ln ictl within 10 % of the 0.79 of finding 17} -body {
+    expr {abs($eta / 0.79 - 1.0) < 0.10}
+} -result 1
+
+test jitter-regulated-needs-loop {the regulated ring's jitter without its bias loop fails} -body {
+    set design [::andelay::netlist::read_sizes [file join $root data size ring4.csv]]
+    set point [::andelay::equations::point $context $design 15e-6]
+    ::andelay::equations::jitter $context $design $point 0.8
+} -returnCodes error -result {the regulated reference's jitter needs the bias loop}
+
+test jitter-plain-sizes-missing {a plain-mirror sizes table without its reference fails} -body {
+    ::andelay::netlist::read_sizes [case finding17_ring4.csv] [concat $::andelay::netlist::plain_names bogus]
+} -returnCodes error -match glob -result {sizes table * has no row bogus}
+
+cleanupTests

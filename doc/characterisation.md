@@ -9,7 +9,10 @@ tables made here.
 
 Each type is characterised as one unit finger at four lengths, which include the lengths the delay
 cell uses (the pair and tail at 0.25 um, the load capacitors at 1 um, the pfet loads at 0.35 um).
-Source and drain are the 0.29 um end strips that `mag/draw.tcl` draws.
+Source and drain are each half of the 0.28 um gap that a finger shares with the next one in a row
+of `mag/draw.tcl` (ad = as = 0.14 W, pd = ps = W + 0.28 um), as Magic extracts an inner finger of
+the delay cell and as `bin/andelay size` writes every finger of the netlists. Until 2026-12-25
+they were the 0.29 um end strips of a row, which the netlists did not carry (`doc/ring4.md`).
 
 | type | W per finger (um) | lengths (um) | .op, AC and noise bias |Vgs|, |Vds| (V) |
 |---|---|---|---|
@@ -28,7 +31,7 @@ ammeters, and runs:
 | `.noise` at 1 MHz per finger | the thermal `id` term, read through a 1 ohm transresistance |
 | AC at 1 MHz, gate driven, Vgs = VDD and Vds = 0 | cgg in full inversion, for the oxide capacitance |
 | AC at 1 MHz, Vgs 0 to 2.0 V in 0.1 V steps at Vds = 0 | cgg against the gate (C-V) |
-| AC at 1 MHz, drain driven, Vds 0 to 2.0 V in 0.1 V steps at Vgs = 0 | the drain junction against its reverse voltage (C-V) |
+| `.op`, Vds 0 to 2.0 V in 0.1 V steps at Vgs = 0 | the drain junction against its reverse voltage, the model's own `capbd` (C-V); the drain-to-bulk AC current also carries the channel's intrinsic part, which turned negative at Vds = 0 for the shared-gap geometry |
 | DC, Vgs 0 to VDD in 10 mV steps, Vsb 0 to 1.0 V in 0.25 V steps | Id at Vds = 50 mV and at Vds = VDD |
 | DC, Vds 0 to VDD in 20 mV steps, Vgs 0.6 to 1.8 V in 0.2 V steps | the output family |
 

@@ -30,81 +30,151 @@ The committed sizes are in `data/size/ring4.csv` and the predictions per corner 
 | device | type | finger W/L (um) | fingers |
 |---|---|---|---|
 | pair | nfet_01v8 | 2 / 1 | 4 per side, 2 dummies |
-| diode and gated loads | pfet_01v8 | 3 / 0.35 | 4 + 4 per side |
-| load capacitors | | | none |
-| tail, per stage | nfet_01v8 | 2 / 2 | 96 |
+| diode and gated loads | pfet_01v8 | 3 / 0.35 | 6 + 6 per side |
+| load capacitors | nfet_01v8, gate on the output over a channel on `vss` | 2 / 1 | 1 per side |
+| tail, per stage | nfet_01v8 | 2 / 2 | 80 |
 | reference | nfet_01v8 | 2 / 2 | 32 |
-| vbp replica tail and load | nfet_01v8, pfet_01v8 | 2 / 2, 3 / 0.35 | 48, 4 |
-| half-stage replica (divided by 2) | pair, loads, tail | as above | 2, 2 + 2, 24 |
+| vbp replica tail and load | nfet_01v8, pfet_01v8 | 2 / 2, 3 / 0.35 | 40, 6 |
+| half-stage replica (undivided) | pair, loads, tail | as above | 4, 6 + 6, 40 |
 | amplifier pair, mirror, tail | pfet_01v8, nfet_01v8, pfet_01v8 | 3 / 2, 2 / 2, 3 / 2 | 1 + 1, 2 + 2, 2 |
 | amplifier bias leg and diode | nfet_01v8, pfet_01v8 | 2 / 2, 3 / 2 | 2, 2 |
 | start-up follower | nfet_01v8 | 2 / 2 | 1 |
 | compensation | cap_mim_m3_1 | 20 x 20 | 1 |
 
-The datasheet control range is 9.2 to 21.5 uA. It reaches 5 % below the least control current
+Every finger carries the source and drain geometry of half a shared gap (ad = as = 0.14 W,
+pd = ps = W + 0.28 um), as the C-V tables were measured. The datasheet control range is 14.0 to
+37.1 uA. It reaches 5 % below the least control current
 for 80 MHz and 5 % above the greatest for 120 MHz over the ten corners, with the 20 fF load on
-`outp` and `outn`. The area estimate is 9982 um^2 against 10 000 um^2 (each finger with its
+`outp` and `outn`. The area estimate is 9595 um^2 against 10 000 um^2 (each finger with its
 source and drain share and spacing, doubled for wiring and wells, the MIM capacitor beside the
 devices, and a 2 um guard ring). These are the figures of `make size` on 2026-12-25.
 
 ## Equations
 
-Everything comes from the fit and C-V tables through the hand model (`lib/andelay/equations.tcl`).
-The numbers below are at tt 27 °C and 100 MHz.
+Everything comes from the fit and C-V tables through the hand model (`lib/andelay/equations.tcl`
+for the bias, `lib/andelay/transition.tcl` for the stage's transition). The numbers below are at
+tt 27 °C and the control current predicted for 100 MHz, 24.67 uA (make size, 2026-12-25).
 
 | quantity | equation | tt 27 °C |
 |---|---|---|
-| reference | `vbn` where the 32 reference fingers carry `ictl` with their drain at `vref` | 15.14 uA, 0.593 V |
-| half-stage replica | `xh` and `th` where its loads (2 + 2 fingers, gated on `vbp`), pair half (2 fingers, gate on drain) and tail (24 fingers on `vbn`) carry one current | 11.36 uA, `xh` 1.088 V, `th` 0.293 V |
-| amplifier | pfet pair at half the bias leg's current, gain gm / (gds_p + gds_n), error (`vbn` - `aa`) / gain | 1.98 uA with the leg, gain 112, 0.3 mV |
-| reference's drain | `vref` = `th` + the amplifier's error | 0.293 V |
-| vbp replica | Vsw where 4 diode-connected load fingers carry the vbp replica tail (48 fingers at `vbn`, drain at `vbp`) | 23.9 uA, Vsw 1.051 V, `vbp` 0.750 V |
-| crossing | Vx = VDD - 0.590 Vsw | 1.180 V |
-| tail node | where the pair (gate and drain at Vx, source on the tail) carries Iss/2 | 0.369 V |
-| Iss | the tail's 96 fingers at `vbn` with their drain on the tail node | 45.8 uA |
-| tail Vds,sat | smoothed overdrive over the triode factor | 0.054 V |
-| C_L | sum of the parts below, each averaged over the swing as charge over voltage | 81.9 fF |
-| t_d, f | t_d = k C_L Vsw / Iss with k = 0.627, f = 1 / (2 (3 t_d + t_d with 20 fF more)) | 1.18 ns, 100.0 MHz |
-| core current | 4 Iss + both replicas + the amplifier and its leg + `ictl` | 0.236 mA |
-| pushing | `ictl` held, VDD in 0.09 V steps from 1.62 to 1.98 V, largest step per volt over f at 1.8 V | -2.2 %/V |
-| bias loop | the step of a tail's current after a step of `ictl` (`doc/bias_cell.md`) | 13.7 % overshoot, peak at 128 ns |
-| jitter | below | 18.0 ps |
-| phase noise | -L(1 MHz) = -10 log10(f^3 sigma^2 / (1 MHz)^2) | 94.9 dB |
-| frequency spread | below | 0.73 % |
+| reference | `vbn` where the 32 reference fingers carry `ictl` with their drain at `vref` | 24.67 uA, 0.620 V |
+| half-stage replica | `xh` and `th` where its loads (6 + 6 fingers, gated on `vbp`), pair half (4 fingers, gate on drain) and tail (40 fingers on `vbn`) carry one current | 30.8 uA, `xh` 1.086 V, `th` 0.268 V |
+| amplifier | pfet pair at half the bias leg's current, gain gm / (gds_p + gds_n), error (`vbn` - `aa`) / gain | 3.2 uA with the leg, gain 107, 0.35 mV |
+| reference's drain | `vref` = `th` + the amplifier's error | 0.269 V |
+| vbp replica | Vsw where 6 diode-connected load fingers carry the vbp replica tail (40 fingers at `vbn`, drain at `vbp`) | 32.3 uA, Vsw 1.041 V, `vbp` 0.759 V |
+| stage delay | the fixed point of one stage's transition, below | 1.196 ns; 1.401 ns for the loaded stage 4, 1.208 ns for stage 1 after it |
+| f | 1 / (2 (2 t_d + t_d of stage 4 + t_d of stage 1)) | 100.0 MHz |
+| crossing | where the outputs cross in the transition | 1.247 V, between the levels 0.773 and 1.779 V |
+| tail node | its lowest in the transition, where the pair's inputs cross | 0.406 V |
+| Iss | the tail's current at the tail node, its mean over a half period | 63.8 uA |
+| tail Vds,sat | smoothed overdrive over the triode factor | 0.069 V |
+| core current | 4 Iss + both replicas + the amplifier and its leg + `ictl` | 0.346 mA |
+| pushing | `ictl` held, VDD in 0.09 V steps from 1.62 to 1.98 V, largest step per volt over f at 1.8 V | 7.1 %/V |
+| bias loop | the step of a tail's current after a step of `ictl` (`doc/bias_cell.md`) | 12.4 % overshoot, peak at 83 ns |
+| jitter | below | 8.0 ps |
+| phase noise | -L(1 MHz) = -10 log10(f^3 sigma^2 / (1 MHz)^2) | 101.9 dB |
+| frequency spread | below | 0.66 % |
 
-C_L per output at tt 27 °C, in fF: the next pair's gate 35.6, the diode and gated loads' gates
-19.9, load junctions 11.1, the Miller-doubled Cgd of both pairs 6.0, pair junctions 3.4, hold
-devices 2.9 and wiring 3.0 (an estimate until the ring is extracted). The 20 fF datasheet load
-sits on stage 4 only. The C-V tables (`data/fits/cv_*.csv`) hold cgg at Vds = 0 against the gate
-and the drain junction against its reverse voltage, per finger and corner, from 0 to 2.0 V. The
-junctions and any load capacitor use them, and the gates of working devices use Meyer's fractions
-on the fitted model. A capacitor referenced to `vss` sees the output voltage and one referenced
-to `vdd` sees VDD minus it, so a capacitance that moves with VDD enters the pushing prediction.
+### The stage's transition
 
-The period jitter adds three parts in power. Each node's white noise, 4 kT (gamma_n gm_pair +
-gamma_n,p (gm_diode + gm_gated)) at the crossing, is integrated into C_L over one stage delay and
-read at the slope of a sine of amplitude Vsw/2, both outputs against twice the slope, over the
-2N transitions of a period (2.4 ps per transition at tt 27 °C). Each tail's own noise moves its
-stage's delay as it moves Iss (2.9 ps per transition). The reference, scaled by the mirror
-ratio, and the replica, through Vsw, reach every stage at once and are added over a whole period
-(14.5 ps and 1.2 ps). The regulated reference's amplifier has no part of its own yet, and the
-reference's part is the largest because its 32 fingers carry a third of a tail's current and the
-mirror ratio of 3 multiplies its noise. The frequency spread adds the reference's mismatch (common to all stages) to the
+One delay cell is integrated in time over half a period, with its inputs driven by its own
+outputs one stage delay earlier. In a ring of identical stages each stage's outputs are its
+inputs one delay later, so the ring is the fixed point of that map: the waveform and the delay
+that reproduce themselves. Each pass integrates the cell's two outputs and its tail node with the
+classical fourth-order Runge-Kutta method in 32 steps of the half period (split in two, four or
+eight where a fast tail node makes the explicit method unstable, and then for every later pass of
+the same point), measures the delay from the inputs' crossing to the outputs', and resamples the
+outputs about it into the next pass's inputs. Anderson's mixing of the last three passes finds
+the fixed point in 4 to 12 passes, until the delay moves by less than 0.05 % and the outputs by
+less than 2 mV. The last stage then runs once with the 20 fF datasheet load on its outputs, and
+the first stage once driven by that slower stage.
+
+At every instant:
+
+- the pair's current on each side comes from the fitted model at that side's gate, drain and the
+  tail node, with the body effect of the tail node (its bulk is on `vss`), in every region,
+  including the triode region the on side enters when its gate is at VDD;
+- each output's load current is the diode half and the `vbp`-gated half at that output's voltage,
+  from a table in 20 mV steps;
+- the tail's current is the tail's fingers at `vbn` with their drain on the tail node, from a table;
+- each output carries, at its own voltage, the pair's and both loads' drain junctions, the diode
+  load's gate, the gated load's gate-drain part, the hold devices, any load capacitor and the
+  3 fF wiring estimate; the tail node carries the tail's drain junction and gate-drain part, the
+  pair's and the dummies' source and drain junctions;
+- the gates of this stage's pair (to its outputs and its tail node) and of the next stage's pair
+  (to the next stage's tail node and outputs) come from Meyer's fractions of the fitted model at
+  that device's own gate, source and drain voltages, so the next pair's gate is the small
+  depletion capacitance while that side is off and most of its oxide once it turns on. The next
+  stage's tail node and outputs are this stage's own one delay later, and each capacitance to a
+  moving node carries that node's slope.
+
+The crossing, the swing, the tail node's lowest point and the mean tail current come out of the
+same integration, so no fraction or constant is chosen. The junctions are those of a finger
+whose source and drain are each half of a 0.28 um gap shared with the next finger
+(ad = 0.14 W, pd = W + 0.28 um), as Magic extracts an inner finger of the delay cell
+(ad = 0.28 um^2, pd = 2.28 um at W = 2 um). `bin/andelay characterise` measures the C-V tables at
+that geometry, and `bin/andelay size` writes it on every finger of the netlists. Before this
+change the netlists had no geometry, so ngspice gave each finger about a third of the tables'
+end-strip junction (0.34 against 1.06 fF for a tail finger at 0.5 V, tt 27 °C). That difference
+was most of why the ring ran 11 to 20 % faster than the constant k predicted.
+
+`tests/transition.test` checks the integration against a hand calculation (a constant current
+into a linear capacitor crosses after C V / I, within 1 %, and with 20 fF added after C V / I of
+the sum), the step split, the table lookup, Anderson's mixing on a linear map, the sign and size
+of each capacitance's change with voltage (junctions fall with their reverse voltage, the next
+pair's gate grows by at least 0.3 of its oxide as it turns on and its drain part falls into
+saturation, the terminals swap when the drain falls below the source), the symmetric load's
+current, and that a fixed point given too few passes fails. A point runs in about 0.2 s; a design
+at one corner, with pushing and jitter, in about 1.2 to 4.8 s.
+
+### Jitter
+
+The period jitter adds five parts in power (tt 27 °C, in ps, with the review finding 17 ring's
+figures below):
+
+- **Node noise, each stage's own**: 4 kT (gamma_n gm_pair + gamma_n,p (gm_diode + gm_gated)) at
+  the balanced crossing, integrated into the output's capacitance at the crossing (100.8 fF) over
+  one stage delay, read at the outputs' differential slope there from the transition
+  (0.88 V/ns), over the 2N transitions of a period: 4.56.
+- **Tails, each stage's own**: a tail's noise, its mean over a stage delay, moves that stage's
+  delay by eps = d ln t_d / d ln Iss with `vbp` held, 0.40 from a second integration with the
+  tail 2 % stronger. Most of a tail's noise is common to both outputs and leaves the crossing,
+  which eps carries: 2.66.
+- **Reference, shared**: the tails' relative current noise from the reference, times
+  eta = d ln f / d ln ictl (0.81, from the last two points of the control current's search),
+  through the `vbn` path: the bias loop's own closed-loop transfer (`doc/bias_cell.md`) for the
+  regulated reference, one pole at gm_ref over the gates on `vbn` for the plain mirror. A slow
+  shared noise moves a whole period, so the part is the period times the root of the variance of
+  the noise's mean over one period, the integral of its spectrum times sinc^2(pi f T): 4.53.
+- **Replica, shared**: the `vbp` replica's load and tail noise into `vbp`'s own conductance,
+  behind `vbp`'s pole (the gated loads' gates over the output's levels, 342 fF, 172 MHz), times
+  d ln f / d vbp with the tails held (-4.4 /V, from a third integration with `vbp` 10 mV up): 4.00.
+- **Amplifier, shared**: the amplifier's input noise (pfet pair and nfet mirror) moves the
+  reference's drain; with `ictl` fixed `vbn` moves by -g_ref / (gm_ref - g_ref k_r) of it, which
+  acts as a relative change of `ictl` of gm_ref / ictl times that, through the loop: 0.40.
+
+Total 8.03 ps. The frequency spread adds the reference's mismatch (common to all stages) to the
 tails' and the loads' (each stage's own, averaged over four) from A_VT and A_beta.
 
-## The constants chosen at tt 27 °C
+Against review finding 17 (`tests/jitter.test`): its ring (the sizes of commit a57e628, the plain
+mirror, `tests/cases/finding17_ring4.csv`) at tt 27 °C and 28.97 uA gives, predicted against
+measured: node 5.31 against 6.9 ps (x0.77), tails 3.06 against 3.2 (x0.96), reference 5.13
+against 3.7 (x1.39), replica 6.62 against 5.6 (x1.18), total 10.38 against 10.4 (x1.00); every
+part is within the factor of 1.5. The `vbn` pole comes out at 10.8 MHz against 9.0 MHz and eta
+at 0.82 against 0.79. `vbp`'s pole comes out at 147 MHz against the 70 MHz of the finding, a
+factor of 2.1, listed as `andelay:jitter_vbp_pole`. That netlist had no source and drain geometry,
+while the tables have the shared-gap junctions, so the equations run it at 87.5 MHz where it ran
+100 MHz. The amplifier's part has no measurement yet; the project's own noise transient comes
+with the jitter bench.
 
-Two constants are chosen once at tt 27 °C, from the first written ring4 (pair 10 fingers per side
-at L = 0.5 um, loads 8 + 8, four NMOS load capacitors, tails 64 fingers at L = 2 um) in
-`benches/ring4_point.sp` at 140.1 uA. That run is kept as `tests/fixtures/ring4_point_first.txt`,
-and `tests/size.test` derives both constants from it.
+## What the transition replaced
 
-- k: the run gave 125.2 MHz where k = pi/4 (a linear four-stage ring at 45 degrees per stage)
-  predicted 100 MHz, so k = 0.785 x 100 / 125.2 = 0.627.
-- The crossing: the run crossed at 1.160 V with Vsw = 1.085 V, so the crossing lies 0.590 Vsw
-  below VDD. Mid-swing would have put it 0.1 V higher and overstated the tail margin by as much.
-  The static load equation can't place it, because with Vsw close to |VTP| the gated load is a
-  current source over most of the swing.
+Until 2026-12-25 the delay was t_d = k C_L Vsw / Iss with C_L each capacitance averaged over the
+swing, and the crossing a fixed 0.590 Vsw below VDD; k = 0.627 and the fraction were chosen once
+at tt 27 °C from the first written ring (pair 10 fingers per side at L = 0.5 um, four NMOS load
+capacitors). On the next designs k was off by 5 to 28 %, because it held whatever that ring's
+netlist and tables disagreed on, above all the junctions (see the transition's geometry above).
+Both constants and the averaged C_L are gone, and so is the recorded first run that set them.
 
 ## Sizing
 
@@ -126,10 +196,11 @@ corners, and the control range follows.
 The tail margin became a hard bound once the regulated reference freed pushing from it: a
 search that only traded it against jitter chose a 0.58 mA design with 0.052 V of margin at
 ss 0 °C, and that ring stopped oscillating at 1.62 V at ss 0 °C and sf 0 °C (its tail node sat
-at 17 mV; `make verify-pushing`, 2026-12-25). The design kept here runs at 0.25 mA.
+at 17 mV; `make verify-pushing`, 2026-12-25). The design kept here runs at 0.35 mA at tt 27 °C.
 
-`make size` took 196 s for 105 designs on 2026-12-25 (49.5 s for 79 designs before the bias loop
-was part of every design), against a budget of one second. It is listed as `andelay:size_time`.
+`make size` took 603 s for 106 designs on 2026-12-25 with the stage's transition at every point
+(196 s for 105 designs with the constant k, 49.5 s for 79 designs before the bias loop was part
+of every design), against a budget of one second. It is listed as `andelay:size_time`.
 
 ### Result per corner
 
@@ -139,47 +210,46 @@ counts at tt only, and the area is one estimate for all corners.
 
 <!-- size table: generated by doc/ring4_size_table.tcl from build/size.txt -->
 
-Run: make size on 2026-12-25, 105 designs tried in 150.4 s.
+Run: make size on 2026-12-25, 106 designs tried in 603.4 s.
 
 | figure | limit | worst | corner | corners that miss |
 |---|---|---|---|---|
-| f at the bottom of the range | at most 80.0 MHz | 76.2 MHz | fs 85 °C | 0 of 10 |
-| f at the top of the range | at least 120.0 MHz | 125.6 MHz | sf 0 °C | 0 of 10 |
-| tail margin at the top of the range, 1.8 V | at least 0.000 V | 0.208 V | ss 0 °C | 0 of 10 |
-| tail margin at 1.62 V | at least 0.100 V | 0.096 V | ss 0 °C | 1 of 10 |
-| pushing | at most 5.0 %/V | 6.0 %/V | sf 0 °C | 1 of 10 |
-| jitter | at most 4.0 ps | 21.2 ps | fs 85 °C | 10 of 10 |
-| bias loop overshoot, control current step | at most 25.0 % | 14.9 % | fs 85 °C | 0 of 10 |
-| amplifier tail margin at 1.62 V | at least 0.100 V | 0.255 V | sf 0 °C | 0 of 10 |
-| core current at 100 MHz (tt) | at most 0.800 mA | 0.247 mA | tt 0 °C | 0 of 2 |
-| area estimate | at most 10000 um^2 | 9982 um^2 | all | 0 of 1 |
+| f at the bottom of the range | at most 80.0 MHz | 76.5 MHz | fs 85 °C | 0 of 10 |
+| f at the top of the range | at least 120.0 MHz | 125.3 MHz | sf 0 °C | 0 of 10 |
+| tail margin at the top of the range, 1.8 V | at least 0.000 V | 0.219 V | ss 0 °C | 0 of 10 |
+| tail margin at 1.62 V | at least 0.100 V | 0.125 V | sf 0 °C | 0 of 10 |
+| pushing | at most 5.0 %/V | 27.1 %/V | sf 0 °C | 10 of 10 |
+| jitter | at most 4.0 ps | 10.8 ps | fs 85 °C | 10 of 10 |
+| bias loop overshoot, control current step | at most 25.0 % | 14.1 % | fs 85 °C | 0 of 10 |
+| amplifier tail margin at 1.62 V | at least 0.100 V | 0.185 V | sf 0 °C | 0 of 10 |
+| core current at 100 MHz (tt) | at most 0.800 mA | 0.363 mA | tt 0 °C | 0 of 2 |
+| area estimate | at most 10000 um^2 | 9595 um^2 | all | 0 of 1 |
 
 <!-- end of size table -->
 
-### Why jitter misses
+### Why jitter and pushing miss
 
-With the plain mirror of the first sizing, the tail current rose with VDD through the tails'
-output conductance, and more current bought less jitter only at the cost of pushing and headroom
-at ss 0 °C. The regulated reference removes the first of those (`doc/bias_cell.md`): the
-predicted pushing is now 6.0 %/V at worst (sf 0 °C), against 19.1 %/V before. What remains binds
-is the tail's margin at 1.62 V. The crossing hangs from VDD, and with |VTP| near 1 V the swing
-can't fall much below 1 V, so at 1.62 V the pair's gate-source voltage takes most of what is left
-above the tail. More current needs more of it. Under the hand model the search finds no design
-with more current inside the 0.1 V margin at ss 0 °C, and the jitter equation, whose parts are
-known to be off (review finding 17), puts the kept design at 16.7 to 21.2 ps. The predicted
-misses, the headroom shortfall and the sizing time are listed in `signoff/pending` with their
-figures.
+The transition carries the pair's body effect, since the pair's bulk is on `vss` and its source
+on the tail node, which rises with VDD. Predicted pushing is now 6.4 to 27.1 %/V, where the
+constant k had predicted -6.0 to +2.1 %/V against 5.6 to 8.9 %/V measured on the ring before
+(review finding 14 puts the body effect at about 12 %/V with ideal tails). The search traded some
+of it for jitter: it chose one nfet capacitor per side, whose gate on `vss` loses its channel as
+VDD falls, and sf 0 °C, where that capacitor sits nearest threshold, is the worst corner. The
+isolated pair of issue 15 removes the body effect. The reworked jitter equation puts the kept
+design at 6.8 to 10.8 ps, every part within 1.5 of review finding 17 on its ring. The node noise
+and the shared reference and replica are each about half of it, so the 4 ps limit needs both more
+current into the nodes and a quieter `vbp` and `vbn` (a capacitor on `vbp` in the finding).
+The predicted misses and the sizing time are listed in `signoff/pending` with their figures.
 
 ## Faults of the hand-sized cell
 
 - **Pushing from load capacitors on `vss`.** The hand-sized cell hung its NMOS capacitors from
   the outputs to `vss`, and they left strong inversion as VDD fell (-11 %/V at tt 27 °C). The
-  equations now take every capacitor at its own voltage, and the search chose no load capacitor
-  at all: the pair's gate (L = 1 um) and the loads carry the delay. The pushing that remains
-  comes from the tail, as above.
-- **Headroom.** The equations work at the crossing of the running ring, not at the static
-  balanced point. At 1.62 V the tail keeps 0.097 V above Vds,sat at ss 0 °C and at least 0.1 V
-  elsewhere. The margin is tight, as expected, and 3 mV short at ss 0 °C.
+  equations take every capacitor at its own voltage at every instant of the transition. The
+  search still chose one nfet capacitor per side for jitter, and pays for it in pushing, as above.
+- **Headroom.** The equations work at the crossing of the running ring, which the transition
+  now finds, not at the static balanced point. At 1.62 V the tail keeps at least 0.125 V above
+  Vds,sat (sf 0 °C).
 
 ## One point against simulation
 
@@ -189,15 +259,14 @@ crossings 10 to 20 of `outp - outn`, supply current averaged over the same perio
 
 | figure | predicted | ngspice | error | limit |
 |---|---|---|---|---|
-| frequency | 100.0 MHz | 105.5 MHz | +5.5 % | 15 % |
-| core current | 0.556 mA | 0.566 mA | +1.8 % | 15 % |
-| crossing | 1.179 V | 1.149 V | -2.5 % | shown |
-| tail node at the crossing | 0.366 V | 0.331 V (least over the periods) | -9.7 % | shown |
+| frequency | 100.0 MHz | 107.5 MHz | +7.5 % | 15 % |
+| core current | 0.3464 mA | 0.3481 mA | +0.5 % | 15 % |
+| crossing | 1.247 V | 1.195 V | -4.2 % | shown |
+| tail node at the crossing | 0.406 V | 0.388 V (least over the periods) | -4.4 % | shown |
 
-The run (2026-12-25) took 144.9 s on one core while other runs shared the machine. This design
-runs 5.5 % fast at tt 27 °C. The ring sized before the regulated reference ran 18.6 % fast with the same k
-(commit 9cb6c85), so k still depends on the design, which the delay equation of the next step
-removes.
+The run (make point, 2026-12-25) took 86.9 s on one core while other runs shared the machine.
+With the constant k, the ring sized before the regulated reference ran 18.6 % fast (commit
+9cb6c85) and the one after it 16.8 % fast.
 
 ## Verification at every corner
 
@@ -212,53 +281,72 @@ at least 80 % of 2 Vsw (Vsw from `vbp` at the end of the record) and its last 5 
 current is the supply current over the measured periods plus the control current from its own
 source, once. The tail margin is the lowest tail node of stage 4 over those periods (where its
 inputs cross) less the tail's `vdsat` from the `.op`. At tt 0 °C the `.op` supply current is
-printed beside the branch sum of the four tails, both replicas and the amplifier, 0.1854 mA
-against 0.1854 mA.
+printed beside the branch sum of the four tails, both replicas and the amplifier, 0.2940 mA
+against 0.2940 mA.
 
-The run of 2026-12-25 on the committed sizes (40 ngspice runs, 310 s of wall time on 8 workers
-shared with other runs) gave these errors, simulated over predicted less one, across the ten
-corners:
+The run of 2026-12-25 on the committed sizes, with the delay from the stage's transition (make
+verify, 40 ngspice runs, 98 s of wall time on 8 workers shared with other runs), gave these
+errors, simulated over predicted less one, across the ten corners:
 
 | figure | error over the corners | limit | corners that miss |
 |---|---|---|---|
-| frequency at the predicted current for 100 MHz | +10.8 to +19.8 % | 15 % | 5 |
-| frequency at the bottom of the range | +14.3 to +25.9 % | 15 % | 9 |
-| frequency at the top of the range | +5.1 to +16.6 % | 15 % | 3 |
-| control current found for 100 MHz | -20.0 to -12.5 % | 15 % | 5 |
-| core current at 100 MHz | -17.6 to -10.7 % | 15 % | 5 |
+| frequency at the predicted current for 100 MHz | +2.7 to +10.5 % | 15 % | 0 |
+| frequency at the bottom of the range | +2.6 to +11.6 % | 15 % | 0 |
+| frequency at the top of the range | +2.3 to +9.5 % | 15 % | 0 |
+| control current found for 100 MHz | -11.4 to -3.4 % | 15 % | 0 |
+| core current at 100 MHz | -11.3 to -2.7 % | 15 % | 0 |
 | final search error | within 0.5 % | 0.5 % | 0 |
 
-The ring runs faster than predicted at every corner, most at 0 °C, so the current for 100 MHz
-and the core current come out low by as much; the core current at a given control current is
-right within 3 % (`make point`). Held as schematic figures against the specification, `f_high`
-and `core_current` pass at every corner where they apply (at least 144.4 MHz at the top of the
-range, at most 0.206 mA), and `f_low` misses at five corners (80.6 to 88.3 MHz at the bottom of
-the range), because the range was placed from the low predictions. Every miss is a row of
-`signoff/pending` (`andelay:verify_<figure>_<corner>`).
+The ring still runs faster than predicted at every corner, most at 0 °C (+8.4 to +10.5 %) and
+least at 85 °C (+2.7 to +6.5 %). Held as schematic figures against the specification, every
+corner reaches 80 MHz at the bottom of the range (at most 78.5 MHz there) and 120 MHz at the top
+(at least 137.3 MHz), and the core current is at most 0.328 mA. The tail keeps at least 0.244 V
+over the kit's `vdsat` at the crossing.
 
-Before this design, a search that traded the tail's margin against jitter had chosen a 0.58 mA
-design with one nfet capacitor per side, which ran within 15 % of the prediction at nine corners
-(make verify, 2026-12-25) but stopped at 1.62 V. The error of k follows the design, which is why
-the delay equation is reworked next.
+With the constant k the previous design ran +10.8 to +19.8 % at the predicted current for
+100 MHz and missed at 32 rows (make verify, 2026-12-25, before this change).
+
+### Further designs
+
+`make verify-designs` (in CI) checks the equations on two designs of the search space that they
+were not tuned on (`tests/cases/designs`), each sized from its table by `bin/andelay size
+-design` and run at ss 0 °C, tt 0 °C and ff 85 °C at both ends of its own control range and for
+100 MHz, against its own predictions (`bin/andelay verify -from -tag`; the specification's rows
+are the sized ring's and are not judged there). Run of 2026-12-25, 12 ngspice runs each:
+
+| design | pair | loads | tail, reference | load capacitors | ictl range (uA) | frequency error | control current error | core current error |
+|---|---|---|---|---|---|---|---|---|
+| wide | 8 per side, L = 1 um | 6 + 6 | 128, 64 | 1 nfet per side | 24.0 to 62.0 | -1.7 to +3.5 % | -3.8 to +1.5 % | -3.5 to +2.4 % |
+| long | 8 per side, L = 2 um | 8 + 8 | 64, 32 | none | 44.9 to 117.1 | -13.1 to -3.1 % | +8.7 to +20.5 % | +8.4 to +21.2 % |
+
+The long design runs slower than predicted, the opposite sense of the sized ring, and at ff 85 °C
+its control current for 100 MHz (88.5 against 73.5 uA) and core current (0.972 against 0.802 mA)
+miss by 20.5 and 21.2 %. There its tail node sits at 0.06 V over `vdsat` in ngspice against 0.22
+V predicted, so the long pair needs more gate-source voltage than the model gives it, and near
+the tail's triode region the frequency follows the control current weakly. Both rows are listed
+(`andelay:verify_long_current_ff_85c`, `andelay:verify_long_ictl_100_ff_85c`).
 
 ### Pushing
 
 Pushing by the specification holds the control current for 100 MHz at 1.8 V and steps VDD from
 1.62 to 1.98 V in 0.09 V steps of 50 periods each, in one transient per corner, with each step's
 frequency from its last 40 periods. That is about 250 s of ngspice per corner, so it runs outside
-CI with `make verify-pushing`. With the regulated reference (run of 2026-12-25, 50 ngspice runs,
-399 s of wall time on 8 workers) the ring pushed:
+CI with `make verify-pushing`. On the committed sizes (run of 2026-12-25, 50 ngspice runs, 394 s
+of wall time on 8 workers) the ring pushed, as the largest step per volt with its sign:
 
 | corner | tt 0 | tt 85 | ss 0 | ss 85 | ff 0 | ff 85 | fs 0 | fs 85 | sf 0 | sf 85 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| %/V | 6.41 | 8.05 | 6.20 | 7.90 | 6.66 | 8.18 | 8.22 | 8.89 | 5.61 | 6.83 |
+| ngspice, %/V | +5.24 | +6.14 | +4.72 | +5.88 | +6.12 | +6.41 | +6.62 | +6.77 | -14.25 | +5.36 |
+| predicted, %/V | -11.21 | +7.09 | -11.16 | +7.08 | -8.93 | +7.41 | +8.26 | +7.02 | -27.12 | +6.42 |
 
-Six corners meet the 8 %/V row and four miss by up to 0.9 %/V, each a row
-`andelay:verify_pushing_<corner>`. The plain mirror of the first sizing pushed 14.9 to 20.6 %/V
-(commit 9cb6c85). What is left is mostly the pair's body effect, which review finding 14 puts at
-about 12 %/V with ideal tails, and which the isolated pair of the next step removes. The
-equations predict -6.0 to +2.1 %/V, because the delay equation carries neither the body effect
-nor the pair's overdrive; that miss is listed as `andelay:verify_pushing_prediction`.
+Nine corners meet the 8 %/V row. sf 0 °C misses: there the frequency falls from 101.36 MHz at
+1.62 V to 99.55 MHz at 1.8 V and rises above it, a row `andelay:verify_pushing_sf_0c`. At the
+85 °C corners the transition predicts pushing within 1.2 %/V. At 0 °C it predicts the same fall
+at low supply but two to three times too steep (at tt 0 °C ngspice falls by 4.0 %/V from 1.62 to
+1.71 V and then rises by 5.2 %/V, where the prediction falls by 11.2), which is listed as
+`andelay:verify_pushing_prediction`. The fall comes with the nfet load capacitor on `vss` that
+sizing chose and with the pair's body effect, which the isolated pair of issue 15 removes. With
+the constant k the previous design pushed 5.6 to 8.9 %/V against -6.0 to +2.1 predicted.
 
 ### The crossings
 
@@ -267,23 +355,21 @@ control current found for 100 MHz at 1.8 V, at the supply of each crossing:
 
 | corner | VDD (V) | control current (uA) | f (MHz) | swing of 2 Vsw (V) | tail node (V) | Vds,sat (V) | margin (V) |
 |---|---|---|---|---|---|---|---|
-| ss 0 °C | 1.62 | 13.15 | 98.84 | 2.206 of 2.213 | 0.246 | 0.066 | 0.180 |
-| ff 85 °C | 1.62 | 11.35 | 98.48 | 1.785 of 1.804 | 0.399 | 0.077 | 0.322 |
-| ff 0 °C | 1.98 | 12.49 | 101.24 | 2.100 of 2.118 | 0.592 | 0.062 | 0.530 |
-| sf 0 °C | 1.62 | 13.65 | 99.67 | 2.279 of 2.298 | 0.220 | 0.066 | 0.154 |
-| sf 85 °C | 1.62 | 12.64 | 98.85 | 1.976 of 1.991 | 0.330 | 0.081 | 0.249 |
-| fs 0 °C | 1.62 | 12.02 | 98.22 | 2.028 of 2.040 | 0.309 | 0.063 | 0.246 |
-| fs 85 °C | 1.62 | 10.84 | 98.09 | 1.704 of 1.732 | 0.418 | 0.077 | 0.341 |
+| ss 0 °C | 1.62 | 23.81 | 99.70 | 2.208 of 2.219 | 0.208 | 0.081 | 0.127 |
+| ff 85 °C | 1.62 | 20.22 | 99.01 | 1.780 of 1.807 | 0.353 | 0.093 | 0.260 |
+| ff 0 °C | 1.98 | 22.56 | 101.13 | 2.101 of 2.117 | 0.538 | 0.076 | 0.462 |
+| sf 0 °C | 1.62 | 25.24 | 101.18 | 2.298 of 2.297 | 0.191 | 0.082 | 0.110 |
+| sf 85 °C | 1.62 | 23.02 | 99.44 | 1.977 of 1.998 | 0.292 | 0.099 | 0.193 |
+| fs 0 °C | 1.62 | 21.40 | 99.08 | 2.021 of 2.040 | 0.261 | 0.077 | 0.185 |
+| fs 85 °C | 1.62 | 19.23 | 98.82 | 1.699 of 1.730 | 0.368 | 0.092 | 0.275 |
 
-Every block keeps oscillating at full swing, and the tail keeps at least 0.15 V over the kit's own
-`vdsat` at every crossing (run of 2026-12-25 on the committed sizes with the regulated reference,
-7 runs, 26 s). The equations predicted 0.096 V at ss 0 °C and 1.62 V, so the margin is larger in
-simulation than predicted; the row `andelay:headroom_1v62` stays open on the prediction, because
-sizing is judged on its own figures.
+Every block keeps oscillating at full swing, and the tail keeps at least 0.110 V over the kit's
+own `vdsat` at every crossing (run of 2026-12-25 on the committed sizes, 7 runs, 22 s). The
+equations predicted at least 0.125 V at 1.62 V (sf 0 °C).
 
 ### What the design costs in simulation
 
-`make size` runs no simulation: it judged 105 designs from the equations in 196 s of one Tcl
+`make size` runs no simulation: it judged 106 designs from the equations in 603 s of one Tcl
 process on 2026-12-25, after the characterisation (22 corner runs and 2 mismatch runs) and the
 gate (11 level runs and 22 grid runs) that it stands on. `make verify` then ran 40 ngspice
 processes of the whole ring, so the sized ring cost 40 ring simulations to check at ten corners.
@@ -303,11 +389,11 @@ repeated with the regulated reference:
 That took 30 ngspice runs of the ring and 345.9 s of wall time on 8 workers, for two variables
 at one corner, without pushing or jitter. Sweeping the eight sizes of the search at ten corners
 the same way would take thousands of ring runs, each about 40 s on one core. The equations find
-a design in a few minutes, but, as the verification shows, their frequency is 11 to 20 % low on
-this design, which the brute force does not suffer from.
+a design in about ten minutes; with the constant k their frequency was 11 to 20 % low on the
+design before, and with the transition it is 2.7 to 10.5 % low on this one.
 
 ## Layout
 
 `mag/delay_cell.tcl` reads `data/size/ring4.csv` and draws every row from it, so `make layout`
-redraws the cell after `make size`. The sized cell is 18.7 x 14.58 um. `signoff run
+redraws the cell after `make size`. The sized cell is 18.7 x 14.58 um (2026-12-25). `signoff run
 signoff/delay_cell.toml` checks DRC, LVS, extraction, the rebuilt files and the stage gain.
