@@ -3,6 +3,8 @@ namespace import ::tcltest::*
 lappend ::auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require andelay::equations
 package require andelay::netlist
+package require andelay::verify
+package require andelay::ring
 
 set here [file dirname [file normalize [info script]]]
 set root [file join $here ..]
@@ -66,5 +68,59 @@ test jitter-regulated-needs-loop {the regulated ring's jitter without its bias l
 test jitter-plain-sizes-missing {a plain-mirror sizes table without its reference fails} -body {
     ::andelay::netlist::read_sizes [case finding17_ring4.csv] [concat $::andelay::netlist::plain_names bogus]
 } -returnCodes error -match glob -result {sizes table * has no row bogus}
+
+# the tails' sensitivity eps = d ln t_d / d ln Iss with vbp held, against a second simulation: the
+# written ring at tt 27 C and the control current predicted for 100 MHz, once as written and once
+# with four more tail fingers in each stage's tail (vbn, the replicas and so vbp unchanged), so
+# that Iss rises by 84 / 80 and f by that to the power eps; within a factor of 1.5, so that a
+# factor of 2 or the wrong sense fails
+test jitter-eps-ngspice {eps from the transition against the ring with 5 % more tail, within a factor of 1.5} -body {
+    set scratch [file join [temporaryDirectory] andelay-jitter-[pid]]
+    file delete -force $scratch
+    file mkdir [file join $scratch netlist]
+    set design [::andelay::netlist::read_sizes [file join $root data size ring4.csv]]
+    set fingers [dict get $design tail_fingers]
+    set text [::andelay::spice::slurp [file join $root netlist tail_mirror.spice]]
+    set more {}
+    foreach line [split $text \n] {
+        lappend more $line
+        for {set stage 1} {$stage <= 4} {incr stage} {
+            if {[string match "xmt${stage}_$fingers *" $line]} {
+                foreach extra {1 2 3 4} {
+                    lappend more [regsub "^xmt${stage}_$fingers " $line "xmt${stage}_[expr {$fingers + $extra}] "]
+                }
+            }
+        }
+    }
+    foreach name {delay_cell bias_cell ring4} {
+        file copy [file join $root netlist $name.spice] [file join $scratch netlist $name.spice]
+    }
+    set channel [open [file join $scratch netlist tail_mirror.spice] w]
+    puts $channel [join $more \n]
+    close $channel
+    set prediction [dict get [::andelay::ring::read_predictions [file join $root data size prediction.csv]] tt_27c]
+    set ictl [dict get $prediction ictl_100]
+    set jobs {}
+    foreach {tag folder} [list "" [file join $root netlist] more [file join $scratch netlist]] {
+        set ::andelay::verify::netlists $folder
+        lappend jobs [::andelay::verify::deck tt_27c $ictl [::andelay::verify::stop_time 100e6]] [file join $scratch run$tag]
+    }
+    set ::andelay::verify::netlists ""
+    set f {}
+    foreach result [::andelay::spice::pool_results $jobs] tag {"" more} {
+        lassign $result status log
+        if {$status ne "ok"} { error "ngspice: $log" }
+        lappend f [dict get [::andelay::verify::read_run [file join $scratch run$tag] $log tt_27c $ictl] f]
+    }
+    set simulated [expr {log([lindex $f 1] / [lindex $f 0]) / log(($fingers + 4.0) / $fingers)}]
+    set point [::andelay::equations::point $context $design $ictl]
+    set predicted [dict get [::andelay::equations::sensitivities $context $design $point] eps]
+    puts [format "eps at tt 27 C: %.3f from the transition, %.3f from ngspice (%.2f MHz and %.2f MHz)" \
+        $predicted $simulated [expr {[lindex $f 0] / 1e6}] [expr {[lindex $f 1] / 1e6}]]
+    set ratio [expr {$predicted / $simulated}]
+    expr {$ratio <= 1.5 && $ratio >= 1.0 / 1.5}
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] andelay-jitter-[pid]]
+} -result 1
 
 cleanupTests

@@ -256,6 +256,28 @@ test size-fits-missing {a fit folder without a C-V table fails and writes nothin
     list {*}[size_command -fits $folder -out $out] [file exists $out]
 } -match glob -result {1 {andelay: C-V table */cv_pfet_L0.35.csv is missing} 0}
 
+test size-design-missing {a sizes table given to -design that is missing fails and writes nothing} -body {
+    set out [file join $scratch design-missing]
+    list {*}[size_command -fits [file join $root data fits] -gate [case gate_no_verdicts.csv] \
+        -design [file join $scratch nothing.csv] -out $out] [file exists $out]
+} -match glob -result {1 {andelay: sizes table */nothing.csv is missing} 0}
+
+test size-design-garbled {a sizes table given to -design with a bad row fails and writes nothing} -body {
+    set out [file join $scratch design-garbled]
+    list {*}[size_command -fits [file join $root data fits] -gate [case gate_no_verdicts.csv] \
+        -design [case sizes_garbled.csv] -out $out] [file exists $out]
+} -match glob -result {1 {andelay: sizes table *: bad row 'pair_fingers,ten,'} 0}
+
+test size-sizes-by-hand {a sizes table written by hand reads; any other first line fails} -body {
+    set text [::andelay::spice::slurp [case designs/wide.csv]]
+    set path [file join $scratch other_header.csv]
+    set channel [open $path w]
+    puts -nonewline $channel [regsub {^# written by hand} $text {# sized by hand}]
+    close $channel
+    list [dict get [::andelay::netlist::read_sizes [case designs/wide.csv]] pair_fingers] \
+        [catch {::andelay::netlist::read_sizes $path} message] $message
+} -match glob -result {8 1 {sizes table * must begin with the generator line*}}
+
 test size-fits-garbled {a garbled C-V table fails with its row} -body {
     ::andelay::fit::read_cv [case cv_garbled.csv]
 } -returnCodes error -match glob -result {C-V table *: '1.6x' is no capacitance in *}

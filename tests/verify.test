@@ -373,4 +373,23 @@ test verify-unknown-corner {a corner missing from data/corners.csv fails before 
 } -result {1 1 0}
 
 file delete -force $scratch
+test verify-from-without-tag {a further design's folder without its tag, or a tag without a folder, fails} -body {
+    set results {}
+    foreach args [list [list -from [file join $scratch nowhere]] [list -tag wide]] {
+        set status [catch {exec tclsh [file join $root bin andelay] verify -corners tt_0c -dir [file join $scratch from] {*}$args} output options]
+        lappend results [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}] [lindex [split [string trim $output] \n] 0]
+    }
+    set results
+} -result {2 {andelay: -from and -tag go together} 2 {andelay: -from and -tag go together}}
+
+test verify-tag-key {a further design's miss carries its tag in the pending key, a spec row is not judged for it} -body {
+    set ::andelay::verify::tag long
+    try {
+        set key [::andelay::verify::key {ff_85c current 0.8e-3 0.97e-3 0.21 0.15 MISS}]
+    } finally {
+        set ::andelay::verify::tag ""
+    }
+    list $key [::andelay::verify::key {ff_85c current 0.8e-3 0.97e-3 0.21 0.15 MISS}]
+} -result {andelay:verify_long_current_ff_85c andelay:verify_current_ff_85c}
+
 cleanupTests

@@ -139,7 +139,9 @@ figures below):
 - **Tails, each stage's own**: a tail's noise, its mean over a stage delay, moves that stage's
   delay by eps = d ln t_d / d ln Iss with `vbp` held, 0.40 from a second integration with the
   tail 2 % stronger. Most of a tail's noise is common to both outputs and leaves the crossing,
-  which eps carries: 2.66.
+  which eps carries: 2.66. Against ngspice (`tests/jitter.test`, the written ring at tt 27 °C and
+  24.67 uA with four more fingers in each stage's tail): eps 0.408 predicted, 0.344 simulated
+  (107.46 and 109.28 MHz).
 - **Reference, shared**: the tails' relative current noise from the reference, times
   eta = d ln f / d ln ictl (0.81, from the last two points of the control current's search),
   through the `vbn` path: the bias loop's own closed-loop transfer (`doc/bias_cell.md`) for the
