@@ -123,4 +123,49 @@ test jitter-eps-ngspice {eps from the transition against the ring with 5 % more 
     file delete -force [file join [temporaryDirectory] andelay-jitter-[pid]]
 } -result 1
 
+# d ln f / d vbp with the tails held, against a second simulation: the same ring with the four
+# stages' vbp 10 mV above the bias cell's, through a source in a copy of ring4.spice, so that the
+# half-stage replica, vbn and the tails stay; within a factor of 1.5
+test jitter-dvbp-ngspice {d ln f / d vbp from the transition against the ring with vbp 10 mV up, within a factor of 1.5} -body {
+    set scratch [file join [temporaryDirectory] andelay-jitter-vbp-[pid]]
+    file delete -force $scratch
+    file mkdir [file join $scratch netlist]
+    foreach name {delay_cell tail_mirror bias_cell} {
+        file copy [file join $root netlist $name.spice] [file join $scratch netlist $name.spice]
+    }
+    set lines {}
+    foreach line [split [::andelay::spice::slurp [file join $root netlist ring4.spice]] \n] {
+        if {[regexp {^x[1-4] } $line]} { set line [regsub { vbp } $line { vbps }] }
+        if {[string match ".ends*" $line]} { lappend lines "* the stages' vbp 10 mV above the bias cell's, for this test only" "vshift vbps vbp dc 0.01" }
+        lappend lines $line
+    }
+    if {[llength [lsearch -all -regexp $lines { vbps }]] != 5} { error "ring4.spice has not four stages on vbp" }
+    set channel [open [file join $scratch netlist ring4.spice] w]
+    puts $channel [join $lines \n]
+    close $channel
+    set design [::andelay::netlist::read_sizes [file join $root data size ring4.csv]]
+    set ictl [dict get [::andelay::ring::read_predictions [file join $root data size prediction.csv]] tt_27c ictl_100]
+    set jobs {}
+    foreach {tag folder} [list "" [file join $root netlist] up [file join $scratch netlist]] {
+        set ::andelay::verify::netlists $folder
+        lappend jobs [::andelay::verify::deck tt_27c $ictl [::andelay::verify::stop_time 100e6]] [file join $scratch run$tag]
+    }
+    set ::andelay::verify::netlists ""
+    set f {}
+    foreach result [::andelay::spice::pool_results $jobs] tag {"" up} {
+        lassign $result status log
+        if {$status ne "ok"} { error "ngspice: $log" }
+        lappend f [dict get [::andelay::verify::read_run [file join $scratch run$tag] $log tt_27c $ictl] f]
+    }
+    set simulated [expr {log([lindex $f 1] / [lindex $f 0]) / 0.01}]
+    set point [::andelay::equations::point $context $design $ictl]
+    set predicted [dict get [::andelay::equations::sensitivities $context $design $point] dvbp]
+    puts [format "d ln f / d vbp at tt 27 C: %.2f /V from the transition, %.2f /V from ngspice (%.2f MHz and %.2f MHz)" \
+        $predicted $simulated [expr {[lindex $f 0] / 1e6}] [expr {[lindex $f 1] / 1e6}]]
+    set ratio [expr {$predicted / $simulated}]
+    expr {$ratio <= 1.5 && $ratio >= 1.0 / 1.5}
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] andelay-jitter-vbp-[pid]]
+} -result 1
+
 cleanupTests

@@ -151,6 +151,8 @@ figures below):
 - **Replica, shared**: the `vbp` replica's load and tail noise into `vbp`'s own conductance,
   behind `vbp`'s pole (the gated loads' gates over the output's levels, 342 fF, 172 MHz), times
   d ln f / d vbp with the tails held (-4.4 /V, from a third integration with `vbp` 10 mV up): 4.00.
+  Against ngspice (`tests/jitter.test`, the stages' `vbp` 10 mV above the bias cell's through a
+  source in a copy of `ring4.spice`): -4.37 /V predicted, -5.27 /V simulated.
 - **Amplifier, shared**: the amplifier's input noise (pfet pair and nfet mirror) moves the
   reference's drain; with `ictl` fixed `vbn` moves by -g_ref / (gm_ref - g_ref k_r) of it, which
   acts as a relative change of `ictl` of gm_ref / ictl times that, through the loop: 0.40.
