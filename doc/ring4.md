@@ -118,6 +118,15 @@ change the netlists had no geometry, so ngspice gave each finger about a third o
 end-strip junction (0.34 against 1.06 fF for a tail finger at 0.5 V, tt 27 °C). That difference
 was most of why the ring ran 11 to 20 % faster than the constant k predicted.
 
+![stage 2 of ring4 at tt 27 °C, ngspice and the transition](transition_tt_27c.png)
+
+Stage 2 of the written ring at tt 27 °C and 24.67 uA in ngspice, with the transition's fixed point
+over it (`tclsh doc/transition_plot.tcl` after `make size`, which runs the ring once and draws the
+picture with `doc/transition_plot.gp`; run of 2026-12-25). The rising output and the tail node
+follow ngspice within about 30 mV. The falling output lags it: the outputs cross about 0.15 ns
+after ngspice's, most of the 7.5 % by which the ring runs faster than predicted (`make point`).
+Which capacitance or current on the falling side is off is not known yet.
+
 `tests/transition.test` checks the integration against a hand calculation (a constant current
 into a linear capacitor crosses after C V / I, within 1 %, and with 20 fF added after C V / I of
 the sum), the step split, the table lookup, Anderson's mixing on a linear map, the sign and size
