@@ -125,7 +125,12 @@ over it (`tclsh doc/transition_plot.tcl` after `make size`, which runs the ring 
 picture with `doc/transition_plot.gp`; run of 2026-12-25). The rising output and the tail node
 follow ngspice within about 30 mV. The falling output lags it: the outputs cross about 0.15 ns
 after ngspice's, most of the 7.5 % by which the ring runs faster than predicted (`make point`).
-Which capacitance or current on the falling side is off is not known yet.
+Driven by ngspice's own inputs and next stage (a probe of 2026-12-25, not a committed test), the
+stage's falling output lands on ngspice's when the next pair's gate-drain part is left out, and
+the pair's currents at four points of the fall agree with the kit within 2 to 7 %. In deep triode
+(gate 1.8 V, source 0.70 V, drain 0.77 V) Meyer's fractions give the next pair's finger 16.2 fF
+of gate against the kit's 14.4 fF, so the gate charge the falling output moves looks overstated,
+but the cause is not settled.
 
 `tests/transition.test` checks the integration against a hand calculation (a constant current
 into a linear capacitor crosses after C V / I, within 1 %, and with 20 fF added after C V / I of
