@@ -177,8 +177,8 @@ Findings measured at the review of the first landing
        transition, integrated to the ring's fixed point, now finds (issue 14; until then a
        fraction 0.590 Vsw below VDD chosen once at tt 27 °C).
      - ``tests/size.test`` (``size-crossing``) and ``tests/transition.test``. The sized ring
-       crossed at 1.195 V at tt 27 °C against 1.247 V predicted, its tail node at 0.388 V
-       against 0.406 V (``make point``, 2026-12-25). The blocks at the crossings are open as
+       crossed at 1.159 V at tt 27 °C against 1.223 V predicted, its tail node at 0.372 V
+       against 0.418 V (``make point``, 2026-12-25). The blocks at the crossings are open as
        ``andelay:crossings``.
 
 Findings measured at the review of the sizing and verification
@@ -532,3 +532,18 @@ named test or run now covers.
      - None yet: its tail node sits 0.06 V over ``vdsat`` in ngspice against 0.22 V predicted.
      - ``make verify-designs``; open as ``andelay:verify_long_current_ff_85c`` and
        ``andelay:verify_long_ictl_100_ff_85c``.
+   * - D6
+     - The search chose sizes the layout can't draw
+     - With the pfet load capacitors offered (0, 2, 4 or 8 per side), ``make size`` chose two per
+       side, and ``mag/delay_cell.tcl``, which has no pfet capacitor row, refused the sizes.
+     - high
+     - The search offers no pfet load capacitor until the layout has a row for them.
+     - ``make layout`` in CI, which draws the committed sizes; ``lib/andelay/size.tcl``.
+   * - D7
+     - The delay's sensitivities sit at the fixed point's tolerance
+     - eps at tt 27 °C came out 0.381 inside ``make size`` and 0.348 from a cold start at the
+       same control current: a 2 % step of the tail moves f by under 1 %, and the fixed point
+       settles to 0.05 %.
+     - low
+     - None yet; both agree with ngspice's 0.325 within the factor of 1.5.
+     - ``tests/jitter.test`` (``jitter-eps-ngspice``).

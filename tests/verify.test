@@ -304,22 +304,44 @@ test verify-pushing-deck-line {a bench whose supply line differs fails, rather t
 
 # --- pushing from a recorded staircase is not in CI; its arithmetic is
 
-test verify-pushing-figures {pushing is the largest neighbouring step per volt over f at 1.8 V} -body {
-    # five steps of 50 periods at 1.00, 1.01, 1.02, 1.03 and 1.05 times 100 MHz
-    set record {time {} d {}}
-    set time 0.0
+# five steps of 50 periods at 1.00, 1.01, 1.02, 1.03 and 1.05 times 100 MHz, d a square wave of
+# amplitude `amplitude` times Vsw (vbp 1.0 V under each step's supply) in the steps of `scaled`
+# and of Vsw in the others
+proc staircase {{amplitude 1.0} {scaled {}}} {
+    set record {time {} d {} vbp {}}
     set step [expr {50 / 100e6}]
-    foreach scale {1.00 1.01 1.02 1.03 1.05} index {0 1 2 3 4} {
+    foreach scale {1.00 1.01 1.02 1.03 1.05} index {0 1 2 3 4} supply $::andelay::equations::supplies {
         set period [expr {1.0 / (100e6 * $scale)}]
         set start [expr {20e-9 + $index * $step}]
+        set level [expr {$index in $scaled ? $amplitude : 1.0}]
         for {set t [expr {$start + $period / 4}]} {$t < $start + $step} {set t [expr {$t + $period / 2}]} {
             dict lappend record time $t
-            dict lappend record d [expr {int(($t - $start) / ($period / 2)) % 2 ? 1.0 : -1.0}]
+            dict lappend record d [expr {int(($t - $start) / ($period / 2)) % 2 ? $level : -$level}]
+            dict lappend record vbp [expr {$supply - 1.0}]
         }
     }
-    lassign [::andelay::verify::pushing_figures $record 100e6] push
-    format %.1f $push
-} -result 21.8
+    return $record
+}
+
+test verify-pushing-figures {pushing is the largest neighbouring step per volt over f at 1.8 V} -body {
+    lassign [::andelay::verify::pushing_figures [staircase] 100e6] push - dead
+    list [format %.1f $push] $dead
+} -result {21.8 {}}
+
+# 80 % of 2 Vsw is the rule: a step at 0.79 of the swing is dead, one at 0.81 runs
+test verify-pushing-dead-step {a step whose swing is under 80 % of 2 Vsw has no frequency, and pushing none} -body {
+    lassign [::andelay::verify::pushing_figures [staircase 0.79 {0}] 100e6] push frequencies dead
+    list $push [lindex $frequencies 0] $dead
+} -result {0.0 0.0 1.62}
+
+test verify-pushing-live-step {a step at 81 % of 2 Vsw runs} -body {
+    lassign [::andelay::verify::pushing_figures [staircase 0.81 {0}] 100e6] push - dead
+    list [format %.1f $push] $dead
+} -result {21.8 {}}
+
+test verify-pushing-dead-key {a pushing run with a dead step has its own key} -body {
+    ::andelay::verify::key {tt_0c spec:pushing 11.7 0.0 "" "max 8" MISS}
+} -result andelay:verify_dead_pushing_tt_0c
 
 # --- the regulated tail current over the supply, equations against ngspice at tt 27 C
 

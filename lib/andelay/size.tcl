@@ -45,7 +45,9 @@ namespace eval ::andelay::size {
     }
 
     # the values the search may give each size: characterised lengths and whole fingers. The pair
-    # is drawn in two-finger units, in ABBA order, so an even number of units keeps its centroid
+    # is drawn in two-finger units, in ABBA order, so an even number of units keeps its centroid.
+    # mag/delay_cell.tcl has no row for pfet load capacitors, so the search offers none (it chose
+    # two per side once, 2026-12-25, and the layout refused the sizes)
     variable choices {
         pair_length {0.5 1 2}
         pair_fingers {4 8 12 16 20}
@@ -54,7 +56,7 @@ namespace eval ::andelay::size {
         tail_fingers {48 64 80 96 128}
         reference_fingers {16 32 48 64 96}
         cap_n_fingers {0 1 2 3 4 6}
-        cap_p_fingers {0 2 4 8}
+        cap_p_fingers {0}
         replica_divisor {1 2}
         amp_fingers {1 2 4}
         amp_bias_fingers {2 4 8}

@@ -286,15 +286,21 @@ proc ::andelay::verify::tail_current {record} {
     return [expr {[::tcl::mathop::+ {*}$values] / [llength $values]}]
 }
 
-# the frequency of each supply step and the pushing in %/V: {pushing frequencies}
+# the frequency of each supply step and the pushing in %/V: {pushing frequencies dead}. A step
+# oscillates when d over its measured periods swings at least swing_share of 2 Vsw, Vsw from vbp
+# at the step's end; a step that does not has frequency 0, is named in dead, and leaves the
+# pushing 0, because crossings of a ring resting at balance are noise
 proc ::andelay::verify::pushing_figures {record frequency} {
     set supplies $::andelay::equations::supplies
     variable step_periods
     variable step_measured
     variable settle
+    variable swing_share
     set step [expr {$step_periods / $frequency}]
-    set rises [crossings [dict get $record time] [dict get $record d]]
+    set time [dict get $record time]
+    set rises [crossings $time [dict get $record d]]
     set frequencies {}
+    set dead {}
     set start $settle
     foreach supply $supplies {
         set stop [expr {$start + $step}]
@@ -302,10 +308,21 @@ proc ::andelay::verify::pushing_figures {record frequency} {
         if {[llength $inside] < $step_measured + 1} {
             fail [format "the step at %.2f V has %d rising crossings, not %d" $supply [llength $inside] [expr {$step_measured + 1}]]
         }
-        lappend frequencies [expr {$step_measured / ([lindex $inside end] - [lindex $inside end-$step_measured])}]
+        set first [lindex $inside end-$step_measured]
+        set last [lindex $inside end]
+        set values [window $record d $first $last]
+        set swing [expr {[::tcl::mathfunc::max {*}$values] - [::tcl::mathfunc::min {*}$values]}]
+        set vsw [expr {$supply - [lindex [window $record vbp $first $last] end]}]
+        if {$swing < $swing_share * 2.0 * $vsw} {
+            lappend frequencies 0.0
+            lappend dead $supply
+        } else {
+            lappend frequencies [expr {$step_measured / ($last - $first)}]
+        }
         set start $stop
     }
-    return [::andelay::equations::steepest $frequencies]
+    if {[llength $dead]} { return [list 0.0 $frequencies $dead] }
+    return [list {*}[::andelay::equations::steepest $frequencies] {}]
 }
 
 # the specification's limits for the rows that verify holds as schematic figures
@@ -387,7 +404,7 @@ proc ::andelay::verify::compare {corner figure predicted simulated limit} {
 # the pending key of a missed row; a figure of a step that did not oscillate (0 Hz, or no core
 # current) has its own key, so that a listed miss of the same figure can't stand for a dead ring
 variable ::andelay::verify::running_figures {frequency f_min f_max search_error current ictl_100
-    spec:f_low spec:f_high spec:core_current}
+    spec:f_low spec:f_high spec:core_current spec:pushing}
 proc ::andelay::verify::key {row} {
     variable running_figures
     variable tag

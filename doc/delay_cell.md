@@ -117,9 +117,9 @@ own residue and reached 0.9 Vsw after 11.2 ns, which no design should rest on. T
 
 `mag/delay_cell.tcl` reads `data/size/ring4.csv` and draws the cell layer by layer with the
 helpers in `mag/draw.tcl`. `mag/delay_cell.mag` is its output, and CI redraws it and compares the
-two. The sized cell of 2026-12-25 (make size with the stage's transition) is 18.7 x 14.58 um,
-272.6 um^2 (the area `signoff run signoff/delay_cell.toml` prints). From the bottom up it holds the `vss` rail in met1 over a
-p-tap strip, the capacitor row (one nfet capacitor per side beside the hold device and its twin), the met1 tracks for the
+two. The sized cell of 2026-12-25 (make size with the stage's transition) is 25.6 x 14.58 um,
+373.2 um^2 (the area `signoff run signoff/delay_cell.toml` prints). From the bottom up it holds the `vss` rail in met1 over a
+p-tap strip, the capacitor row (now only the hold device and its twin), the met1 tracks for the
 outputs and inputs between `vss` shields, the input pair in ABBA units between its dummies, and
 the load row in its n-well in blocks of four with the pull-up hold and its twin at the ends,
 under an n-tap strip and the `vdd` rail. The script stops with a message on a missing or garbled

@@ -29,23 +29,23 @@ The committed sizes are in `data/size/ring4.csv` and the predictions per corner 
 
 | device | type | finger W/L (um) | fingers |
 |---|---|---|---|
-| pair | nfet_01v8 | 2 / 1 | 4 per side, 2 dummies |
+| pair | nfet_01v8 | 2 / 1 | 8 per side, 2 dummies |
 | diode and gated loads | pfet_01v8 | 3 / 0.35 | 6 + 6 per side |
-| load capacitors | nfet_01v8, gate on the output over a channel on `vss` | 2 / 1 | 1 per side |
+| load capacitors | | | none |
 | tail, per stage | nfet_01v8 | 2 / 2 | 80 |
-| reference | nfet_01v8 | 2 / 2 | 32 |
+| reference | nfet_01v8 | 2 / 2 | 48 |
 | vbp replica tail and load | nfet_01v8, pfet_01v8 | 2 / 2, 3 / 0.35 | 40, 6 |
-| half-stage replica (undivided) | pair, loads, tail | as above | 4, 6 + 6, 40 |
-| amplifier pair, mirror, tail | pfet_01v8, nfet_01v8, pfet_01v8 | 3 / 2, 2 / 2, 3 / 2 | 1 + 1, 2 + 2, 2 |
+| half-stage replica (divided by 2) | pair, loads, tail | as above | 4, 3 + 3, 20 |
+| amplifier pair, mirror, tail | pfet_01v8, nfet_01v8, pfet_01v8 | 3 / 2, 2 / 2, 3 / 2 | 2 + 2, 2 + 2, 2 |
 | amplifier bias leg and diode | nfet_01v8, pfet_01v8 | 2 / 2, 3 / 2 | 2, 2 |
 | start-up follower | nfet_01v8 | 2 / 2 | 1 |
 | compensation | cap_mim_m3_1 | 20 x 20 | 1 |
 
 Every finger carries the source and drain geometry of half a shared gap (ad = as = 0.14 W,
-pd = ps = W + 0.28 um), as the C-V tables were measured. The datasheet control range is 14.0 to
-37.1 uA. It reaches 5 % below the least control current
+pd = ps = W + 0.28 um), as the C-V tables were measured. The datasheet control range is 24.2 to
+67.6 uA. It reaches 5 % below the least control current
 for 80 MHz and 5 % above the greatest for 120 MHz over the ten corners, with the 20 fF load on
-`outp` and `outn`. The area estimate is 9595 um^2 against 10 000 um^2 (each finger with its
+`outp` and `outn`. The area estimate is 9763 um^2 against 10 000 um^2 (each finger with its
 source and drain share and spacing, doubled for wiring and wells, the MIM capacitor beside the
 devices, and a 2 um guard ring). These are the figures of `make size` on 2026-12-25.
 
@@ -53,27 +53,27 @@ devices, and a 2 um guard ring). These are the figures of `make size` on 2026-12
 
 Everything comes from the fit and C-V tables through the hand model (`lib/andelay/equations.tcl`
 for the bias, `lib/andelay/transition.tcl` for the stage's transition). The numbers below are at
-tt 27 °C and the control current predicted for 100 MHz, 24.67 uA (make size, 2026-12-25).
+tt 27 °C and the control current predicted for 100 MHz, 43.98 uA (make size, 2026-12-25).
 
 | quantity | equation | tt 27 °C |
 |---|---|---|
-| reference | `vbn` where the 32 reference fingers carry `ictl` with their drain at `vref` | 24.67 uA, 0.620 V |
-| half-stage replica | `xh` and `th` where its loads (6 + 6 fingers, gated on `vbp`), pair half (4 fingers, gate on drain) and tail (40 fingers on `vbn`) carry one current | 30.8 uA, `xh` 1.086 V, `th` 0.268 V |
-| amplifier | pfet pair at half the bias leg's current, gain gm / (gds_p + gds_n), error (`vbn` - `aa`) / gain | 3.2 uA with the leg, gain 107, 0.35 mV |
-| reference's drain | `vref` = `th` + the amplifier's error | 0.269 V |
-| vbp replica | Vsw where 6 diode-connected load fingers carry the vbp replica tail (40 fingers at `vbn`, drain at `vbp`) | 32.3 uA, Vsw 1.041 V, `vbp` 0.759 V |
-| stage delay | the fixed point of one stage's transition, below | 1.196 ns; 1.401 ns for the loaded stage 4, 1.208 ns for stage 1 after it |
+| reference | `vbn` where the 48 reference fingers carry `ictl` with their drain at `vref` | 43.98 uA, 0.631 V |
+| half-stage replica | `xh` and `th` where its loads (3 + 3 fingers, gated on `vbp`), pair half (4 fingers, gate on drain) and tail (20 fingers on `vbn`) carry one current | 18.3 uA, `xh` 1.062 V, `th` 0.285 V |
+| amplifier | pfet pair at half the bias leg's current, gain gm / (gds_p + gds_n), error (`vbn` - `aa`) / gain | 3.8 uA with the leg, gain 126, 0.31 mV |
+| reference's drain | `vref` = `th` + the amplifier's error | 0.286 V |
+| vbp replica | Vsw where 6 diode-connected load fingers carry the vbp replica tail (40 fingers at `vbn`, drain at `vbp`) | 38.3 uA, Vsw 1.057 V, `vbp` 0.743 V |
+| stage delay | the fixed point of one stage's transition, below | 1.205 ns; 1.385 ns for the loaded stage 4, 1.206 ns for stage 1 after it |
 | f | 1 / (2 (2 t_d + t_d of stage 4 + t_d of stage 1)) | 100.0 MHz |
-| crossing | where the outputs cross in the transition | 1.247 V, between the levels 0.773 and 1.779 V |
-| tail node | its lowest in the transition, where the pair's inputs cross | 0.406 V |
-| Iss | the tail's current at the tail node, its mean over a half period | 63.8 uA |
-| tail Vds,sat | smoothed overdrive over the triode factor | 0.069 V |
-| core current | 4 Iss + both replicas + the amplifier and its leg + `ictl` | 0.346 mA |
-| pushing | `ictl` held, VDD in 0.09 V steps from 1.62 to 1.98 V, largest step per volt over f at 1.8 V | 7.1 %/V |
-| bias loop | the step of a tail's current after a step of `ictl` (`doc/bias_cell.md`) | 12.4 % overshoot, peak at 83 ns |
-| jitter | below | 8.0 ps |
-| phase noise | -L(1 MHz) = -10 log10(f^3 sigma^2 / (1 MHz)^2) | 101.9 dB |
-| frequency spread | below | 0.66 % |
+| crossing | where the outputs cross in the transition | 1.223 V, between the levels 0.772 and 1.769 V |
+| tail node | its lowest in the transition, where the pair's inputs cross | 0.419 V |
+| Iss | the tail's current at the tail node, its mean over a half period | 75.9 uA |
+| tail Vds,sat | smoothed overdrive over the triode factor | 0.076 V |
+| core current | 4 Iss + both replicas + the amplifier and its leg + `ictl` | 0.408 mA |
+| pushing | `ictl` held, VDD in 0.09 V steps from 1.62 to 1.98 V, largest step per volt over f at 1.8 V | 11.1 %/V |
+| bias loop | the step of a tail's current after a step of `ictl` (`doc/bias_cell.md`) | 9.5 % overshoot, peak at 56 ns |
+| jitter | below | 7.0 ps |
+| phase noise | -L(1 MHz) = -10 log10(f^3 sigma^2 / (1 MHz)^2) | 103.1 dB |
+| frequency spread | below | 0.53 % |
 
 ### The stage's transition
 
@@ -120,17 +120,21 @@ was most of why the ring ran 11 to 20 % faster than the constant k predicted.
 
 ![stage 2 of ring4 at tt 27 °C, ngspice and the transition](transition_tt_27c.png)
 
-Stage 2 of the written ring at tt 27 °C and 24.67 uA in ngspice, with the transition's fixed point
+Stage 2 of the written ring at tt 27 °C and 43.98 uA in ngspice, with the transition's fixed point
 over it (`tclsh doc/transition_plot.tcl` after `make size`, which runs the ring once and draws the
-picture with `doc/transition_plot.gp`; run of 2026-12-25). The rising output and the tail node
-follow ngspice within about 30 mV. The falling output lags it: the outputs cross about 0.15 ns
-after ngspice's, most of the 7.5 % by which the ring runs faster than predicted (`make point`).
-Driven by ngspice's own inputs and next stage (a probe of 2026-12-25, not a committed test), the
-stage's falling output lands on ngspice's when the next pair's gate-drain part is left out, and
-the pair's currents at four points of the fall agree with the kit within 2 to 7 %. In deep triode
-(gate 1.8 V, source 0.70 V, drain 0.77 V) Meyer's fractions give the next pair's finger 16.2 fF
-of gate against the kit's 14.4 fF, so the gate charge the falling output moves looks overstated,
-but the cause is not settled.
+picture with `doc/transition_plot.gp`; run of 2026-12-25). Up to the crossing both outputs and
+the tail node follow ngspice within about 30 mV, and the outputs cross within about 0.05 ns of
+ngspice's. After it the rising output runs ahead of ngspice by up to 0.2 ns on its way to VDD,
+and the tail node dips about 20 mV less.
+
+On the design sized just before this one (pair of 4 fingers per side, one nfet load capacitor per
+side, `make point` +7.5 %), it was the falling output that lagged, by about 0.15 ns at the
+crossing. Driven by ngspice's own inputs and next stage there (a probe of 2026-12-25, not a
+committed test), the falling output landed on ngspice's when the next pair's gate-drain part was
+left out, and the pair's currents at four points of the fall agreed with the kit within 2 to 7 %.
+In deep triode (gate 1.8 V, source 0.70 V, drain 0.77 V) Meyer's fractions give a pair finger
+16.2 fF of gate against the kit's 14.4 fF, so the gate charge the outputs move looks overstated
+there, but the cause is not settled.
 
 `tests/transition.test` checks the integration against a hand calculation (a constant current
 into a linear capacitor crosses after C V / I, within 1 %, and with 20 fF added after C V / I of
@@ -147,31 +151,33 @@ The period jitter adds five parts in power (tt 27 °C, in ps, with the review fi
 figures below):
 
 - **Node noise, each stage's own**: 4 kT (gamma_n gm_pair + gamma_n,p (gm_diode + gm_gated)) at
-  the balanced crossing, integrated into the output's capacitance at the crossing (100.8 fF) over
+  the balanced crossing, integrated into the output's capacitance at the crossing (125.3 fF) over
   one stage delay, read at the outputs' differential slope there from the transition
-  (0.88 V/ns), over the 2N transitions of a period: 4.56.
+  (0.82 V/ns), over the 2N transitions of a period: 4.64.
 - **Tails, each stage's own**: a tail's noise, its mean over a stage delay, moves that stage's
-  delay by eps = d ln t_d / d ln Iss with `vbp` held, 0.40 from a second integration with the
+  delay by eps = d ln t_d / d ln Iss with `vbp` held, 0.38 from a second integration with the
   tail 2 % stronger. Most of a tail's noise is common to both outputs and leaves the crossing,
-  which eps carries: 2.66. Against ngspice (`tests/jitter.test`, the written ring at tt 27 °C and
-  24.67 uA with four more fingers in each stage's tail): eps 0.408 predicted, 0.344 simulated
-  (107.46 and 109.28 MHz).
+  which eps carries: 2.25. Against ngspice (`tests/jitter.test`, the written ring at tt 27 °C and
+  43.98 uA with four more fingers in each stage's tail): eps 0.348 from the transition at the predicted control current, 0.325 from ngspice
+  (103.05 and 104.69 MHz). The same eps came out at 0.381 inside `make size`, whose point was
+  started from its search's last solution: a 2 % step of the tail moves the frequency by under
+  1 %, so the fixed point's tolerance of 0.05 % leaves eps uncertain by about 0.03.
 - **Reference, shared**: the tails' relative current noise from the reference, times
-  eta = d ln f / d ln ictl (0.81, from the last two points of the control current's search),
+  eta = d ln f / d ln ictl (0.54, from the last two points of the control current's search),
   through the `vbn` path: the bias loop's own closed-loop transfer (`doc/bias_cell.md`) for the
   regulated reference, one pole at gm_ref over the gates on `vbn` for the plain mirror. A slow
   shared noise moves a whole period, so the part is the period times the root of the variance of
-  the noise's mean over one period, the integral of its spectrum times sinc^2(pi f T): 4.53.
+  the noise's mean over one period, the integral of its spectrum times sinc^2(pi f T): 2.64.
 - **Replica, shared**: the `vbp` replica's load and tail noise into `vbp`'s own conductance,
-  behind `vbp`'s pole (the gated loads' gates over the output's levels, 342 fF, 172 MHz), times
-  d ln f / d vbp with the tails held (-4.4 /V, from a third integration with `vbp` 10 mV up): 4.00.
+  behind `vbp`'s pole (the gated loads' gates over the output's levels, 330 fF, 201 MHz), times
+  d ln f / d vbp with the tails held (-4.6 /V, from a third integration with `vbp` 10 mV up): 3.95.
   Against ngspice (`tests/jitter.test`, the stages' `vbp` 10 mV above the bias cell's through a
-  source in a copy of `ring4.spice`): -4.37 /V predicted, -5.27 /V simulated.
+  source in a copy of `ring4.spice`): -4.61 /V predicted, -5.45 /V simulated (103.05 and 97.58 MHz).
 - **Amplifier, shared**: the amplifier's input noise (pfet pair and nfet mirror) moves the
   reference's drain; with `ictl` fixed `vbn` moves by -g_ref / (gm_ref - g_ref k_r) of it, which
-  acts as a relative change of `ictl` of gm_ref / ictl times that, through the loop: 0.40.
+  acts as a relative change of `ictl` of gm_ref / ictl times that, through the loop: 0.24.
 
-Total 8.03 ps. The frequency spread adds the reference's mismatch (common to all stages) to the
+Total 7.02 ps. The frequency spread adds the reference's mismatch (common to all stages) to the
 tails' and the loads' (each stage's own, averaged over four) from A_VT and A_beta.
 
 Against review finding 17 (`tests/jitter.test`): its ring (the sizes of commit a57e628, the plain
@@ -214,9 +220,9 @@ corners, and the control range follows.
 The tail margin became a hard bound once the regulated reference freed pushing from it: a
 search that only traded it against jitter chose a 0.58 mA design with 0.052 V of margin at
 ss 0 °C, and that ring stopped oscillating at 1.62 V at ss 0 °C and sf 0 °C (its tail node sat
-at 17 mV; `make verify-pushing`, 2026-12-25). The design kept here runs at 0.35 mA at tt 27 °C.
+at 17 mV; `make verify-pushing`, 2026-12-25). The design kept here runs at 0.41 mA at tt 27 °C.
 
-`make size` took 603 s for 106 designs on 2026-12-25 with the stage's transition at every point
+`make size` took 925 s for 94 designs on 2026-12-25 with the stage's transition at every point
 (196 s for 105 designs with the constant k, 49.5 s for 79 designs before the bias loop was part
 of every design), against a budget of one second. It is listed as `andelay:size_time`.
 
@@ -228,45 +234,47 @@ counts at tt only, and the area is one estimate for all corners.
 
 <!-- size table: generated by doc/ring4_size_table.tcl from build/size.txt -->
 
-Run: make size on 2026-12-25, 106 designs tried in 603.4 s.
+Run: make size on 2026-12-25, 94 designs tried in 924.7 s.
 
 | figure | limit | worst | corner | corners that miss |
 |---|---|---|---|---|
-| f at the bottom of the range | at most 80.0 MHz | 76.5 MHz | fs 85 °C | 0 of 10 |
-| f at the top of the range | at least 120.0 MHz | 125.3 MHz | sf 0 °C | 0 of 10 |
+| f at the bottom of the range | at most 80.0 MHz | 76.9 MHz | fs 85 °C | 0 of 10 |
+| f at the top of the range | at least 120.0 MHz | 124.3 MHz | sf 0 °C | 0 of 10 |
 | tail margin at the top of the range, 1.8 V | at least 0.000 V | 0.219 V | ss 0 °C | 0 of 10 |
-| tail margin at 1.62 V | at least 0.100 V | 0.125 V | sf 0 °C | 0 of 10 |
-| pushing | at most 5.0 %/V | 27.1 %/V | sf 0 °C | 10 of 10 |
-| jitter | at most 4.0 ps | 10.8 ps | fs 85 °C | 10 of 10 |
-| bias loop overshoot, control current step | at most 25.0 % | 14.1 % | fs 85 °C | 0 of 10 |
-| amplifier tail margin at 1.62 V | at least 0.100 V | 0.185 V | sf 0 °C | 0 of 10 |
-| core current at 100 MHz (tt) | at most 0.800 mA | 0.363 mA | tt 0 °C | 0 of 2 |
-| area estimate | at most 10000 um^2 | 9595 um^2 | all | 0 of 1 |
+| tail margin at 1.62 V | at least 0.100 V | 0.128 V | sf 0 °C | 0 of 10 |
+| pushing | at most 5.0 %/V | 21.9 %/V | sf 0 °C | 10 of 10 |
+| jitter | at most 4.0 ps | 8.7 ps | fs 85 °C | 10 of 10 |
+| bias loop overshoot, control current step | at most 25.0 % | 10.8 % | fs 85 °C | 0 of 10 |
+| amplifier tail margin at 1.62 V | at least 0.100 V | 0.206 V | sf 0 °C | 0 of 10 |
+| core current at 100 MHz (tt) | at most 0.800 mA | 0.431 mA | tt 0 °C | 0 of 2 |
+| area estimate | at most 10000 um^2 | 9763 um^2 | all | 0 of 1 |
 
 <!-- end of size table -->
 
 ### Why jitter and pushing miss
 
 The transition carries the pair's body effect, since the pair's bulk is on `vss` and its source
-on the tail node, which rises with VDD. Predicted pushing is now 6.4 to 27.1 %/V, where the
-constant k had predicted -6.0 to +2.1 %/V against 5.6 to 8.9 %/V measured on the ring before
-(review finding 14 puts the body effect at about 12 %/V with ideal tails). The search traded some
-of it for jitter: it chose one nfet capacitor per side, whose gate on `vss` loses its channel as
-VDD falls, and sf 0 °C, where that capacitor sits nearest threshold, is the worst corner. The
-isolated pair of issue 15 removes the body effect. The reworked jitter equation puts the kept
-design at 6.8 to 10.8 ps, every part within 1.5 of review finding 17 on its ring. The node noise
-and the shared reference and replica are each about half of it, so the 4 ps limit needs both more
-current into the nodes and a quieter `vbp` and `vbn` (a capacitor on `vbp` in the finding).
+on the tail node, which rises with VDD. Predicted pushing is now 10.7 to 12.9 %/V at nine corners
+and -21.9 %/V at sf 0 °C, where the constant k had predicted -6.0 to +2.1 %/V against 5.6 to
+8.9 %/V measured on the ring before (review finding 14 puts the body effect at about 12 %/V with
+ideal tails). The isolated pair of issue 15 removes it. The reworked jitter equation puts the kept
+design at 6.1 to 8.7 ps, every part within 1.5 of review finding 17 on its ring. The node noise
+is about two thirds of it and the shared reference and replica most of the rest, so the 4 ps limit
+needs both more current into the nodes and a quieter `vbp` (a capacitor on `vbp` in the finding).
 The predicted misses and the sizing time are listed in `signoff/pending` with their figures.
+
+The search may not give the delay cell pfet load capacitors, because `mag/delay_cell.tcl` has no
+row for them: a run that offered them chose two per side, and the layout refused those sizes.
 
 ## Faults of the hand-sized cell
 
 - **Pushing from load capacitors on `vss`.** The hand-sized cell hung its NMOS capacitors from
   the outputs to `vss`, and they left strong inversion as VDD fell (-11 %/V at tt 27 °C). The
-  equations take every capacitor at its own voltage at every instant of the transition. The
-  search still chose one nfet capacitor per side for jitter, and pays for it in pushing, as above.
+  equations take every capacitor at its own voltage at every instant of the transition, and the
+  search chose no load capacitor: the pair's gate (L = 1 um, 8 fingers per side) and the loads
+  carry the delay.
 - **Headroom.** The equations work at the crossing of the running ring, which the transition
-  now finds, not at the static balanced point. At 1.62 V the tail keeps at least 0.125 V above
+  now finds, not at the static balanced point. At 1.62 V the tail keeps at least 0.128 V above
   Vds,sat (sf 0 °C).
 
 ## One point against simulation
@@ -277,12 +285,12 @@ crossings 10 to 20 of `outp - outn`, supply current averaged over the same perio
 
 | figure | predicted | ngspice | error | limit |
 |---|---|---|---|---|
-| frequency | 100.0 MHz | 107.5 MHz | +7.5 % | 15 % |
-| core current | 0.3464 mA | 0.3481 mA | +0.5 % | 15 % |
-| crossing | 1.247 V | 1.195 V | -4.2 % | shown |
-| tail node at the crossing | 0.406 V | 0.388 V (least over the periods) | -4.4 % | shown |
+| frequency | 100.0 MHz | 103.1 MHz | +3.1 % | 15 % |
+| core current | 0.4080 mA | 0.4092 mA | +0.3 % | 15 % |
+| crossing | 1.223 V | 1.159 V | -5.2 % | shown |
+| tail node at the crossing | 0.418 V | 0.372 V (least over the periods) | -11.1 % | shown |
 
-The run (make point, 2026-12-25) took 86.9 s on one core while other runs shared the machine.
+The run (make point, 2026-12-25) took 122.3 s on one core while other runs shared the machine.
 With the constant k, the ring sized before the regulated reference ran 18.6 % fast (commit
 9cb6c85) and the one after it 16.8 % fast.
 
@@ -299,27 +307,27 @@ at least 80 % of 2 Vsw (Vsw from `vbp` at the end of the record) and its last 5 
 current is the supply current over the measured periods plus the control current from its own
 source, once. The tail margin is the lowest tail node of stage 4 over those periods (where its
 inputs cross) less the tail's `vdsat` from the `.op`. At tt 0 °C the `.op` supply current is
-printed beside the branch sum of the four tails, both replicas and the amplifier, 0.2940 mA
-against 0.2940 mA.
+printed beside the branch sum of the four tails, both replicas and the amplifier, 0.3507 mA
+against 0.3507 mA.
 
 The run of 2026-12-25 on the committed sizes, with the delay from the stage's transition (make
-verify, 40 ngspice runs, 98 s of wall time on 8 workers shared with other runs), gave these
+verify, 40 ngspice runs, 269 s of wall time on 8 workers shared with other runs), gave these
 errors, simulated over predicted less one, across the ten corners:
 
 | figure | error over the corners | limit | corners that miss |
 |---|---|---|---|
-| frequency at the predicted current for 100 MHz | +2.7 to +10.5 % | 15 % | 0 |
-| frequency at the bottom of the range | +2.6 to +11.6 % | 15 % | 0 |
-| frequency at the top of the range | +2.3 to +9.5 % | 15 % | 0 |
-| control current found for 100 MHz | -11.4 to -3.4 % | 15 % | 0 |
-| core current at 100 MHz | -11.3 to -2.7 % | 15 % | 0 |
+| frequency at the predicted current for 100 MHz | -3.4 to +7.3 % | 15 % | 0 |
+| frequency at the bottom of the range | -3.8 to +9.0 % | 15 % | 0 |
+| frequency at the top of the range | -3.4 to +7.0 % | 15 % | 0 |
+| control current found for 100 MHz | -8.3 to +4.6 % | 15 % | 0 |
+| core current at 100 MHz | -8.2 to +5.3 % | 15 % | 0 |
 | final search error | within 0.5 % | 0.5 % | 0 |
 
-The ring still runs faster than predicted at every corner, most at 0 °C (+8.4 to +10.5 %) and
-least at 85 °C (+2.7 to +6.5 %). Held as schematic figures against the specification, every
-corner reaches 80 MHz at the bottom of the range (at most 78.5 MHz there) and 120 MHz at the top
-(at least 137.3 MHz), and the core current is at most 0.328 mA. The tail keeps at least 0.244 V
-over the kit's `vdsat` at the crossing.
+The ring runs faster than predicted at 0 °C (+2.0 to +7.3 % at the predicted current for
+100 MHz) and within -3.4 to +2.2 % at 85 °C. Held as schematic figures against the
+specification, every corner reaches 80 MHz at the bottom of the range (at most 74.0 MHz there)
+and 120 MHz at the top (at least 133.1 MHz), and the core current is at most 0.408 mA. The tail
+keeps at least 0.217 V over the kit's `vdsat` at the crossing.
 
 With the constant k the previous design ran +10.8 to +19.8 % at the predicted current for
 100 MHz and missed at 32 rows (make verify, 2026-12-25, before this change).
@@ -349,22 +357,29 @@ the tail's triode region the frequency follows the control current weakly. Both 
 Pushing by the specification holds the control current for 100 MHz at 1.8 V and steps VDD from
 1.62 to 1.98 V in 0.09 V steps of 50 periods each, in one transient per corner, with each step's
 frequency from its last 40 periods. That is about 250 s of ngspice per corner, so it runs outside
-CI with `make verify-pushing`. On the committed sizes (run of 2026-12-25, 50 ngspice runs, 394 s
+CI with `make verify-pushing`. On the committed sizes (run of 2026-12-25, 50 ngspice runs, 694 s
 of wall time on 8 workers) the ring pushed, as the largest step per volt with its sign:
 
 | corner | tt 0 | tt 85 | ss 0 | ss 85 | ff 0 | ff 85 | fs 0 | fs 85 | sf 0 | sf 85 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ngspice, %/V | +5.24 | +6.14 | +4.72 | +5.88 | +6.12 | +6.41 | +6.62 | +6.77 | -14.25 | +5.36 |
-| predicted, %/V | -11.21 | +7.09 | -11.16 | +7.08 | -8.93 | +7.41 | +8.26 | +7.02 | -27.12 | +6.42 |
+| ngspice, %/V | no start at 1.62 V | +10.27 | +8.43 | +9.83 | +9.66 | +10.78 | +10.26 | +11.15 | -13.25 | +9.52 |
+| predicted, %/V | +11.69 | +11.15 | +10.95 | +10.73 | +12.85 | +11.76 | +11.85 | +12.02 | -21.90 | +10.87 |
 
-Nine corners meet the 8 %/V row. sf 0 °C misses: there the frequency falls from 101.36 MHz at
-1.62 V to 99.55 MHz at 1.8 V and rises above it, a row `andelay:verify_pushing_sf_0c`. At the
-85 °C corners the transition predicts pushing within 1.2 %/V. At 0 °C it predicts the same fall
-at low supply but two to three times too steep (at tt 0 °C ngspice falls by 4.0 %/V from 1.62 to
-1.71 V and then rises by 5.2 %/V, where the prediction falls by 11.2), which is listed as
-`andelay:verify_pushing_prediction`. The fall comes with the nfet load capacitor on `vss` that
-sizing chose and with the pair's body effect, which the isolated pair of issue 15 removes. With
-the constant k the previous design pushed 5.6 to 8.9 %/V against -6.0 to +2.1 predicted.
+Every corner that runs misses the 8 %/V row, each a row `andelay:verify_pushing_<corner>`. Where
+the frequency rises with VDD the transition predicts pushing 0.9 to 3.2 %/V above ngspice; at
+sf 0 °C both fall from 1.62 V, the prediction twice as steeply (listed as
+`andelay:verify_pushing_prediction`). What pushes is mostly the pair's body effect, which the
+transition now carries and which the isolated pair of issue 15 removes; with the constant k the
+previous designs were predicted at -6.0 to +2.1 %/V against 5.6 to 8.9 %/V measured.
+
+At tt 0 °C the ring did not start in the first step at 1.62 V: `outp - outn` rested at balance
+within 1 uV, and the step's rising crossings were noise. The run from that deck at 1.62 V alone,
+300 ns after the hold's release, does not start either, while at 1.71 V it runs at 104.2 MHz;
+power-up from zero (`make bias`) starts at 1.62 V at every corner. The cause is not analysed yet;
+the hold is one finger a side against a pair of eight. The reader of the pushing run now gives a
+step whose measured periods swing under 80 % of 2 Vsw no frequency and the pushing no figure, with
+its own key (`andelay:verify_dead_pushing_tt_0c`); before, it took those noise crossings for
+40 periods at 5 GHz.
 
 ### The crossings
 
@@ -373,21 +388,22 @@ control current found for 100 MHz at 1.8 V, at the supply of each crossing:
 
 | corner | VDD (V) | control current (uA) | f (MHz) | swing of 2 Vsw (V) | tail node (V) | Vds,sat (V) | margin (V) |
 |---|---|---|---|---|---|---|---|
-| ss 0 °C | 1.62 | 23.81 | 99.70 | 2.208 of 2.219 | 0.208 | 0.081 | 0.127 |
-| ff 85 °C | 1.62 | 20.22 | 99.01 | 1.780 of 1.807 | 0.353 | 0.093 | 0.260 |
-| ff 0 °C | 1.98 | 22.56 | 101.13 | 2.101 of 2.117 | 0.538 | 0.076 | 0.462 |
-| sf 0 °C | 1.62 | 25.24 | 101.18 | 2.298 of 2.297 | 0.191 | 0.082 | 0.110 |
-| sf 85 °C | 1.62 | 23.02 | 99.44 | 1.977 of 1.998 | 0.292 | 0.099 | 0.193 |
-| fs 0 °C | 1.62 | 21.40 | 99.08 | 2.021 of 2.040 | 0.261 | 0.077 | 0.185 |
-| fs 85 °C | 1.62 | 19.23 | 98.82 | 1.699 of 1.730 | 0.368 | 0.092 | 0.275 |
+| ss 0 °C | 1.62 | 44.68 | 99.33 | 2.289 of 2.257 | 0.187 | 0.088 | 0.100 |
+| ff 85 °C | 1.62 | 38.01 | 98.16 | 1.859 of 1.845 | 0.332 | 0.100 | 0.231 |
+| ff 0 °C | 1.98 | 42.50 | 101.61 | 2.182 of 2.148 | 0.514 | 0.082 | 0.432 |
+| sf 0 °C | 1.62 | 47.75 | 101.02 | 2.381 of 2.336 | 0.173 | 0.089 | 0.084 |
+| sf 85 °C | 1.62 | 43.44 | 98.86 | 2.065 of 2.035 | 0.272 | 0.107 | 0.165 |
+| fs 0 °C | 1.62 | 40.10 | 98.38 | 2.095 of 2.070 | 0.239 | 0.083 | 0.156 |
+| fs 85 °C | 1.62 | 35.90 | 97.90 | 1.763 of 1.769 | 0.352 | 0.100 | 0.252 |
 
-Every block keeps oscillating at full swing, and the tail keeps at least 0.110 V over the kit's
-own `vdsat` at every crossing (run of 2026-12-25 on the committed sizes, 7 runs, 22 s). The
-equations predicted at least 0.125 V at 1.62 V (sf 0 °C).
+Every block at these seven crossings oscillates at full swing (run of 2026-12-25 on the committed
+sizes, 7 runs, 38 s). The tail keeps 0.084 V over the kit's own `vdsat` at sf 0 °C and 1.62 V,
+under the 0.1 V that sizing holds from its own prediction (0.128 V there), and at least 0.100 V
+elsewhere. tt 0 °C is not one of the crossings, and its failure to start at 1.62 V is above.
 
 ### What the design costs in simulation
 
-`make size` runs no simulation: it judged 106 designs from the equations in 603 s of one Tcl
+`make size` runs no simulation: it judged 94 designs from the equations in 925 s of one Tcl
 process on 2026-12-25, after the characterisation (22 corner runs and 2 mismatch runs) and the
 gate (11 level runs and 22 grid runs) that it stands on. `make verify` then ran 40 ngspice
 processes of the whole ring, so the sized ring cost 40 ring simulations to check at ten corners.
@@ -413,5 +429,5 @@ design before, and with the transition it is 2.7 to 10.5 % low on this one.
 ## Layout
 
 `mag/delay_cell.tcl` reads `data/size/ring4.csv` and draws every row from it, so `make layout`
-redraws the cell after `make size`. The sized cell is 18.7 x 14.58 um (2026-12-25). `signoff run
+redraws the cell after `make size`. The sized cell is 25.6 x 14.58 um (2026-12-25). `signoff run
 signoff/delay_cell.toml` checks DRC, LVS, extraction, the rebuilt files and the stage gain.
