@@ -44,7 +44,7 @@ the same junction and overlap load.
 This section records the first cell, sized by hand before `make size` existed. Its netlist is
 kept as `benches/trial_cell.spice` for the trial benches (`make trials`). The budget is 0.8 mA at tt for four stages, the replica and the reference. With the replica
 and the reference each near a quarter of one tail, the total is about 4.5 Iss, so Iss must stay
-under 178 uA at 100 MHz. We sized for 140 uA and let the control current bring the ring to
+under 178 uA at 100 MHz. The hand sizing took 140 uA and left the control current to bring the ring to
 100 MHz. The kit's numbers come from one `.op` of single devices at tt 27 °C
 (`benches/kit_op.sp`, run by `make trials`, output in `build/trials/kit_op.txt`).
 
@@ -60,11 +60,12 @@ under 178 uA at 100 MHz. We sized for 140 uA and let the control current bring t
 | junctions of both loads, the pair and the hold device | about 5 fF | kit_op `cdb_load`, `cdb_pair` |
 
 The load per output is C_L = 8 x 14.5 + 23.7 + 10.5 + 5 = 155 fF before wiring. The stage delay
-is t_d = k C_L Vsw / Iss and the frequency is f = 1 / (2 N t_d) with N = 4. We chose k once at
-tt 27 °C from the schematic ring with ideal tails (`benches/ring_trial.sp`), which ran at
+is t_d = k C_L Vsw / Iss and the frequency is f = 1 / (2 N t_d) with N = 4. For this hand sizing k
+was chosen once at tt 27 °C from the schematic ring with ideal tails (`benches/ring_trial.sp`), which ran at
 107.8 MHz with 140 uA (`make trials`, `tt_27c iss=140u`). That gives t_d = 1.160 ns and
 k = 0.90. With this k, 100 MHz needs about 130 uA per stage, and the core current is near
-4 x 130 + 65 = 585 uA against the 0.8 mA limit.
+4 x 130 + 65 = 585 uA against the 0.8 mA limit. The tool's equations no longer use k: they
+integrate the stage's transition (`doc/ring4.md`).
 
 | trial (`make trials`) | Iss | frequency | differential swing |
 |---|---|---|---|
