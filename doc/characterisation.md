@@ -1,7 +1,7 @@
 # Device characterisation
 
 Andelay sizes from a hand model, so it first measures the kit's nfet_01v8 and pfet_01v8 the way a
-bench engineer would measure a transistor array, and fit the square-law parameters at each corner.
+bench engineer would measure a transistor array, and fits the square-law parameters at each corner.
 Every later prediction (the gate, the ring equations, jitter and the mismatch spread) reads the
 tables made here.
 
