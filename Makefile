@@ -92,7 +92,8 @@ verify:
 # pushing by the specification at the ten corners, about 400 s of ngspice per corner, outside CI
 # the delay equation where it was not tuned: two further designs of the search space
 # (tests/cases/designs), each sized from its table and run at three corners at both ends of its
-# control range and for 100 MHz against its own predictions; listed misses pass here
+# control range and for 100 MHz against its own predictions; listed misses pass here. About seven
+# minutes on two cores, so outside CI (andelay:verify_designs)
 DESIGNS := wide long
 .PHONY: verify-designs
 verify-designs: build/gate/verdicts.csv

@@ -44,7 +44,7 @@ checks that the rest is present.
 | `make point` | `netlist/ring4.spice` in ngspice at tt 27 °C at the predicted control current for 100 MHz, against the prediction |
 | `make verify` | the same ring at the ten corners: both ends of the control range, the search for 100 MHz, core current and tail margin, against the predictions and the specification's rows; passes when every miss is listed |
 | `bin/andelay size -design FILE -out DIR` | evaluates one sizes table instead of the search's choice and writes its predictions and netlists under DIR |
-| `make verify-designs` | the two further designs of `tests/cases/designs` sized from their tables and run at three corners against their own predictions, where the delay equation was not tuned (`doc/ring4.md`); passes when every miss is listed |
+| `make verify-designs` | the two further designs of `tests/cases/designs` sized from their tables and run at three corners against their own predictions, where the delay equation was not tuned (`doc/ring4.md`); passes when every miss is listed (outside CI, about seven minutes on two cores) |
 | `make verify-pushing` | the same with pushing by the specification (outside CI, about 250 s of ngspice per corner) |
 | `make bias` | the bias loop's step response at eleven corners against the equations, and the ring's power-up from zero at ten corners and 1.62 and 1.98 V (`doc/bias_cell.md`); passes when every miss is listed |
 | `make layout` | redraws `mag/*.mag` from the Magic scripts into `build/mag/` |

@@ -334,7 +334,7 @@ With the constant k the previous design ran +10.8 to +19.8 % at the predicted cu
 
 ### Further designs
 
-`make verify-designs` (in CI) checks the equations on two designs of the search space that they
+`make verify-designs` (outside CI: about seven minutes on two cores, `andelay:verify_designs`) checks the equations on two designs of the search space that they
 were not tuned on (`tests/cases/designs`), each sized from its table by `bin/andelay size
 -design` and run at ss 0 °C, tt 0 °C and ff 85 °C at both ends of its own control range and for
 100 MHz, against its own predictions (`bin/andelay verify -from -tag`; the specification's rows
