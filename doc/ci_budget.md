@@ -35,6 +35,22 @@ of that commit (cce70bd), pinned to two cores, took 1244 s: fits 89 s, check-mod
 168 s, point 55 s, verify 368 s, bias 300 s (580 s of ngspice), tcltest (288 cases) 175 s and the
 two signoff runs 4 s and 1 s. That is 21 of the 45 minutes we plan for.
 
+The delay from the stage's transition (issue 14) makes `make size` far longer: every point of
+the search integrates one stage to the ring's fixed point, and pushing and the jitter's
+sensitivities add integrations. The resized ring's pair of eight fingers a side also makes every
+ngspice run of the ring slower. The clean-clone run of commit 7bbfad7, pinned to two cores, passed
+(338 passed, 0 failed) in 3207 s: fits 107 s, check-model 102 s, size 959 s, point 85 s, verify
+557 s, bias 448 s, verify-designs 624 s, tcltest (328 cases) 312 s and the two signoff runs 8 s
+and 1 s. For its last twelve minutes a second clean-clone run shared the machine on two other
+cores. That is 53 of the 60 minutes allowed and over the 45 we plan for, so `make verify-designs`
+runs outside CI (`andelay:verify_designs`). The clean-clone run of the next commit (b75a963,
+the same code with `make verify-designs` out of CI), pinned to two cores with nothing else on
+them, passed (337 passed, 0 failed) in 2812 s: fits 119 s, check-model 106 s, size 863 s, point
+88 s, verify 580 s, bias 683 s, tcltest (328 cases) 362 s and the two signoff runs 6 s and 1 s.
+That is 47 minutes, inside the 60 allowed but over the 45 we plan for, listed as
+`andelay:ci_time`; `make size` is listed as `andelay:size_time`. The same stages varied between
+the two runs (bias 448 and 683 s), so a single run's total is good to a few minutes.
+
 ## Plan for the later steps
 
 The plan counts about 100 core-minutes once the ring is signed off at ten corners: 40 to 50 for
