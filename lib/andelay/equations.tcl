@@ -665,6 +665,8 @@ proc ::andelay::equations::sensitivities {context design point} {
     set from [dict get $point solution]
     set stage [::andelay::transition::stage $context $design $point]
     set guess [lindex $from 1]
+    # the base is integrated again from the same start as the two moved runs, rather than taken
+    # from the point, so that the fixed point's own tolerance cancels in the differences
     set base [dict get [::andelay::transition::ring $stage $stages $output_load $guess $from] f]
     set scaled [::andelay::transition::scale_tail $stage 1.02]
     set up [dict get [::andelay::transition::ring $scaled $stages $output_load $guess $from] f]

@@ -384,7 +384,7 @@ proc ::andelay::transition::unflatten {vector scale} {
 }
 
 # the stage delay of the ring of `stages` identical stages as the fixed point of pass, found by
-# Anderson's mixing of the last two passes, then the last stage with `extra` on its outputs and the
+# Anderson's mixing of the last three passes (depth + 1), then the last stage with `extra` on its outputs and the
 # first stage after it: a dict with the delays, the period, the levels and crossing of the outputs,
 # their slope there, the tail node's lowest and the tail current's mean over the half period
 proc ::andelay::transition::ring {stage stages extra estimate {from {}}} {
