@@ -36,15 +36,25 @@ check-model:
 		case $$status in 0) ;; 1) echo "check-model: every miss is listed in signoff/pending" ;; \
 		*) echo "check-model failed with status $$status"; exit 1 ;; esac
 
-# sizes, predictions and written views from the committed fits and the gate's verdicts; the
-# committed copies are compared with these by signoff/delay_cell.toml
-.PHONY: size point
+# predictions and written views of the committed sizes from the committed fits and the gate's
+# verdicts; the committed copies are compared with these by signoff/delay_cell.toml
+.PHONY: size search point
 size: build/gate/verdicts.csv
 	rm -rf build/size
 	@mkdir -p build
 	@# the output is kept in build/size.txt, from which doc/ring4_size_table.tcl takes its table
-	bin/andelay size -fits data/fits -gate build/gate/verdicts.csv -out build/size >build/size.txt; \
-		status=$$?; cat build/size.txt; exit $$status
+	bin/andelay size -design data/size/ring4.csv -fits data/fits -gate build/gate/verdicts.csv -out build/size \
+		>build/size.txt; status=$$?; cat build/size.txt; exit $$status
+
+# the sizing search that chose the committed sizes, about 25 minutes of one Tcl process, so outside
+# CI (andelay:size_search); it fails when it chooses other sizes than data/size/ring4.csv holds
+search: build/gate/verdicts.csv
+	rm -rf build/search
+	@mkdir -p build
+	bin/andelay size -fits data/fits -gate build/gate/verdicts.csv -out build/search >build/search.txt; \
+		status=$$?; cat build/search.txt; [ $$status -eq 0 ] || exit $$status; \
+		diff data/size/ring4.csv build/search/data/size/ring4.csv || \
+		{ echo "search: the search chose other sizes than data/size/ring4.csv"; exit 1; }
 
 build/gate/verdicts.csv:
 	$(MAKE) --no-print-directory check-model

@@ -201,9 +201,14 @@ Findings measured at the review of the sizing and verification
        reviewer's runs on copies of the netlists).
      - high
      - The pair and its dummies in an isolated p-well over a deep n-well per stage, tied to
-       the stage's tail.
-     - Not built. Issue 15; open as the ``andelay:verify_pushing_*`` rows that miss and
-       ``andelay:size_pushing``.
+       the stage's tail (issue 15, ``doc/delay_cell.md``). The equations take the pair at
+       Vsb = 0 and the well's junction on the tail node.
+     - ``signoff run signoff/delay_cell.toml`` (DRC, LVS and extraction of the cell in its well,
+       stage gain 13.0 to 15.5 at ten corners), ``tests/well.test`` (``well-pushing``: over 1.8
+       to 1.98 V the committed sizes rise 10.6 %/V with the pair on ``vss`` and -0.1 %/V in the
+       well, in the equations), ``make verify-pushing`` (2026-12-25: -2.2 to -5.0 %/V at seven
+       corners; sf 0 °C -12.9 %/V in its first step, open as ``andelay:verify_pushing_sf_0c``;
+       tt 0 °C and ff 0 °C rest at 1.62 V, review row E4).
    * - 15
      - The tail mirror's current follows VDD
      - The tail current rose about 11 %/V (45.8 to 47.6 uA at ss 0 °C); an ideal amplifier
@@ -527,11 +532,12 @@ named test or run now covers.
    * - D5
      - The long pair runs slower than predicted
      - The further design ``long`` (pair L = 2 um) at ff 85 °C: control current for 100 MHz
-       +20.5 % and core current +21.2 % against the predictions.
+       +20.5 % and core current +21.2 % against the predictions. With its pair in its own p-well
+       (2026-12-25) it misses by 18 to 25 % at ss 0 °C, tt 0 °C and ff 85 °C.
      - medium
-     - None yet: its tail node sits 0.06 V over ``vdsat`` in ngspice against 0.22 V predicted.
-     - ``make verify-designs``; open as ``andelay:verify_long_current_ff_85c`` and
-       ``andelay:verify_long_ictl_100_ff_85c``.
+     - None yet: its tail node sat 0.06 V over ``vdsat`` in ngspice against 0.22 V predicted, and
+       in its well 0.011 V under it at ss 0 °C against 0.086 V over it predicted.
+     - ``make verify-designs``; open as the ``andelay:verify_long_*`` rows.
    * - D6
      - The search chose sizes the layout can't draw
      - With the pfet load capacitors offered (0, 2, 4 or 8 per side), ``make size`` chose two per
@@ -547,3 +553,79 @@ named test or run now covers.
      - low
      - None yet; both agree with ngspice's 0.325 within the factor of 1.5.
      - ``tests/jitter.test`` (``jitter-eps-ngspice``).
+
+The isolated pair (issue 15)
+----------------------------
+
+Found while moving the pair into its own p-well. Each row is a case that the named test or run
+now covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - E1
+     - Magic extracts the well's junction as area capacitance only
+     - At the first well layout the extracted netlist carries 8.7 fF from ``tail`` to ``vdd``,
+       8.2 fF of it the p-well over the deep n-well at 120 aF/um^2, where the kit's junction
+       model gives about 38 fF (0.26 fF/um^2 and 0.37 fF/um of perimeter at 1.3 V).
+     - low
+     - The equations take the kit's model at the tail node's own voltage. A fifth of it moves
+       the predicted frequency by under 0.5 %, so the extracted stage is not rerun with more.
+     - ``tests/well.test`` (``well-area-hand``, ``well-tail-insensitive``).
+   * - E2
+     - The kit's well diode stops ring transients
+     - With the kit's ``sky130_fd_pr__model__parasitic__diode_pw2dn`` on every tail in
+       ``ring4.spice``, the pushing transients stopped with "timestep too small" (tt 27 °C at
+       823 ns, sf 0 °C at 1.65 us); the same decks without it ran to the end. Its series
+       resistance is 900e-12 ohm per unit of area.
+     - medium
+     - The schematic netlists carry no well junction, as the layout's extraction gives none as a
+       device either.
+     - The pushing runs of ``make verify-pushing``.
+   * - E3
+     - Warm starts bias the control current's search
+     - On the first well design at sf 0 °C the secant for 120 MHz, each point started from the
+       last one's solution, bounced between 119.3 and 120.6 MHz for ten points (cold points lie
+       on a smooth curve, 119.29 MHz at 62.2 uA), and ``make size`` wrote nothing.
+     - high
+     - Every point of the control current's search starts cold. A warm start that does not
+       settle (the sensitivities' run with ``vbp`` 10 mV higher at sf 0 °C kept its outputs
+       moving by 10 to 120 mV for 30 passes) is run again cold.
+     - ``tests/well.test`` (``well-control-sf0c``), ``make size``.
+   * - E4
+     - The ring rests in a second DC state at the low supply
+     - On the first well design the pushing deck's operating point at sf 0 °C and 1.62 V was
+       balanced with stage 4's tail node at 0.02 V, deep in triode, and the ring did not leave it
+       after the hold's release; at 1.8 V it ran. On the committed sizes the same happens at tt
+       0 °C and ff 0 °C (tail node at 0.03 and 0.05 V), and the ring runs from 1.71 V. An
+       ``.op`` of the previous sizes' netlists at sf 0 °C and 1.62 V lands in the same state, and
+       their pushing run at tt 0 °C did not start at 1.62 V. Power-up from zero (``make bias``)
+       starts at 1.62 V at every corner.
+     - medium
+     - None yet: the bias cell's start-up and hold sequence of step 7 must keep the ring out of
+       it.
+     - ``make verify-pushing``; listed as ``andelay:verify_dead_pushing_tt_0c`` and
+       ``andelay:verify_dead_pushing_ff_0c``.
+   * - E5
+     - A falling pushing was taken for a dead ring
+     - sf 0 °C pushed -12.9 %/V in ngspice, and the pending key of that miss came out as
+       ``andelay:verify_dead_pushing_sf_0c``, because every running figure at or below zero was
+       taken for a ring that does not oscillate.
+     - medium
+     - Pushing is dead only at the exact zero that the reader gives a dead step.
+     - ``tests/verify.test`` (``verify-pushing-falling-key``).
+   * - E6
+     - The deep n-wells of two tiled cells are too close
+     - Two cells edge to edge put their deep n-wells 2.14 um apart (dnwell.3 asks 6.3 um), and each
+       cell's n-well 1.71 um from the neighbour's deep n-well (nwell.7 asks 4.5 um).
+     - medium
+     - None yet: the tiler must merge the deep n-wells and their ring across the joint, or space
+       the cells.
+     - Listed with ``andelay:tiler``.

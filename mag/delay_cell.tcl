@@ -86,12 +86,46 @@ set cap_nf [expr {2 * $size(cap_n_fingers) + 2}]
 set pair_nf [expr {2 * $size(pair_fingers) + 2}]
 set load_nf [expr {4 * $size(load_fingers) + 2}]
 
+# Butted taps in the pair row. Every n-diffusion in the isolated p-well must
+# lie within 15 um of a tap contact (LU.2.1), and the blocks at the row ends
+# only reach so far, so a long row gets taps in source gaps. They come in
+# mirrored pairs, with one at the center for an odd count, so both sides
+# keep their centroids. Contacts are kept 28 um apart at most.
+set pair_taps {}
+set pitch [expr {$pair_length + 0.28}]
+set span [expr {[row_length $pair_length $pair_nf] + 1.15}]
+for {set count 1} {1} {incr count} {
+    set gaps [row_gaps $pair_length $pair_nf $pair_taps]
+    set tap_x [list -0.575 {*}[lmap i $pair_taps {lindex $gaps $i}] \
+                   [expr {[row_length $pair_length $pair_nf [llength $pair_taps]] + 0.575}]]
+    set spacing 0
+    foreach x [lrange $tap_x 1 end] previous [lrange $tap_x 0 end-1] {
+        set spacing [expr {max($spacing, $x - $previous)}]
+    }
+    if {$spacing <= 28.0} {
+        break
+    }
+    set pair_taps {}
+    for {set j 1} {2 * $j <= $count} {incr j} {
+        set gap [expr {2 * round(((-0.575 + $j * $span / ($count + 1) - 0.15) / $pitch - 1) / 2.0) + 1}]
+        lappend pair_taps $gap [expr {$pair_nf - $gap}]
+    }
+    if {$count % 2} {
+        lappend pair_taps [expr {$pair_nf / 2}]
+    }
+    set pair_taps [lsort -integer -unique $pair_taps]
+}
+
 # Widest row and its margin, rounded up to 0.1 um so that every row center
-# stays on the grid. The pair margin holds the tap blocks with their
-# implant and shield contacts, the load margin the n-well enclosure.
+# stays on the grid. The pair margin holds the tap blocks, the edge of the
+# isolated p-well, the deep n-well inside it and the n-well ring. The load
+# margin clears the ring's n-tap column, and the capacitor margin the vss
+# strap at the left edge.
 set width 0
-foreach {length nf margin} [list $cap_length $cap_nf 0.33 $pair_length $pair_nf 1.1 $load_length $load_nf 1.0] {
-    set width [expr {max($width, [row_length $length $nf] + 2 * $margin)}]
+set pair_row [row_length $pair_length $pair_nf [llength $pair_taps]]
+foreach {row_width margin} [list [row_length $cap_length $cap_nf] 0.75 $pair_row 3.05 \
+                                [row_length $load_length $load_nf] 1.5] {
+    set width [expr {max($width, $row_width + 2 * $margin)}]
 }
 set width [expr {ceil($width * 10 - 1e-6) / 10.0}]
 set height 14.58
@@ -120,6 +154,13 @@ set pair_y0 6.30
 set load_y0 10.35
 set well_y0 8.65
 set tap_y0 [expr {$height - 0.62}]
+
+# n-tap ring, its strip between the capacitor li and the pair's gate drops
+set ring_x0 0.82
+set ring_x1 1.19
+set ring_y0 4.70
+set ring_y1 5.06
+set ring_well_y0 4.52
 
 # outp trunk left of center, outn mirrored on the right
 set trunk_outp [expr {$xc - 0.8}]
@@ -180,8 +221,8 @@ foreach y [list $cap_outp $cap_outn] {
 }
 
 # Input pair, dummy | two-finger units around each drain | dummy
-set pair_x0 [expr {$xc - [row_length $pair_length $pair_nf] / 2.0}]
-mos_row pair n $pair_x0 $pair_y0 2.0 $pair_length $pair_nf
+set pair_x0 [expr {$xc - $pair_row / 2.0}]
+mos_row pair n $pair_x0 $pair_y0 2.0 $pair_length $pair_nf $pair_taps
 set pair_bottom [expr {$in_p - 0.085}]
 set pair_last [expr {$pair_nf - 1}]
 
@@ -213,44 +254,22 @@ foreach y [list $in_p $in_n] {
     hwire metal2 $y 0 [expr {$in_via + 0.16}]
 }
 
-# Dummy gates tie to a p-tap block standing beside the pair, and drop in li
-# to vss. The drop runs straight down to the p-tap strip when it clears the
-# capacitor row, or else jogs at the middle shield to the vss gap of that
-# row nearest the block. The right side mirrors the left gap.
+# Dummy gates drop in li to the top vss shield, from a pad between the row
+# and the p-tap block beside it. The blocks tap the isolated p-well and go
+# to the tail track.
 set tap_left [expr {$pair_x0 - 0.575}]
 set tap_right [expr {2 * $xc - $tap_left}]
-set drop_gap ""
-if {$tap_left > [sd_x cap 0] - 0.4} {
-    set drop_gap 1
-    for {set gap 2} {$gap <= $cap_nf / 2} {incr gap} {
-        if {abs([sd_x cap $gap] - $tap_left) < abs([sd_x cap $drop_gap] - $tap_left)} {
-            set drop_gap $gap
-        }
-    }
-}
-
 set pad [expr {$pair_y0 - 0.285}]
-foreach {gate tap gap} [list 0 $tap_left $drop_gap $pair_last $tap_right \
-                            [expr {$drop_gap eq "" ? "" : $cap_nf - $drop_gap}]] {
+foreach {gate tap drop} [list 0 $tap_left [expr {$pair_x0 - 0.2}] \
+                             $pair_last $tap_right [expr {2 * $xc - $pair_x0 + 0.2}]] {
     set x [gate_x pair $gate]
     gate_contact pair $gate bottom
-    tap_block p [expr {$tap - 0.275}] $pair_y0 [expr {$tap + 0.275}] [expr {$pair_y0 + 2.0}]
-    rect li [expr {min($x, $tap) - 0.085}] [expr {$pad - 0.085}] [expr {max($x, $tap) + 0.085}] [expr {$pad + 0.085}]
-    vwire li $tap [expr {$pad - 0.085}] [expr {$pair_y0 + 0.04}]
-    mcon $tap $shield_top
+    rect li [expr {min($x, $drop) - 0.085}] [expr {$pad - 0.085}] [expr {max($x, $drop) + 0.085}] [expr {$pad + 0.085}]
+    vwire li $drop [expr {$pad - 0.085}] [expr {$shield_top + 0.085}]
+    mcon $drop $shield_top
 
-    if {$gap eq ""} {
-        vwire li $tap 0.45 $pad
-        set down $tap
-    } else {
-        set down [sd_x cap $gap]
-        vwire li $tap [expr {$shield_mid - 0.085}] $pad
-        rect li [expr {min($down, $tap) - 0.085}] [expr {$shield_mid - 0.085}] \
-            [expr {max($down, $tap) + 0.085}] [expr {$shield_mid + 0.085}]
-        vwire li $down $cap_y1 [expr {$shield_mid + 0.085}]
-    }
-    mcon $tap $shield_mid
-    mcon $down $shield_low
+    tap_block p [expr {$tap - 0.275}] $pair_y0 [expr {$tap + 0.275}] [expr {$pair_y0 + 2.0}]
+    mcon $tap $pair_tail
 }
 
 # vss shields around the output and input track pairs, so that outp and
@@ -260,18 +279,41 @@ foreach y [list $shield_low $shield_mid $shield_top] {
     hwire metal1 $y 0.3 [expr {$width - 0.3}]
 }
 
+# The shields reach the vss rail through a strap at the left edge, because
+# the outputs leave on the right.
+rect metal1 0.3 0 0.6 [expr {$shield_top + 0.13}]
+
 # pair tail and drain tracks
 for {set i 1} {$i < $pair_nf} {incr i 2} {
     mcon [sd_x pair $i] $pair_tail
 }
 mcon [sd_x pair 0] $pair_tail
 mcon [sd_x pair $pair_nf] $pair_tail
-hwire metal1 $pair_tail [expr {[sd_x pair 0] - 0.145}] [expr {[sd_x pair $pair_nf] + 0.145}]
+hwire metal1 $pair_tail [expr {$tap_left - 0.145}] [expr {$tap_right + 0.145}]
 hwire metal1 $pair_outn [expr {[sd_x pair 2] - 0.145}] [expr {[sd_x pair [expr {$pair_nf - 2}]] + 0.145}]
 hwire metal1 $pair_outp [expr {[sd_x pair 2] - 0.145}] [expr {[sd_x pair [expr {$pair_nf - 2}]] + 0.145}]
 
 via1 $xc $pair_tail
 vwire metal2 $xc 0 [expr {$pair_tail + 0.16}] 0.26
+
+# Isolated p-well of the pair. The n-well is one piece on vdd: the load
+# well above, a strip below and a column on each side, which together
+# cover every edge of the deep n-well.
+set pwell_x0 [expr {$tap_left - 0.405}]
+set pwell_x1 [expr {2 * $xc - $pwell_x0}]
+set pwell_y0 [expr {$pair_y0 - 0.34}]
+set pwell_y1 $well_y0
+rect dnwell [expr {$pwell_x0 - 1.03}] [expr {$pwell_y0 - 1.03}] [expr {$pwell_x1 + 1.03}] [expr {$pwell_y1 + 1.03}]
+rect nwell 0.64 $ring_well_y0 [expr {$width - 0.64}] $pwell_y0
+rect nwell 0.64 $pwell_y0 $pwell_x0 $pwell_y1
+rect nwell $pwell_x1 $pwell_y0 [expr {$width - 0.64}] $pwell_y1
+
+# n-tap ring, joined to the top strip in diffusion and li
+tap_strip n $ring_x0 $ring_y0 [expr {$width - $ring_x0}] $ring_y1 0
+foreach x [list $ring_x0 [expr {$width - $ring_x1}]] {
+    tap_block n $x $ring_y1 [expr {$x + $ring_x1 - $ring_x0}] $tap_y0
+    vwire li [expr {$x + ($ring_x1 - $ring_x0) / 2.0}] $ring_y0 $tap_y0
+}
 
 # PMOS loads in the n-well
 rect nwell 0.64 $well_y0 [expr {$width - 0.64}] $height

@@ -37,40 +37,65 @@ proc via1 {x y} {
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
 }
 
-proc row_length {length nf} {
-    return [expr {0.58 + $nf * $length + ($nf - 1) * 0.28}]
+proc row_length {length nf {taps 0}} {
+    return [expr {0.58 + $nf * $length + ($nf - 1) * 0.28 + $taps * 0.72}]
+}
+
+# Centers of the source/drain gaps of a row, from its left end. A gap whose
+# index is in taps is widened from 0.28 to 1.0 to hold a butted tap.
+proc row_gaps {length nf {taps {}}} {
+    set gaps {}
+    set x 0.15
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend gaps $x
+        set x [expr {$x + $length + ($i in $taps ? 0.5 : 0.14) + (($i + 1) in $taps ? 0.5 : 0.14)}]
+    }
+    return $gaps
 }
 
 # Row of nf gates across one diffusion strip, with a contact column and li
 # in every source/drain gap. Centers are kept in row(NAME,gate) and row(NAME,sd).
-proc mos_row {name type x0 y0 width length nf} {
+# The gaps listed in taps hold a tap of the row's bulk between two contact
+# columns, butted to the diffusion 0.3 from each gate (poly.6).
+proc mos_row {name type x0 y0 width length nf {taps {}}} {
     global row
-    set end 0.29
-    set gap 0.28
-    set pitch [expr {$length + $gap}]
     set y1 [expr {$y0 + $width}]
-    set x1 [expr {$x0 + [row_length $length $nf]}]
+    set x1 [expr {$x0 + [row_length $length $nf [llength $taps]]}]
     if {$type eq "n"} {
         set diffusion ndiff
         set contact ndc
+        set tap psd
+        set tap_contact psc
     } else {
         set diffusion pdiff
         set contact pdc
+        set tap nsd
+        set tap_contact nsc
     }
     rect $diffusion $x0 $y0 $x1 $y1
 
+    set gaps [lmap x [row_gaps $length $nf $taps] {expr {$x0 + $x}}]
     set gates {}
-    set gaps [list [expr {$x0 + $end - 0.14}]]
     for {set i 0} {$i < $nf} {incr i} {
-        set left [expr {$x0 + $end + $i * $pitch}]
+        set left [expr {[lindex $gaps $i] + ($i in $taps ? 0.5 : 0.14)}]
         rect poly $left [expr {$y0 - 0.13}] [expr {$left + $length}] [expr {$y1 + 0.13}]
         lappend gates [expr {$left + $length / 2.0}]
-        lappend gaps [expr {$left + $length + 0.14}]
     }
 
+    set i 0
     foreach x $gaps {
-        rect $contact [expr {$x - 0.085}] [expr {$y0 + 0.06}] [expr {$x + 0.085}] [expr {$y1 - 0.06}]
-        vwire li $x [expr {$y0 - 0.02}] [expr {$y1 + 0.02}]
+        if {$i in $taps} {
+            set columns [list [expr {$x - 0.36}] [expr {$x + 0.36}]]
+            rect $tap [expr {$x - 0.2}] $y0 [expr {$x + 0.2}] $y1
+            rect $tap_contact [expr {$x - 0.085}] [expr {$y0 + 0.12}] [expr {$x + 0.085}] [expr {$y1 - 0.12}]
+        } else {
+            set columns [list $x]
+        }
+        foreach column $columns {
+            rect $contact [expr {$column - 0.085}] [expr {$y0 + 0.06}] [expr {$column + 0.085}] [expr {$y1 - 0.06}]
+        }
+        rect li [expr {[lindex $columns 0] - 0.085}] [expr {$y0 - 0.02}] [expr {[lindex $columns end] + 0.085}] [expr {$y1 + 0.02}]
+        incr i
     }
 
     set row($name,type) $type
@@ -119,8 +144,8 @@ proc gate_contact {name index side} {
 }
 
 # Tap strip: diffusion, a row of contacts along its middle, li over it and
-# mcons up to the rail
-proc tap_strip {type x0 y0 x1 y1} {
+# mcons up to the rail unless to_rail is 0
+proc tap_strip {type x0 y0 x1 y1 {to_rail 1}} {
     if {$type eq "p"} {
         set diffusion psd
         set contact psc
@@ -132,7 +157,9 @@ proc tap_strip {type x0 y0 x1 y1} {
     rect $diffusion $x0 $y0 $x1 $y1
     rect $contact [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
     rect li $x0 $y0 $x1 $y1
-    rect mcon [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
+    if {$to_rail} {
+        rect mcon [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
+    }
 }
 
 # Tap block standing beside a row, contact column down its middle

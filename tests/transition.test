@@ -19,7 +19,7 @@ proc relative {a b} { expr {abs($a - $b) / abs($b)} }
 proc linear_stage {current capacitance} {
     set row [dict create vt0 0.5 gamma 0.5 phi2 0.7 eta 0.0 n 1.3 beta 0.0 lambda 0.0 theta 0.0 cox 0.0 cov 0.0]
     set flat [list apply {{value v} { return $value }}]
-    return [dict create vdd 1.8 vbp 0.7 celsius 27 pair $row fingers 4 \
+    return [dict create vdd 1.8 vbp 0.7 celsius 27 pair $row fingers 4 isolated 0 \
         load_current [::andelay::transition::table 0.0 2.0 [list {*}$flat $current]] \
         output [::andelay::transition::table 0.0 2.0 [list {*}$flat $capacitance]] \
         tail_current [::andelay::transition::table 0.0 2.0 [list {*}$flat 0.0]] \

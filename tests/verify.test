@@ -343,6 +343,13 @@ test verify-pushing-dead-key {a pushing run with a dead step has its own key} -b
     ::andelay::verify::key {tt_0c spec:pushing 11.7 0.0 "" "max 8" MISS}
 } -result andelay:verify_dead_pushing_tt_0c
 
+# the run of 2026-12-25 at sf 0 C pushed -12.9 %/V, and the key took it for a dead ring
+test verify-pushing-falling-key {pushing that falls with VDD keeps the key of a running ring, in both senses} -body {
+    list [::andelay::verify::key {sf_0c spec:pushing -17.4 -12.929 -0.258 "max 8" MISS}] \
+        [::andelay::verify::key {sf_0c spec:pushing 12.0 12.929 0.08 "max 8" MISS}] \
+        [::andelay::verify::key {sf_0c frequency 1e8 -1.0 -2.0 0.15 MISS}]
+} -result {andelay:verify_pushing_sf_0c andelay:verify_pushing_sf_0c andelay:verify_dead_frequency_sf_0c}
+
 # --- the regulated tail current over the supply, equations against ngspice at tt 27 C
 
 test verify-tail-current-supply {stage 4's tail current changes with VDD as the equations predict, within 1 %/V} -body {

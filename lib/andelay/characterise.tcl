@@ -28,6 +28,10 @@ namespace eval ::andelay::characterise {
     variable cv_step 0.1
     variable cv_top 2.0
 
+    # the junction of an isolated p-well to its deep n-well, by area (um^2) and by perimeter (um),
+    # swept with the nfet's drain; the kit's subcircuit takes both in plain um
+    variable well_model sky130_fd_pr__model__parasitic__diode_pw2dn
+
     # mismatch sample: instances per length, kit seed and sweep step at tt 27 C
     variable samples 100
     variable seed 1
@@ -117,6 +121,10 @@ proc ::andelay::characterise::deck {type corner_name {kit sky130A}} {
             "h$index o$index 0 vid$index 1"
     }
     set count $index
+    if {$type eq "nfet"} {
+        variable well_model
+        lappend lines "xdwa 0 d $well_model area=1 perim=0" "xdwp 0 d $well_model area=0 perim=1"
+    }
     set omega [format %.10g [expr {2.0 * acos(-1) * $frequency}]]
 
     lappend lines .control {set num_threads=1} set\ wr_singlescale set\ wr_vecnames op
@@ -180,6 +188,10 @@ proc ::andelay::characterise::deck {type corner_name {kit sky130A}} {
         for {set index 1} {$index <= $count} {incr index} {
             lappend lines "let cj${index}_$step = @m.x$index.m$model\[capbd\]"
             lappend names cj${index}_$step
+        }
+        if {$type eq "nfet"} {
+            lappend lines "let cwa_$step = @d.xdwa.d$well_model\[cd\]" "let cwp_$step = @d.xdwp.d$well_model\[cd\]"
+            lappend names cwa_$step cwp_$step
         }
         lappend lines "print [join $names]"
     }
@@ -253,6 +265,9 @@ proc ::andelay::characterise::read_run {type corner_name folder log} {
         for {set step 0} {$step < [points $cv_top $cv_step]} {incr step} {
             lappend names cv${index}_$step cj${index}_$step
         }
+    }
+    if {$type eq "nfet"} {
+        for {set step 0} {$step < [points $cv_top $cv_step]} {incr step} { lappend names cwa_$step cwp_$step }
     }
     set figures [::andelay::spice::figures $log $names]
 

@@ -17,6 +17,10 @@ namespace eval ::andelay::equations {
     # the replica is half a stage: half the tail fingers into one side's diode-connected load
     variable replica_scale 0.5
 
+    # the pair's own p-well in mag/delay_cell.tcl: the pair row with this much on each side for
+    # its tap blocks, and the well's height (um)
+    variable well_side 0.98
+    variable well_height 2.69
 }
 
 proc ::andelay::equations::fail {message} {
@@ -59,7 +63,11 @@ proc ::andelay::equations::root {command low high what} {
 proc ::andelay::equations::context {fits corner vdd} {
     set celsius [dict get [::andelay::spice::corner $corner] temp]
     set context [dict create corner $corner vdd $vdd celsius $celsius]
-    dict for {type lengths} $fits {
+    if {[dict exists $fits well]} {
+        if {![dict exists $fits well $corner]} { fail "the well junction's C-V table has no corner $corner" }
+        dict set context well [dict get $fits well $corner]
+    }
+    dict for {type lengths} [dict remove $fits well] {
         dict for {length tables} $lengths {
             dict set context row $type $length [::andelay::fit::row [dict get $tables fit] $corner]
             if {![dict exists $tables cv $corner]} {
@@ -82,7 +90,52 @@ proc ::andelay::equations::load_fits {folder} {
                 [::andelay::fit::read_cv [file join $folder [::andelay::fit::cv_name $type $length]]]
         }
     }
+    dict set fits well [::andelay::fit::read_cv [file join $folder $::andelay::fit::well_name] {area perimeter}]
     return $fits
+}
+
+# the pair sits in its own p-well over a deep n-well, its bulk on the tail node (pair_well 1), or
+# in the substrate on vss as the ring of review finding 17 had it
+proc ::andelay::equations::isolated {design} {
+    return [expr {[dict exists $design pair_well] && [dict get $design pair_well]}]
+}
+
+# the pair's source-bulk voltage when its source sits at `tail`
+proc ::andelay::equations::pair_vsb {design tail} {
+    return [expr {[isolated $design] ? 0.0 : $tail}]
+}
+
+# width and height (um) of a pair's p-well: a row of `fingers` units plus its two dummies. A row
+# longer than 28 um gets butted taps in its source gaps, 0.72 um each, about one per 28 um, so
+# that every n-diffusion lies within 15 um of a tap (LU.2.1)
+proc ::andelay::equations::well_size {length fingers} {
+    variable well_side
+    variable well_height
+    set nf [expr {$fingers + 2}]
+    set row [expr {0.58 + $nf * $length + ($nf - 1) * 0.28}]
+    set taps [expr {max(int(ceil(($row + 1.15) / 28.0)) - 1, 0)}]
+    return [list [expr {$row + 0.72 * $taps + 2.0 * $well_side}] $well_height]
+}
+
+# area (um^2) and perimeter (um) of a pair's p-well
+proc ::andelay::equations::well_geometry {length fingers} {
+    lassign [well_size $length $fingers] width height
+    return [list [expr {$width * $height}] [expr {2.0 * ($width + $height)}]]
+}
+
+# the well junction of the delay cell's pair as a command prefix: its capacitance at a reverse
+# voltage, from the kit's junction model swept by make fits
+proc ::andelay::equations::well {context design {fingers ""}} {
+    if {![isolated $design]} { return [list apply {{v} { return 0.0 }}] }
+    if {![dict exists $context well]} { fail "the context has no C-V table of the well junction" }
+    if {$fingers eq ""} { set fingers [expr {2 * [dict get $design pair_fingers]}] }
+    lassign [well_geometry [dict get $design pair_length] $fingers] area perimeter
+    return [list apply {{table area perimeter v} {
+        set top [expr {([llength [dict get $table area]] - 1) * [dict get $table step]}]
+        set v [expr {min(max($v, 0.0), $top)}]
+        expr {$area * [::andelay::model::cv_at [dict get $table area] [dict get $table step] $v]
+            + $perimeter * [::andelay::model::cv_at [dict get $table perimeter] [dict get $table step] $v]}
+    }} [dict get $context well] $area $perimeter]
 }
 
 proc ::andelay::equations::row {context type length} {
@@ -160,7 +213,8 @@ proc ::andelay::equations::half_stage_tail {context design half load xh} {
     set pair [list apply {{context design half current xh th} {
         dict with design {}
         set overdrive [expr {$xh - $th}]
-        expr {[::andelay::equations::current $context nfet $pair_length [dict get $half pair] $overdrive $overdrive $th] - $current}
+        expr {[::andelay::equations::current $context nfet $pair_length [dict get $half pair] $overdrive $overdrive \
+            [::andelay::equations::pair_vsb $design $th]] - $current}
     }} $context $design $half $load $xh]
     if {[{*}$pair 0.0] <= 0} { return 0.0 }
     return [root $pair 0.0 $xh "the half-stage tail node"]
@@ -318,10 +372,15 @@ proc ::andelay::equations::timing {context design levels {from {}}} {
         solution [dict get $ring solution]]
 }
 
-# every figure at one control current
+# every figure at one control current; `from` is a solution to start from. A warm start that does
+# not settle is run again cold: started from the nominal solution with vbp 10 mV higher, the
+# isolated pair's stage at sf 0 C kept its outputs moving by 10 to 120 mV for 30 passes
 proc ::andelay::equations::point {context design ictl {from {}}} {
     set levels [levels $context $design $ictl]
-    set point [dict merge $levels [timing $context $design $levels $from]]
+    if {[llength $from] == 0 || [catch {timing $context $design $levels $from} timing]} {
+        set timing [timing $context $design $levels]
+    }
+    set point [dict merge $levels $timing]
     return [dict merge $point [dict create current [core_current $point]]]
 }
 
@@ -335,24 +394,25 @@ proc ::andelay::equations::core_current {point} {
 }
 
 # the control current for a frequency: the secant of ln f against ln ictl from `start`, each step
-# at most a factor of 3, until the frequency is within `tolerance`; each point starts from the
-# last one's solution. {ictl point slope}, the slope d ln f / d ln ictl of the last two points
+# at most a factor of 3, until the frequency is within `tolerance`: {ictl point slope}, the slope
+# d ln f / d ln ictl of the last two points
 variable ::andelay::equations::control_tolerance 2e-4
 proc ::andelay::equations::control_point {context design target {start 15e-6} {steps 12}} {
     variable control_tolerance
     set what [format "the control current for %.4g MHz" [expr {$target / 1e6}]]
     set x [expr {log($start)}]
     set known {}
-    set from {}
     for {set step 0} {$step < $steps} {incr step} {
         set ictl [expr {exp($x)}]
-        if {[catch {point $context $design $ictl $from} point]} {
+        # every point starts cold: started from the last point's solution, the fixed point kept a
+        # bias of up to 0.8 % towards it at sf 0 C and 120 MHz, or cycled, and the secant never
+        # closed; cold points lie on a smooth curve and cost about the same
+        if {[catch {point $context $design $ictl} point]} {
             if {[llength $known] == 0} { fail "$what: at [format %.4g $ictl] A, $point" }
             # back halfway towards the last point that ran
             set x [expr {0.5 * ($x + [lindex $known end 0])}]
             continue
         }
-        set from [dict get $point solution]
         set y [expr {log([dict get $point f] / $target)}]
         lappend known [list $x $y $point]
         if {abs($y) < $control_tolerance} {
@@ -368,7 +428,9 @@ proc ::andelay::equations::control_point {context design target {start 15e-6} {s
         set move [expr {-$y / $slope}]
         set x [expr {$x + max(-log(3.0), min(log(3.0), $move))}]
     }
-    fail "$what: not within [expr {100 * $control_tolerance}] % after $steps points"
+    fail "$what: not within [expr {100 * $control_tolerance}] % after $steps points\
+        ([join [lmap point $known {format "%.4g A %.4g MHz" [expr {exp([lindex $point 0])}] \
+            [expr {[dict get [lindex $point 2] f] / 1e6}]}] {, }])"
 }
 
 proc ::andelay::equations::control_for {context design target args} {
@@ -458,10 +520,18 @@ proc ::andelay::equations::loop {context design levels} {
     set swing_h [expr {$vdd - $vbp}]
     lassign [meyer $context pfet $load_length [dict get $half load] $drop $drop 0] load_gs - load_gb
     lassign [meyer $context pfet $load_length [dict get $half load] $swing_h $drop 0] - gated_gd
-    lassign [meyer $context nfet $pair_length [dict get $half pair] [expr {$xh - $th}] [expr {$xh - $th}] $th] - - pair_gb
+    lassign [meyer $context nfet $pair_length [dict get $half pair] [expr {$xh - $th}] [expr {$xh - $th}] [pair_vsb $design $th]] \
+        - - pair_gb
+    if {[isolated $design]} {
+        # in its own p-well the pair half's gate-bulk part and drain junction join xh to th, which
+        # move together, and the well's junction to vdd sits on th
+        set pair_part [{*}[well $context $design [dict get $half pair]] [expr {$vdd - $th}]]
+    } else {
+        set pair_part [expr {$pair_gb
+            + [dict get $half pair] * ([cv $context nfet $pair_length cj $xh] + [cv $context nfet $pair_length cj $th])}]
+    }
     set c_r [expr {$load_gs + $load_gb + $gated_gd + 2 * [dict get $half load] * [cv $context pfet $load_length cj $drop]
-        + $pair_gb + [dict get $half pair] * ([cv $context nfet $pair_length cj $xh] + [cv $context nfet $pair_length cj $th])
-        + [dict get $half tail] * [cv $context nfet $tail_length cj $th]}]
+        + $pair_part + [dict get $half tail] * [cv $context nfet $tail_length cj $th]}]
     set tau [expr {$c_r * $k_fixed / $gm_ht}]
 
     # node 1: [(g_amp + s(C1 + Cc))(1 + s tau) - gm_amp k_r] v1 - (gm_amp + s Cc)(1 + s tau) v2 = 0
@@ -664,15 +734,20 @@ proc ::andelay::equations::sensitivities {context design point} {
     variable output_load
     set from [dict get $point solution]
     set stage [::andelay::transition::stage $context $design $point]
+    set scaled [::andelay::transition::scale_tail $stage 1.02]
+    set moved [dict replace $point vbp [expr {[dict get $point vbp] + 0.01}] swing [expr {[dict get $point swing] - 0.01}]]
+    set shifted_stage [::andelay::transition::stage $context $design $moved]
     set guess [lindex $from 1]
     # the base is integrated again from the same start as the two moved runs, rather than taken
-    # from the point, so that the fixed point's own tolerance cancels in the differences
-    set base [dict get [::andelay::transition::ring $stage $stages $output_load $guess $from] f]
-    set scaled [::andelay::transition::scale_tail $stage 1.02]
-    set up [dict get [::andelay::transition::ring $scaled $stages $output_load $guess $from] f]
-    set moved [dict replace $point vbp [expr {[dict get $point vbp] + 0.01}] swing [expr {[dict get $point swing] - 0.01}]]
-    set stage [::andelay::transition::stage $context $design $moved]
-    set shifted [dict get [::andelay::transition::ring $stage $stages $output_load $guess $from] f]
+    # from the point, so that the fixed point's own tolerance cancels in the differences; if a
+    # warm start does not settle, all three run cold
+    set frequencies [list apply {{stages load guess from stages_list} {
+        lmap stage $stages_list { dict get [::andelay::transition::ring $stage $stages $load $guess $from] f }
+    }} $stages $output_load]
+    if {[catch {{*}$frequencies $guess $from [list $stage $scaled $shifted_stage]} found]} {
+        set found [{*}$frequencies [delay_guess $stage $design $point] {} [list $stage $scaled $shifted_stage]]
+    }
+    lassign $found base up shifted
     return [dict create eps [expr {log($up / $base) / log(1.02)}] dvbp [expr {log($shifted / $base) / 0.01}]]
 }
 
@@ -696,7 +771,7 @@ proc ::andelay::equations::jitter {context design point eta {loop {}}} {
     set gamma_t [dict get [row $context nfet $tail_length] gamma_n]
     set drop [expr {$vdd - $vx}]
     set overdrive [expr {$vx - $tail}]
-    set gm_pair [gm $context nfet $pair_length $pair_fingers $overdrive $overdrive $tail]
+    set gm_pair [gm $context nfet $pair_length $pair_fingers $overdrive $overdrive [pair_vsb $design $tail]]
     set gm_diode [gm $context pfet $load_length $load_fingers $drop $drop 0]
     set gm_gated [gm $context pfet $load_length $load_fingers $swing $drop 0]
     set gm_tail [gm $context nfet $tail_length $tail_fingers $vgs_ref $tail 0]

@@ -42,8 +42,9 @@ proc ::andelay::gate::cell_points {levels vdd sizes} {
     set pair [expr {$vbal - $vtail}]
     set on [expr {$vhigh - $vtail_switch}]
     set points [list \
-        [list pair_balance nfet $pair_length $pair $pair $vtail current] \
-        [list pair_switch nfet $pair_length $on [expr {$vlow - $vtail_switch}] $vtail_switch current] \
+        [list pair_balance nfet $pair_length $pair $pair [::andelay::equations::pair_vsb $sizes $vtail] current] \
+        [list pair_switch nfet $pair_length $on [expr {$vlow - $vtail_switch}] \
+            [::andelay::equations::pair_vsb $sizes $vtail_switch] current] \
         [list diode_balance pfet $load_length [expr {$vdd - $vbal}] [expr {$vdd - $vbal}] 0 current] \
         [list diode_full pfet $load_length [expr {$vdd - $vlow}] [expr {$vdd - $vlow}] 0 current] \
         [list gated_balance pfet $load_length [expr {$vdd - $vbias}] [expr {$vdd - $vbal}] 0 current] \

@@ -28,20 +28,23 @@ namespace eval ::andelay::size {
     # the datasheet range reaches 5 % past the widest corner on each side
     variable range_margin 0.05
 
-    # the search begins at the best of these
+    # the search begins at the best of these; the last is the ring sized before the isolated pair
     variable starts {
-        {pair_length 2 pair_fingers 8 load_length 0.35 load_fingers 8 cap_length 1
+        {pair_length 2 pair_fingers 8 pair_well 1 load_length 0.35 load_fingers 8 cap_length 1
             cap_n_fingers 0 cap_p_fingers 0 tail_length 2 tail_fingers 80 reference_fingers 80
             replica_divisor 2 amp_fingers 2 amp_bias_fingers 4 cc_side 20}
-        {pair_length 1 pair_fingers 8 load_length 0.35 load_fingers 8 cap_length 1
+        {pair_length 1 pair_fingers 8 pair_well 1 load_length 0.35 load_fingers 8 cap_length 1
             cap_n_fingers 2 cap_p_fingers 0 tail_length 2 tail_fingers 64 reference_fingers 64
             replica_divisor 2 amp_fingers 2 amp_bias_fingers 4 cc_side 20}
-        {pair_length 1 pair_fingers 4 load_length 0.35 load_fingers 6 cap_length 1
+        {pair_length 1 pair_fingers 4 pair_well 1 load_length 0.35 load_fingers 6 cap_length 1
             cap_n_fingers 0 cap_p_fingers 0 tail_length 2 tail_fingers 96 reference_fingers 64
             replica_divisor 2 amp_fingers 2 amp_bias_fingers 4 cc_side 20}
-        {pair_length 0.5 pair_fingers 8 load_length 0.35 load_fingers 6 cap_length 1
+        {pair_length 0.5 pair_fingers 8 pair_well 1 load_length 0.35 load_fingers 6 cap_length 1
             cap_n_fingers 2 cap_p_fingers 0 tail_length 2 tail_fingers 64 reference_fingers 64
             replica_divisor 2 amp_fingers 2 amp_bias_fingers 4 cc_side 20}
+        {pair_length 1 pair_fingers 8 pair_well 1 load_length 0.35 load_fingers 6 cap_length 1
+            cap_n_fingers 0 cap_p_fingers 0 tail_length 2 tail_fingers 80 reference_fingers 48
+            replica_divisor 2 amp_fingers 2 amp_bias_fingers 2 cc_side 20}
     }
 
     # the values the search may give each size: characterised lengths and whole fingers. The pair
@@ -65,24 +68,26 @@ namespace eval ::andelay::size {
 
     # the amplifier's devices the search does not vary: long pfet pair and tail, long nfet mirror
     variable fixed {amp_length 2 amp_load_length 2 amp_load_fingers 2 amp_tail_length 2 amp_tail_fingers 2}
-    variable passes 3
+
+    # the n-well ring over a deep n-well's edge, 1.03 um inside and 0.4 um outside
+    variable well_ring 1.43
+
+    # passes over every size; a third pass took the search with the isolated pair past 20 minutes
+    variable passes 2
 }
 
 proc ::andelay::size::fail {message} {
     return -code error -errorcode {ANDELAY SIZE} $message
 }
 
-# silicon area estimate of the ring in um^2: each finger's gate and its share of source and drain
-# with spacing, doubled for wiring and wells, and the guard ring
+# silicon area estimate of the ring in um^2: the delay cell as mag/delay_cell.tcl draws it; for
+# the cells not drawn yet each finger's gate and its share of source and drain with spacing,
+# doubled for wiring and wells; the MIM capacitor and the guard ring
 proc ::andelay::size::area {design} {
+    variable well_ring
     dict with design {}
     set stages $::andelay::equations::stages
     set finger [list apply {{width length count} {expr {$count * ($width + 0.6) * ($length + 0.85)}}}]
-    set cell [expr {[{*}$finger 2 $pair_length [expr {2 * $pair_fingers + 2}]]
-        + [{*}$finger 3 $load_length [expr {4 * $load_fingers + 4}]]
-        + [{*}$finger 2 $cap_length [expr {2 * $cap_n_fingers}]]
-        + [{*}$finger 3 $cap_length [expr {2 * $cap_p_fingers}]]
-        + [{*}$finger 2 1 2]}]
     set mirror [{*}$finger 2 $tail_length [expr {$stages * $tail_fingers + $tail_fingers / 2 + 2}]]
     set replica [{*}$finger 3 $load_length $load_fingers]
     set half [::andelay::equations::half_stage $design]
@@ -91,11 +96,29 @@ proc ::andelay::size::area {design} {
         + [{*}$finger 2 $pair_length [dict get $half pair]] + [{*}$finger 2 $tail_length [dict get $half tail]]
         + [{*}$finger 3 $amp_length [expr {2 * $amp_fingers}]] + [{*}$finger 2 $amp_load_length [expr {2 * $amp_load_fingers}]]
         + [{*}$finger 3 $amp_tail_length [expr {2 * $amp_tail_fingers}]] + [{*}$finger 2 $tail_length [expr {$amp_bias_fingers + 1}]]}]
+    # the bias cell's pair half in its own p-well adds the deep n-well's ring round it
+    if {[::andelay::equations::isolated $design]} {
+        lassign [::andelay::equations::well_size $pair_length [dict get $half pair]] width height
+        set bias [expr {$bias + ($width + 2.0 * $well_ring) * ($height + 2.0 * $well_ring) - $width * $height}]
+    }
     # the MIM capacitor is counted beside the devices, with 1 um round it
     set capacitor [expr {($cc_side + 2.0) ** 2}]
-    set core [expr {2.0 * ($stages * $cell + $mirror + $bias) + $capacitor}]
+    set core [expr {$stages * [cell_area $design] + 2.0 * ($mirror + $bias) + $capacitor}]
     # a guard ring 2 um wide round a square core
     return [expr {$core + 4.0 * 2.0 * sqrt($core)}]
+}
+
+# the delay cell's outline as mag/delay_cell.tcl draws it: the widest row with its margin, rounded
+# up to 0.1 um, by 14.58 um
+proc ::andelay::size::cell_area {design} {
+    dict with design {}
+    set row [list apply {{length nf} {expr {0.58 + $nf * $length + ($nf - 1) * 0.28}}}]
+    lassign [::andelay::equations::well_size $pair_length [expr {2 * $pair_fingers}]] well
+    set pair [expr {$well - 2.0 * $::andelay::equations::well_side}]
+    set margin [expr {[::andelay::equations::isolated $design] ? 3.05 : 1.1}]
+    set width [expr {max([{*}$row $cap_length [expr {2 * $cap_n_fingers + 2}]] + 1.5, $pair + 2.0 * $margin,
+        [{*}$row $load_length [expr {4 * $load_fingers + 2}]] + 3.0)}]
+    return [expr {ceil($width * 10 - 1e-6) / 10.0 * 14.58}]
 }
 
 # the model regions of every device the equations use, at one corner and control current:
@@ -108,14 +131,16 @@ proc ::andelay::size::regions {context design point} {
     set drop [expr {$vdd - $vx}]
     set pair [expr {$vx - $tail}]
     return [list \
-        nfet $pair_length [::andelay::model::region [{*}$row nfet $pair_length] $celsius $pair $pair $tail] \
+        nfet $pair_length [::andelay::model::region [{*}$row nfet $pair_length] $celsius $pair $pair \
+            [::andelay::equations::pair_vsb $design $tail]] \
         pfet $load_length [::andelay::model::region [{*}$row pfet $load_length] $celsius $drop $drop 0] \
         pfet $load_length [::andelay::model::region [{*}$row pfet $load_length] $celsius $swing $drop 0] \
         pfet $load_length [::andelay::model::region [{*}$row pfet $load_length] $celsius $swing $swing 0] \
         nfet $tail_length [::andelay::model::region [{*}$row nfet $tail_length] $celsius $vgs_ref $tail 0] \
         nfet $tail_length [::andelay::model::region [{*}$row nfet $tail_length] $celsius $vgs_ref $vref 0] \
         nfet $tail_length [::andelay::model::region [{*}$row nfet $tail_length] $celsius $vgs_ref $th 0] \
-        nfet $pair_length [::andelay::model::region [{*}$row nfet $pair_length] $celsius [expr {$xh - $th}] [expr {$xh - $th}] $th] \
+        nfet $pair_length [::andelay::model::region [{*}$row nfet $pair_length] $celsius [expr {$xh - $th}] [expr {$xh - $th}] \
+            [::andelay::equations::pair_vsb $design $th]] \
         pfet $load_length [::andelay::model::region [{*}$row pfet $load_length] $celsius [expr {$vdd - $xh}] [expr {$vdd - $xh}] 0] \
         pfet $load_length [::andelay::model::region [{*}$row pfet $load_length] $celsius $swing [expr {$vdd - $xh}] 0] \
         pfet $amp_length [::andelay::model::region [{*}$row pfet $amp_length] $celsius $amp_vsg [expr {$amp_source - $amp_aa}] 0] \

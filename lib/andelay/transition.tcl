@@ -58,18 +58,21 @@ proc ::andelay::transition::lookup {table voltage} {
     return [expr {[lindex $values $index] * (1.0 - $fraction) + [lindex $values $index+1] * $fraction}]
 }
 
-# an nfet of several fingers with its bulk on vss at gate, drain and source voltages: the current
-# from drain to source and the gate's capacitances to the two terminals and the bulk, {id cgs cgd
-# cgb}. With the drain below the source the terminals swap roles, and the current turns negative
-proc ::andelay::transition::nfet {row celsius fingers vg vd vs} {
+# an nfet of several fingers at gate, drain, source and bulk voltages: the current from drain to
+# source and the gate's capacitances to the two terminals and the bulk, {id cgs cgd cgb}. With the
+# drain below the source the terminals swap roles, and the current turns negative; a junction that
+# the swap would forward-bias is taken at Vsb = 0
+proc ::andelay::transition::nfet {row celsius fingers vg vd vs {vb 0.0}} {
     set cox [dict get $row cox]
     set cov [dict get $row cov]
     if {$vd >= $vs} {
-        lassign [::andelay::model::state $row $celsius [expr {$vg - $vs}] [expr {$vd - $vs}] $vs] id fs fd fb
+        lassign [::andelay::model::state $row $celsius [expr {$vg - $vs}] [expr {$vd - $vs}] \
+            [expr {max($vs - $vb, 0.0)}]] id fs fd fb
         return [list [expr {$fingers * $id}] [expr {$fingers * ($cox * $fs + $cov)}] \
             [expr {$fingers * ($cox * $fd + $cov)}] [expr {$fingers * $cox * $fb}]]
     }
-    lassign [::andelay::model::state $row $celsius [expr {$vg - $vd}] [expr {$vs - $vd}] $vd] id fs fd fb
+    lassign [::andelay::model::state $row $celsius [expr {$vg - $vd}] [expr {$vs - $vd}] \
+        [expr {max($vd - $vb, 0.0)}]] id fs fd fb
     return [list [expr {-$fingers * $id}] [expr {$fingers * ($cox * $fd + $cov)}] \
         [expr {$fingers * ($cox * $fs + $cov)}] [expr {$fingers * $cox * $fb}]]
 }
@@ -96,8 +99,11 @@ proc ::andelay::transition::clamped {cv kind voltage} {
 # the tables of one stage at a bias: each output's load current and the capacitance that sits on
 # it at its own voltage whatever the pair does, and the tail's current and the tail node's fixed
 # capacitance. The pair's and the next pair's gate capacitances change with three voltages at once,
-# so the integration takes them from the model at each instant
+# so the integration takes them from the model at each instant. With the pair in its own p-well
+# (pair_well 1) its bulk is the tail node: the pair's drain junctions then sit between an output
+# and the tail node, and the well's junction to the deep n-well between the tail node and vdd
 proc ::andelay::transition::stage {context design levels} {
+    set isolated [::andelay::equations::isolated $design]
     dict with design {}
     set vdd [dict get $levels vdd]
     set vbp [dict get $levels vbp]
@@ -121,14 +127,15 @@ proc ::andelay::transition::stage {context design levels} {
     # on an output: the pair's drain junction, both loads' drain junctions, the diode load's gate to
     # vdd, the gated load's gate-drain part to vbp, the hold devices (one nfet and one pfet finger,
     # both off), the load capacitors and the wiring estimate
-    set output [list apply {{context design vdd vbp cv_pair cv_load cv_hold load hold_n celsius wiring v} {
+    set output [list apply {{context design isolated vdd vbp cv_pair cv_load cv_hold load hold_n celsius wiring v} {
         dict with design {}
         set drop [expr {max($vdd - $v, 0.0)}]
         set cox [dict get $load cox]
         set cov [dict get $load cov]
         lassign [::andelay::model::meyer $load $celsius $drop $drop 0.0] gs - gb
         lassign [::andelay::model::meyer $load $celsius [expr {$vdd - $vbp}] $drop 0.0] - gated_gd
-        set value [expr {$pair_fingers * [::andelay::transition::clamped $cv_pair cj $v]
+        set pair_junction [expr {$isolated ? 0.0 : $pair_fingers * [::andelay::transition::clamped $cv_pair cj $v]}]
+        set value [expr {$pair_junction
             + 2 * $load_fingers * [::andelay::transition::clamped $cv_load cj $drop]
             + $load_fingers * ($cox * ($gs + $gb + $gated_gd) + 2.0 * $cov)
             + [::andelay::transition::clamped $cv_hold cj $v] + [::andelay::transition::clamped $cv_load cj $drop]
@@ -140,26 +147,32 @@ proc ::andelay::transition::stage {context design levels} {
             set value [expr {$value + $cap_p_fingers * [::andelay::transition::clamped [dict get $context cv pfet $cap_length] cgg $drop]}]
         }
         return $value
-    }} $context $design $vdd $vbp $cv_pair $cv_load $cv_hold $load $hold_n $celsius $wiring]
+    }} $context $design $isolated $vdd $vbp $cv_pair $cv_load $cv_hold $load $hold_n $celsius $wiring]
 
     set tail_current [list apply {{tail celsius fingers vbn v} {
         expr {$fingers * [::andelay::model::drain_current $tail $celsius $vbn [expr {max($v, 0.0)}] 0.0]}
     }} $tail $celsius $tail_fingers $vbn]
 
-    # on the tail node: the tail's drain junction and gate-drain part to vbn, the pair's source
-    # junctions, and the two dummies with drain and source on it and their gates on vss
-    set tail_node [list apply {{design tail cv_pair cv_tail celsius vbn pair v} {
+    # on the tail node: the tail's drain junction and gate-drain part to vbn, and the two dummies
+    # with drain and source on it and their gates on vss; with the bulk on vss also the pair's
+    # source junctions and the dummies' junctions, and in its own p-well the well's junction to vdd
+    set well [::andelay::equations::well $context $design]
+    set tail_node [list apply {{design isolated well tail cv_pair cv_tail celsius vdd vbn pair v} {
         dict with design {}
         lassign [::andelay::model::meyer $tail $celsius $vbn [expr {max($v, 0.0)}] 0.0] - gd
-        expr {$tail_fingers * ([::andelay::transition::clamped $cv_tail cj $v]
-                + [dict get $tail cox] * $gd + [dict get $tail cov])
-            + (2 * $pair_fingers + 4) * [::andelay::transition::clamped $cv_pair cj $v] + 4 * [dict get $pair cov]}
-    }} $design $tail $cv_pair $cv_tail $celsius $vbn $pair]
+        set value [expr {$tail_fingers * ([::andelay::transition::clamped $cv_tail cj $v]
+                + [dict get $tail cox] * $gd + [dict get $tail cov]) + 4 * [dict get $pair cov]}]
+        if {$isolated} {
+            return [expr {$value + [{*}$well [expr {$vdd - $v}]]}]
+        }
+        return [expr {$value + (2 * $pair_fingers + 4) * [::andelay::transition::clamped $cv_pair cj $v]}]
+    }} $design $isolated $well $tail $cv_pair $cv_tail $celsius $vdd $vbn $pair]
 
     # the outputs' tables run on a grid through vdd, where the load's current is zero
     set step $::andelay::transition::table_step
     set low [expr {$vdd - $step * floor(($vdd - max($vbp - 0.4, 0.0)) / $step)}]
     return [dict create vdd $vdd vbp $vbp celsius $celsius pair $pair fingers $pair_fingers \
+        isolated $isolated junction [table 0.0 [expr {$vdd + 0.15}] [list ::andelay::transition::clamped $cv_pair cj]] \
         load_current [table $low [expr {$vdd + 0.15}] $load_current] \
         output [table $low [expr {$vdd + 0.15}] $output] \
         tail_current [table 0.0 $vdd $tail_current] \
@@ -177,18 +190,37 @@ proc ::andelay::transition::nodes {stage extra drive state} {
     set pair [dict get $stage pair]
     set celsius [dict get $stage celsius]
     set fingers [dict get $stage fingers]
-    lassign [nfet $pair $celsius $fingers $a $ya $s] ia cgsa cgda
-    lassign [nfet $pair $celsius $fingers $b $yb $s] ib cgsb cgdb
-    lassign [nfet $pair $celsius $fingers $ya $ybn $sn] - cs1 cd1 cb1
-    lassign [nfet $pair $celsius $fingers $yb $yan $sn] - cs2 cd2 cb2
     set load [dict get $stage load_current]
     set output [dict get $stage output]
-    return [list [expr {[lookup $load $ya] - $ia + $cgda * $da + $cs1 * $dsn + $cd1 * $dybn}] \
-        [expr {[lookup $output $ya] + $extra + $cgda + $cs1 + $cd1 + $cb1}] \
-        [expr {[lookup $load $yb] - $ib + $cgdb * $db + $cs2 * $dsn + $cd2 * $dyan}] \
-        [expr {[lookup $output $yb] + $extra + $cgdb + $cs2 + $cd2 + $cb2}] \
-        [expr {$ia + $ib - [lookup [dict get $stage tail_current] $s] + $cgsa * $da + $cgsb * $db}] \
-        [expr {[lookup [dict get $stage tail_node] $s] + $cgsa + $cgsb}]]
+    if {![dict get $stage isolated]} {
+        lassign [nfet $pair $celsius $fingers $a $ya $s] ia cgsa cgda
+        lassign [nfet $pair $celsius $fingers $b $yb $s] ib cgsb cgdb
+        lassign [nfet $pair $celsius $fingers $ya $ybn $sn] - cs1 cd1 cb1
+        lassign [nfet $pair $celsius $fingers $yb $yan $sn] - cs2 cd2 cb2
+        return [list [expr {[lookup $load $ya] - $ia + $cgda * $da + $cs1 * $dsn + $cd1 * $dybn}] \
+            [expr {[lookup $output $ya] + $extra + $cgda + $cs1 + $cd1 + $cb1}] \
+            [expr {[lookup $load $yb] - $ib + $cgdb * $db + $cs2 * $dsn + $cd2 * $dyan}] \
+            [expr {[lookup $output $yb] + $extra + $cgdb + $cs2 + $cd2 + $cb2}] \
+            [expr {$ia + $ib - [lookup [dict get $stage tail_current] $s] + $cgsa * $da + $cgsb * $db}] \
+            [expr {[lookup [dict get $stage tail_node] $s] + $cgsa + $cgsb}]]
+    }
+
+    # in its own p-well the pair's gate-bulk part and the next pair's also couple to a tail node.
+    # The drain junctions lie between an output and this stage's tail node, both integrated here;
+    # they are counted on each node without the coupling term, being a few fF against some tens
+    lassign [nfet $pair $celsius $fingers $a $ya $s $s] ia cgsa cgda cgba
+    lassign [nfet $pair $celsius $fingers $b $yb $s $s] ib cgsb cgdb cgbb
+    lassign [nfet $pair $celsius $fingers $ya $ybn $sn $sn] - cs1 cd1 cb1
+    lassign [nfet $pair $celsius $fingers $yb $yan $sn $sn] - cs2 cd2 cb2
+    set junction [dict get $stage junction]
+    set ja [expr {$fingers * [lookup $junction [expr {max($ya - $s, 0.0)}]]}]
+    set jb [expr {$fingers * [lookup $junction [expr {max($yb - $s, 0.0)}]]}]
+    return [list [expr {[lookup $load $ya] - $ia + $cgda * $da + ($cs1 + $cb1) * $dsn + $cd1 * $dybn}] \
+        [expr {[lookup $output $ya] + $extra + $cgda + $cs1 + $cd1 + $cb1 + $ja}] \
+        [expr {[lookup $load $yb] - $ib + $cgdb * $db + ($cs2 + $cb2) * $dsn + $cd2 * $dyan}] \
+        [expr {[lookup $output $yb] + $extra + $cgdb + $cs2 + $cd2 + $cb2 + $jb}] \
+        [expr {$ia + $ib - [lookup [dict get $stage tail_current] $s] + ($cgsa + $cgba) * $da + ($cgsb + $cgbb) * $db}] \
+        [expr {[lookup [dict get $stage tail_node] $s] + $cgsa + $cgsb + $cgba + $cgbb + $ja + $jb}]]
 }
 
 # the rates of change of {ya yb s}
@@ -333,8 +365,9 @@ proc ::andelay::transition::guess {stage delay length} {
     set vdd [dict get $stage vdd]
     set vbp [dict get $stage vbp]
     set tail [::andelay::equations::root [list apply {{stage vdd vbp s} {
+        set bulk [expr {[dict get $stage isolated] ? $s : 0.0}]
         lassign [::andelay::transition::nfet [dict get $stage pair] [dict get $stage celsius] [dict get $stage fingers] \
-            $vdd $vbp $s] current
+            $vdd $vbp $s $bulk] current
         expr {$current - [::andelay::transition::lookup [dict get $stage tail_current] $s]}
     }} $stage $vdd $vbp] 0.0 $vbp "the tail node of the switched pair"]
     set t_in [expr {$place * $length}]

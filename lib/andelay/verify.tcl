@@ -402,14 +402,16 @@ proc ::andelay::verify::compare {corner figure predicted simulated limit} {
 }
 
 # the pending key of a missed row; a figure of a step that did not oscillate (0 Hz, or no core
-# current) has its own key, so that a listed miss of the same figure can't stand for a dead ring
+# current) has its own key, so that a listed miss of the same figure can't stand for a dead ring.
+# Pushing may fall with VDD, so only its exact 0, which the reader gives a dead step, is dead
 variable ::andelay::verify::running_figures {frequency f_min f_max search_error current ictl_100
     spec:f_low spec:f_high spec:core_current spec:pushing}
 proc ::andelay::verify::key {row} {
     variable running_figures
     variable tag
     lassign $row corner figure - simulated
-    set dead [expr {$figure in $running_figures && [string is double -strict $simulated] && $simulated <= 0}]
+    set dead [expr {$figure in $running_figures && [string is double -strict $simulated]
+        && ($figure eq "spec:pushing" ? $simulated == 0 : $simulated <= 0)}]
     regsub {^spec:} $figure {} figure
     return andelay:verify_[expr {$tag ne "" ? "${tag}_" : ""}][expr {$dead ? "dead_" : ""}]${figure}_$corner
 }

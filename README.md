@@ -13,8 +13,9 @@ of the plan is listed as open items in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make size` | the main job's first half: sizes `ring4` from the committed fits, prints the corner table and writes the sizes, predictions, netlists and generated benches into `build/size` (`doc/ring4.md`) |
-| `make signoff` | the main job: sizes the ring, draws the delay cell from the sizes, writes its GDS, rebuilds the fit tables and signs them off with `signoff run signoff/delay_cell.toml` |
+| `make size` | the main job's first half: evaluates the committed sizes of `ring4` from the committed fits, prints the corner table and writes the sizes, predictions, netlists and generated benches into `build/size` (`doc/ring4.md`) |
+| `make search` | the sizing search that chose the committed sizes; fails when it chooses others (outside CI, about 25 minutes of one Tcl process) |
+| `make signoff` | the main job: evaluates the sized ring, draws the delay cell from the sizes, writes its GDS, rebuilds the fit tables and signs them off with `signoff run signoff/delay_cell.toml` |
 | `make test` | the fit tables, the model gate, the tcltest suite, every `signoff run` of the project, the open items and each stage's wall time, closing with a line `N passed, N failed` |
 
 

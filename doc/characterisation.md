@@ -32,6 +32,7 @@ ammeters, and runs:
 | AC at 1 MHz, gate driven, Vgs = VDD and Vds = 0 | cgg in full inversion, for the oxide capacitance |
 | AC at 1 MHz, Vgs 0 to 2.0 V in 0.1 V steps at Vds = 0 | cgg against the gate (C-V) |
 | `.op`, Vds 0 to 2.0 V in 0.1 V steps at Vgs = 0 | the drain junction against its reverse voltage, the model's own `capbd` (C-V); the drain-to-bulk AC current also carries the channel's intrinsic part, which turned negative at Vds = 0 for the shared-gap geometry |
+| `.op`, the same steps, nfet decks only | the kit's isolated p-well to deep n-well junction (`sky130_fd_pr__model__parasitic__diode_pw2dn`) per um^2 and per um of perimeter against its reverse voltage, as the model's `cd` |
 | DC, Vgs 0 to VDD in 10 mV steps, Vsb 0 to 1.0 V in 0.25 V steps | Id at Vds = 50 mV and at Vds = VDD |
 | DC, Vds 0 to VDD in 20 mV steps, Vgs 0.6 to 1.8 V in 0.2 V steps | the output family |
 
@@ -106,8 +107,11 @@ computed by hand from a recorded log.
 ## Results
 
 The tables are `data/fits/<type>_L<length>.csv` with one row per corner, and
-`data/fits/mismatch.csv`, and the C-V tables `data/fits/cv_<type>_L<length>.csv` with a cgg row
-and a junction row per corner. They are written with six significant digits, so a rebuild on the same
+`data/fits/mismatch.csv`, the C-V tables `data/fits/cv_<type>_L<length>.csv` with a cgg row
+and a junction row per corner, and `data/fits/cv_well.csv` with an area row and a perimeter row
+of the well junction per corner. At tt 27 °C and 1.3 V the area row gives 0.257 fF/um^2, the
+model's cj over (1 + V/pb)^mj by hand (`tests/well.test`, `well-area-hand`). The perimeter row
+does not move with voltage in ngspice, 0.37 fF/um at every step, which we take as the kit gives it. They are written with six significant digits, so a rebuild on the same
 inputs gives the same files, and the `[[rebuilt]]` entry of `signoff/delay_cell.toml` compares
 the tables that `make fits` writes into `build/fits` with the committed ones. All parameters per
 corner, type and length are listed in [fit_tables.md](fit_tables.md), which `doc/fit_tables.tcl`

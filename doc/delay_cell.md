@@ -14,11 +14,11 @@ start the ring from an unbalanced state.
 |---|---|---|
 | `inp`, `inn` | in | differential input, from the previous stage |
 | `outp`, `outn` | out | differential output, `outp` rises with `inp` |
-| `tail` | inout | common source of the pair, to a tail-mirror output |
+| `tail` | inout | common source of the pair and its own p-well, to a tail-mirror output |
 | `vbp` | in | load bias from the replica in the bias cell |
 | `hold` | in | high pulls `outp` to `vss` (stage 1 only, tied to `vss` elsewhere) |
 | `hold_b` | in | low pulls `outn` to `vdd` (stage 1 only, tied to `vdd` elsewhere) |
-| `vdd`, `vss` | supply | 1.8 V and ground, also the n-well and substrate |
+| `vdd`, `vss` | supply | 1.8 V and ground, also the n-well, the deep n-well and the substrate |
 
 ## Devices
 
@@ -27,12 +27,12 @@ which `bin/andelay size` writes from the sizes in `data/size/ring4.csv` (`doc/ri
 
 | devices | type | finger W/L (um) | fingers | connection |
 |---|---|---|---|---|
-| pair | nfet_01v8 | 2 / 1 | 4 + 4 | ABBA units of two fingers, sources on `tail` |
-| diode loads | pfet_01v8 | 3 / 0.35 | 4 + 4 | gate and drain on the output |
-| gated loads | pfet_01v8 | 3 / 0.35 | 4 + 4 | gate on `vbp` |
+| pair | nfet_01v8 | 2 / 1 | 8 + 8 | ABBA units of two fingers, sources and bulk on `tail` |
+| diode loads | pfet_01v8 | 3 / 0.35 | 8 + 8 | gate and drain on the output |
+| gated loads | pfet_01v8 | 3 / 0.35 | 8 + 8 | gate on `vbp` |
 | hold pull-down | nfet_01v8 | 2 / 1 | 1 + 1 | `outp` to `vss` gated by `hold`, twin on `outn` gated by `vss` |
 | hold pull-up | pfet_01v8 | 3 / 0.35 | 1 + 1 | `outn` to `vdd` gated by `hold_b`, twin on `outp` gated by `vdd` |
-| dummies | nfet_01v8 | 2 / 1 | 2 | ends of the pair row, all terminals on `tail` and `vss` |
+| dummies | nfet_01v8 | 2 / 1 | 2 | ends of the pair row, gate on `vss`, drain, source and bulk on `tail` |
 
 Sizing chose no load capacitors. The hand-sized cell below had sixteen NMOS capacitors on `vss`,
 which pushed the frequency as VDD moved, and the sized cell takes its delay from the next pair's
@@ -94,6 +94,50 @@ testbench. A four-stage ring needs more than sqrt(2), and the limit is 1.5.
 Note that the balanced point is low. The outputs settle near VDD - |VTP|, well below the
 crossing of the running ring, which the sizing equations use (`doc/ring4.md`).
 
+## The pair's own p-well
+
+The pair and its two dummies sit in a p-well of their own over a deep n-well, and that p-well is
+tapped to `tail`. The pair's source and bulk are then one node, so its threshold no longer rises
+with the tail node, which follows VDD. With the bulk on `vss` the body effect alone pushed the
+ring by about 12 %/V (review finding 14). Every stage has its own well, because every stage has
+its own tail.
+
+The deep n-well is held at `vdd` through an n-well ring. The load row's n-well covers the deep
+n-well's top edge, and a strip under the pair row and a column on each side close the ring, with
+n-taps along the strip and the columns. The ring overlaps the deep n-well's edge by 1.03 um inside
+and 0.4 um outside (nwell.5a). Every n-diffusion in the isolated well must lie within 15 um of a
+tap (LU.2.1), so a pair row longer than about 27 um gets butted p-taps in its source gaps, in
+mirrored pairs so that both sides keep their centroid. The committed row needs none.
+
+![delay cell layout](delay_cell_layout.png)
+
+The picture is drawn by `$PYTHON_EXE doc/delay_cell_layout.py` from `build/gds/delay_cell.gds`
+(after `make layout gds`), with the deep n-well in blue and the n-well outlined in green.
+
+| item | at the committed sizes (pair of 8 + 8 fingers, L = 1 um) |
+|---|---|
+| isolated p-well | 25.30 x 2.69 um, 68.1 um^2, perimeter 56.0 um |
+| deep n-well | 27.36 x 4.75 um, 130.0 um^2 |
+| cell | 29.5 x 14.58 um, 430.1 um^2, against 25.6 x 14.58 um (373.2 um^2) with the pair on `vss` |
+
+The well costs 3.9 um of width, 56.9 um^2 per stage (15 %). `bin/andelay size` draws the same
+outline in its area estimate (`cell_area` in `lib/andelay/size.tcl`), so the ring's estimate
+counts the well as drawn: 9831 um^2 against the 10000 um^2 limit (`make search`, 2026-12-25).
+
+The p-well's junction to the deep n-well sits between `tail` and `vdd`. The kit's junction model
+gives 0.26 fF/um^2 at 1.3 V and 0.37 fF/um of perimeter (`data/fits/cv_well.csv`, from `make
+fits`), 38.5 fF for the committed well at tt 27 °C and 1.3 V of reverse bias, and the equations
+carry it on the tail node at the node's own voltage. Magic extracts only the area part, at
+120 aF/um^2, and the extracted netlist of `signoff run signoff/delay_cell.toml` has 8.66 fF from
+`tail` to `vdd`. The predicted frequency barely depends on it: a fifth of the
+model's value moves it by under 0.5 % (`tests/well.test`, `well-tail-insensitive`). The schematic
+netlists carry no well junction, because the kit's diode stopped the ring's transients (review
+row E2).
+
+Two cells placed edge to edge would put their deep n-wells 2.14 um apart, where dnwell.3 asks for
+6.3 um, so the ring tiler will have to merge the deep n-wells and their ring across the joint or
+space the cells apart.
+
 ## Start-up hold
 
 A noiseless ring started from its DC point has no reason to leave it. The bias cell will hold
@@ -118,12 +162,14 @@ own residue and reached 0.9 Vsw after 11.2 ns, which no design should rest on. T
 
 `mag/delay_cell.tcl` reads `data/size/ring4.csv` and draws the cell layer by layer with the
 helpers in `mag/draw.tcl`. `mag/delay_cell.mag` is its output, and CI redraws it and compares the
-two. The sized cell of 2026-12-25 (make size with the stage's transition) is 25.6 x 14.58 um,
-373.2 um^2 (the area `signoff run signoff/delay_cell.toml` prints). From the bottom up it holds the `vss` rail in met1 over a
-p-tap strip, the capacitor row (now only the hold device and its twin), the met1 tracks for the
-outputs and inputs between `vss` shields, the input pair in ABBA units between its dummies, and
-the load row in its n-well in blocks of four with the pull-up hold and its twin at the ends,
-under an n-tap strip and the `vdd` rail. The script stops with a message on a missing or garbled
+two. The sized cell of 2026-12-25 (`make search` with the isolated pair) is 29.5 x 14.58 um,
+430.1 um^2 (the area `signoff run signoff/delay_cell.toml` prints). From the bottom up it holds the
+`vss` rail in met1 over a p-tap strip, the capacitor row (now only the hold device and its twin),
+the met1 tracks for the outputs and inputs between `vss` shields, the input pair in ABBA units
+between its dummies in its own p-well with p-tap blocks on `tail` at the row's ends, and the load
+row in its n-well in blocks of four with the pull-up hold and its twin at the ends, under an
+n-tap strip and the `vdd` rail. A met1 strap at the left edge ties the three `vss` shields to
+the rail. The script stops with a message on a missing or garbled
 sizes table, on an odd pair or load count, and on PMOS load capacitors, which would need a row
 of their own.
 
@@ -135,8 +181,9 @@ of their own.
 | `hold`, `hold_b` | met2 | vertical, to the bottom and top edges, where the rows put them |
 | `vss`, `vdd` | met1 | full-width rails along the bottom and top edges |
 
-The rails run the full width at the same height on both sides, and the n-well and taps stay
-inside the side edges, so cells can be tiled side by side. The pin positions move with the
+The rails run the full width at the same height on both sides, and the wells and taps stay
+inside the side edges, but the deep n-wells of two cells side by side would be too close (see the
+pair's own p-well above). The pin positions move with the
 sizes, so the ring tiler will have to read them from the layout. The wiring on `outp` and
 `outn` differs by a few fF, because the output track next to the pair faces a `vss` shield on
 one side and its own gate track on the other. A fourth shield would balance them and has not

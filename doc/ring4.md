@@ -25,35 +25,40 @@ stay in the bench until the bias cell of step 7 drives `hold` and `hold_b`.
 ## Sizes
 
 The committed sizes are in `data/size/ring4.csv` and the predictions per corner in
-`data/size/prediction.csv`. Both come from `make size` on the committed fits.
+`data/size/prediction.csv`. The sizes come from `make search` and the predictions from `make size`,
+both on the committed fits.
 
 | device | type | finger W/L (um) | fingers |
 |---|---|---|---|
-| pair | nfet_01v8 | 2 / 1 | 8 per side, 2 dummies |
-| diode and gated loads | pfet_01v8 | 3 / 0.35 | 6 + 6 per side |
+| pair | nfet_01v8 | 2 / 1 | 8 per side, 2 dummies, in its own p-well on the stage's tail |
+| diode and gated loads | pfet_01v8 | 3 / 0.35 | 8 + 8 per side |
 | load capacitors | | | none |
 | tail, per stage | nfet_01v8 | 2 / 2 | 80 |
 | reference | nfet_01v8 | 2 / 2 | 48 |
-| vbp replica tail and load | nfet_01v8, pfet_01v8 | 2 / 2, 3 / 0.35 | 40, 6 |
-| half-stage replica (divided by 2) | pair, loads, tail | as above | 4, 3 + 3, 20 |
-| amplifier pair, mirror, tail | pfet_01v8, nfet_01v8, pfet_01v8 | 3 / 2, 2 / 2, 3 / 2 | 2 + 2, 2 + 2, 2 |
+| vbp replica tail and load | nfet_01v8, pfet_01v8 | 2 / 2, 3 / 0.35 | 40, 8 |
+| half-stage replica (divided by 2) | pair in its own p-well on its tail node, loads, tail | as above | 4, 4 + 4, 20 |
+| amplifier pair, mirror, tail | pfet_01v8, nfet_01v8, pfet_01v8 | 3 / 2, 2 / 2, 3 / 2 | 1 + 1, 2 + 2, 2 |
 | amplifier bias leg and diode | nfet_01v8, pfet_01v8 | 2 / 2, 3 / 2 | 2, 2 |
 | start-up follower | nfet_01v8 | 2 / 2 | 1 |
 | compensation | cap_mim_m3_1 | 20 x 20 | 1 |
 
 Every finger carries the source and drain geometry of half a shared gap (ad = as = 0.14 W,
-pd = ps = W + 0.28 um), as the C-V tables were measured. The datasheet control range is 24.2 to
-67.6 uA. It reaches 5 % below the least control current
+pd = ps = W + 0.28 um), as the C-V tables were measured. The datasheet control range is 30.8 to
+72.7 uA. It reaches 5 % below the least control current
 for 80 MHz and 5 % above the greatest for 120 MHz over the ten corners, with the 20 fF load on
-`outp` and `outn`. The area estimate is 9763 um^2 against 10 000 um^2 (each finger with its
-source and drain share and spacing, doubled for wiring and wells, the MIM capacitor beside the
-devices, and a 2 um guard ring). These are the figures of `make size` on 2026-12-25.
+`outp` and `outn`. The area estimate is 9831 um^2 against 10 000 um^2 (the delay cell's outline
+as `mag/delay_cell.tcl` draws it, 430.1 um^2, for each stage; for the undrawn cells each finger
+with its source and drain share and spacing, doubled for wiring and wells, and the deep n-well's
+ring round the bias cell's pair half; the MIM capacitor beside the devices; a 2 um guard ring).
+These are the figures of `make search` on 2026-12-25.
 
 ## Equations
 
 Everything comes from the fit and C-V tables through the hand model (`lib/andelay/equations.tcl`
 for the bias, `lib/andelay/transition.tcl` for the stage's transition). The numbers below are at
-tt 27 °C and the control current predicted for 100 MHz, 43.98 uA (make size, 2026-12-25).
+tt 27 °C and the control current predicted for 100 MHz, 43.98 uA (make size, 2026-12-25), on the
+sizes kept before the isolated pair (pair on `vss`, six load fingers a side); they were not
+worked out again for the committed sizes.
 
 | quantity | equation | tt 27 °C |
 |---|---|---|
@@ -92,8 +97,9 @@ the first stage once driven by that slower stage.
 At every instant:
 
 - the pair's current on each side comes from the fitted model at that side's gate, drain and the
-  tail node, with the body effect of the tail node (its bulk is on `vss`), in every region,
-  including the triode region the on side enters when its gate is at VDD;
+  tail node, in every region, including the triode region the on side enters when its gate is at
+  VDD; in its own p-well (`pair_well` 1) the bulk is the tail node and Vsb is zero, and with the
+  bulk on `vss` (the ring of review finding 17) the tail node's body effect enters;
 - each output's load current is the diode half and the `vbp`-gated half at that output's voltage,
   from a table in 20 mV steps;
 - the tail's current is the tail's fingers at `vbn` with their drain on the tail node, from a table;
@@ -120,12 +126,15 @@ was most of why the ring ran 11 to 20 % faster than the constant k predicted.
 
 ![stage 2 of ring4 at tt 27 °C, ngspice and the transition](transition_tt_27c.png)
 
-Stage 2 of the written ring at tt 27 °C and 43.98 uA in ngspice, with the transition's fixed point
+Stage 2 of the written ring at tt 27 °C and 50.49 uA in ngspice, with the transition's fixed point
 over it (`tclsh doc/transition_plot.tcl` after `make size`, which runs the ring once and draws the
-picture with `doc/transition_plot.gp`; run of 2026-12-25). Up to the crossing both outputs and
-the tail node follow ngspice within about 30 mV, and the outputs cross within about 0.05 ns of
-ngspice's. After it the rising output runs ahead of ngspice by up to 0.2 ns on its way to VDD,
-and the tail node dips about 20 mV less.
+picture with `doc/transition_plot.gp`; run of 2026-12-25 on the committed sizes, the pair in its
+own p-well). The tail node follows ngspice within about 20 mV over the whole half period. In
+ngspice the rising output pauses near 1.12 V before the crossing, where the transition's keeps
+rising, so the transition's rising output runs up to about 0.1 V above ngspice's there, and the
+falling output agrees within about 50 mV. On the sizes before the isolated pair (pair on `vss`,
+43.98 uA) the outputs crossed within about 0.05 ns of ngspice's, and after the crossing the
+rising output ran ahead of ngspice by up to 0.2 ns on its way to VDD.
 
 On the design sized just before this one (pair of 4 fingers per side, one nfet load capacitor per
 side, `make point` +7.5 %), it was the falling output that lagged, by about 0.15 ns at the
@@ -202,9 +211,10 @@ Both constants and the averaged C_L are gone, and so is the recorded first run t
 
 ## Sizing
 
-The search starts from the best of four start designs and changes one size at a time through
-its list of values (characterised lengths and whole fingers, pair fingers in multiples of four
-so that its ABBA units stay common-centroid), three passes over all sizes. Each design is
+The search starts from the best of five start designs (the last of them the sizes kept before
+the isolated pair) and changes one size at a time through its list of values (characterised
+lengths and whole fingers, pair fingers in multiples of four so that its ABBA units stay
+common-centroid), two passes over all sizes. Every design has its pair in its own p-well. Each design is
 judged at ss 0 °C, tt 0 °C and ff 85 °C. Its score is the worst over those corners of pushing
 over 5 %/V, jitter over 4 ps and 0.1 V over the tail margin at 1.62 V, plus a twentieth of their
 mean. The current at tt, the area, the tail's margin at 1.62 V, the amplifier tail's margin at
@@ -222,46 +232,54 @@ search that only traded it against jitter chose a 0.58 mA design with 0.052 V of
 ss 0 °C, and that ring stopped oscillating at 1.62 V at ss 0 °C and sf 0 °C (its tail node sat
 at 17 mV; `make verify-pushing`, 2026-12-25). The design kept here runs at 0.41 mA at tt 27 °C.
 
-`make size` took 925 s for 94 designs on 2026-12-25 with the stage's transition at every point
-(196 s for 105 designs with the constant k, 49.5 s for 79 designs before the bias loop was part
-of every design), against a budget of one second. It is listed as `andelay:size_time`.
+The search is `make search`. It took 1273.6 s for 64 designs on 2026-12-25 with the isolated
+pair (925 s for 94 designs with three passes and the pair on `vss`, 196 s for 105 designs with
+the constant k), against a budget of one second, listed as `andelay:size_time`. That is too long
+for CI next to the simulations, so CI runs `make size`, which evaluates the committed sizes at the
+ten corners and writes the same predictions, netlists and benches in about two minutes, and
+`make search` runs outside CI (`andelay:size_search`) and fails when it chooses other sizes than
+`data/size/ring4.csv` holds.
 
 ### Result per corner
 
-Worst figures of `make size` over the ten corners, against the sizing limits: for each figure
+Worst figures of `make search` over the ten corners, against the sizing limits: for each figure
 the corner with the least margin (`size::worst`), and how many corners miss. The core current
 counts at tt only, and the area is one estimate for all corners.
 
-<!-- size table: generated by doc/ring4_size_table.tcl from build/size.txt -->
+<!-- size table: generated by doc/ring4_size_table.tcl from build/search.txt -->
 
-Run: make size on 2026-12-25, 94 designs tried in 924.7 s.
+Run: make search on 2026-12-25, 64 designs tried in 1273.6 s.
 
 | figure | limit | worst | corner | corners that miss |
 |---|---|---|---|---|
-| f at the bottom of the range | at most 80.0 MHz | 76.9 MHz | fs 85 °C | 0 of 10 |
-| f at the top of the range | at least 120.0 MHz | 124.3 MHz | sf 0 °C | 0 of 10 |
-| tail margin at the top of the range, 1.8 V | at least 0.000 V | 0.219 V | ss 0 °C | 0 of 10 |
-| tail margin at 1.62 V | at least 0.100 V | 0.128 V | sf 0 °C | 0 of 10 |
-| pushing | at most 5.0 %/V | 21.9 %/V | sf 0 °C | 10 of 10 |
-| jitter | at most 4.0 ps | 8.7 ps | fs 85 °C | 10 of 10 |
-| bias loop overshoot, control current step | at most 25.0 % | 10.8 % | fs 85 °C | 0 of 10 |
-| amplifier tail margin at 1.62 V | at least 0.100 V | 0.206 V | sf 0 °C | 0 of 10 |
-| core current at 100 MHz (tt) | at most 0.800 mA | 0.431 mA | tt 0 °C | 0 of 2 |
-| area estimate | at most 10000 um^2 | 9763 um^2 | all | 0 of 1 |
+| f at the bottom of the range | at most 80.0 MHz | 76.7 MHz | fs 85 °C | 0 of 10 |
+| f at the top of the range | at least 120.0 MHz | 125.1 MHz | sf 0 °C | 0 of 10 |
+| tail margin at the top of the range, 1.8 V | at least 0.000 V | 0.229 V | sf 0 °C | 0 of 10 |
+| tail margin at 1.62 V | at least 0.100 V | 0.113 V | sf 0 °C | 0 of 10 |
+| pushing | at most 5.0 %/V | 17.4 %/V | sf 0 °C | 4 of 10 |
+| jitter | at most 4.0 ps | 7.9 ps | fs 85 °C | 10 of 10 |
+| bias loop overshoot, control current step | at most 25.0 % | 9.1 % | fs 85 °C | 0 of 10 |
+| amplifier tail margin at 1.62 V | at least 0.100 V | 0.136 V | sf 0 °C | 0 of 10 |
+| core current at 100 MHz (tt) | at most 0.800 mA | 0.487 mA | tt 0 °C | 0 of 2 |
+| area estimate | at most 10000 um^2 | 9831 um^2 | all | 0 of 1 |
 
 <!-- end of size table -->
 
 ### Why jitter and pushing miss
 
-The transition carries the pair's body effect, since the pair's bulk is on `vss` and its source
-on the tail node, which rises with VDD. Predicted pushing is now 10.7 to 12.9 %/V at nine corners
-and -21.9 %/V at sf 0 °C, where the constant k had predicted -6.0 to +2.1 %/V against 5.6 to
-8.9 %/V measured on the ring before (review finding 14 puts the body effect at about 12 %/V with
-ideal tails). The isolated pair of issue 15 removes it. The reworked jitter equation puts the kept
-design at 6.1 to 8.7 ps, every part within 1.5 of review finding 17 on its ring. The node noise
-is about two thirds of it and the shared reference and replica most of the rest, so the 4 ps limit
-needs both more current into the nodes and a quieter `vbp` (a capacitor on `vbp` in the finding).
-The predicted misses and the sizing time are listed in `signoff/pending` with their figures.
+With the pair on `vss` the transition carried the pair's body effect, and predicted pushing was
+10.7 to 12.9 %/V at nine corners. In its own p-well the pair's threshold no longer follows the
+tail node, and the frequency from 1.71 to 1.98 V barely moves in the equations or in ngspice
+(pushing above). What is left in the prediction is a fall from 1.62 to 1.71 V at the 0 °C
+corners, 8.2 to 17.4 %/V at four of them against the search's 5 %/V, about half again as steep as
+ngspice shows where the ring runs there. The reworked jitter equation puts the committed design at
+6.3 to 7.9 ps, every part within 1.5 of review finding 17 on its ring. The node noise is about two
+thirds of it and the shared reference and replica most of the rest, so the 4 ps limit needs both
+more current into the nodes and a quieter `vbp`. The 20 pF on `vbp` that review finding 17 tried
+would take about 10 000 um^2 as the kit's MIM capacitor (2 fF/um^2) or about 2600 um^2 of gate
+oxide (7.6 fF/um^2, the fitted cox of a pfet at L = 2 um), against the 169 um^2 that the area estimate leaves under 10 000 um^2, so the
+search does not offer it. The predicted misses and the sizing time are listed in
+`signoff/pending` with their figures.
 
 The search may not give the delay cell pfet load capacitors, because `mag/delay_cell.tcl` has no
 row for them: a run that offered them chose two per side, and the layout refused those sizes.
@@ -307,30 +325,32 @@ at least 80 % of 2 Vsw (Vsw from `vbp` at the end of the record) and its last 5 
 current is the supply current over the measured periods plus the control current from its own
 source, once. The tail margin is the lowest tail node of stage 4 over those periods (where its
 inputs cross) less the tail's `vdsat` from the `.op`. At tt 0 °C the `.op` supply current is
-printed beside the branch sum of the four tails, both replicas and the amplifier, 0.3507 mA
-against 0.3507 mA.
+printed beside the branch sum of the four tails, both replicas and the amplifier, 0.4004 mA
+against 0.4004 mA.
 
-The run of 2026-12-25 on the committed sizes, with the delay from the stage's transition (make
-verify, 40 ngspice runs, 269 s of wall time on 8 workers shared with other runs), gave these
-errors, simulated over predicted less one, across the ten corners:
+The run of 2026-12-25 on the committed sizes, with the pair in its own p-well (make verify,
+39 ngspice runs, 343 s of wall time on 8 workers shared with other runs), gave these errors,
+simulated over predicted less one, across the ten corners:
 
 | figure | error over the corners | limit | corners that miss |
 |---|---|---|---|
-| frequency at the predicted current for 100 MHz | -3.4 to +7.3 % | 15 % | 0 |
-| frequency at the bottom of the range | -3.8 to +9.0 % | 15 % | 0 |
-| frequency at the top of the range | -3.4 to +7.0 % | 15 % | 0 |
-| control current found for 100 MHz | -8.3 to +4.6 % | 15 % | 0 |
-| core current at 100 MHz | -8.2 to +5.3 % | 15 % | 0 |
+| frequency at the predicted current for 100 MHz | -1.9 to +4.5 % | 15 % | 0 |
+| frequency at the bottom of the range | -2.1 to +5.3 % | 15 % | 0 |
+| frequency at the top of the range | -1.9 to +3.8 % | 15 % | 0 |
+| control current found for 100 MHz | -5.3 to +2.5 % | 15 % | 0 |
+| core current at 100 MHz | -5.0 to +3.0 % | 15 % | 0 |
 | final search error | within 0.5 % | 0.5 % | 0 |
 
-The ring runs faster than predicted at 0 °C (+2.0 to +7.3 % at the predicted current for
-100 MHz) and within -3.4 to +2.2 % at 85 °C. Held as schematic figures against the
-specification, every corner reaches 80 MHz at the bottom of the range (at most 74.0 MHz there)
-and 120 MHz at the top (at least 133.1 MHz), and the core current is at most 0.408 mA. The tail
-keeps at least 0.217 V over the kit's `vdsat` at the crossing.
+The ring runs faster than predicted at 0 °C (+3.8 to +4.5 % at the predicted current for
+100 MHz) and within -1.9 to -0.4 % at 85 °C. Held as schematic figures against the
+specification, every corner reaches 80 MHz at the bottom of the range (at most 75.1 MHz there)
+and 120 MHz at the top (at least 129.5 MHz), and the core current at tt is at most 0.464 mA. The
+tail keeps at least 0.221 V over the kit's `vdsat` at the crossing.
 
-With the constant k the previous design ran +10.8 to +19.8 % at the predicted current for
-100 MHz and missed at 32 rows (make verify, 2026-12-25, before this change).
+On the sizes before the isolated pair (pair on `vss`, six load fingers) the same run gave -3.4
+to +7.3 % in frequency and -8.3 to +4.6 % in the control current (make verify, 2026-12-25), and
+with the constant k the design before that ran +10.8 to +19.8 % at the predicted current for
+100 MHz and missed at 32 rows.
 
 ### Further designs
 
@@ -338,48 +358,53 @@ With the constant k the previous design ran +10.8 to +19.8 % at the predicted cu
 were not tuned on (`tests/cases/designs`), each sized from its table by `bin/andelay size
 -design` and run at ss 0 °C, tt 0 °C and ff 85 °C at both ends of its own control range and for
 100 MHz, against its own predictions (`bin/andelay verify -from -tag`; the specification's rows
-are the sized ring's and are not judged there). Run of 2026-12-25, 12 ngspice runs each:
+are the sized ring's and are not judged there). Run of 2026-12-25 with both pairs in their own
+p-wells, 12 ngspice runs each:
 
 | design | pair | loads | tail, reference | load capacitors | ictl range (uA) | frequency error | control current error | core current error |
 |---|---|---|---|---|---|---|---|---|
-| wide | 8 per side, L = 1 um | 6 + 6 | 128, 64 | 1 nfet per side | 24.0 to 62.0 | -1.7 to +3.5 % | -3.8 to +1.5 % | -3.5 to +2.4 % |
-| long | 8 per side, L = 2 um | 8 + 8 | 64, 32 | none | 44.9 to 117.1 | -13.1 to -3.1 % | +8.7 to +20.5 % | +8.4 to +21.2 % |
+| wide | 8 per side, L = 1 um | 6 + 6 | 128, 64 | 1 nfet per side | 27.7 to 61.9 | -2.8 to +3.5 % | -3.2 to +3.4 % | -2.8 to +4.1 % |
+| long | 8 per side, L = 2 um | 8 + 8 | 64, 32 | none | 50.4 to 115.9 | -14.6 to -10.1 % | +18.5 to +24.3 % | +18.0 to +24.9 % |
 
-The long design runs slower than predicted, the opposite sense of the sized ring, and at ff 85 °C
-its control current for 100 MHz (88.5 against 73.5 uA) and core current (0.972 against 0.802 mA)
-miss by 20.5 and 21.2 %. There its tail node sits at 0.06 V over `vdsat` in ngspice against 0.22
-V predicted, so the long pair needs more gate-source voltage than the model gives it, and near
-the tail's triode region the frequency follows the control current weakly. Both rows are listed
-(`andelay:verify_long_current_ff_85c`, `andelay:verify_long_ictl_100_ff_85c`).
+The long design runs slower than predicted, the opposite sense of the sized ring, and its control
+current for 100 MHz and core current miss by 18 to 25 % at all three corners. At ss 0 °C its tail
+sits 0.011 V under `vdsat` at the crossing in ngspice against 0.086 V over it predicted, so the
+long pair needs more gate-source voltage than the model gives it, and near the tail's triode
+region the frequency follows the control current weakly. With the pair on `vss` the same design
+missed only at ff 85 °C (+20.5 and +21.2 %). Every miss is listed
+(`andelay:verify_long_*`).
 
 ### Pushing
 
 Pushing by the specification holds the control current for 100 MHz at 1.8 V and steps VDD from
 1.62 to 1.98 V in 0.09 V steps of 50 periods each, in one transient per corner, with each step's
 frequency from its last 40 periods. That is about 250 s of ngspice per corner, so it runs outside
-CI with `make verify-pushing`. On the committed sizes (run of 2026-12-25, 50 ngspice runs, 694 s
-of wall time on 8 workers) the ring pushed, as the largest step per volt with its sign:
+CI with `make verify-pushing`. On the committed sizes, with the pair in its own p-well (run of
+2026-12-25, 49 ngspice runs, 1142.8 s of wall time on 8 workers shared with other runs), the ring
+pushed, as the largest step per volt with its sign:
 
 | corner | tt 0 | tt 85 | ss 0 | ss 85 | ff 0 | ff 85 | fs 0 | fs 85 | sf 0 | sf 85 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ngspice, %/V | no start at 1.62 V | +10.27 | +8.43 | +9.83 | +9.66 | +10.78 | +10.26 | +11.15 | -13.25 | +9.52 |
-| predicted, %/V | +11.69 | +11.15 | +10.95 | +10.73 | +12.85 | +11.76 | +11.85 | +12.02 | -21.90 | +10.87 |
+| ngspice, %/V | no start at 1.62 V | -2.60 | -4.98 | -2.65 | no start at 1.62 V | -2.53 | -3.36 | -2.21 | -12.93 | -4.79 |
+| predicted, %/V | -8.69 | -1.47 | -8.23 | -1.17 | -13.30 | -1.29 | -4.77 | +1.70 | -17.42 | -4.32 |
 
-Every corner that runs misses the 8 %/V row, each a row `andelay:verify_pushing_<corner>`. Where
-the frequency rises with VDD the transition predicts pushing 0.9 to 3.2 %/V above ngspice; at
-sf 0 °C both fall from 1.62 V, the prediction twice as steeply (listed as
-`andelay:verify_pushing_prediction`). What pushes is mostly the pair's body effect, which the
-transition now carries and which the isolated pair of issue 15 removes; with the constant k the
-previous designs were predicted at -6.0 to +2.1 %/V against 5.6 to 8.9 %/V measured.
+With the pair on `vss` the same runs gave +8.4 to +11.2 %/V at eight corners and -13.25 %/V at
+sf 0 °C. The frequency now stays within 99.3 and 100.5 MHz from 1.71 to 1.98 V at every corner,
+and seven corners meet the 8 %/V row. At sf 0 °C the ring runs 101.64 MHz at 1.62 V and
+100.48 MHz at 1.71 V, -12.93 %/V in that first step and -7.0, -2.6 and -1.1 %/V after it
+(`andelay:verify_pushing_sf_0c`). The equations put the largest fall in the same step at the
+0 °C corners, about half again as steep as ngspice, and they miss the -2 to -3 %/V that ngspice
+shows at 85 °C (`andelay:verify_pushing_prediction`). Why the first step falls is not analysed
+yet.
 
-At tt 0 °C the ring did not start in the first step at 1.62 V: `outp - outn` rested at balance
-within 1 uV, and the step's rising crossings were noise. The run from that deck at 1.62 V alone,
-300 ns after the hold's release, does not start either, while at 1.71 V it runs at 104.2 MHz;
-power-up from zero (`make bias`) starts at 1.62 V at every corner. The cause is not analysed yet;
-the hold is one finger a side against a pair of eight. The reader of the pushing run now gives a
-step whose measured periods swing under 80 % of 2 Vsw no frequency and the pushing no figure, with
-its own key (`andelay:verify_dead_pushing_tt_0c`); before, it took those noise crossings for
-40 periods at 5 GHz.
+At tt 0 °C and ff 0 °C the ring did not start in the first step at 1.62 V. The deck's operating
+point there is balanced with stage 4's tail node at 0.03 and 0.05 V, deep in triode, and the ring
+stays in that state after the hold's release; from 1.71 V on it runs (review row E4). Power-up
+from zero (`make bias`) starts at 1.62 V at every corner, so the state is one that the bias cell's
+start-up and hold of step 7 must avoid. The reader of the pushing run gives such a step no
+frequency and the pushing no figure, with its own key (`andelay:verify_dead_pushing_tt_0c`,
+`andelay:verify_dead_pushing_ff_0c`). A pushing that falls with VDD is not a dead ring: the key of
+sf 0 °C came out as a dead one until only the exact zero of a dead step counted (review row E5).
 
 ### The crossings
 
@@ -388,25 +413,27 @@ control current found for 100 MHz at 1.8 V, at the supply of each crossing:
 
 | corner | VDD (V) | control current (uA) | f (MHz) | swing of 2 Vsw (V) | tail node (V) | Vds,sat (V) | margin (V) |
 |---|---|---|---|---|---|---|---|
-| ss 0 °C | 1.62 | 44.68 | 99.33 | 2.289 of 2.257 | 0.187 | 0.088 | 0.100 |
-| ff 85 °C | 1.62 | 38.01 | 98.16 | 1.859 of 1.845 | 0.332 | 0.100 | 0.231 |
-| ff 0 °C | 1.98 | 42.50 | 101.61 | 2.182 of 2.148 | 0.514 | 0.082 | 0.432 |
-| sf 0 °C | 1.62 | 47.75 | 101.02 | 2.381 of 2.336 | 0.173 | 0.089 | 0.084 |
-| sf 85 °C | 1.62 | 43.44 | 98.86 | 2.065 of 2.035 | 0.272 | 0.107 | 0.165 |
-| fs 0 °C | 1.62 | 40.10 | 98.38 | 2.095 of 2.070 | 0.239 | 0.083 | 0.156 |
-| fs 85 °C | 1.62 | 35.90 | 97.90 | 1.763 of 1.769 | 0.352 | 0.100 | 0.252 |
+| ss 0 °C | 1.62 | 51.04 | 100.52 | 2.255 of 2.224 | 0.189 | 0.092 | 0.097 |
+| ff 85 °C | 1.62 | 45.48 | 100.15 | 1.835 of 1.827 | 0.356 | 0.107 | 0.249 |
+| ff 0 °C | 1.98 | 48.55 | 99.78 | 2.154 of 2.128 | 0.560 | 0.086 | 0.474 |
+| sf 0 °C | 1.62 | 52.85 | 101.49 | 2.340 of 2.300 | 0.172 | 0.092 | 0.079 |
+| sf 85 °C | 1.62 | 50.03 | 100.01 | 2.029 of 2.006 | 0.288 | 0.112 | 0.175 |
+| fs 0 °C | 1.62 | 47.42 | 100.25 | 2.070 of 2.055 | 0.244 | 0.088 | 0.156 |
+| fs 85 °C | 1.62 | 44.11 | 100.12 | 1.742 of 1.752 | 0.380 | 0.107 | 0.273 |
 
 Every block at these seven crossings oscillates at full swing (run of 2026-12-25 on the committed
-sizes, 7 runs, 38 s). The tail keeps 0.084 V over the kit's own `vdsat` at sf 0 °C and 1.62 V,
-under the 0.1 V that sizing holds from its own prediction (0.128 V there), and at least 0.100 V
-elsewhere. tt 0 °C is not one of the crossings, and its failure to start at 1.62 V is above.
+sizes, 7 runs, 52.3 s), and the frequency stays within 99.8 and 101.5 MHz. The tail keeps 0.079 V
+over the kit's own `vdsat` at sf 0 °C and 1.62 V and 0.097 V at ss 0 °C, under the 0.1 V that
+sizing holds from its own prediction (0.113 and 0.133 V there), and at least 0.156 V elsewhere
+(`andelay:headroom_1v62_sf_0c`, `andelay:headroom_1v62_ss_0c`). tt 0 °C is not one of the
+crossings, and its rest at 1.62 V is above.
 
 ### What the design costs in simulation
 
-`make size` runs no simulation: it judged 94 designs from the equations in 925 s of one Tcl
+`make search` runs no simulation: it judged 64 designs from the equations in 1273.6 s of one Tcl
 process on 2026-12-25, after the characterisation (22 corner runs and 2 mismatch runs) and the
-gate (11 level runs and 22 grid runs) that it stands on. `make verify` then ran 40 ngspice
-processes of the whole ring, so the sized ring cost 40 ring simulations to check at ten corners.
+gate (11 level runs and 22 grid runs) that it stands on. `make verify` then ran 39 ngspice
+processes of the whole ring, so the sized ring cost 39 ring simulations to check at ten corners.
 
 For comparison, `tclsh benches/brute_size.tcl` sizes by simulation alone at tt 27 °C: it keeps
 the pair, tail and mirror of the sized ring, tries 4, 6 and 8 load fingers, bisects the control
@@ -429,5 +456,7 @@ design before, and with the transition it is 2.7 to 10.5 % low on this one.
 ## Layout
 
 `mag/delay_cell.tcl` reads `data/size/ring4.csv` and draws every row from it, so `make layout`
-redraws the cell after `make size`. The sized cell is 25.6 x 14.58 um (2026-12-25). `signoff run
-signoff/delay_cell.toml` checks DRC, LVS, extraction, the rebuilt files and the stage gain.
+redraws the cell from the committed sizes. The sized cell, with its pair in its own p-well, is
+29.5 x 14.58 um (2026-12-25, `doc/delay_cell.md`). `signoff run signoff/delay_cell.toml` checks
+DRC, LVS, extraction, the rebuilt files and the stage gain (13.0 to 15.5 at the ten corners on the
+extracted cell, against at least 1.5).
