@@ -629,3 +629,15 @@ now covers.
      - None yet: the tiler must merge the deep n-wells and their ring across the joint, or space
        the cells.
      - Listed with ``andelay:tiler``.
+   * - E7
+     - The dummies' gate-bulk capacitance is left off the tail node
+     - In the well the dummies' bulk is ``tail`` and their gates are on ``vss``, so each dummy
+       in accumulation puts about its whole oxide capacitance (about 17 fF for a finger of
+       2 x 1 um) between ``tail`` and ``vss``; the transition's tail node does not count it.
+       Found by reading the diff after the runs of 2026-12-25.
+     - low
+     - None yet. In a probe on the first well design at tt 27 °C, 53 fF more of well junction
+       on the tail node (91 fF against 38 fF) moved the predicted frequency by 0.7 %, so the
+       missing 34 fF is expected to move it by about half a percent.
+     - Not covered; named here and in the closing note of issue 15.
+

@@ -70,6 +70,9 @@ foreach name {pair_fingers load_fingers} {
 if {$size(cap_p_fingers) > 0} {
     fail "cap_p_fingers is $size(cap_p_fingers), but this layout has no pfet load capacitors. Size with cap_p_fingers 0 or add a pfet capacitor row."
 }
+if {![info exists size(pair_well)] || $size(pair_well) != 1} {
+    fail "pair_well must be 1, because this layout draws the pair in its own p-well on tail"
+}
 
 start_cell
 
