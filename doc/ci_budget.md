@@ -47,9 +47,18 @@ runs outside CI (`andelay:verify_designs`). The clean-clone run of the next comm
 the same code with `make verify-designs` out of CI), pinned to two cores with nothing else on
 them, passed (337 passed, 0 failed) in 2812 s: fits 119 s, check-model 106 s, size 863 s, point
 88 s, verify 580 s, bias 683 s, tcltest (328 cases) 362 s and the two signoff runs 6 s and 1 s.
-That is 47 minutes, inside the 60 allowed but over the 45 we plan for, listed as
+That is 47 minutes, inside the 60 allowed but over the 45 we plan for, which was listed as
 `andelay:ci_time`; `make size` is listed as `andelay:size_time`. The same stages varied between
 the two runs (bias 448 and 683 s), so a single run's total is good to a few minutes.
+
+With the pair in its own p-well (issue 15) the search takes about 21 minutes of one Tcl process,
+so CI runs `make size`, which evaluates the committed sizes, and the search runs outside CI as
+`make search` (`andelay:size_search`). The clean-clone run of commit bbd4bdb, pinned to two cores
+with `taskset -c 0,1` and an empty HOME, passed (356 passed, 0 failed) in 2279 s: fits 128 s,
+check-model 107 s, size 123 s, point 112 s, verify 707 s, bias 682 s, tcltest (347 cases) 410 s
+and the two signoff runs 5 s and 1 s. That is 38 minutes, inside the 45 we plan for, so the row
+`andelay:ci_time` is gone. `make verify` took 707 s against 580 s in the run of b75a963; the cause
+was not looked into.
 
 ## Plan for the later steps
 
