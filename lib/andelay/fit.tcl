@@ -590,6 +590,17 @@ proc ::andelay::fit::read_cv {path {kinds {cgg cj}}} {
     return $table
 }
 
+# one row of a C-V table: the corner, the kind and a value per voltage step from 0 V
+proc ::andelay::fit::cv_row {corner kind values step} {
+    set row [dict create corner $corner kind $kind]
+    set index 0
+    foreach value $values {
+        dict set row [format %.4g [expr {$index * $step}]] $value
+        incr index
+    }
+    return $row
+}
+
 # every table into one folder; nothing is written unless every row is there
 proc ::andelay::fit::write_tables {folder fits mismatch well} {
     variable columns
@@ -610,13 +621,7 @@ proc ::andelay::fit::write_tables {folder fits mismatch well} {
             dict for {corner lengths} $corners {
                 set row [dict get $lengths $length]
                 foreach kind {cgg cj} key {cv cj} {
-                    set cv_row [dict create corner $corner kind $kind]
-                    set index 0
-                    foreach value [dict get $row $key] {
-                        dict set cv_row [format %.4g [expr {$index * $step}]] $value
-                        incr index
-                    }
-                    lappend rows $cv_row
+                    lappend rows [cv_row $corner $kind [dict get $row $key] $step]
                 }
             }
             set header [dict keys [lindex $rows 0]]
@@ -627,13 +632,7 @@ proc ::andelay::fit::write_tables {folder fits mismatch well} {
     set rows {}
     dict for {corner row} $well {
         foreach kind {area perimeter} {
-            set cv_row [dict create corner $corner kind $kind]
-            set index 0
-            foreach value [dict get $row $kind] {
-                dict set cv_row [format %.4g [expr {$index * $step}]] $value
-                incr index
-            }
-            lappend rows $cv_row
+            lappend rows [cv_row $corner $kind [dict get $row $kind] $step]
         }
     }
     lappend files $well_name [dict keys [lindex $rows 0]] $rows
