@@ -3,8 +3,8 @@ Design review table
 
 One row for each finding of the first design review of the plan, of the review of its first
 landing and of the review of the sizing and verification, then the cases of the second review
-(issue 5), the rows of the review of the start-up hold and output-load change and the faults of
-the review of ``verify`` and the test runner (issue 12). A row
+(issue 5), the rows of the review of the start-up hold and output-load change, the faults of
+the review of ``verify`` and the test runner (issue 12), and the findings of the later issues. A row
 names the testbench, test or run that covers it, or the step and the open item in
 ``signoff/pending`` that will.
 
@@ -115,8 +115,10 @@ First review of the plan
      - medium
      - Compare band power above the flicker corner with sinc^2 divided out, and use only the
        thermal ``id`` term for the sources.
-     - Step 5, open as ``delay_cell:spec:noise_sources`` and
-       ``delay_cell:spec:noise_transient``.
+     - ``signoff/delay_cell.toml`` bench ``noise`` (``andelay noise-check``): the band power of 18
+       segments at an expected sigma of 0.17 to 0.18 dB, and ``noise_transient`` passed at the
+       ten corners (``doc/noise.md``); ``tests/noise.test`` (``spectrum-white-hand``,
+       ``spectrum-few-segments``, ``spread-limit``).
    * - 10
      - Pushing had no equation
      - The tail node follows VDD, so pushing is about 0.8 lambda of the tail, 4 to 16 %/V.
@@ -474,8 +476,10 @@ simulations of its own with an NMOS tail mirror and a diode replica.
      - The hold devices and twins are named classes (``xmhp``, ``xmhn``, ``xmhbn``,
        ``xmhbp``). They get no noise source, are printed as excluded, and ``jitter.sources``
        counts the pair and load devices.
-     - Steps 5 and 6, open as ``delay_cell:spec:noise_sources`` (the rule is in its reason)
-       and ``ring:spec:jitter_prediction``.
+     - Step 5: ``andelay noise-check`` finds them by their current at balance (under 1e-4 of the
+       largest) rather than by name, because the extracted netlist renames every device; it
+       prints the six of the extracted cell as excluded (``doc/noise.md``, ``tests/noise.test``
+       ``recorded-read`` and ``off-ratio``). Step 6 is open as ``ring:spec:jitter_prediction``.
 
 The delay equation's rework (issue 14)
 ---------------------------------------
@@ -641,3 +645,55 @@ now covers.
        missing 34 fF is expected to move it by about half a percent.
      - Not covered; named here and in the closing note of issue 15.
 
+The noise bench (issue 16)
+--------------------------
+
+Found while building the static noise bench. Each row is a case that the named test or run now
+covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - N1
+     - One noise factor per device misses the diode load
+     - The kit's gamma_n moves with the gate voltage. The diode load sits near threshold at the
+       static balanced point (30 nA per finger at tt 0 °C), where gamma_n is 0.46 against 1.02 at
+       the characterisation bias, so its source came out 3.4 dB over its own ``id`` term.
+     - high
+     - ``make fits`` sweeps the gate from 0.3 V to VDD at every corner into
+       ``data/fits/noise_*.csv``, and each source takes gamma_n at its device's own Vgs.
+     - ``noise_sources`` at the ten corners, worst 0.067 dB (``doc/noise.md``);
+       ``tests/noise.test`` (``noise-hand-device``, ``gamma-interpolated``).
+   * - N2
+     - ``trrandom`` sources stop changing for good
+     - A source sets its next breakpoint only when the simulator lands on the current one. At
+       ff 85 °C under signoff's ``ngbehavior=hsa`` every source stopped after about 2,000 holds,
+       and at sf 0 °C after 2,000 to 7,000 holds with the step capped; the band power was then
+       read off a silent record (expected sigma 4.3 dB).
+     - high
+     - The step is capped at TS/2, every segment is a transient of its own with its own seed,
+       and a probe source on a resistor must change at least 0.9 times per hold in every
+       segment.
+     - ``tests/noise.test`` (``record-probe-stuck``, ``record-probe-limit``,
+       ``spectrum-stops``); the signoff run of 2026-12-25.
+   * - N3
+     - The bench's own seed was ignored under signoff
+     - ngspice keeps the first ``.option seed`` it reads, and signoff's header comes first, so
+       four runs with seeds 1 to 4 gave the same record.
+     - medium
+     - ``setseed`` before each segment.
+     - ``tests/noise.test`` (``trrandom-repeats``).
+   * - N4
+     - The balancing elements slowed the transient tenfold
+     - The 1 F and 1 GH elements that set the balanced point made the transient at sf 0 °C take
+       492 s, against 36 s with the inputs and bias nodes held by sources at the same voltages.
+     - medium
+     - The transient deck holds them with sources at the operating deck's voltages.
+     - The signoff run of 2026-12-25 (about 35 s per corner).

@@ -24,6 +24,12 @@ namespace eval ::andelay::characterise {
     variable family {0.6 1.8 0.2}
     variable frequency 1e6
 
+    # the noise factor against the gate voltage at the bias's Vds, from weak inversion up; a
+    # single point in strong inversion put the diode load, which sits near threshold at balance,
+    # 3 dB off its own thermal noise
+    variable gamma_start 0.3
+    variable gamma_step 0.05
+
     # the C-V sweeps run from 0 to 2.0 V, past the 1.98 V of the pushing steps
     variable cv_step 0.1
     variable cv_top 2.0
@@ -61,6 +67,19 @@ proc ::andelay::characterise::model {type} {
 
 proc ::andelay::characterise::points {stop step} {
     return [expr {int(round($stop / $step)) + 1}]
+}
+
+# gate voltages of the noise factor sweep, from gamma_start up to VDD
+proc ::andelay::characterise::gamma_points {vdd} {
+    variable gamma_start
+    variable gamma_step
+    return [points [expr {$vdd - $gamma_start}] $gamma_step]
+}
+
+proc ::andelay::characterise::gamma_vgs {step} {
+    variable gamma_start
+    variable gamma_step
+    return [format %.4g [expr {$gamma_start + $step * $gamma_step}]]
 }
 
 proc ::andelay::characterise::family_values {} {
@@ -204,6 +223,23 @@ proc ::andelay::characterise::deck {type corner_name {kit sky130A}} {
             "let sid$index = 'onoise.m.x$index.m$model.id'" "print sid$index"
     }
 
+    # noise factor sweep; the noise plot replaces the op plot, so gm is printed before it
+    set count_gamma [gamma_points $vdd]
+    for {set step 0} {$step < $count_gamma} {incr step} {
+        lappend lines "alter vgs dc=[gamma_vgs $step]" op
+        set names {}
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend lines "let gg${index}_$step = @m.x$index.m$model\[gm\]"
+            lappend names gg${index}_$step
+        }
+        lappend lines "print [join $names]"
+        for {set index 1} {$index <= $count} {incr index} {
+            lappend lines "noise v(o$index) vgs lin 1 $frequency $frequency 1" \
+                "let gs${index}_$step = 'onoise.m.x$index.m$model.id'" "print gs${index}_$step"
+        }
+    }
+    lappend lines "alter vgs dc=[dict get $bias $type vgs]"
+
     set vectors [list v(g) v(d) v(b)]
     for {set index 1} {$index <= $count} {incr index} { lappend vectors i(vid$index) }
     set vsb_sweep "vsb 0 [lindex $vsb_values end] [expr {[lindex $vsb_values 1] - [lindex $vsb_values 0]}]"
@@ -268,6 +304,9 @@ proc ::andelay::characterise::read_run {type corner_name folder log} {
     }
     if {$type eq "nfet"} {
         for {set step 0} {$step < [points $cv_top $cv_step]} {incr step} { lappend names cwa_$step cwp_$step }
+    }
+    for {set index 1} {$index <= $count} {incr index} {
+        for {set step 0} {$step < [gamma_points $vdd]} {incr step} { lappend names gg${index}_$step gs${index}_$step }
     }
     set figures [::andelay::spice::figures $log $names]
 

@@ -428,6 +428,14 @@ proc ::andelay::fit::corner {type corner_name run} {
             dict lappend row cj [dict get $figures cj${index}_$step]
         }
         dict set row gamma_n [expr {$noise * $noise / (4.0 * $kT * $gm)}]
+        for {set step 0} {$step < [::andelay::characterise::gamma_points $vdd]} {incr step} {
+            set gate [dict get $figures gg${index}_$step]
+            set drain [dict get $figures gs${index}_$step]
+            if {$gate <= 0 || $drain <= 0} {
+                fail "$type L=$length: no noise factor at Vgs [::andelay::characterise::gamma_vgs $step] (gm $gate, noise $drain)"
+            }
+            dict lappend row gamma_sweep [expr {$drain * $drain / (4.0 * $kT * $gate)}]
+        }
         dict set row vth_spice [dict get $figures vth$index]
         dict set row gm_spice $gm
         dict set row id_spice [dict get $figures ib$index]
@@ -553,6 +561,42 @@ proc ::andelay::fit::cv_name {type length} {
     return cv_${type}_L$length.csv
 }
 
+proc ::andelay::fit::gamma_name {type length} {
+    return noise_${type}_L$length.csv
+}
+
+# one noise-factor table: a dict from corner to {vgs {V ...} gamma_n {...}}, at the bias's Vds
+proc ::andelay::fit::read_gamma {path} {
+    variable title
+    if {![file readable $path]} { fail "noise table $path is missing" }
+    set lines [split [string trim [::andelay::spice::slurp $path]] \n]
+    if {[lindex $lines 0] ne $title} { fail "noise table $path does not begin with the generator line" }
+    set header [split [lindex $lines 1] ,]
+    set voltages [lrange $header 2 end]
+    if {[lrange $header 0 1] ne {corner kind} || [llength $voltages] < 2} {
+        fail "noise table $path: header must be corner,kind and the gate voltages"
+    }
+    foreach value $voltages {
+        if {![string is double -strict $value]} { fail "noise table $path: voltage '$value' is no number" }
+    }
+    set table {}
+    foreach line [lrange $lines 2 end] {
+        set fields [split $line ,]
+        if {[llength $fields] != [llength $header]} { fail "noise table $path: bad row '$line'" }
+        lassign $fields corner kind
+        if {$kind ne "gamma_n"} { fail "noise table $path: kind '$kind' is not gamma_n" }
+        foreach value [lrange $fields 2 end] {
+            if {![string is double -strict $value] || $value <= 0} {
+                fail "noise table $path: '$value' is no noise factor in '$line'"
+            }
+        }
+        if {[dict exists $table $corner]} { fail "noise table $path: $corner has two rows" }
+        dict set table $corner [dict create vgs $voltages gamma_n [lrange $fields 2 end]]
+    }
+    if {![dict size $table]} { fail "noise table $path has no rows" }
+    return $table
+}
+
 # one C-V table: a dict from corner to {step V cgg {F ...} cj {F ...}}, the first value at 0 V
 proc ::andelay::fit::read_cv {path {kinds {cgg cj}}} {
     variable title
@@ -590,12 +634,12 @@ proc ::andelay::fit::read_cv {path {kinds {cgg cj}}} {
     return $table
 }
 
-# one row of a C-V table: the corner, the kind and a value per voltage step from 0 V
-proc ::andelay::fit::cv_row {corner kind values step} {
+# one row of a C-V or noise table: the corner, the kind and a value per voltage step from `start`
+proc ::andelay::fit::cv_row {corner kind values step {start 0}} {
     set row [dict create corner $corner kind $kind]
     set index 0
     foreach value $values {
-        dict set row [format %.4g [expr {$index * $step}]] $value
+        dict set row [format %.4g [expr {$start + $index * $step}]] $value
         incr index
     }
     return $row
@@ -626,6 +670,18 @@ proc ::andelay::fit::write_tables {folder fits mismatch well} {
             }
             set header [dict keys [lindex $rows 0]]
             lappend files [cv_name $type $length] $header $rows
+        }
+    }
+
+    # noise factor against the gate voltage at the bias's Vds, one row per corner
+    dict for {type corners} $fits {
+        foreach length [dict get [::andelay::characterise::device $type] lengths] {
+            set rows {}
+            dict for {corner lengths} $corners {
+                lappend rows [cv_row $corner gamma_n [dict get $lengths $length gamma_sweep] \
+                    $::andelay::characterise::gamma_step $::andelay::characterise::gamma_start]
+            }
+            lappend files [gamma_name $type $length] [dict keys [lindex $rows 0]] $rows
         }
     }
 

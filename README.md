@@ -4,10 +4,10 @@ Andelay sizes low-jitter ring oscillators on the SKY130 1.8 V devices (nfet_01v8
 The tool characterises the devices at every corner, fits a square-law hand model, checks it
 against ngspice and then sizes the ring. The first product is `ring4`, a four-stage differential
 ring for 100 MHz built from `delay_cell` stages with symmetric loads. Today the repository holds
-the delay cell (schematic, Magic layout, stage testbench), the device characterisation with its
-fit tables, the gate that checks the hand model against ngspice, the sizing equations with the
-netlists they write, and the start of the Tcl tool. The rest
-of the plan is listed as open items in `signoff/pending`.
+the delay cell (schematic, Magic layout, stage and noise testbenches), the device characterisation
+with its fit tables, the gate that checks the hand model against ngspice, the sizing equations with
+the netlists they write, and the start of the Tcl tool. The rest of the plan is listed as open
+items in `signoff/pending`.
 
 ## Commands
 
@@ -47,6 +47,7 @@ checks that the rest is present.
 | `bin/andelay size -design FILE -out DIR` | evaluates one sizes table instead of the search's choice and writes its predictions and netlists under DIR |
 | `make verify-designs` | the two further designs of `tests/cases/designs` sized from their tables and run at three corners against their own predictions, where the delay equation was not tuned (`doc/ring4.md`); passes when every miss is listed (outside CI, about seven minutes on two cores) |
 | `make verify-pushing` | the same with pushing by the specification (outside CI, about 250 s of ngspice per corner) |
+| `bin/andelay noise-check -corner C -netlist N` | the static noise bench: each working device's transient noise source against its own `id` term in `.noise`, and a fixed-seed transient's band power against `.noise` (`doc/noise.md`); signoff runs it on the extracted cell as the bench `noise` |
 | `make bias` | the bias loop's step response at eleven corners against the equations, and the ring's power-up from zero at ten corners and 1.62 and 1.98 V (`doc/bias_cell.md`); passes when every miss is listed |
 | `make layout` | redraws `mag/*.mag` from the Magic scripts into `build/mag/` |
 | `make gds` | writes `build/gds/*.gds` from `mag/*.mag` |
@@ -61,6 +62,6 @@ checks that the rest is present.
 | `benches/` | ngspice testbenches |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `bin/`, `lib/andelay/` | the tool |
-| `data/` | corner table, the fit and C-V tables in `data/fits`, and the sizes and predictions in `data/size` (both generated, rebuilt in CI) |
+| `data/` | corner table, the fit, C-V and noise-factor tables in `data/fits`, and the sizes and predictions in `data/size` (both generated, rebuilt in CI) |
 | `tests/` | tcltest files, `cases/` (inputs we wrote), `fixtures/` (recorded tool output), `faults/` |
 | `doc/` | design notes, the review table and the CI budget |

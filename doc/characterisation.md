@@ -29,6 +29,7 @@ ammeters, and runs:
 | AC at 1 MHz, gate driven | cgg per finger |
 | AC at 1 MHz, drain driven | cgd and cdb per finger (overlap and junction included) |
 | `.noise` at 1 MHz per finger | the thermal `id` term, read through a 1 ohm transresistance |
+| `.op` and `.noise` at 1 MHz, Vgs 0.3 V to VDD in 50 mV steps at the bias's Vds | gm and the thermal `id` term against the gate, for the noise factor table |
 | AC at 1 MHz, gate driven, Vgs = VDD and Vds = 0 | cgg in full inversion, for the oxide capacitance |
 | AC at 1 MHz, Vgs 0 to 2.0 V in 0.1 V steps at Vds = 0 | cgg against the gate (C-V) |
 | `.op`, Vds 0 to 2.0 V in 0.1 V steps at Vgs = 0 | the drain junction against its reverse voltage, the model's own `capbd` (C-V); the drain-to-bulk AC current also carries the channel's intrinsic part, which turned negative at Vds = 0 for the shared-gap geometry |
@@ -72,7 +73,10 @@ step that compares with a curve does it through the hand model of `lib/andelay/m
   full inversion at Vds = 0 (Vgs = VDD) and the AC cgd at the bias.
 - **VT_lin** comes from the point of greatest gm at Vds = 50 mV, less Vds/2. It is kept for
   comparison and is not used by the model.
-- **gamma_n** is S_id / (4 kT gm) with the `.noise` term and `@m[gm]` at the bias.
+- **gamma_n** is S_id / (4 kT gm) with the `.noise` term and `@m[gm]` at the bias. The same
+  ratio at every step of the gate sweep goes into `data/fits/noise_<type>_L<length>.csv`, one row
+  per corner, from which the noise sources of `andelay noise-check` take gamma_n at each device's
+  own Vgs (`doc/noise.md`).
 
 ## Mismatch
 
@@ -130,6 +134,12 @@ The short nfet carries a large theta, because the square law takes up velocity s
 there. The nfet's gamma_n is 1.7 to 2.2 at every length, against 0.95 to 1.14 for the pfet. This
 is the kit's thermal noise model as ngspice evaluates it, and the jitter prediction uses it as
 measured.
+
+The kit's noise model (`tnoimod = 1`) gives gamma_n that moves strongly with the gate voltage.
+At tt 0 °C the pfet of L = 0.35 um has 0.46 at 0.8 V, 0.98 at 1.1 V and 1.02 at 1.2 V, and it falls
+towards zero in deep weak inversion (0.03 at 0.4 V). The diode load of the delay cell sits near
+0.79 V at the static balanced point, so the single value at the bias would put its source 3.4 dB
+over its own `id` term. The gate sweep's table is what the noise sources use.
 
 ## Run
 
