@@ -399,5 +399,21 @@ test characterise-ngspice-error {a length the kit has no bin for fails with ngsp
     list $status [string match "ngspice*$scratch/bin/tt_27c_nfet/deck.sp*" $message]
 } -result {1 1}
 
+# Tcl's string is double takes inf and nan, which no table holds
+test table-infinite {a fit table with inf for a number fails, as does a C-V table} -body {
+    set text [::andelay::spice::slurp [file join $here .. data fits nfet_L1.csv]]
+    regsub -line {^(tt_0c,tt,0,)[^,]*} $text {\1inf} text
+    set channel [open [file join $scratch infinite.csv] w]
+    puts -nonewline $channel $text
+    close $channel
+    set cv [::andelay::spice::slurp [file join $here .. data fits cv_nfet_L1.csv]]
+    regsub -line {^(tt_0c,cgg,)[^,]*} $cv {\1nan} cv
+    set channel [open [file join $scratch infinite_cv.csv] w]
+    puts -nonewline $channel $cv
+    close $channel
+    list [catch {::andelay::fit::read_table [file join $scratch infinite.csv]} message] $message \
+        [catch {::andelay::fit::read_cv [file join $scratch infinite_cv.csv]} message] [string match "*'nan' is no capacitance*" $message]
+} -match glob -result {1 {fit table *: vt0 is no number in 'tt_0c,tt,0,inf,*} 1 1}
+
 file delete -force $scratch
 cleanupTests

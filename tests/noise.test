@@ -144,6 +144,12 @@ test recorded-garbled-term {a garbled id term fails} -body {
     recorded $log
 } -returnCodes error -result {sid_7 has no number: '-'}
 
+test recorded-nan-term {an id term of nan fails} -body {
+    set log [::andelay::spice::slurp [fixture noise run.txt]]
+    regsub -line {^sid_9 = .*$} $log {sid_9 = nan} log
+    recorded $log
+} -returnCodes error -result {sid_9 has no number: 'nan'}
+
 test recorded-truncated {a run cut before its last figures fails} -body {
     set log [::andelay::spice::slurp [fixture noise run.txt]]
     recorded [string range $log 0 [expr {[string first "z_2 =" $log] - 1}]]
@@ -184,6 +190,44 @@ test gamma-interpolated {the noise factor between two table voltages, and past t
         [catch {::andelay::noise::gamma $tables nfet 1 tt_27c 1.801}] \
         [catch {::andelay::noise::gamma $tables nfet 0.7 tt_27c 0.8} message] $message
 } -result {2.11826 1 {Vgs 0.299 V of nfet L=1 lies outside the noise table (0.3 to 1.8 V)} 1 1 {no noise table for nfet L=0.7}}
+
+# --- the noise tables and the bench's inputs
+
+test gamma-table-garbled {a noise table with a negative factor fails with its row} -body {
+    set text [::andelay::spice::slurp [file join $root data fits noise_nfet_L1.csv]]
+    regsub -line {^(tt_0c,gamma_n,[^,]*,)[^,]*} $text {\1-0.5} text
+    ::andelay::fit::read_gamma [write_file [file join $scratch noise_garbled.csv] $text]
+} -returnCodes error -match glob -result {noise table *: '-0.5' is no noise factor in 'tt_0c,gamma_n,*}
+
+test gamma-table-infinite {a noise table with an infinite factor fails} -body {
+    set text [::andelay::spice::slurp [file join $root data fits noise_nfet_L1.csv]]
+    regsub -line {^(tt_0c,gamma_n,[^,]*,)[^,]*} $text {\1inf} text
+    ::andelay::fit::read_gamma [write_file [file join $scratch noise_infinite.csv] $text]
+} -returnCodes error -match glob -result {noise table *: 'inf' is no noise factor in 'tt_0c,gamma_n,*}
+
+test devices-nan {a device of width nan fails} -body {
+    ::andelay::noise::devices ".subckt cell a b\nX1 a b vss vss sky130_fd_pr__nfet_01v8 w=nan l=1\n.ends\n" cell
+} -returnCodes error -result {device X1 has no w}
+
+test gamma-table-kind {a C-V table read as a noise table fails} -body {
+    ::andelay::fit::read_gamma [file join $root data fits cv_nfet_L1.csv]
+} -returnCodes error -match glob -result {noise table *: kind 'cgg' is not gamma_n}
+
+test gamma-table-missing {a missing noise table fails} -body {
+    ::andelay::fit::read_gamma [file join $scratch noise_none.csv]
+} -returnCodes error -match glob -result {noise table * is missing}
+
+test setup-predictions-garbled {the bench refuses garbled predictions} -body {
+    ::andelay::noise::setup [dict replace $options predictions [file join $here cases prediction_garbled.csv]]
+} -returnCodes error -match glob -result {predictions *: iss is no number in *}
+
+test setup-sizes-garbled {the bench refuses a garbled sizes table} -body {
+    ::andelay::noise::setup [dict replace $options sizes [file join $here cases sizes_garbled.csv]]
+} -returnCodes error -match glob -result {sizes table *: bad row *}
+
+test setup-corner {the bench refuses a corner it does not know} -body {
+    ::andelay::noise::setup [dict replace $options corner xx_9c]
+} -returnCodes error -match glob -result {unknown corner 'xx_9c'*}
 
 test crossing-first {the flicker corner is the first crossing of the sweep} -body {
     set sweep [dict create frequency {1 10 100 1000} thermal {1 1 1 0.25} flicker {4 2 0.5 0.1}]
@@ -238,9 +282,11 @@ test spectrum-white-hand {held white noise: the band power against 2 sigma^2 TS 
         [expr {[dict get $estimate sigma_db] < 0.3}] [expr {abs($error + 3.0103) < 3.0 * [dict get $estimate sigma_db]}]
 } -result {0.3672 1 1 0}
 
-test spectrum-few-segments {a record of fewer segments than an estimate needs fails} -body {
-    ::andelay::noise::spectrum [held_noise [expr {15 * 512}] 1e-9 0.5e-9 7] [dict replace $white_plan segments 15]
-} -returnCodes error -result {15 segments are fewer than the 16 that an estimate needs}
+test spectrum-few-segments {a record of one segment fewer than an estimate needs fails, one of just enough does not} -body {
+    list [catch {::andelay::noise::spectrum [held_noise [expr {15 * 512}] 1e-9 0.5e-9 7] \
+        [dict replace $white_plan segments 15]} message] $message \
+        [catch {::andelay::noise::spectrum [held_noise [expr {16 * 512}] 1e-9 0.5e-9 7] [dict replace $white_plan segments 16]}]
+} -result {1 {15 segments are fewer than the 16 that an estimate needs} 0}
 
 test spectrum-stuck {a record whose source is stuck at zero fails} -body {
     ::andelay::noise::spectrum [lrepeat [expr {24 * 512}] 0.0] $white_plan

@@ -60,6 +60,15 @@ and the two signoff runs 5 s and 1 s. That is 38 minutes, inside the 45 we plan 
 `andelay:ci_time` is gone. `make verify` took 707 s against 580 s in the run of b75a963; the cause
 was not looked into.
 
+The static noise bench (issue 16) runs inside `signoff run signoff/delay_cell.toml`: about 35 s of
+one core per corner on the extracted cell, ten corners for the rows and ten more in the copy that
+plants the kT fault. The clean-clone run of commit cfc0421, pinned to two cores with `taskset -c
+0,1` and an empty HOME, passed (404 passed, 0 failed) in 1470 s: fits 79 s, check-model 67 s, size
+59 s, point 57 s, verify 325 s, bias 286 s, tcltest (395 cases) 271 s, signoff delay_cell 323 s
+(spec 157 s, faults 166 s) and signoff ring 1 s. Verify and bias took less than half their time
+in the run of bbd4bdb (707 and 682 s); nothing else ran on the machine this time, and the cause was
+not looked into further.
+
 ## Plan for the later steps
 
 The plan counts about 100 core-minutes once the ring is signed off at ten corners: 40 to 50 for
