@@ -344,5 +344,26 @@ test size-predictions-garbled {a predictions table with text for a number fails}
     ::andelay::ring::read_predictions [case prediction_garbled.csv]
 } -returnCodes error -match glob -result {predictions *: iss is no number in *}
 
+# Tcl's string is double takes inf and nan, which none of these tables may hold
+proc infinite_copy {source pattern replacement name} {
+    set text [::andelay::spice::slurp $source]
+    if {![regsub -line $pattern $text $replacement text]} { error "no line of $source matches $pattern" }
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test size-inputs-infinite {predictions, sizes and mismatch tables with inf or nan for a number fail} -body {
+    list \
+        [catch {::andelay::ring::read_predictions [infinite_copy [file join $root data size prediction.csv] \
+            {^(tt_0c,[^,]*,)[^,]*} {\1inf} prediction_inf.csv]} message] [string match "*iss is no number*" $message] \
+        [catch {::andelay::netlist::read_sizes [infinite_copy [file join $root data size ring4.csv] \
+            {^tail_fingers,[^,]*,} {tail_fingers,nan,} sizes_nan.csv]} message] [string match "*bad row 'tail_fingers,nan,'*" $message] \
+        [catch {::andelay::equations::read_mismatch [infinite_copy [file join $root data fits mismatch.csv] \
+            {^(nfet,[^,]*,[^,]*,[^,]*,[^,]*,[^,]*,)[^,]*} {\1inf} mismatch_inf.csv]}]
+} -result {1 1 1 1 1}
+
 file delete -force $scratch
 cleanupTests

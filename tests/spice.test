@@ -115,5 +115,13 @@ test pool-failure {one failed run fails the pool and names its deck} -body {
         [slurp [case unknown_model.sp]] [file join $scratch bad]] 2
 } -returnCodes error -match glob -result {ngspice*bad*deck.sp*}
 
+test corners-nan {a corner table with nan for a temperature fails} -body {
+    set path [file join $scratch corners_nan.csv]
+    set channel [open $path w]
+    puts $channel "name,process,temp,vdd\ntt_27c,tt,nan,1.8"
+    close $channel
+    ::andelay::spice::corners $path
+} -returnCodes error -result "corner table [file join $scratch corners_nan.csv]: bad number in 'tt_27c,tt,nan,1.8'"
+
 file delete -force $scratch
 cleanupTests

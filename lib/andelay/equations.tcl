@@ -872,7 +872,7 @@ proc ::andelay::equations::read_mismatch {path} {
     set table {}
     foreach line [lrange $lines 2 end] {
         lassign [split $line ,] type - - - - - a_vt a_beta
-        if {![string is double -strict $a_vt] || ![string is double -strict $a_beta]} {
+        if {![::andelay::spice::number $a_vt] || ![::andelay::spice::number $a_beta]} {
             fail "mismatch table $path: bad row '$line'"
         }
         dict set table $type [dict create a_vt $a_vt a_beta $a_beta]

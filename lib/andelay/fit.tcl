@@ -37,11 +37,6 @@ namespace eval ::andelay::fit {
     variable well_name cv_well.csv
 }
 
-# a finite number as ngspice and the tables write it; Tcl's own test also takes nan and inf
-proc ::andelay::fit::number {value} {
-    return [regexp $::andelay::spice::number_pattern $value]
-}
-
 proc ::andelay::fit::fail {message} {
     return -code error -errorcode {ANDELAY FIT} $message
 }
@@ -582,7 +577,7 @@ proc ::andelay::fit::read_gamma {path} {
         fail "noise table $path: header must be corner,kind and the gate voltages"
     }
     foreach value $voltages {
-        if {![number $value]} { fail "noise table $path: voltage '$value' is no number" }
+        if {![::andelay::spice::number $value]} { fail "noise table $path: voltage '$value' is no number" }
     }
     set table {}
     foreach line [lrange $lines 2 end] {
@@ -591,7 +586,7 @@ proc ::andelay::fit::read_gamma {path} {
         lassign $fields corner kind
         if {$kind ne "gamma_n"} { fail "noise table $path: kind '$kind' is not gamma_n" }
         foreach value [lrange $fields 2 end] {
-            if {![number $value] || $value <= 0} {
+            if {![::andelay::spice::number $value] || $value <= 0} {
                 fail "noise table $path: '$value' is no noise factor in '$line'"
             }
         }
@@ -614,7 +609,7 @@ proc ::andelay::fit::read_cv {path {kinds {cgg cj}}} {
         fail "C-V table $path: header must be corner,kind and the voltages"
     }
     foreach value $voltages {
-        if {![number $value]} { fail "C-V table $path: voltage '$value' is no number" }
+        if {![::andelay::spice::number $value]} { fail "C-V table $path: voltage '$value' is no number" }
     }
     set step [expr {[lindex $voltages 1] - [lindex $voltages 0]}]
     set table {}
@@ -624,7 +619,7 @@ proc ::andelay::fit::read_cv {path {kinds {cgg cj}}} {
         lassign $fields corner kind
         if {$kind ni $kinds} { fail "C-V table $path: kind '$kind' is none of [join $kinds {, }]" }
         foreach value [lrange $fields 2 end] {
-            if {![number $value] || $value <= 0} {
+            if {![::andelay::spice::number $value] || $value <= 0} {
                 fail "C-V table $path: '$value' is no capacitance in '$line'"
             }
         }
@@ -729,7 +724,7 @@ proc ::andelay::fit::read_table {path} {
         if {[llength $fields] != [llength $header]} { fail "fit table $path: bad row '$line'" }
         set row {}
         foreach name $header value $fields {
-            if {$name ni {corner process} && ![number $value]} {
+            if {$name ni {corner process} && ![::andelay::spice::number $value]} {
                 fail "fit table $path: $name is no number in '$line'"
             }
             dict set row $name $value

@@ -171,7 +171,7 @@ proc ::andelay::netlist::read_sizes {path {names ""}} {
     set sizes {}
     foreach line [lrange $lines 2 end] {
         set fields [split $line ,]
-        if {[llength $fields] != 3 || ![string is double -strict [lindex $fields 1]]} {
+        if {[llength $fields] != 3 || ![::andelay::spice::number [lindex $fields 1]]} {
             fail "sizes table $path: bad row '$line'"
         }
         dict set sizes [lindex $fields 0] [lindex $fields 1]

@@ -123,7 +123,7 @@ proc ::andelay::noise::devices {text cell} {
                     dict set parameters [string tolower $key] $value
                 }
                 foreach key {w l m} {
-                    if {![dict exists $parameters $key] || ![regexp $::andelay::spice::number_pattern [dict get $parameters $key]]
+                    if {![dict exists $parameters $key] || ![::andelay::spice::number [dict get $parameters $key]]
                             || [dict get $parameters $key] <= 0} {
                         fail "device $name has no $key"
                     }
@@ -342,7 +342,7 @@ proc ::andelay::noise::read_operating {log folder devices pairs} {
     set sid {}
     foreach line [split $log \n] {
         if {[regexp {^\s*sid_([0-9]+)\s*=\s*(\S+)\s*$} $line -> index value]} {
-            if {![regexp $::andelay::spice::number_pattern $value]} { fail "sid_$index has no number: '$value'" }
+            if {![::andelay::spice::number $value]} { fail "sid_$index has no number: '$value'" }
             dict set sid $index $value
         }
     }
@@ -523,7 +523,7 @@ proc ::andelay::noise::deck_sources {text} {
     foreach line [split $text \n] {
         if {![regexp {^in([0-9]+)\s} $line -> index]} continue
         if {![regexp {trrandom\(2\s+(\S+)\s+0\s+(\S+)\s+0\)} $line -> hold sigma]
-                || ![regexp $::andelay::spice::number_pattern $hold] || ![regexp $::andelay::spice::number_pattern $sigma]} {
+                || ![::andelay::spice::number $hold] || ![::andelay::spice::number $sigma]} {
             fail "source line '$line' is no trrandom type 2 source"
         }
         if {[dict exists $result $index]} { fail "device $index has two sources" }

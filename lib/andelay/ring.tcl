@@ -121,7 +121,7 @@ proc ::andelay::ring::read_predictions {path} {
         if {[llength $fields] != [llength $header]} { ::andelay::spice::fail "predictions $path: bad row '$line'" }
         set row {}
         foreach name $header value $fields {
-            if {$name ne "corner" && ![string is double -strict $value]} {
+            if {$name ne "corner" && ![::andelay::spice::number $value]} {
                 ::andelay::spice::fail "predictions $path: $name is no number in '$line'"
             }
             dict set row $name $value

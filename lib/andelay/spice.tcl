@@ -7,6 +7,12 @@ namespace eval ::andelay::spice {
     variable number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
+# a finite number as ngspice and the tables write it; Tcl's string is double also takes nan and inf
+proc ::andelay::spice::number {value} {
+    variable number_pattern
+    return [regexp $number_pattern $value]
+}
+
 proc ::andelay::spice::fail {message} {
     return -code error -errorcode {ANDELAY SPICE} $message
 }
@@ -27,7 +33,7 @@ proc ::andelay::spice::corners {{path ""}} {
         set fields [::csv::split $line]
         if {[llength $fields] != 4} { fail "corner table $path: bad row '$line'" }
         lassign $fields name process temp vdd
-        if {![string is double -strict $temp] || ![string is double -strict $vdd]} {
+        if {![number $temp] || ![number $vdd]} {
             fail "corner table $path: bad number in '$line'"
         }
         dict set table $name [dict create process $process temp $temp vdd $vdd]
