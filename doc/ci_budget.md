@@ -67,7 +67,8 @@ plants the kT fault. The clean-clone run of commit cfc0421, pinned to two cores 
 59 s, point 57 s, verify 325 s, bias 286 s, tcltest (395 cases) 271 s, signoff delay_cell 323 s
 (spec 157 s, faults 166 s) and signoff ring 1 s. Verify and bias took less than half their time
 in the run of bbd4bdb (707 and 682 s); nothing else ran on the machine this time, and the cause was
-not looked into further.
+not looked into further. The run of commit 2c0e710 (the same bench, more tests) passed (416 passed,
+0 failed) in 1512 s, with tcltest (407 cases) 264 s and signoff delay_cell 323 s.
 
 ## Plan for the later steps
 

@@ -39,7 +39,8 @@ they are six of the 54 devices, at 3e-33 to 1e-14 A, against 30 nA for the least
 
 The extracted cell is held at its balanced point with a second copy of the cell as its load, so
 the outputs see the next stage's input with its Miller part. The tail is one kit device of the
-sized geometry with m = 80, which matches 80 repeated fingers exactly in `.op`. The bench runs two
+sized geometry with m = 80; in one `.op` at tt 0 °C its current and gm equalled those of 80
+repeated fingers. The bench runs two
 ngspice decks at each corner.
 
 | deck | what it does |
@@ -122,7 +123,7 @@ crossing.
   sets its next breakpoint only then. When ngspice drops a breakpoint, every source stops for
   good. This happened after about 2,000 holds at ff 85 °C under signoff's `ngbehavior=hsa`, where
   the default largest step was longer than the hold, and after 2,000 to 7,000 holds at sf 0 °C
-  with any step. The bench caps the step at TS/2, runs each segment as a transient of its own,
+  with the step capped at half the hold. The bench caps the step at TS/2, runs each segment as a transient of its own,
   and fails a segment whose probe source changed fewer than 0.9 times per hold.
 - ngspice keeps the first `.option seed` it reads, and signoff's header carries one. The bench
   sets `setseed` before each segment instead, so the seeds are the bench's own (1 to 18).
