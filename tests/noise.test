@@ -211,7 +211,7 @@ test devices-nan {a device of width nan fails} -body {
 
 test gamma-table-kind {a C-V table read as a noise table fails} -body {
     ::andelay::fit::read_gamma [file join $root data fits cv_nfet_L1.csv]
-} -returnCodes error -match glob -result {noise table *: kind 'cgg' is not gamma_n}
+} -returnCodes error -match glob -result {noise table *: kind 'cgg' is none of gamma_n}
 
 test gamma-table-missing {a missing noise table fails} -body {
     ::andelay::fit::read_gamma [file join $scratch noise_none.csv]

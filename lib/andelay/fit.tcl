@@ -565,33 +565,45 @@ proc ::andelay::fit::gamma_name {type length} {
     return noise_${type}_L$length.csv
 }
 
-# one noise-factor table: a dict from corner to {vgs {V ...} gamma_n {...}}, at the bias's Vds
-proc ::andelay::fit::read_gamma {path} {
+# the rows of a table of values against a voltage (C-V and noise tables): {voltages rows}, each
+# row {corner kind values}; every value must be a positive number, called `what` when it is not
+proc ::andelay::fit::read_grid {path label what kinds} {
     variable title
-    if {![file readable $path]} { fail "noise table $path is missing" }
+    if {![file readable $path]} { fail "$label $path is missing" }
     set lines [split [string trim [::andelay::spice::slurp $path]] \n]
-    if {[lindex $lines 0] ne $title} { fail "noise table $path does not begin with the generator line" }
+    if {[lindex $lines 0] ne $title} { fail "$label $path does not begin with the generator line" }
     set header [split [lindex $lines 1] ,]
     set voltages [lrange $header 2 end]
     if {[lrange $header 0 1] ne {corner kind} || [llength $voltages] < 2} {
-        fail "noise table $path: header must be corner,kind and the gate voltages"
+        fail "$label $path: header must be corner,kind and the voltages"
     }
     foreach value $voltages {
-        if {![::andelay::spice::number $value]} { fail "noise table $path: voltage '$value' is no number" }
+        if {![::andelay::spice::number $value]} { fail "$label $path: voltage '$value' is no number" }
     }
-    set table {}
+    set rows {}
     foreach line [lrange $lines 2 end] {
         set fields [split $line ,]
-        if {[llength $fields] != [llength $header]} { fail "noise table $path: bad row '$line'" }
+        if {[llength $fields] != [llength $header]} { fail "$label $path: bad row '$line'" }
         lassign $fields corner kind
-        if {$kind ne "gamma_n"} { fail "noise table $path: kind '$kind' is not gamma_n" }
+        if {$kind ni $kinds} { fail "$label $path: kind '$kind' is none of [join $kinds {, }]" }
         foreach value [lrange $fields 2 end] {
             if {![::andelay::spice::number $value] || $value <= 0} {
-                fail "noise table $path: '$value' is no noise factor in '$line'"
+                fail "$label $path: '$value' is no $what in '$line'"
             }
         }
+        lappend rows [list $corner $kind [lrange $fields 2 end]]
+    }
+    return [list $voltages $rows]
+}
+
+# one noise-factor table: a dict from corner to {vgs {V ...} gamma_n {...}}, at the bias's Vds
+proc ::andelay::fit::read_gamma {path} {
+    lassign [read_grid $path "noise table" "noise factor" gamma_n] voltages rows
+    set table {}
+    foreach row $rows {
+        lassign $row corner - values
         if {[dict exists $table $corner]} { fail "noise table $path: $corner has two rows" }
-        dict set table $corner [dict create vgs $voltages gamma_n [lrange $fields 2 end]]
+        dict set table $corner [dict create vgs $voltages gamma_n $values]
     }
     if {![dict size $table]} { fail "noise table $path has no rows" }
     return $table
@@ -599,32 +611,13 @@ proc ::andelay::fit::read_gamma {path} {
 
 # one C-V table: a dict from corner to {step V cgg {F ...} cj {F ...}}, the first value at 0 V
 proc ::andelay::fit::read_cv {path {kinds {cgg cj}}} {
-    variable title
-    if {![file readable $path]} { fail "C-V table $path is missing" }
-    set lines [split [string trim [::andelay::spice::slurp $path]] \n]
-    if {[lindex $lines 0] ne $title} { fail "C-V table $path does not begin with the generator line" }
-    set header [split [lindex $lines 1] ,]
-    set voltages [lrange $header 2 end]
-    if {[lrange $header 0 1] ne {corner kind} || [llength $voltages] < 2} {
-        fail "C-V table $path: header must be corner,kind and the voltages"
-    }
-    foreach value $voltages {
-        if {![::andelay::spice::number $value]} { fail "C-V table $path: voltage '$value' is no number" }
-    }
+    lassign [read_grid $path "C-V table" capacitance $kinds] voltages rows
     set step [expr {[lindex $voltages 1] - [lindex $voltages 0]}]
     set table {}
-    foreach line [lrange $lines 2 end] {
-        set fields [split $line ,]
-        if {[llength $fields] != [llength $header]} { fail "C-V table $path: bad row '$line'" }
-        lassign $fields corner kind
-        if {$kind ni $kinds} { fail "C-V table $path: kind '$kind' is none of [join $kinds {, }]" }
-        foreach value [lrange $fields 2 end] {
-            if {![::andelay::spice::number $value] || $value <= 0} {
-                fail "C-V table $path: '$value' is no capacitance in '$line'"
-            }
-        }
+    foreach row $rows {
+        lassign $row corner kind values
         dict set table $corner step $step
-        dict set table $corner $kind [lrange $fields 2 end]
+        dict set table $corner $kind $values
     }
     dict for {corner row} $table {
         foreach kind $kinds {
