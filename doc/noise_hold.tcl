@@ -14,16 +14,11 @@ file delete -force $folder
 set context [::andelay::noise::setup [dict create netlist netlist/delay_cell.spice header "" corner $corner \
     fits data/fits sizes data/size/ring4.csv predictions data/size/prediction.csv cell delay_cell]]
 set operated [::andelay::noise::operating $context [file join $folder operating]]
-lassign [::andelay::noise::corners [dict get $operated sweep]] flicker_corner pole
 foreach scale {1.0 0.5 0.25} {
-    set plan [::andelay::noise::plan $flicker_corner $pole $scale $count]
-    set devices [::andelay::noise::size_sources [dict get $operated devices] [dict get $operated tables] $corner \
-        [dict get $operated celsius] [dict get $plan hold]]
-    set deck [::andelay::noise::transient_deck [dict get $operated header] \
-        [concat [dict get $operated lines] [::andelay::noise::held [dict get $operated figures]]] $devices $plan]
-    ::andelay::spice::run $deck [file join $folder $scale]
-    set values [::andelay::noise::read_record [file join $folder $scale] $plan]
-    set rms [::andelay::noise::output_rms [::andelay::noise::segment_variances $values [dict get $plan length]]]
+    set run [::andelay::noise::record $operated [file join $folder $scale] $scale $count]
+    set plan [dict get $run plan]
+    set rms [::andelay::noise::output_rms [::andelay::noise::segment_variances [dict get $run values] \
+        [dict get $plan length]]]
     puts [format "hold %.4g ns (%s of the plan's): output rms %.4f +- %.4f mV over %d segments" \
         [expr {[dict get $plan hold] * 1e9}] $scale [expr {[dict get $rms rms] * 1e3}] \
         [expr {[dict get $rms rms_error] * 1e3}] $count]

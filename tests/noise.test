@@ -225,6 +225,14 @@ test setup-sizes-garbled {the bench refuses a garbled sizes table} -body {
     ::andelay::noise::setup [dict replace $options sizes [file join $here cases sizes_garbled.csv]]
 } -returnCodes error -match glob -result {sizes table *: bad row *}
 
+test setup-relative-header {a header named relative to the working folder is included by its whole path} -body {
+    set here_before [pwd]
+    cd $root
+    set result [::andelay::noise::setup [dict replace $options header data/corners.csv]]
+    cd $here_before
+    expr {[lindex [dict get $result header] 0] eq ".include [file normalize [file join $root data corners.csv]]"}
+} -result 1
+
 test setup-corner {the bench refuses a corner it does not know} -body {
     ::andelay::noise::setup [dict replace $options corner xx_9c]
 } -returnCodes error -match glob -result {unknown corner 'xx_9c'*}
@@ -403,18 +411,11 @@ test trrandom-repeats {two runs of one seed give the same samples, another seed 
 # output's rms must agree within two of its combined standard errors
 test hold-halved {halving the hold leaves the output's rms within its statistical error} -body {
     set operated [::andelay::noise::operating $context [file join $scratch halved operating]]
-    lassign [::andelay::noise::corners [dict get $operated sweep]] corner pole
     set result {}
     foreach scale {1.0 0.5} {
-        set plan [::andelay::noise::plan $corner $pole $scale 8]
-        set devices [::andelay::noise::size_sources [dict get $operated devices] [dict get $operated tables] tt_27c 27 \
-            [dict get $plan hold]]
-        set deck [::andelay::noise::transient_deck [dict get $operated header] \
-            [concat [dict get $operated lines] [::andelay::noise::held [dict get $operated figures]]] $devices $plan]
-        set folder [file join $scratch halved $scale]
-        ::andelay::spice::run $deck $folder
-        set values [::andelay::noise::read_record $folder $plan]
-        lappend result [::andelay::noise::output_rms [::andelay::noise::segment_variances $values [dict get $plan length]]]
+        set run [::andelay::noise::record $operated [file join $scratch halved $scale] $scale 8]
+        lappend result [::andelay::noise::output_rms [::andelay::noise::segment_variances [dict get $run values] \
+            [dict get $run plan length]]]
     }
     lassign $result first second
     puts [format "hold halved at tt 27 C: output rms %.4f +- %.4f mV at TS, %.4f +- %.4f mV at TS/2" \

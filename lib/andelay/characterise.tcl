@@ -113,6 +113,31 @@ proc ::andelay::characterise::diffusion {width} {
     return "ad=$area as=$area pd=$perimeter ps=$perimeter"
 }
 
+# one .op parameter of every finger, each under `pattern` with its length index: {lets names}
+proc ::andelay::characterise::finger_figures {count model parameter pattern} {
+    set lets {}
+    set names {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set name [format $pattern $index]
+        lappend lets "let $name = @m.x$index.m$model\[$parameter\]"
+        lappend names $name
+    }
+    return [list $lets $names]
+}
+
+# the thermal id term of every finger at the present bias, each printed under `pattern` with its
+# length index
+proc ::andelay::characterise::drain_noise {count model pattern} {
+    variable frequency
+    set lines {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set name [format $pattern $index]
+        lappend lines "noise v(o$index) vgs lin 1 $frequency $frequency 1" \
+            "let $name = 'onoise.m.x$index.m$model.id'" "print $name"
+    }
+    return $lines
+}
+
 # one deck for one corner and type, with every length side by side on its own ammeters
 proc ::andelay::characterise::deck {type corner_name {kit sky130A}} {
     variable bias
@@ -203,11 +228,8 @@ proc ::andelay::characterise::deck {type corner_name {kit sky130A}} {
     lappend lines {alter vgs dc=0} {alter @vgs[acmag]=0}
     for {set step 0} {$step < $count_cv} {incr step} {
         lappend lines "alter vds dc=[format %.4g [expr {$step * $cv_step}]]" op
-        set names {}
-        for {set index 1} {$index <= $count} {incr index} {
-            lappend lines "let cj${index}_$step = @m.x$index.m$model\[capbd\]"
-            lappend names cj${index}_$step
-        }
+        lassign [finger_figures $count $model capbd cj%d_$step] lets names
+        lappend lines {*}$lets
         if {$type eq "nfet"} {
             lappend lines "let cwa_$step = @d.xdwa.d$well_model\[cd\]" "let cwp_$step = @d.xdwp.d$well_model\[cd\]"
             lappend names cwa_$step cwp_$step
@@ -218,25 +240,14 @@ proc ::andelay::characterise::deck {type corner_name {kit sky130A}} {
         "alter vgs dc=[dict get $bias $type vgs]" "alter vds dc=[dict get $bias $type vds]"
 
     # thermal drain noise of each finger through its own 1 ohm transresistance
-    for {set index 1} {$index <= $count} {incr index} {
-        lappend lines "noise v(o$index) vgs lin 1 $frequency $frequency 1" \
-            "let sid$index = 'onoise.m.x$index.m$model.id'" "print sid$index"
-    }
+    lappend lines {*}[drain_noise $count $model sid%d]
 
     # noise factor sweep; the noise plot replaces the op plot, so gm is printed before it
     set count_gamma [gamma_points $vdd]
     for {set step 0} {$step < $count_gamma} {incr step} {
-        lappend lines "alter vgs dc=[gamma_vgs $step]" op
-        set names {}
-        for {set index 1} {$index <= $count} {incr index} {
-            lappend lines "let gg${index}_$step = @m.x$index.m$model\[gm\]"
-            lappend names gg${index}_$step
-        }
-        lappend lines "print [join $names]"
-        for {set index 1} {$index <= $count} {incr index} {
-            lappend lines "noise v(o$index) vgs lin 1 $frequency $frequency 1" \
-                "let gs${index}_$step = 'onoise.m.x$index.m$model.id'" "print gs${index}_$step"
-        }
+        lassign [finger_figures $count $model gm gg%d_$step] lets names
+        lappend lines "alter vgs dc=[gamma_vgs $step]" op {*}$lets "print [join $names]" \
+            {*}[drain_noise $count $model gs%d_$step]
     }
     lappend lines "alter vgs dc=[dict get $bias $type vgs]"
 

@@ -588,14 +588,22 @@ proc ::andelay::noise::spectrum {values plan} {
         lappend window $value
         set weight [expr {$weight + $value * $value}]
     }
+    set variances [segment_variances [lrange $values 0 [expr {$segments * $length - 1}]] $length]
+    set median [lindex [lsort -real $variances] [expr {$segments / 2}]]
+    set segment 0
+    foreach variance $variances {
+        if {!($variance > 0.01 * $median)} {
+            fail [format "the record's noise stops in segment %d of %d (variance %.3g against a median of %.3g)" \
+                [expr {$segment + 1}] $segments $variance $median]
+        }
+        incr segment
+    }
     set powers {}
-    set variances {}
     set densities [lrepeat [expr {$last - $first + 1}] 0.0]
     for {set segment 0} {$segment < $segments} {incr segment} {
         set part [lrange $values [expr {$segment * $length}] [expr {($segment + 1) * $length - 1}]]
         set mean [expr {[tcl::mathop::+ {*}$part] / $length}]
         set centred [lmap value $part {expr {$value - $mean}}]
-        lappend variances [expr {[tcl::mathop::+ {*}[lmap value $centred {expr {$value * $value}}]] / $length}]
         set transform [::math::fourier::dft [lmap value $centred taper $window {expr {$value * $taper}}]]
         set power 0.0
         for {set bin_index $first} {$bin_index <= $last} {incr bin_index} {
@@ -607,15 +615,6 @@ proc ::andelay::noise::spectrum {values plan} {
             lset densities [expr {$bin_index - $first}] [expr {[lindex $densities $bin_index-$first] + $density / $segments}]
         }
         lappend powers $power
-    }
-    set median [lindex [lsort -real $variances] [expr {$segments / 2}]]
-    set segment 0
-    foreach variance $variances {
-        if {!($variance > 0.01 * $median)} {
-            fail [format "the record's noise stops in segment %d of %d (variance %.3g against a median of %.3g)" \
-                [expr {$segment + 1}] $segments $variance $median]
-        }
-        incr segment
     }
     set mean [::math::statistics::mean $powers]
     set spread [::math::statistics::stdev $powers]
@@ -717,7 +716,7 @@ proc ::andelay::noise::setup {options} {
         set header_lines [split [::andelay::spice::header $corner_row] \n]
     } else {
         if {![file readable $header]} { fail "header $header is missing" }
-        set header_lines [list ".include $header"]
+        set header_lines [list ".include [file normalize $header]"]
     }
     lappend header_lines ".include [file normalize $netlist]"
     set devices [bench_devices $cell_view $design]
@@ -734,20 +733,25 @@ proc ::andelay::noise::operating {context folder} {
     return [dict merge $context [dict create figures $figures devices $devices sweep $sweep]]
 }
 
-# the transient at a hold `scale` times the plan's and `count` segments: the plan, the sized
-# devices, the deck, the estimate and the .noise band power
-proc ::andelay::noise::transient {context folder scale count} {
+# deck 2 run at a hold `scale` times the plan's and `count` segments: the context gains the plan,
+# the sized devices, the deck and the recorded output
+proc ::andelay::noise::record {context folder scale count} {
     dict with context {}
     lassign [corners $sweep] flicker_corner pole
     set plan [plan $flicker_corner $pole $scale $count]
     set devices [size_sources $devices $tables $corner $celsius [dict get $plan hold]]
     set deck [transient_deck $header [concat $lines [held $figures]] $devices $plan]
     ::andelay::spice::run $deck $folder
-    set values [read_record $folder $plan]
-    set estimate [judge_spread [spectrum $values $plan]]
-    set reference [band_power [file join $folder band.txt] $plan]
     return [dict merge $context [dict create flicker_corner $flicker_corner pole $pole plan $plan \
-        devices $devices deck $deck estimate $estimate reference $reference]]
+        devices $devices deck $deck values [read_record $folder $plan]]]
+}
+
+# the same with the estimate of the band power and the .noise band power
+proc ::andelay::noise::transient {context folder scale count} {
+    set result [record $context $folder $scale $count]
+    set plan [dict get $result plan]
+    return [dict merge $result [dict create estimate [judge_spread [spectrum [dict get $result values] $plan]] \
+        reference [band_power [file join $folder band.txt] $plan]]]
 }
 
 # the whole static bench at one corner; options as for setup, with folder, scale and segments
