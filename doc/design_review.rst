@@ -222,7 +222,8 @@ Findings measured at the review of the sizing and verification
        drives ``vbn`` (``doc/bias_cell.md``). The equations solve the regulated reference, the
        amplifier's error and the replica, and sizing chooses the amplifier and the replica.
      - ``tests/verify.test`` (``verify-tail-current-supply``: stage 4's tail current at tt 27 °C
-       changes -1.58 %/V in ngspice against -1.96 %/V predicted over 1.62 to 1.98 V),
+       changes -2.71 %/V in ngspice against -2.22 %/V predicted over 1.62 to 1.98 V on the
+       committed sizes, run on its own on 2026-12-25),
        ``tests/size.test`` (``size-reference``, ``size-regulated-drain``,
        ``size-current-hand``), ``make verify-pushing`` (``doc/ring4.md``, pushing). What the body
        effect leaves is issue 15, open as the ``andelay:verify_pushing_*`` rows that miss.
@@ -235,12 +236,14 @@ Findings measured at the review of the sizing and verification
        reference is off. A power-up bench ramps VDD and a control current from a kit pfet
        mirror from zero, at every corner and both supply ends, and a step bench prints the
        loop's overshoot at every corner against the equations' step response.
-     - ``make bias`` (``bin/andelay bias``, in CI): ``vbn`` within 1 % of its ``.op`` value
-       0.80 to 1.30 us after the start of a 1 us ramp, full swing in the first period after
-       the release at all 20 runs, overshoot 12.5 to 15.4 % against 11.1 to 14.9 % predicted
-       (2026-12-25). ``tests/bias.test``: ``bias-powerup-no-follower`` (a record with the
-       follower removed from a copy of the netlist at ff 85 °C and 1.62 V, whose ``.op`` rests
-       with no current and whose ring never starts), the verdict rows just past each limit.
+     - ``make bias`` (``bin/andelay bias``, in CI), run on the committed sizes on 2026-12-25:
+       ``vbn`` within 1 % of its ``.op`` value 0.93 to 1.36 us after the start of a 1 us ramp,
+       full swing in the first period after the release at all 20 runs, overshoot 4.8 to 9.0 %
+       against 4.9 to 9.1 % predicted. ``tests/bias.test``: the verdict rows just past each
+       limit, and ``bias-powerup-no-follower`` (a record with the follower removed from a copy
+       of the netlist at ff 85 °C and 1.62 V, whose ring never starts). On the record of
+       2026-12-25 that ``.op`` puts ``vbn`` at 0.105 V, not under the test's 0.05 V, a miss
+       listed as ``andelay:bias_no_follower_op``.
    * - 17
      - The jitter equation's parts are wrong, though its total is near
      - Measured 10.4 ps against 13.7 ps predicted at tt 27 °C; tails 3.2 ps (7.6), reference
@@ -697,3 +700,103 @@ covers.
      - medium
      - The transient deck holds them with sources at the operating deck's voltages.
      - The signoff run of 2026-12-25 (about 35 s per corner).
+
+Review of the transition, the regulated bias cell and the isolated pair (issue 20)
+------------------------------------------------------------------------------------
+
+The review of the landing at e11c931 ran CI on a clean clone, bad sizes tables through
+``bin/andelay size -design`` and a reading of the code. Each row is a case that the named test or
+run now covers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - ``make size`` cannot fail on a miss
+     - The committed sizes with ``tail_fingers`` 128 and ``cc_side`` 28 printed an area estimate
+       of 13 772 um^2 (MISS) and pushing 6.18 %/V at ss 0 °C, wrote every file and exited 0, so
+       the hard bounds of sizing were enforced nowhere in CI.
+     - high
+     - Every MISS row has a pending key (``andelay:size_<figure>_<corner>``, the area
+       ``andelay:size_area``). ``bin/andelay size -listed FILE`` exits 1 when every miss is listed
+       and 3 when one is not, and an evaluation that fails exits 2. ``make size`` passes
+       ``-listed signoff/pending``.
+     - ``tests/size.test`` (``size-large-unlisted``, ``size-large-listed``, ``size-key``,
+       ``size-area-limit``, ``size-margin-limit``, ``size-listed-missing``,
+       ``size-listed-garbled``); ``make size`` in CI, 14 misses listed (2026-12-25).
+   * - T2
+     - A sizes table outside the kit's devices is accepted
+     - ``cc_side 0`` was evaluated, exited 0 and wrote
+       ``xcc vbn ictl sky130_fd_pr__cap_mim_m3_1 w=0 l=0`` into ``bias_cell.spice``.
+     - medium
+     - ``size::check_sizes`` runs before any equation, in ``size -design`` and in the search:
+       whole and positive finger counts (capacitor fingers may be 0), ``pair_well`` 0 or 1, the
+       MIM side at least the capm.1 width of the kit's Magic DRC deck, characterised lengths for
+       each device's type, even tail fingers and a dividing replica divisor. A refusal names the
+       row and the rule, exits 2 and writes nothing.
+     - ``tests/size.test`` (``size-check-*``, ``size-mim-deck``, ``size-mim-deck-garbled``,
+       ``size-mim-deck-missing``, ``size-search-refuses``, ``size-design-no-capacitor``).
+   * - T3
+     - The jitter equation leaves out the half-stage replica and takes the amplifier through the
+       wrong transfer
+     - At tt 27 °C and 50.5 uA the amplifier's part was 0.38 ps, through the transfer from the
+       control current to ``vbn``. Its own transfer has a zero near g_ref / 2 pi (C_ref + Cc),
+       0.8 MHz, and is 6.1 times its DC value at 10 MHz, where the control current's is 0.82.
+       The half-stage replica's tail puts about 1.5e-13 V^2/Hz on ``th``, against 1.2e-14 of the
+       amplifier's input, and was not counted.
+     - high
+     - The half-stage replica's noise at ``th`` (its tail through k_fixed over gm_ht, its loads
+       and pair half into ``xh``) is a shared part, and it and the amplifier's input noise pass
+       through the transfer from the amplifier's input to ``vbn``. The amplifier's part is 0.96 ps
+       and the half-stage replica's 3.34 ps, for 7.67 ps at tt 27 °C. The review's estimate of
+       about 1.1 ps for the replica's tail is low: ngspice's ``.noise`` puts 18 times the
+       amplifier's noise power on ``vbn`` from the half-stage replica at 1 MHz.
+     - ``tests/jitter.test`` (``jitter-amplifier-transfer-hand``, 2.203 and 6.073 by hand and by
+       the tool at 1 and 10 MHz; ``jitter-amplifier-transfer-dc``, ``jitter-amplifier-part``,
+       ``jitter-half-stage-k-fixed``, ``jitter-half-stage-part``; ``jitter-vbn-noise-ngspice``,
+       each group's noise at ``vbn`` within x0.83 to x1.29 of ``.noise`` at 1 and 10 MHz);
+       ``make size`` (``data/size/prediction.csv``, the parts per corner; ``doc/ring4.md``).
+   * - T4
+     - ``doc/bias_cell.md`` describes the ring before the resize
+     - Its measured section named the committed sizes but gave the figures of
+       ``tests/fixtures/bias/step``, recorded on the old netlists (183 uA in four tails at
+       0.369 V): overshoot 11.1 to 14.9 % predicted, 14.3 % and 142 ns at tt 27 °C, 0.236 mA,
+       9982 um^2.
+     - medium
+     - The section and row 16 are rewritten from ``make bias`` on the committed sizes, with the
+       currents and area from ``make size``, each naming its run. The fixture is recorded again
+       with ``tests/fixtures/record_bias.tcl`` on the committed netlists.
+     - ``make bias`` (2026-12-25): overshoot 4.8 to 9.0 % against 4.9 to 9.1 % predicted, 7.4 %
+       and 60 ns against 7.9 % and 53.3 ns at tt 27 °C. ``tests/bias.test`` on the new record;
+       its ``.op`` without the follower sits at 0.105 V, over the test's 0.05 V, listed as
+       ``andelay:bias_no_follower_op``.
+   * - T5
+     - Scratch output is committed, and a test writes into the working folder
+     - ``tclsh tests/jitter.test`` from the root or from ``tests/`` left ``andelay-jitter-PID/``
+       in the current folder, because tcltest's temporary folder is the current one unless
+       ``-tmpdir`` is given; one such folder was committed with c6190fc.
+     - low
+     - The folder is gone (removed in issue 16). ``tests/tmpdir.tcl``, sourced by every test
+       file, moves the temporary folder to ``build/tests`` of the project unless the caller set
+       another.
+     - ``tests/scratch.test``: a copy of the project runs eleven test files standalone from its
+       root, its ``tests/`` and an outside folder, and ``git status --porcelain --ignored``
+       shows nothing outside ``build/`` (``scratch-run-*``, ``scratch-status``,
+       ``scratch-outside-empty``); ``scratch-setup-everywhere`` for the two files too slow to
+       run there; ``scratch-planted-cwd`` applies ``tests/faults/scratch_cwd.patch`` and fails.
+   * - T6
+     - A pending list with a stray brace reads as every miss listed
+     - ``finish_misses`` read each row of ``signoff/pending`` as a Tcl list, so a row with an
+       unbalanced brace stopped it with status 1, which ``make`` reads as "every miss listed".
+       Found while adding ``-listed`` to ``size``.
+     - medium
+     - Each row's key is its first word by pattern, and a list that is missing or can't be read
+       lists nothing, so the run exits 3.
+     - ``tests/size.test`` (``size-listed-garbled``, ``size-listed-missing``).

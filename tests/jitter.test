@@ -1,10 +1,12 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] tmpdir.tcl]
 lappend ::auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require andelay::equations
 package require andelay::netlist
 package require andelay::verify
 package require andelay::ring
+package require andelay::bias
 
 set here [file dirname [file normalize [info script]]]
 set root [file join $here ..]
@@ -167,5 +169,123 @@ test jitter-dvbp-ngspice {d ln f / d vbp from the transition against the ring wi
 } -cleanup {
     file delete -force [file join [temporaryDirectory] andelay-jitter-vbp-[pid]]
 } -result 1
+
+# the committed ring at tt 27 C and the control current for 100 MHz, with its bias loop
+set design [::andelay::netlist::read_sizes [file join $root data size ring4.csv]]
+lassign [::andelay::equations::control_point $context $design 100e6] ictl point eta
+set loop [::andelay::equations::loop $context $design $point]
+set regulated [::andelay::equations::jitter $context $design $point $eta $loop]
+
+# complex numbers as {re im}
+proc c+ {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
+proc c* {a b} {
+    lassign $a p q
+    lassign $b r t
+    list [expr {$p * $r - $q * $t}] [expr {$p * $t + $q * $r}]
+}
+proc c/ {a b} {
+    lassign $b r t
+    set m [expr {$r ** 2 + $t ** 2}]
+    c* $a [list [expr {$r / $m}] [expr {-$t / $m}]]
+}
+proc cabs2 {a} { expr {[lindex $a 0] ** 2 + [lindex $a 1] ** 2} }
+
+# vbn over a voltage in series with the amplifier's th input, from the two nodes written out:
+# (g_amp + jw(C_vbn + Cc))(1 + jw tau) v1 - gm_amp k_r v1 - (gm_amp + jw Cc)(1 + jw tau) v2 = -gm_amp (1 + jw tau) v
+# (gm_ref - jw Cc) v1 + (g_ref + jw(C_ref + Cc)) v2 = 0
+proc amplifier_gain {loop f} {
+    dict with loop {}
+    set w [expr {2.0 * acos(-1) * $f}]
+    set lag [list 1.0 [expr {$w * $tau_replica}]]
+    set y11 [c+ [c* [list $g_amp [expr {$w * ($c_vbn + $c_c)}]] $lag] [list [expr {-$gm_amp * $k_r}] 0.0]]
+    set y12 [c* [list $gm_amp [expr {$w * $c_c}]] $lag]
+    set y21 [list $gm_ref [expr {-$w * $c_c}]]
+    set y22 [list $g_ref [expr {$w * ($c_ref + $c_c)}]]
+    set v1 [c/ [c* [list [expr {-$gm_amp}] 0.0] $lag] [c+ $y11 [c/ [c* $y12 $y21] $y22]]]
+    cabs2 $v1
+}
+
+test jitter-amplifier-transfer-hand {|H|^2 of the amplifier's input to vbn at 1 and 10 MHz over DC, by hand, within 10 %} -body {
+    lmap f {1e6 10e6} {
+        set hand [expr {[amplifier_gain $loop $f] / [amplifier_gain $loop 0.0]}]
+        set tool [::andelay::equations::ratio_transfer [::andelay::equations::amp_transfer $loop 1] \
+            [dict get $loop denominator] $f]
+        puts [format "amplifier to vbn at %.0f MHz, |H|^2 over DC: %.3f by hand, %.3f by the tool" [expr {$f / 1e6}] $hand $tool]
+        expr {abs($tool / $hand - 1.0) < 0.1}
+    }
+} -result {1 1}
+
+# at DC the amplifier's input acts as a control current of -g_ref times it, so vbn moves by
+# g_ref / (gm_ref - g_ref k_r) of it when the amplifier's own conductance is left out
+test jitter-amplifier-transfer-dc {the amplifier's transfer to vbn at DC within 2 % of g_ref / (gm_ref - g_ref k_r)} -body {
+    dict with loop {}
+    set hand [expr {$g_ref / ($gm_ref - $g_ref * $k_r)}]
+    expr {abs(sqrt([amplifier_gain $loop 0.0]) / $hand - 1.0) < 0.02}
+} -result 1
+
+# the amplifier's own transfer rises past its zero near 0.8 MHz, where the control current's
+# falls: 0.38 ps through the control current's transfer (the equation before the review of the
+# transition), about 0.97 ps through its own
+test jitter-amplifier-part {the amplifier's part at tt 27 C within 15 % of 0.97 ps} -body {
+    puts [format "amplifier part at tt 27 C: %.2f ps" [expr {[dict get $regulated amplifier] * 1e12}]]
+    expr {abs([dict get $regulated amplifier] / 0.97e-12 - 1.0) < 0.15}
+} -result 1
+
+# the half-stage replica's tail moves th by k_fixed / gm_ht of its current with vbn held, so the
+# gain from the bias loop's finite differences must come back from its small-signal parts
+test jitter-half-stage-k-fixed {k_fixed from the replica's conductances within 2 % of the loop's} -body {
+    set half [::andelay::equations::half_stage_noise $context $design $point]
+    expr {abs([dict get $half k_fixed] / [dict get $loop k_fixed] - 1.0) < 0.02}
+} -result 1
+
+test jitter-half-stage-part {the half-stage replica has a part of its own, larger than the amplifier's} -body {
+    puts [format "half-stage replica part at tt 27 C: %.2f ps, all %.2f ps" [expr {[dict get $regulated half] * 1e12}] \
+        [expr {[dict get $regulated sigma] * 1e12}]]
+    expr {[dict get $regulated half] > [dict get $regulated amplifier]}
+} -result 1
+
+# a second simulation of the noise at vbn: ngspice's .noise of the bias cell and tail mirror with
+# the tails held at the predicted tail voltage, each group's thermal terms against the equations,
+# within a factor of 1.5 in power at 1 and 10 MHz
+test jitter-vbn-noise-ngspice {the reference's, amplifier's and half-stage replica's noise at vbn against .noise} -body {
+    set folder [file join [temporaryDirectory] andelay-vbn-noise-[pid]]
+    ::andelay::spice::run [::andelay::bias::vbn_noise_deck tt_27c $ictl [dict get $point tail]] $folder
+    set simulated [::andelay::bias::read_vbn_noise $folder {1e6 1e7}]
+    set result {}
+    foreach f {1e6 1e7} {
+        set predicted [::andelay::equations::vbn_noise $context $design $point $loop $f]
+        foreach group {reference amplifier half} {
+            set ratio [expr {[dict get $predicted $group] / [dict get $simulated $f $group]}]
+            puts [format "vbn noise at %.0f MHz, %s: %.3g predicted, %.3g from .noise (x%.2f)" [expr {$f / 1e6}] $group \
+                [dict get $predicted $group] [dict get $simulated $f $group] $ratio]
+            lappend result [expr {$ratio <= 1.5 && $ratio >= 1.0 / 1.5}]
+        }
+    }
+    set result
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] andelay-vbn-noise-[pid]]
+} -result {1 1 1 1 1 1}
+
+test jitter-vbn-noise-missing {a noise sweep without the asked frequency fails} -body {
+    set folder [file join [temporaryDirectory] andelay-vbn-missing-[pid]]
+    file mkdir $folder
+    set channel [open [file join $folder vbn_noise.txt] w]
+    puts $channel "frequency reference amplifier half\n1e5 1e-17 1e-18 1e-17\n1.12e5 1e-17 1e-18 1e-17"
+    close $channel
+    ::andelay::bias::read_vbn_noise $folder 1e6
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] andelay-vbn-missing-[pid]]
+} -returnCodes error -result {the noise sweep has no point at 1e6 Hz}
+
+test jitter-vbn-noise-garbled {a noise sweep with a garbled row fails} -body {
+    set folder [file join [temporaryDirectory] andelay-vbn-garbled-[pid]]
+    file mkdir $folder
+    set channel [open [file join $folder vbn_noise.txt] w]
+    puts $channel "frequency reference amplifier half\n1e6 1e-17 nan 1e-17\n1e7 1e-17 1e-18 1e-17"
+    close $channel
+    ::andelay::bias::read_vbn_noise $folder 1e6
+} -cleanup {
+    file delete -force [file join [temporaryDirectory] andelay-vbn-garbled-[pid]]
+} -returnCodes error -match glob -result {*has no number in amplifier*}
 
 cleanupTests

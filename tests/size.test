@@ -1,5 +1,6 @@
 package require tcltest
 namespace import ::tcltest::*
+source [file join [file dirname [file normalize [info script]]] tmpdir.tcl]
 lappend ::auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require andelay::size
 package require andelay::ring
@@ -245,7 +246,7 @@ test size-refuses {a gate that judged nothing refuses every design and nothing i
     set out [file join $scratch refused]
     list {*}[size_command -fits [file join $root data fits] -gate [case gate_no_verdicts.csv] -out $out] \
         [file exists $out]
-} -match glob -result {1 {andelay: every start design fails: gate: no verdict for *} 0}
+} -match glob -result {2 {andelay: every start design fails: gate: no verdict for *} 0}
 
 test size-fits-missing {a fit folder without a C-V table fails and writes nothing} -body {
     set folder [file join $scratch fits-missing]
@@ -254,19 +255,19 @@ test size-fits-missing {a fit folder without a C-V table fails and writes nothin
     file delete [file join $folder cv_pfet_L0.35.csv]
     set out [file join $scratch missing]
     list {*}[size_command -fits $folder -out $out] [file exists $out]
-} -match glob -result {1 {andelay: C-V table */cv_pfet_L0.35.csv is missing} 0}
+} -match glob -result {2 {andelay: C-V table */cv_pfet_L0.35.csv is missing} 0}
 
 test size-design-missing {a sizes table given to -design that is missing fails and writes nothing} -body {
     set out [file join $scratch design-missing]
     list {*}[size_command -fits [file join $root data fits] -gate [case gate_no_verdicts.csv] \
         -design [file join $scratch nothing.csv] -out $out] [file exists $out]
-} -match glob -result {1 {andelay: sizes table */nothing.csv is missing} 0}
+} -match glob -result {2 {andelay: sizes table */nothing.csv is missing} 0}
 
 test size-design-garbled {a sizes table given to -design with a bad row fails and writes nothing} -body {
     set out [file join $scratch design-garbled]
     list {*}[size_command -fits [file join $root data fits] -gate [case gate_no_verdicts.csv] \
         -design [case sizes_garbled.csv] -out $out] [file exists $out]
-} -match glob -result {1 {andelay: sizes table *: bad row 'pair_fingers,ten,'} 0}
+} -match glob -result {2 {andelay: sizes table *: bad row 'pair_fingers,ten,'} 0}
 
 test size-sizes-by-hand {a sizes table written by hand reads; any other first line fails} -body {
     set text [::andelay::spice::slurp [case designs/wide.csv]]
@@ -305,6 +306,186 @@ test size-cv-interpolate {C-V values are interpolated linearly and averaged as c
 test size-sizes-garbled {a sizes table with a bad row fails} -body {
     ::andelay::netlist::read_sizes [case sizes_garbled.csv]
 } -returnCodes error -match glob -result {sizes table *: bad row 'pair_fingers,ten,'}
+
+# --- misses and their pending keys
+
+test size-key {a corner's row is keyed by figure and corner, the area row by its figure} -body {
+    list [::andelay::size::key [::andelay::size::verdict ss_0c pushing 6.2 5.0 max]] \
+        [::andelay::size::key [::andelay::size::verdict all area 13772 10000.0 max]]
+} -result {andelay:size_pushing_ss_0c andelay:size_area}
+
+# the keys of the missed rows of one corner whose other figures pass
+proc missed_keys {corner margin} {
+    set figures [dict create margin_1v62 $margin pushing 1.0 jitter {sigma 3e-12} point {current 5e-4} \
+        loop {overshoot 0.1} amp_headroom_1v62 0.4 amp_vdsat_1v62 0.1]
+    set rows [::andelay::size::table $::design [dict create $corner $figures] \
+        [dict create $corner {f_min 70e6 f_max 130e6 margin_top 0.2}]]
+    lmap row [lsearch -all -inline -index 6 $rows MISS] { ::andelay::size::key $row }
+}
+
+test size-area-limit {an area just over 10000 um^2 misses as andelay:size_area, just under passes} -setup {
+    rename ::andelay::size::area ::andelay::size::area_kept
+    proc ::andelay::size::area {design} { return $::area }
+} -body {
+    set ::area 10000.5
+    set over [missed_keys tt_0c 0.2]
+    set ::area 9999.5
+    list $over [missed_keys tt_0c 0.2]
+} -cleanup {
+    rename ::andelay::size::area {}
+    rename ::andelay::size::area_kept ::andelay::size::area
+} -result {andelay:size_area {}}
+
+test size-margin-limit {a tail margin at 1.62 V just under 0.1 V misses at its corner, just over passes} -body {
+    list [missed_keys ss_0c 0.0999] [missed_keys ss_0c 0.1001]
+} -result {andelay:size_margin_1v62_ss_0c {}}
+
+# The committed sizes with 128 tail fingers and a 28 um capacitor miss the area limit. Each run
+# evaluates ten corners in about a minute, so we start the three that need no earlier output together
+proc size_start {args} {
+    return [open |[list tclsh [file join $::root bin andelay] size -fits [file join $::root data fits] \
+        -gate [file join $::root build gate verdicts.csv] {*}$args 2>@1]]
+}
+
+proc size_finish {channel} {
+    set output [read $channel]
+    set status [catch {close $channel} - options]
+    return [list [expr {$status ? [lindex [dict get $options -errorcode] end] : 0}] $output]
+}
+
+set empty [file join $scratch empty_pending]
+close [open $empty w]
+set large_runs [dict create \
+    empty [size_start -design [case sizes_large.csv] -out [file join $scratch large-empty] -listed $empty] \
+    missing [size_start -design [case sizes_large.csv] -out [file join $scratch large-missing] \
+        -listed [file join $scratch no_pending]] \
+    garbled [size_start -design [case sizes_large.csv] -out [file join $scratch large-garbled] \
+        -listed [case pending_garbled]]]
+
+test size-large-unlisted {the large design with an empty pending list writes its files, prints the area miss and exits 3} -body {
+    lassign [size_finish [dict get $large_runs empty]] code ::large_output
+    list $code [regexp -line {area estimate 13772 um\^2} $::large_output] \
+        [regexp -line {^MISS  all     area } $::large_output] \
+        [regexp -line {^misses not in .*: .*andelay:size_area} $::large_output] \
+        [file exists [file join $scratch large-empty netlist bias_cell.spice]]
+} -result {3 1 1 1 1}
+
+test size-large-listed {the large design with each of its missed rows listed exits 1} -body {
+    set keys {}
+    foreach {- corner figure} [regexp -all -inline -line {^MISS\s+(\S+)\s+(\S+)} $::large_output] {
+        lappend keys [::andelay::size::key [list $corner $figure]]
+    }
+    set listed [file join $scratch large_pending]
+    set channel [open $listed w]
+    foreach key $keys { puts $channel [format "%-34s a row the large design misses" $key] }
+    close $channel
+    lassign [size_finish [size_start -design [case sizes_large.csv] -out [file join $scratch large-listed] \
+        -listed $listed]] code output
+    list $code [expr {"andelay:size_area" in $keys}] [regexp -line {^every miss is listed in } $output]
+} -result {1 1 1}
+
+test size-listed-missing {a pending list that is missing lists nothing, so the large design exits 3} -body {
+    lassign [size_finish [dict get $large_runs missing]] code output
+    list $code [regexp -line {no_pending can't be read} $output] [regexp -line {^misses not in .*andelay:size_area} $output]
+} -result {3 1 1}
+
+test size-listed-garbled {a pending list with an unbalanced brace and quote lists nothing it garbles, so the large design exits 3} -body {
+    lassign [size_finish [dict get $large_runs garbled]] code output
+    list $code [regexp -line {^misses not in .*pending_garbled: .*andelay:size_pushing_ss_0c, .*andelay:size_area$} $output]
+} -result {3 1}
+
+# --- sizes the kit can't draw
+
+test size-check-committed {the committed sizes pass the check} -body {
+    ::andelay::size::check_sizes $design
+} -result {}
+
+test size-check-mim-least {a MIM side of capm.1's 1 um passes, 0.99 um is refused} -body {
+    list [::andelay::size::check_sizes [dict replace $design cc_side 1]] \
+        [catch {::andelay::size::check_sizes [dict replace $design cc_side 0.99]} message] $message
+} -result {{} 1 {cc_side 0.99 um is under the least MIM width of 1.0 um (capm.1)}}
+
+test size-check-fingers-zero {a finger count of 0 is refused} -body {
+    ::andelay::size::check_sizes [dict replace $design pair_fingers 0]
+} -returnCodes error -result {pair_fingers 0 is not a whole number of 1 or more}
+
+test size-check-fingers-fraction {a finger count of 2.5 is refused} -body {
+    ::andelay::size::check_sizes [dict replace $design amp_tail_fingers 2.5]
+} -returnCodes error -result {amp_tail_fingers 2.5 is not a whole number of 1 or more}
+
+test size-check-capacitor-fingers {no capacitor fingers pass, -1 is refused} -body {
+    list [::andelay::size::check_sizes [dict replace $design cap_n_fingers 0 cap_p_fingers 0]] \
+        [catch {::andelay::size::check_sizes [dict replace $design cap_p_fingers -1]} message] $message
+} -result {{} 1 {cap_p_fingers -1 is not a whole number of 0 or more}}
+
+test size-check-pair-well {a pair_well of 2 is refused} -body {
+    ::andelay::size::check_sizes [dict replace $design pair_well 2]
+} -returnCodes error -result {pair_well 2 is neither 0 (pair on vss) nor 1 (pair in its own p-well)}
+
+test size-check-nfet-length {a pair length of 0.35 um, characterised for the pfet only, is refused} -body {
+    ::andelay::size::check_sizes [dict replace $design pair_length 0.35]
+} -returnCodes error -result {pair_length 0.35 um is no characterised nfet length (0.25, 0.5, 1, 2 um)}
+
+test size-check-pfet-length {a load length of 0.25 um, characterised for the nfet only, is refused} -body {
+    ::andelay::size::check_sizes [dict replace $design load_length 0.25]
+} -returnCodes error -result {load_length 0.25 um is no characterised pfet length (0.35, 0.5, 1, 2 um)}
+
+test size-check-pfet-capacitor {a capacitor length of 0.25 um passes for nfet capacitors, not for pfet ones} -body {
+    list [::andelay::size::check_sizes [dict replace $design cap_length 0.25 cap_n_fingers 1]] \
+        [catch {::andelay::size::check_sizes [dict replace $design cap_length 0.25 cap_p_fingers 1]} message] $message
+} -result {{} 1 {cap_length 0.25 um is no characterised pfet length (0.35, 0.5, 1, 2 um)}}
+
+test size-check-divisor {a replica divisor of 3 does not divide 8 pair fingers and is refused} -body {
+    ::andelay::size::check_sizes [dict replace $design replica_divisor 3]
+} -returnCodes error -result {replica_divisor 3: the half-stage replica can't divide 8 pair fingers by 3}
+
+test size-check-divisor-zero {a replica divisor of 0 is refused} -body {
+    ::andelay::size::check_sizes [dict replace $design replica_divisor 0]
+} -returnCodes error -result {replica_divisor 0 is not a whole number of 1 or more}
+
+test size-check-odd-tail {81 tail fingers can't be halved for the vbp replica} -body {
+    ::andelay::size::check_sizes [dict replace $design tail_fingers 81]
+} -returnCodes error -result {tail_fingers 81 is odd, so the vbp replica can't take half of them}
+
+test size-check-row-missing {sizes without cc_side are refused} -body {
+    ::andelay::size::check_sizes [dict remove $design cc_side]
+} -returnCodes error -result {the sizes have no row cc_side}
+
+test size-search-refuses {the search's try scores sizes the kit can't draw infinitely, with the reason} -body {
+    ::andelay::size::try {} [dict replace $design cc_side 0] {} {}
+} -result {Inf {} {cc_side 0 um is under the least MIM width of 1.0 um (capm.1)}}
+
+# copies of the kit's DRC deck with the capm.1 row changed
+proc deck_copy {replacement name} {
+    set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+    set text [::andelay::spice::slurp [file join $kit $::andelay::size::tech]]
+    if {![regsub -line {^(\s*width\s+\*mimcap\s+)1000(\s.*\(capm\.1\))} $text $replacement text]} {
+        error "the kit's DRC deck has no capm.1 row of 1000 nm"
+    }
+    set path [file join $::scratch $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+test size-mim-deck {the least MIM side is read from the deck's capm.1 row} -body {
+    list [::andelay::size::mim_side] [::andelay::size::mim_side [deck_copy {\12000\2} capm_2um.tech]]
+} -result {1.0 2.0}
+
+test size-mim-deck-garbled {a deck whose capm.1 row has text for its width fails} -body {
+    ::andelay::size::mim_side [deck_copy {\11x00\2} capm_garbled.tech]
+} -returnCodes error -match glob -result {the kit's DRC deck */capm_garbled.tech has no MIM width rule capm.1}
+
+test size-mim-deck-missing {a missing deck fails} -body {
+    ::andelay::size::mim_side [file join $scratch nothing.tech]
+} -returnCodes error -match glob -result {the kit's DRC deck */nothing.tech can't be read for capm.1}
+
+test size-design-no-capacitor {a sizes table with cc_side 0 exits 2, names the row and capm.1 and writes nothing} -body {
+    set out [file join $scratch no-capacitor]
+    list {*}[size_command -fits [file join $root data fits] -design [case sizes_no_capacitor.csv] -out $out] \
+        [file exists $out]
+} -match glob -result {2 {andelay: sizes table */sizes_no_capacitor.csv: cc_side 0 um is under the least MIM width of 1.0 um (capm.1)} 0}
 
 # --- the written views
 

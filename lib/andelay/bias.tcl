@@ -293,6 +293,57 @@ proc ::andelay::bias::run_powerup {corners supplies folder} {
     return [collect $keys $jobs ::andelay::bias::read_powerup]
 }
 
+# the thermal noise at vbn of the bias cell's groups of devices, from .noise over a sweep: the
+# reference, the amplifier and the half-stage replica, each summed over its fingers from the
+# instances of the written bias cell
+variable ::andelay::bias::noise_groups {reference {xmr} amplifier {xmap xmam xmla xmlb} half {xmhd xmhg xmha xmht}}
+
+proc ::andelay::bias::vbn_noise_deck {corner ictl vtail} {
+    variable noise_groups
+    set root $::andelay::spice::root
+    set cell [lindex [netlists bias_cell] 0]
+    if {![file readable $cell]} { fail "netlist $cell is missing" }
+    set members {}
+    foreach line [split [::andelay::spice::slurp $cell] \n] {
+        if {![regexp {^(xm[a-z]+?)(\d+)\s.*\s(sky130_fd_pr__[np]fet_01v8)\s} $line - prefix number model]} continue
+        dict for {group prefixes} $noise_groups {
+            if {$prefix in $prefixes} { dict lappend members $group "m.xbias.$prefix$number.m$model" }
+        }
+    }
+    set deck [::andelay::spice::compose [file join $root benches vbn_noise.sp] \
+        [::andelay::spice::corner $corner] [netlists {tail_mirror bias_cell}]]
+    set deck [::andelay::spice::set_param $deck ictl [format %.6gu [expr {$ictl * 1e6}]]]
+    set deck [::andelay::spice::set_param $deck vtail [format %.6g $vtail]]
+    set lines [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" op \
+        "noise v(vbn) ic dec 20 1e4 1e8 1" {destroy $curplot}]
+    dict for {group prefixes} $noise_groups {
+        if {![dict exists $members $group]} { fail "$cell has no device of the $group ([join $prefixes {, }])" }
+        lappend lines "let $group = 0 * frequency"
+        foreach instance [dict get $members $group] { lappend lines "let $group = $group + 'onoise.$instance.id'^2" }
+    }
+    lappend lines "wrdata vbn_noise.txt [dict keys $noise_groups]" .endc .end
+    return [join [concat [list $deck] $lines] \n]
+}
+
+# each group's density at vbn (V^2/Hz) at the sweep's points nearest the frequencies, within 2 %
+proc ::andelay::bias::read_vbn_noise {folder frequencies} {
+    variable noise_groups
+    set names [concat frequency [dict keys $noise_groups]]
+    set table [::andelay::spice::columns [file join $folder vbn_noise.txt] $names any]
+    set result {}
+    foreach frequency $frequencies {
+        set found -1
+        foreach value [dict get $table frequency] index [lsearch -all [dict get $table frequency] *] {
+            if {abs($value / $frequency - 1.0) < 0.02} { set found $index }
+        }
+        if {$found < 0} { fail "the noise sweep has no point at $frequency Hz" }
+        foreach group [dict keys $noise_groups] {
+            dict set result $frequency $group [lindex [dict get $table $group] $found]
+        }
+    }
+    return $result
+}
+
 package provide andelay::bias 0.1
 
 # verdict rows {corner figure predicted simulated limit verdict} of the step runs (by corner) and

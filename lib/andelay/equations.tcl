@@ -751,6 +751,101 @@ proc ::andelay::equations::sensitivities {context design point} {
     return [dict create eps [expr {log($up / $base) / log(1.02)}] dvbp [expr {log($shifted / $base) / 0.01}]]
 }
 
+# the numerator of the transfer from a voltage in series with the amplifier's th input to vbn,
+# with ictl fixed: y22 = g_ref + s (C_ref + Cc), times the replica's lag (1 + s tau) for the
+# amplifier's own noise; noise made inside the replica is already behind that lag
+proc ::andelay::equations::amp_transfer {loop lag} {
+    set y22 [list [dict get $loop g_ref] [expr {[dict get $loop c_ref] + [dict get $loop c_c]}]]
+    if {!$lag} { return $y22 }
+    return [poly_mul $y22 [list 1.0 [dict get $loop tau_replica]]]
+}
+
+# the amplifier's input noise, one-sided in V^2/Hz: its pfet pair and its nfet mirror
+proc ::andelay::equations::amplifier_noise {context design point loop} {
+    dict with design {}
+    set kT [::andelay::noise::kT [dict get $context celsius]]
+    set gm_amp [dict get $loop gm_amp]
+    set amp_aa [dict get $point amp_aa]
+    set gm_mirror [gm $context nfet $amp_load_length $amp_load_fingers $amp_aa $amp_aa 0]
+    set gamma_a [dict get [row $context pfet $amp_length] gamma_n]
+    set gamma_m [dict get [row $context nfet $amp_load_length] gamma_n]
+    return [expr {2.0 * 4.0 * $kT * ($gamma_a / $gm_amp + $gamma_m * $gm_mirror / $gm_amp ** 2)}]
+}
+
+# the regulated bias loop's thermal noise at vbn with the control current fixed, one-sided in
+# V^2/Hz at a frequency: the reference's own, through the transfer of the control current, and
+# the amplifier's input noise and the half-stage replica's noise at th, through the amplifier's
+# transfer; ngspice's .noise of the bias cell checks it (tests/jitter.test)
+proc ::andelay::equations::vbn_noise {context design point loop f} {
+    dict with design {}
+    set kT [::andelay::noise::kT [dict get $context celsius]]
+    set denominator [dict get $loop denominator]
+    set d0 [lindex $denominator 0]
+    set gamma_t [dict get [row $context nfet $tail_length] gamma_n]
+    set reference [expr {4.0 * $kT * $gamma_t * [dict get $loop gm_ref] * ([dict get $loop gm_amp] / $d0) ** 2
+        * [ratio_transfer [dict get $loop numerator] $denominator $f]}]
+    set gain [expr {([dict get $loop gm_amp] * [dict get $loop g_ref] / $d0) ** 2}]
+    set amplifier [expr {[amplifier_noise $context $design $point $loop] * $gain
+        * [ratio_transfer [amp_transfer $loop 1] $denominator $f]}]
+    set half [expr {[dict get [half_stage_noise $context $design $point] density] * $gain
+        * [ratio_transfer [amp_transfer $loop 0] $denominator $f]}]
+    return [dict create reference $reference amplifier $amplifier half $half]
+}
+
+# the half-stage replica's thermal noise at th with vbn and vbp held, one-sided, in V^2/Hz at low
+# frequency. The pair half's current is a v_xh - b v_th (b carries its body effect when the pair
+# shares the substrate), the loads give G_load at xh and the tail g_t at th, so
+# v_th = (a i_load / G_load + i_pair - i_tail (1 + a / G_load)) / (b + g_t + a g_t / G_load)
+proc ::andelay::equations::half_stage_noise {context design point} {
+    dict with design {}
+    set vdd [dict get $context vdd]
+    set th [dict get $point th]
+    set xh [dict get $point xh]
+    set swing [expr {$vdd - [dict get $point vbp]}]
+    set vgs_ref [dict get $point vgs_ref]
+    set kT [::andelay::noise::kT [dict get $context celsius]]
+    set half [half_stage $design]
+    set step 1e-4
+    set slope [list apply {{step command} {
+        expr {([{*}$command $step] - [{*}$command [expr {-$step}]]) / (2.0 * $step)}
+    }} $step]
+
+    set drop [expr {$vdd - $xh}]
+    set loads [list apply {{context design half swing drop delta} {
+        set moved [expr {$drop + $delta}]
+        expr {[::andelay::equations::current $context pfet [dict get $design load_length] [dict get $half load] $moved $moved 0]
+            + [::andelay::equations::current $context pfet [dict get $design load_length] [dict get $half load] $swing $moved 0]}
+    }} $context $design $half $swing $drop]
+    set g_load [{*}$slope $loads]
+    set pair [list apply {{context design half xh th raise_drain delta} {
+        set drain [expr {$xh + $raise_drain * $delta}]
+        set source [expr {$th - (1 - $raise_drain) * $delta}]
+        ::andelay::equations::current $context nfet [dict get $design pair_length] [dict get $half pair] \
+            [expr {$drain - $source}] [expr {$drain - $source}] [::andelay::equations::pair_vsb $design $source]
+    }} $context $design $half $xh $th]
+    set a [{*}$slope [linsert $pair end 1]]
+    set b [{*}$slope [linsert $pair end 0]]
+    set tail [list apply {{context design half vgs th delta} {
+        ::andelay::equations::current $context nfet [dict get $design tail_length] [dict get $half tail] $vgs [expr {$th + $delta}] 0
+    }} $context $design $half $vgs_ref $th]
+    set g_tail [{*}$slope $tail]
+
+    set gamma_p [dict get [row $context pfet $load_length] gamma_n]
+    set gamma_n [dict get [row $context nfet $pair_length] gamma_n]
+    set gamma_t [dict get [row $context nfet $tail_length] gamma_n]
+    set gm_diode [gm $context pfet $load_length [dict get $half load] $drop $drop 0]
+    set gm_gated [gm $context pfet $load_length [dict get $half load] $swing $drop 0]
+    set gm_pair [gm $context nfet $pair_length [dict get $half pair] [expr {$xh - $th}] [expr {$xh - $th}] [pair_vsb $design $th]]
+    set gm_tail [gm $context nfet $tail_length [dict get $half tail] $vgs_ref $th 0]
+    set denominator [expr {($b + $g_tail + $a * $g_tail / $g_load) ** 2}]
+    set load_part [expr {4.0 * $kT * $gamma_p * ($gm_diode + $gm_gated) * ($a / $g_load) ** 2 / $denominator}]
+    set pair_part [expr {4.0 * $kT * $gamma_n * $gm_pair / $denominator}]
+    set tail_part [expr {4.0 * $kT * $gamma_t * $gm_tail * (1.0 + $a / $g_load) ** 2 / $denominator}]
+    return [dict create density [expr {$load_part + $pair_part + $tail_part}] load $load_part pair $pair_part \
+        tail $tail_part g_load $g_load a $a b $b g_tail $g_tail gm_tail $gm_tail \
+        k_fixed [expr {$gm_tail * (1.0 + $a / $g_load) / sqrt($denominator)}]]
+}
+
 # period jitter from the thermal noise of every device. Each stage's own: the pair and loads as
 # white current into the output's capacitance at the crossing over a stage delay, read at the
 # outputs' own slope there from the transition, and the tail through the delay's sensitivity to
@@ -758,8 +853,9 @@ proc ::andelay::equations::sensitivities {context design point} {
 # stage: the reference through the vbn path (one pole, gm_ref over the gates on vbn, for the plain
 # mirror; the bias loop's own transfer when regulated) and d ln f / d ln ictl (eta); the vbp
 # replica through vbp's pole and d ln f / d vbp from the transition; and when regulated the
-# amplifier's input noise, which moves the reference's drain and so vbn. A slow shared noise moves
-# a whole period: the variance of its mean over one period
+# amplifier's input noise and the half-stage replica's noise at th, both through the transfer
+# from the amplifier's input to vbn. A slow shared noise moves a whole period: the variance of
+# its mean over one period
 proc ::andelay::equations::jitter {context design point eta {loop {}}} {
     variable stages
     dict with design {}
@@ -835,27 +931,34 @@ proc ::andelay::equations::jitter {context design point eta {loop {}}} {
     set replica [expr {$period * abs([dict get $sense dvbp]) \
         * sqrt([window_variance $vbp_noise [list ::andelay::equations::one_pole $vbp_pole] $period])}]
 
-    # the amplifier: its input noise (pfet pair and nfet mirror) moves the reference's drain; with
-    # ictl fixed, vbn moves by -g_ref / (gm_ref - g_ref k_r) of it, which the reference reads as a
-    # relative change of ictl of gm_ref / ictl times that
+    # the amplifier: its input noise (pfet pair and nfet mirror) in series with th. With ictl fixed
+    # it reaches vbn through -gm_amp (1 + s tau) y22 / D, whose zero at g_ref / (C_ref + Cc) sits
+    # near 1 MHz; at DC it acts as a control current of -g_ref times it
     set amplifier 0.0
     if {![dict exists $point plain]} {
-        set gm_amp [dict get $loop gm_amp]
-        set gm_mirror [gm $context nfet $amp_load_length $amp_load_fingers $amp_aa $amp_aa 0]
-        set gamma_a [dict get [row $context pfet $amp_length] gamma_n]
-        set gamma_m [dict get [row $context nfet $amp_load_length] gamma_n]
-        set input_noise [expr {2.0 * 4.0 * $kT * ($gamma_a / $gm_amp + $gamma_m * $gm_mirror / $gm_amp ** 2)}]
-        set g_ref [dict get $loop g_ref]
-        set gain [expr {$g_ref / ([dict get $loop gm_ref] - $g_ref * [dict get $loop k_r]) * [dict get $loop gm_ref] / $ictl}]
-        set amplifier [expr {$period * abs($eta) * $gain * sqrt([window_variance $input_noise $path $period])}]
+        set input_noise [amplifier_noise $context $design $point $loop]
+        set gain [expr {[dict get $loop g_ref] / $ictl}]
+        set amplifier [expr {$period * abs($eta) * $gain * sqrt([window_variance $input_noise \
+            [list ::andelay::equations::ratio_transfer [amp_transfer $loop 1] [dict get $loop denominator]] $period])}]
+    }
+
+    # the half-stage replica: its noise at th, behind the replica's own pole, takes the same
+    # path to vbn as the amplifier's input noise
+    set half_part 0.0
+    set th_noise 0.0
+    if {![dict exists $point plain]} {
+        set th_noise [dict get [half_stage_noise $context $design $point] density]
+        set th_gain [expr {([dict get $loop g_ref] / $ictl) ** 2}]
+        set half_part [expr {$period * abs($eta) * sqrt([window_variance [expr {$th_gain * $th_noise}] \
+            [list ::andelay::equations::ratio_transfer [amp_transfer $loop 0] [dict get $loop denominator]] $period])}]
     }
 
     set own [expr {sqrt($node ** 2 + $tails ** 2)}]
-    set shared [expr {sqrt($reference ** 2 + $replica ** 2 + $amplifier ** 2)}]
+    set shared [expr {sqrt($reference ** 2 + $replica ** 2 + $amplifier ** 2 + $half_part ** 2)}]
     set sigma [expr {sqrt($own ** 2 + $shared ** 2)}]
     set phase_noise [expr {-10.0 * log10($f ** 3 * $sigma ** 2 / 1e12)}]
     return [dict create sigma $sigma own $own shared $shared node $node tails $tails reference $reference \
-        replica $replica amplifier $amplifier transition $transition tail_transition $tail_transition \
+        replica $replica amplifier $amplifier half $half_part th_noise $th_noise transition $transition tail_transition $tail_transition \
         eps [dict get $sense eps] dvbp [dict get $sense dvbp] eta $eta vbn_pole $vbn_pole vbp_pole $vbp_pole \
         c_vbn $c_vbn c_vbp $c_vbp gm_pair $gm_pair gm_diode $gm_diode gm_gated $gm_gated gm_tail $gm_tail \
         pn1m_db $phase_noise]

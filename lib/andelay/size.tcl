@@ -74,6 +74,18 @@ namespace eval ::andelay::size {
 
     # passes over every size; a third pass took the search with the isolated pair past 20 minutes
     variable passes 2
+
+    # finger counts and the kit's device each length is drawn as (lib/andelay/netlist.tcl). The
+    # capacitor fingers are optional, so their counts may be 0
+    variable counts {pair_fingers load_fingers tail_fingers reference_fingers amp_fingers amp_bias_fingers
+        amp_load_fingers amp_tail_fingers}
+    variable optional_counts {cap_n_fingers cap_p_fingers}
+    variable nfet_lengths {pair_length tail_length cap_length amp_load_length}
+    variable pfet_lengths {load_length amp_length amp_tail_length}
+
+    # the kit's DRC deck, and the least MIM side read from it per deck
+    variable tech sky130A/libs.tech/magic/sky130A.tech
+    variable mim_sides {}
 }
 
 proc ::andelay::size::fail {message} {
@@ -208,9 +220,85 @@ proc ::andelay::size::score {design evaluation} {
     return [expr {$worst + 0.05 * $sum / $count + $penalty}]
 }
 
+# the least width of a MIM capacitor in um, rule capm.1 of the kit's Magic DRC deck. The deck
+# gives its DRC values in nm (poly.1a reads 150 there)
+proc ::andelay::size::mim_side {{path ""}} {
+    variable tech
+    variable mim_sides
+    if {$path eq ""} {
+        set kit [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+        set path [file join $kit $tech]
+    }
+    if {[dict exists $mim_sides $path]} { return [dict get $mim_sides $path] }
+    if {![file readable $path] || [catch {::andelay::spice::slurp $path} text]} {
+        fail "the kit's DRC deck $path can't be read for capm.1"
+    }
+    if {![regexp -line {^\s*width\s+\*mimcap\s+([0-9]+)\s+"[^"]*\(capm\.1\)"} $text -> nanometres]} {
+        fail "the kit's DRC deck $path has no MIM width rule capm.1"
+    }
+    set side [expr {$nanometres / 1000.0}]
+    dict set mim_sides $path $side
+    return $side
+}
+
+# a sizes table the kit can draw: whole finger counts, characterised lengths, a MIM side of at
+# least capm.1 and a replica divisor that divides what it divides. The first refusal is an error
+# naming the row and the rule
+proc ::andelay::size::check_sizes {design {tech ""}} {
+    variable counts
+    variable optional_counts
+    variable nfet_lengths
+    variable pfet_lengths
+    foreach name [concat $counts $optional_counts {pair_well replica_divisor cc_side} $nfet_lengths $pfet_lengths] {
+        if {![dict exists $design $name]} { fail "the sizes have no row $name" }
+    }
+
+    foreach name [concat $counts replica_divisor] {
+        set value [dict get $design $name]
+        if {![string is entier -strict $value] || $value < 1} {
+            fail "$name $value is not a whole number of 1 or more"
+        }
+    }
+    foreach name $optional_counts {
+        set value [dict get $design $name]
+        if {![string is entier -strict $value] || $value < 0} {
+            fail "$name $value is not a whole number of 0 or more"
+        }
+    }
+    if {[dict get $design pair_well] ni {0 1}} {
+        fail "pair_well [dict get $design pair_well] is neither 0 (pair on vss) nor 1 (pair in its own p-well)"
+    }
+
+    set least [mim_side $tech]
+    set side [dict get $design cc_side]
+    if {![string is double -strict $side] || $side < $least} {
+        fail "cc_side $side um is under the least MIM width of $least um (capm.1)"
+    }
+
+    # cap_length must be an nfet length, and a pfet length too where pfet capacitors are drawn
+    set pfet $pfet_lengths
+    if {[dict get $design cap_p_fingers] > 0} { lappend pfet cap_length }
+    foreach {type names} [list nfet $nfet_lengths pfet $pfet] {
+        set lengths [dict get [::andelay::characterise::device $type] lengths]
+        foreach name $names {
+            if {[dict get $design $name] ni $lengths} {
+                fail "$name [dict get $design $name] um is no characterised $type length ([join $lengths {, }] um)"
+            }
+        }
+    }
+
+    # the vbp replica's tail is half a stage's tail
+    if {[dict get $design tail_fingers] % 2} {
+        fail "tail_fingers [dict get $design tail_fingers] is odd, so the vbp replica can't take half of them"
+    }
+    if {[catch {::andelay::equations::half_stage $design} message]} {
+        fail "replica_divisor [dict get $design replica_divisor]: $message"
+    }
+}
+
 # a design that can't be evaluated or that the gate refuses scores infinitely
 proc ::andelay::size::try {fits design corners verdicts} {
-    if {[dict get $design tail_fingers] % 2} { return [list Inf {} "odd tail fingers"] }
+    if {[catch {check_sizes $design} reason]} { return [list Inf {} $reason] }
     # the control current stays at or below Iss, so the mirror ratio is at least 1
     if {[dict get $design reference_fingers] > [dict get $design tail_fingers]} {
         return [list Inf {} "more reference than tail fingers"]
@@ -335,6 +423,12 @@ proc ::andelay::size::table {design evaluation ends} {
     return [concat $misses $passes]
 }
 
+# the pending key of a table row; the area row holds for all corners, so it has none
+proc ::andelay::size::key {row} {
+    lassign $row corner figure
+    return andelay:size_[expr {$corner eq "all" ? $figure : "${figure}_$corner"}]
+}
+
 # margin is signed so that a positive margin passes, whichever side the limit binds
 proc ::andelay::size::verdict {corner figure value limit sense} {
     switch -- $sense {
@@ -415,8 +509,10 @@ proc ::andelay::size::views {design evaluation typical low high ends} {
         [format "ictl_min,%.4g,A" $low] [format "ictl_max,%.4g,A" $high]
     set sizes [join $lines \n]
 
-    set columns {corner ictl_100 iss vbp vx tail vdsat margin margin_1v62 load f_min f_max current pushing jitter pn1m_db
-        vbn vref half_current amp_current overshoot peak_time settle_time loop_p1 loop_unity loop_p2 phase_margin}
+    set parts {node tails reference replica amplifier half}
+    set columns [concat {corner ictl_100 iss vbp vx tail vdsat margin margin_1v62 load f_min f_max current pushing jitter pn1m_db
+        vbn vref half_current amp_current overshoot peak_time settle_time loop_p1 loop_unity loop_p2 phase_margin} \
+        [lmap part $parts {string cat jitter_ $part}]]
     set lines [list $title [join $columns ,]]
     dict for {corner figures} [dict merge $evaluation $typical] {
         set point [dict get $figures point]
@@ -429,6 +525,7 @@ proc ::andelay::size::views {design evaluation typical low high ends} {
             [dict get $figures loop overshoot] [dict get $figures loop peak_time] [dict get $figures loop settle_time] \
             [dict get $figures loop p1] [dict get $figures loop unity] [dict get $figures loop p2] \
             [dict get $figures loop phase_margin]
+        foreach part $parts { lappend values [dict get $figures jitter $part] }
         lappend lines [join [lmap value $values {expr {[string is double -strict $value] ? [format %.5g $value] : $value}}] ,]
     }
     set predictions [join $lines \n]

@@ -13,7 +13,7 @@ items in `signoff/pending`.
 
 | command | what it does |
 |---|---|
-| `make size` | the main job's first half: evaluates the committed sizes of `ring4` from the committed fits, prints the corner table and writes the sizes, predictions, netlists and generated benches into `build/size` (`doc/ring4.md`) |
+| `make size` | the main job's first half: evaluates the committed sizes of `ring4` from the committed fits, prints the corner table and writes the sizes, predictions, netlists and generated benches into `build/size` (`doc/ring4.md`); passes when every miss of a sizing limit is a row of `signoff/pending` |
 | `make search` | the sizing search that chose the committed sizes; fails when it chooses others (outside CI, about 25 minutes of one Tcl process) |
 | `make signoff` | the main job: evaluates the sized ring, draws the delay cell from the sizes, writes its GDS, rebuilds the fit tables and signs them off with `signoff run signoff/delay_cell.toml` |
 | `make test` | the fit tables, the model gate, the tcltest suite, every `signoff run` of the project, the open items and each stage's wall time, closing with a line `N passed, N failed` |
@@ -44,7 +44,7 @@ checks that the rest is present.
 | `bin/andelay size -out .` | sizes the ring and writes `data/size`, `netlist/` and the generated benches in place |
 | `make point` | `netlist/ring4.spice` in ngspice at tt 27 °C at the predicted control current for 100 MHz, against the prediction |
 | `make verify` | the same ring at the ten corners: both ends of the control range, the search for 100 MHz, core current and tail margin, against the predictions and the specification's rows; passes when every miss is listed |
-| `bin/andelay size -design FILE -out DIR` | evaluates one sizes table instead of the search's choice and writes its predictions and netlists under DIR |
+| `bin/andelay size -design FILE -out DIR -listed signoff/pending` | evaluates one sizes table instead of the search's choice and writes its predictions and netlists under DIR; exit 1 when it misses a sizing limit and every miss is listed (or no list is given), 3 when one is not listed, 2 when the table is refused or can't be evaluated |
 | `make verify-designs` | the two further designs of `tests/cases/designs` sized from their tables and run at three corners against their own predictions, where the delay equation was not tuned (`doc/ring4.md`); passes when every miss is listed (outside CI, about seven minutes on two cores) |
 | `make verify-pushing` | the same with pushing by the specification (outside CI, about 250 s of ngspice per corner) |
 | `bin/andelay noise-check -corner C -netlist N` | the static noise bench: each working device's transient noise source against its own `id` term in `.noise`, and a fixed-seed transient's band power against `.noise` (`doc/noise.md`); signoff runs it on the extracted cell as the bench `noise` |

@@ -39,7 +39,7 @@ The half-stage replica carries half a tail's current through one side's loads an
 whose gate is tied to its drain, so it sits where a stage sits at balance. Dividing every one of its
 finger counts by `replica_divisor` keeps its voltages and saves current and area.
 
-The compared nodes sit between 0.12 and 0.6 V over the corners and supplies, too low for an nfet
+The compared nodes sit a few tenths of a volt above ground (see Measured), too low for an nfet
 input pair, so the amplifier has a pfet pair in its own n-well on its common source. It is biased
 from `vbn` through a leg that copies the control current into a pfet diode, so its current scales
 with the ring's.
@@ -50,8 +50,9 @@ With `vbn` at ground the reference is off, the control current lifts its drain t
 amplifier's inputs are both off and its bias leg carries nothing. That state has no current and
 is stable without help. The follower `xms` has its gate on the reference's drain and its source on
 `vbn`, so in that state it pulls `vbn` up until the reference takes the control current. In
-operation its gate sits 0.08 to 0.41 V below its source over the corners at 1.8 V (the predicted
-`vbn` and `vref`), far under its threshold with the source raised, and it carries nothing.
+operation its gate sits 0.06 to 0.44 V below its source over the corners at 1.8 V (the predicted
+`vbn` and `vref` of `make size`), far under its threshold with the source raised, and it carries
+nothing.
 
 ## Loop
 
@@ -74,8 +75,9 @@ the amplifier's tail 0.1 V above Vds,sat at 1.62 V.
 
 ## Measured
 
-The figures below are from the runs of 2026-12-25 on the committed sizes (`make size` of that
-day), on 8 workers that other runs shared.
+The step and power-up figures below are from one `make bias` run of 2026-12-25 on the committed
+sizes and netlists, on 8 workers that other runs shared. It took 31 ngspice runs, 614 s of ngspice
+and 97 s of wall time.
 
 `make bias` (`bin/andelay bias`, in CI) runs two benches. `benches/bias_step.sp` holds the
 bias cell and the tail mirror with the tails' drains at the predicted tail voltage and steps the
@@ -85,27 +87,30 @@ side, and releases the hold at 2 us.
 
 | figure | ngspice over the corners | predicted | limit |
 |---|---|---|---|
-| overshoot of a tail's current after the step | 12.5 to 15.4 % | 11.1 to 14.9 % | at most 25 % (sizing) |
-| settling to 1 % of the step | 324 to 475 ns | 350 to 500 ns | printed |
-| at tt 27 °C, overshoot and time to peak | 14.3 %, 142 ns | 13.7 %, 128 ns | within 5 points and a factor of 1.4 |
-| `vbn` within 1 % of its `.op` value | 0.80 to 1.30 us from the start of the ramp | | before the release at 2 us |
+| overshoot of a tail's current after the step | 4.8 to 9.0 % | 4.9 to 9.1 % | at most 25 % (sizing) |
+| settling to 1 % of the step | 144 to 226 ns | 156 to 241 ns | printed |
+| at tt 27 °C, overshoot and time to peak | 7.4 %, 60 ns | 7.9 %, 53.3 ns | within 5 points and a factor of 1.4 |
+| `vbn` within 1 % of its `.op` value | 0.93 to 1.36 us from the start of the ramp | | before the release at 2 us |
 | periods after the release to full swing | 1 at every corner and supply | | at most 20 |
 
-The run took 31 ngspice processes, 1966 s of ngspice and 300 s of wall time. `vbn` settles at
-most 0.3 us after the supply ramp ends (ss 0 °C at 1.62 V). The ring starts in its first period,
-because the hold leaves stage 1 fully apart.
+`vbn` settles at most 0.36 us after the supply ramp ends (fs 0 °C at 1.62 V). The ring starts in
+its first period, because the hold leaves stage 1 fully apart. The compared nodes sat at 0.25 to
+0.51 V over the corners at 1.8 V (the reference's drain in the step bench's `.op`).
 
-Without the follower, in a copy of the netlist, the loop does keep a state with no current.
-The `.op` landed there at ff 85 °C and at sf 0 °C and ss 0 °C at 1.62 V (`vbn` at -0.09 to
--0.14 V), and at ss 0 °C 1.8 V and tt 27 °C 1.62 V the power-up left `vbn` at half its value at
-the release and the ring never started. The ff 85 °C record is the fixture of
-`bias-powerup-no-follower` in `tests/bias.test`.
+Without the follower, in a copy of the netlist, the loop keeps a state with too little current.
+The fixture of `bias-powerup-no-follower` in `tests/bias.test` is such a copy at ff 85 °C and
+1.62 V, recorded by `tests/fixtures/record_bias.tcl` on 2026-12-25. Its `.op` put `vbn` at
+0.105 V against 0.574 V predicted, and in its power-up `vbn` stopped at 0.28 V and the ring never
+started. The test also expects that `.op` under 0.05 V, as the earlier sizes gave (-0.089 V from
+ngspice's transient `.op`, where this record's gmin stepping converged). On this record that part
+misses, and it is listed as `andelay:bias_no_follower_op`.
 
 The tail current follows the control current over the supply. In the running ring at tt 27 °C,
-stage 4's tail current changed by -1.58 %/V from 1.62 to 1.98 V in ngspice against -1.96 %/V
-predicted (`verify-tail-current-supply` in `tests/verify.test`). The plain mirror gave about +11 %/V (review finding 15).
+stage 4's tail current changed by -2.71 %/V from 1.62 to 1.98 V in ngspice against -2.22 %/V
+predicted (`verify-tail-current-supply` in `tests/verify.test`, run on its own on 2026-12-25).
+The plain mirror gave about +11 %/V (review finding 15).
 
-The cell costs 13.3 uA of the 0.236 mA core at tt 27 °C (the half-stage replica 11.4 uA, the
-amplifier with its bias leg 2.0 uA), and 1120 um^2 of the 9982 um^2 estimate (636 um^2 of devices
-with wiring and wells, 484 um^2 for the MIM capacitor with its margin). The compared nodes sat at
-0.20 to 0.44 V over the corners at 1.8 V.
+The cell costs 25.4 uA of the 0.468 mA core at tt 27 °C (the half-stage replica 21.0 uA, the
+amplifier with its bias leg 4.3 uA), as predicted by `make size` of 2026-12-25. Of that run's area
+estimate of 9831 um^2 the cell takes 1984 um^2 by the same estimate (1500 um^2 of devices with
+wiring and wells, 484 um^2 for the MIM capacitor with its margin).

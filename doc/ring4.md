@@ -156,38 +156,63 @@ at one corner, with pushing and jitter, in about 1.2 to 4.8 s.
 
 ### Jitter
 
-The period jitter adds five parts in power (tt 27 °C, in ps, with the review finding 17 ring's
-figures below):
+The period jitter adds six parts in power. The figures below are for the committed sizes at
+tt 27 °C and 50.49 uA, the control current for 100 MHz (`make size`, 2026-12-25), in ps:
 
 - **Node noise, each stage's own**: 4 kT (gamma_n gm_pair + gamma_n,p (gm_diode + gm_gated)) at
-  the balanced crossing, integrated into the output's capacitance at the crossing (125.3 fF) over
-  one stage delay, read at the outputs' differential slope there from the transition
-  (0.82 V/ns), over the 2N transitions of a period: 4.64.
+  the balanced crossing, integrated into the output's capacitance at the crossing over one stage
+  delay, read at the outputs' differential slope there from the transition, over the 2N
+  transitions of a period: 3.40.
 - **Tails, each stage's own**: a tail's noise, its mean over a stage delay, moves that stage's
-  delay by eps = d ln t_d / d ln Iss with `vbp` held, 0.38 from a second integration with the
-  tail 2 % stronger. Most of a tail's noise is common to both outputs and leaves the crossing,
-  which eps carries: 2.25. Against ngspice (`tests/jitter.test`, the written ring at tt 27 °C and
-  43.98 uA with four more fingers in each stage's tail): eps 0.348 from the transition at the predicted control current, 0.325 from ngspice
-  (103.05 and 104.69 MHz). The same eps came out at 0.381 inside `make size`, whose point was
-  started from its search's last solution: a 2 % step of the tail moves the frequency by under
-  1 %, so the fixed point's tolerance of 0.05 % leaves eps uncertain by about 0.03.
+  delay by eps = d ln t_d / d ln Iss with `vbp` held, from a second integration with the tail 2 %
+  stronger. Most of a tail's noise is common to both outputs and leaves the crossing, which eps
+  carries: 1.96. Against ngspice (`tests/jitter.test`, the written ring with four more fingers in
+  each stage's tail): eps 0.360 from the transition, 0.319 from ngspice. A 2 % step of the tail
+  moves the frequency by under 1 %, so the fixed point's tolerance of 0.05 % leaves eps uncertain
+  by about 0.03.
 - **Reference, shared**: the tails' relative current noise from the reference, times
-  eta = d ln f / d ln ictl (0.54, from the last two points of the control current's search),
-  through the `vbn` path: the bias loop's own closed-loop transfer (`doc/bias_cell.md`) for the
-  regulated reference, one pole at gm_ref over the gates on `vbn` for the plain mirror. A slow
-  shared noise moves a whole period, so the part is the period times the root of the variance of
-  the noise's mean over one period, the integral of its spectrum times sinc^2(pi f T): 2.64.
-- **Replica, shared**: the `vbp` replica's load and tail noise into `vbp`'s own conductance,
-  behind `vbp`'s pole (the gated loads' gates over the output's levels, 330 fF, 201 MHz), times
-  d ln f / d vbp with the tails held (-4.6 /V, from a third integration with `vbp` 10 mV up): 3.95.
-  Against ngspice (`tests/jitter.test`, the stages' `vbp` 10 mV above the bias cell's through a
-  source in a copy of `ring4.spice`): -4.61 /V predicted, -5.45 /V simulated (103.05 and 97.58 MHz).
-- **Amplifier, shared**: the amplifier's input noise (pfet pair and nfet mirror) moves the
-  reference's drain; with `ictl` fixed `vbn` moves by -g_ref / (gm_ref - g_ref k_r) of it, which
-  acts as a relative change of `ictl` of gm_ref / ictl times that, through the loop: 0.24.
+  eta = d ln f / d ln ictl (0.82), through the bias loop's closed-loop transfer from the control
+  current to `vbn` (`doc/bias_cell.md`), or one pole at gm_ref over the gates on `vbn` for the
+  plain mirror. A slow shared noise moves a whole period, so the part is the period times the root
+  of the variance of the noise's mean over one period, the integral of its spectrum times
+  sinc^2(pi f T): 3.78.
+- **`vbp` replica, shared**: the `vbp` replica's load and tail noise into `vbp`'s own conductance,
+  behind `vbp`'s pole (the gated loads' gates over the output's levels), times d ln f / d vbp with
+  the tails held (-5.4 /V from a third integration with `vbp` 10 mV up, -5.7 /V from ngspice in
+  `tests/jitter.test`): 4.13.
+- **Amplifier, shared**: the amplifier's input noise (pfet pair and nfet mirror) sits in series
+  with `th`. With `ictl` fixed it reaches `vbn` through -gm_amp (1 + s tau) y22 / D, where
+  y22 = g_ref + s (C_ref + Cc) puts a zero near g_ref / 2 pi (C_ref + Cc), 0.8 MHz, tau is the
+  half-stage replica's lag and D the loop's characteristic polynomial. Over its DC value |H|^2 is
+  2.2 at 1 MHz and 6.1 at 10 MHz, where the control current's transfer gives 1.04 and 0.82. At DC
+  the input acts as a control current of -g_ref times it, so the part takes eta as the
+  reference's does: 0.96.
+- **Half-stage replica, shared**: its tail, loads and pair half make noise at `th` with `vbn` and
+  `vbp` held. The tail's moves `th` by k_fixed / gm_ht of its current (37.5 over 331 uS). The
+  loads' enters at `xh` over G_load, only 7.1 uS because the gated load carries nearly all of the
+  replica's 21 uA and the diode loads sit near threshold, and `th` follows `xh`. In all
+  1.96e-13 V^2/Hz at `th`, three quarters of it the tail's, against 1.2e-14 of the amplifier's
+  input. It is already behind the replica's own pole, so it takes the amplifier's transfer
+  without the (1 + s tau): 3.34.
 
-Total 7.02 ps. The frequency spread adds the reference's mismatch (common to all stages) to the
-tails' and the loads' (each stage's own, averaged over four) from A_VT and A_beta.
+Total 7.67 ps. Before the review of the transition the equation left out the half-stage replica
+and took the amplifier through the control current's transfer (0.38 ps), for 6.85 ps. The
+frequency spread adds the reference's mismatch (common to all stages) to the tails' and the
+loads' (each stage's own, averaged over four) from A_VT and A_beta.
+
+The bias loop's part of this is checked against ngspice at `vbn` (`tests/jitter.test`,
+`jitter-vbn-noise-ngspice`): `.noise` of the bias cell and tail mirror with the tails held at the
+predicted tail voltage, each group's thermal terms summed. Predicted over simulated, at 1 and
+10 MHz:
+
+| group at `vbn` | 1 MHz | 10 MHz |
+|---|---|---|
+| reference | x1.12 | x1.26 |
+| amplifier | x0.97 | x1.29 |
+| half-stage replica | x0.83 | x1.09 |
+
+The half-stage replica puts 18 times the amplifier's noise power on `vbn` at 1 MHz in ngspice,
+so its part is about 3.4 ps, not the 1.1 ps that the review of the transition estimated.
 
 Against review finding 17 (`tests/jitter.test`): its ring (the sizes of commit a57e628, the plain
 mirror, `tests/cases/finding17_ring4.csv`) at tt 27 °C and 28.97 uA gives, predicted against
@@ -197,8 +222,8 @@ part is within the factor of 1.5. The `vbn` pole comes out at 10.8 MHz against 9
 at 0.82 against 0.79. `vbp`'s pole comes out at 147 MHz against the 70 MHz of the finding, a
 factor of 2.1, listed as `andelay:jitter_vbp_pole`. That netlist had no source and drain geometry,
 while the tables have the shared-gap junctions, so the equations run it at 87.5 MHz where it ran
-100 MHz. The amplifier's part has no measurement yet; the project's own noise transient comes
-with the jitter bench.
+100 MHz. The amplifier's and half-stage replica's parts are checked at `vbn` only (above); the
+project's own noise transient of the whole ring comes with the jitter bench.
 
 ## What the transition replaced
 
@@ -232,8 +257,9 @@ search that only traded it against jitter chose a 0.58 mA design with 0.052 V of
 ss 0 °C, and that ring stopped oscillating at 1.62 V at ss 0 °C and sf 0 °C (its tail node sat
 at 17 mV; `make verify-pushing`, 2026-12-25). The design kept here runs at 0.41 mA at tt 27 °C.
 
-The search is `make search`. It took 1273.6 s for 64 designs on 2026-12-25 with the isolated
-pair (925 s for 94 designs with three passes and the pair on `vss`, 196 s for 105 designs with
+The search is `make search`. It took 592.3 s for 64 designs on 2026-12-25 with the isolated pair
+and the repaired jitter equation, and chose the committed sizes again (1273.6 s in the run before
+the repair, 925 s for 94 designs with three passes and the pair on `vss`, 196 s for 105 designs with
 the constant k), against a budget of one second, listed as `andelay:size_time`. That is too long
 for CI next to the simulations, so CI runs `make size`, which evaluates the committed sizes at the
 ten corners and writes the same predictions, netlists and benches in about two minutes, and
@@ -248,7 +274,7 @@ counts at tt only, and the area is one estimate for all corners.
 
 <!-- size table: generated by doc/ring4_size_table.tcl from build/search.txt -->
 
-Run: make search on 2026-12-25, 64 designs tried in 1273.6 s.
+Run: make search on 2026-12-25, 64 designs tried in 592.3 s.
 
 | figure | limit | worst | corner | corners that miss |
 |---|---|---|---|---|
@@ -257,7 +283,7 @@ Run: make search on 2026-12-25, 64 designs tried in 1273.6 s.
 | tail margin at the top of the range, 1.8 V | at least 0.000 V | 0.229 V | sf 0 °C | 0 of 10 |
 | tail margin at 1.62 V | at least 0.100 V | 0.113 V | sf 0 °C | 0 of 10 |
 | pushing | at most 5.0 %/V | 17.4 %/V | sf 0 °C | 4 of 10 |
-| jitter | at most 4.0 ps | 7.9 ps | fs 85 °C | 10 of 10 |
+| jitter | at most 4.0 ps | 8.6 ps | fs 85 °C | 10 of 10 |
 | bias loop overshoot, control current step | at most 25.0 % | 9.1 % | fs 85 °C | 0 of 10 |
 | amplifier tail margin at 1.62 V | at least 0.100 V | 0.136 V | sf 0 °C | 0 of 10 |
 | core current at 100 MHz (tt) | at most 0.800 mA | 0.487 mA | tt 0 °C | 0 of 2 |
@@ -272,10 +298,12 @@ With the pair on `vss` the transition carried the pair's body effect, and predic
 tail node, and the frequency from 1.71 to 1.98 V barely moves in the equations or in ngspice
 (pushing above). What is left in the prediction is a fall from 1.62 to 1.71 V at the 0 °C
 corners, 8.2 to 17.4 %/V at four of them against the search's 5 %/V, about half again as steep as
-ngspice shows where the ring runs there. The reworked jitter equation puts the committed design at
-6.3 to 7.9 ps, every part within 1.5 of review finding 17 on its ring. The node noise is about two
-thirds of it and the shared reference and replica most of the rest, so the 4 ps limit needs both
-more current into the nodes and a quieter `vbp`. The 20 pF on `vbp` that review finding 17 tried
+ngspice shows where the ring runs there. The jitter equation puts the committed design at 7.0 to
+8.6 ps (`make size`, 2026-12-25, with the half-stage replica and the amplifier's own transfer),
+every part of the plain mirror within 1.5 of review finding 17 on its ring. The node noise is 3.0
+to 4.2 ps, and the four shared parts of the bias (reference, `vbp` replica, half-stage replica and
+amplifier) add up to more than it at every corner, so the 4 ps limit needs both more current into
+the nodes and a quieter bias. The 20 pF on `vbp` that review finding 17 tried
 would take about 10 000 um^2 as the kit's MIM capacitor (2 fF/um^2) or about 2600 um^2 of gate
 oxide (7.6 fF/um^2, the fitted cox of a pfet at L = 2 um), against the 169 um^2 that the area estimate leaves under 10 000 um^2, so the
 search does not offer it. The predicted misses and the sizing time are listed in
@@ -283,6 +311,32 @@ search does not offer it. The predicted misses and the sizing time are listed in
 
 The search may not give the delay cell pfet load capacitors, because `mag/delay_cell.tcl` has no
 row for them: a run that offered them chose two per side, and the layout refused those sizes.
+
+### Misses and refused sizes
+
+Every row of the corner table that misses a sizing limit must be an open item of
+`signoff/pending`, keyed by figure and corner (`andelay:size_jitter_fs_85c`). The area row holds
+for all corners and is keyed `andelay:size_area`. With `-listed signoff/pending`, `bin/andelay size`
+exits 1 when every miss is listed and 3 when one is not, so `make size` fails on a new miss. Without
+`-listed` any miss exits 1, which `make verify-designs` accepts for the further designs, because
+their misses are not the ring's. A sizes table that can't be evaluated exits 2 and nothing is written.
+
+Before any equation runs, we check that the kit can draw the sizes. The search applies the same
+check to every design it tries.
+
+| rows | rule |
+|---|---|
+| `pair_fingers`, `load_fingers`, `tail_fingers`, `reference_fingers` and the amplifier's finger counts | whole, at least 1 |
+| `cap_n_fingers`, `cap_p_fingers` | whole, at least 0 |
+| `pair_well` | 0 or 1 |
+| `cc_side` | at least the least MIM width of rule capm.1 (1 um), read from the kit's Magic DRC deck |
+| `pair_length`, `tail_length`, `cap_length`, `amp_load_length` | a characterised nfet length |
+| `load_length`, `amp_length`, `amp_tail_length`, and `cap_length` where pfet capacitors are drawn | a characterised pfet length |
+| `tail_fingers` | even, because the vbp replica's tail is half of them |
+| `replica_divisor` | divides the pair and load fingers and half the tail fingers |
+
+A refusal names the row and its rule, for example `cc_side 0 um is under the least MIM width of
+1.0 um (capm.1)`, and exits 2.
 
 ## Faults of the hand-sized cell
 
@@ -430,7 +484,7 @@ crossings, and its rest at 1.62 V is above.
 
 ### What the design costs in simulation
 
-`make search` runs no simulation: it judged 64 designs from the equations in 1273.6 s of one Tcl
+`make search` runs no simulation: it judged 64 designs from the equations in 592.3 s of one Tcl
 process on 2026-12-25, after the characterisation (22 corner runs and 2 mismatch runs) and the
 gate (11 level runs and 22 grid runs) that it stands on. `make verify` then ran 39 ngspice
 processes of the whole ring, so the sized ring cost 39 ring simulations to check at ten corners.
