@@ -70,6 +70,14 @@ in the run of bbd4bdb (707 and 682 s); nothing else ran on the machine this time
 not looked into further. The run of commit 2c0e710 (the same bench, more tests) passed (416 passed,
 0 failed) in 1512 s, with tcltest (407 cases) 264 s and signoff delay_cell 323 s.
 
+The repairs of issue 20 add the sizes table's checks, `make size`'s listed misses, the `.noise`
+check at `vbn` and `tests/scratch.test`, which runs eleven test files again from a copy of the
+project (about 42 s). Three cases of `tests/size.test` evaluate a large design at every corner
+through the command, about a minute each. The clean-clone run of commit b29365b, pinned to two
+cores with an empty HOME, passed (476 passed, 0 failed) in 1754 s: fits 85 s, check-model 75 s,
+size 61 s, point 56 s, verify 339 s, bias 320 s, tcltest (467 cases) 488 s, signoff delay_cell
+328 s and signoff ring 0 s. That is 29 of the 45 minutes we plan for.
+
 ## Plan for the later steps
 
 The plan counts about 100 core-minutes once the ring is signed off at ten corners: 40 to 50 for
