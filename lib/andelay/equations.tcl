@@ -772,24 +772,32 @@ proc ::andelay::equations::amplifier_noise {context design point loop} {
     return [expr {2.0 * 4.0 * $kT * ($gamma_a / $gm_amp + $gamma_m * $gm_mirror / $gm_amp ** 2)}]
 }
 
-# the regulated bias loop's thermal noise at vbn with the control current fixed, one-sided in
-# V^2/Hz at a frequency: the reference's own, through the transfer of the control current, and
-# the amplifier's input noise and the half-stage replica's noise at th, through the amplifier's
-# transfer; ngspice's .noise of the bias cell checks it (tests/jitter.test)
-proc ::andelay::equations::vbn_noise {context design point loop f} {
+# the regulated bias loop's thermal noise sources, each as an equivalent control current
+# (one-sided, A^2/Hz) and the numerator of its transfer to vbn over the loop's denominator: the
+# reference's own; the amplifier's input noise, which at DC acts as a control current of -g_ref
+# times it; and the half-stage replica's noise at th, which takes the same path without the lag
+proc ::andelay::equations::loop_noise {context design point loop} {
     dict with design {}
     set kT [::andelay::noise::kT [dict get $context celsius]]
-    set denominator [dict get $loop denominator]
-    set d0 [lindex $denominator 0]
     set gamma_t [dict get [row $context nfet $tail_length] gamma_n]
-    set reference [expr {4.0 * $kT * $gamma_t * [dict get $loop gm_ref] * ([dict get $loop gm_amp] / $d0) ** 2
-        * [ratio_transfer [dict get $loop numerator] $denominator $f]}]
-    set gain [expr {([dict get $loop gm_amp] * [dict get $loop g_ref] / $d0) ** 2}]
-    set amplifier [expr {[amplifier_noise $context $design $point $loop] * $gain
-        * [ratio_transfer [amp_transfer $loop 1] $denominator $f]}]
-    set half [expr {[dict get [half_stage_noise $context $design $point] density] * $gain
-        * [ratio_transfer [amp_transfer $loop 0] $denominator $f]}]
-    return [dict create reference $reference amplifier $amplifier half $half]
+    set g_ref [dict get $loop g_ref]
+    return [dict create \
+        reference [list [expr {4.0 * $kT * $gamma_t * [dict get $loop gm_ref]}] [dict get $loop numerator]] \
+        amplifier [list [expr {$g_ref ** 2 * [amplifier_noise $context $design $point $loop]}] [amp_transfer $loop 1]] \
+        half [list [expr {$g_ref ** 2 * [dict get [half_stage_noise $context $design $point] density]}] [amp_transfer $loop 0]]]
+}
+
+# the same sources at vbn, in V^2/Hz at a frequency, with the control current fixed; ngspice's
+# .noise of the bias cell checks it (tests/jitter.test)
+proc ::andelay::equations::vbn_noise {context design point loop f} {
+    set denominator [dict get $loop denominator]
+    set to_vbn [expr {([dict get $loop gm_amp] / [lindex $denominator 0]) ** 2}]
+    set result {}
+    dict for {name source} [loop_noise $context $design $point $loop] {
+        lassign $source density numerator
+        dict set result $name [expr {$density * $to_vbn * [ratio_transfer $numerator $denominator $f]}]
+    }
+    return $result
 }
 
 # the half-stage replica's thermal noise at th with vbn and vbp held, one-sided, in V^2/Hz at low
@@ -931,26 +939,17 @@ proc ::andelay::equations::jitter {context design point eta {loop {}}} {
     set replica [expr {$period * abs([dict get $sense dvbp]) \
         * sqrt([window_variance $vbp_noise [list ::andelay::equations::one_pole $vbp_pole] $period])}]
 
-    # the amplifier: its input noise (pfet pair and nfet mirror) in series with th. With ictl fixed
-    # it reaches vbn through -gm_amp (1 + s tau) y22 / D, whose zero at g_ref / (C_ref + Cc) sits
-    # near 1 MHz; at DC it acts as a control current of -g_ref times it
+    # the amplifier's input noise and the half-stage replica's noise at th, through the transfer
+    # from the amplifier's input to vbn, whose zero at g_ref / (C_ref + Cc) sits near 1 MHz
     set amplifier 0.0
-    if {![dict exists $point plain]} {
-        set input_noise [amplifier_noise $context $design $point $loop]
-        set gain [expr {[dict get $loop g_ref] / $ictl}]
-        set amplifier [expr {$period * abs($eta) * $gain * sqrt([window_variance $input_noise \
-            [list ::andelay::equations::ratio_transfer [amp_transfer $loop 1] [dict get $loop denominator]] $period])}]
-    }
-
-    # the half-stage replica: its noise at th, behind the replica's own pole, takes the same
-    # path to vbn as the amplifier's input noise
     set half_part 0.0
-    set th_noise 0.0
     if {![dict exists $point plain]} {
-        set th_noise [dict get [half_stage_noise $context $design $point] density]
-        set th_gain [expr {([dict get $loop g_ref] / $ictl) ** 2}]
-        set half_part [expr {$period * abs($eta) * sqrt([window_variance [expr {$th_gain * $th_noise}] \
-            [list ::andelay::equations::ratio_transfer [amp_transfer $loop 0] [dict get $loop denominator]] $period])}]
+        set sources [loop_noise $context $design $point $loop]
+        foreach {name part} {amplifier amplifier half half_part} {
+            lassign [dict get $sources $name] density numerator
+            set $part [expr {$period * abs($eta) * sqrt([window_variance [expr {$density / $ictl ** 2}] \
+                [list ::andelay::equations::ratio_transfer $numerator [dict get $loop denominator]] $period])}]
+        }
     }
 
     set own [expr {sqrt($node ** 2 + $tails ** 2)}]
@@ -958,7 +957,7 @@ proc ::andelay::equations::jitter {context design point eta {loop {}}} {
     set sigma [expr {sqrt($own ** 2 + $shared ** 2)}]
     set phase_noise [expr {-10.0 * log10($f ** 3 * $sigma ** 2 / 1e12)}]
     return [dict create sigma $sigma own $own shared $shared node $node tails $tails reference $reference \
-        replica $replica amplifier $amplifier half $half_part th_noise $th_noise transition $transition tail_transition $tail_transition \
+        replica $replica amplifier $amplifier half $half_part transition $transition tail_transition $tail_transition \
         eps [dict get $sense eps] dvbp [dict get $sense dvbp] eta $eta vbn_pole $vbn_pole vbp_pole $vbp_pole \
         c_vbn $c_vbn c_vbp $c_vbp gm_pair $gm_pair gm_diode $gm_diode gm_gated $gm_gated gm_tail $gm_tail \
         pn1m_db $phase_noise]
