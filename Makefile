@@ -129,3 +129,21 @@ verify-pushing:
 	@mkdir -p build
 	bin/andelay verify -pushing -dir build/verify-pushing -listed signoff/pending >build/verify-pushing.txt; \
 		status=$$?; cat build/verify-pushing.txt; case $$status in 0|1) ;; *) exit 1 ;; esac
+
+# the jitter bench on the schematic ring (doc/jitter.md): the ten corners and tt 27 C, with the
+# parts and TS halved at tt 27 C, about 35 core-minutes, so outside CI (andelay:jitter_corners).
+# CI runs jitter-ci, tt 27 C and the two corners with the largest predicted jitter. A listed miss
+# passes here
+JITTER_CORNERS := tt_27c,tt_0c,tt_85c,ss_0c,ss_85c,ff_0c,ff_85c,fs_0c,fs_85c,sf_0c,sf_85c
+.PHONY: jitter jitter-ci
+jitter:
+	@mkdir -p build
+	bin/andelay jitter -corners $(JITTER_CORNERS) -parts tt_27c -halving tt_27c -dir build/jitter \
+		-listed signoff/pending >build/jitter.txt; status=$$?; cat build/jitter.txt; \
+		case $$status in 0|1) ;; *) echo "jitter failed with status $$status"; exit 1 ;; esac
+
+jitter-ci:
+	@mkdir -p build
+	bin/andelay jitter -corners tt_27c -worst 2 -parts tt_27c -halving tt_27c -dir build/jitter-ci \
+		-listed signoff/pending >build/jitter-ci.txt; status=$$?; cat build/jitter-ci.txt; \
+		case $$status in 0|1) ;; *) echo "jitter failed with status $$status"; exit 1 ;; esac

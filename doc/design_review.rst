@@ -800,3 +800,155 @@ run now covers.
      - Each row's key is its first word by pattern, and a list that is missing or can't be read
        lists nothing, so the run exits 3.
      - ``tests/size.test`` (``size-listed-garbled``, ``size-listed-missing``).
+
+The jitter bench (issue 21)
+---------------------------
+
+One reviewer read the issue, the plan and the bench as first built (the stage devices sized at
+the mean of their figures at the two output crossings, search runs settling 20 ns) and reported
+the rows J1 to J11. Rows 22 and 23 are the last two findings of the design review. The figures are
+those of ``make jitter`` of 2026-12-26 on the bench as committed (``doc/jitter.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 22
+     - The ring rests in a common-mode state at the low supply
+     - At tt 0 °C, 1.62 V and 52.33 uA the operating point with the hold asserted has stage 1's
+       outputs 0.14 V apart, stages 2 and 4 starved, and the ring stays there after the release.
+     - high
+     - The same state as row E4. The bias cell's enable and start sequence of step 7 must leave
+       no resting state.
+     - ``make verify-pushing``; ``andelay:verify_dead_pushing_tt_0c``,
+       ``andelay:verify_dead_pushing_ff_0c`` and ``andelay:bias_cell``.
+   * - 23
+     - The bias cell, not the stages, sets the period jitter
+     - A transient-noise run of the committed ring at tt 27 °C came out above the equation's
+       total, with the bias cell's part larger than the stages'.
+     - high
+     - ``make jitter`` measures the parts at tt 27 °C: stage devices 3.336 ± 0.136 ps against
+       3.398 predicted, the four tails 1.605 ± 0.066 against 1.962, the bias cell 6.576 ± 0.269
+       against 6.586, the whole 7.562 ± 0.309 against 7.667. The bias cell makes more of the
+       period jitter than the stages' own devices, as found. The resize that takes it out of
+       the period is the next issue.
+     - ``make jitter`` (``doc/jitter.md``); ``andelay:jitter_sigma_*`` per corner.
+   * - J1
+     - The stage sources were sized where the pair never sits
+     - Sized at the mean of the figures at the two output crossings, where one pair side is on
+       and the other nearly off, x2's pair fingers got gm 5.1e-4 S at Vgs 0.50 V on both sides.
+       The stage devices alone gave 4.475 ± 0.183 ps against 3.398 ps predicted (0.76).
+     - high
+     - The pair is sized where its own inputs cross (where it is balanced) and the loads where the
+       outputs cross, and the PSDs at the rising and falling crossing are averaged, not gm and
+       Vgs. The stage devices alone now give 3.336 ± 0.136 ps (1.02). The sources still hold
+       their crossing PSD over the whole period, which a time-varying source would not; that is
+       not bounded by a run.
+     - ``tests/jitter_bench.test`` (``bench-source-hand``, the mean of two PSDs by hand;
+       ``bench-crossing-kind``); ``make jitter``.
+   * - J2
+     - The PMOS fault hardly moves sigma
+     - With every pfet source left out the run at tt 27 °C gave a prediction ratio near 0.96,
+       like the full run.
+     - high
+     - Measured at tt 27 °C on the search point of ``make jitter``: the deck with the pfet
+       sources at zero gave 6.64 to 7.42 ps over seven seeds (mean 7.05), with the pfet sources
+       left out 6.73 to 7.43 over six (mean 7.07, the fault's own run at seed 1 is 7.427), with
+       only the pfet sources 3.75 ps, and with all of them 7.56, 7.81 and 8.19 ps at seeds 1 to 3.
+       The pfet share is about a fifth of the power, so leaving it out moves the ratio by about
+       9 %, inside 0.667 to 1.5. The bench fails the fault by its source count, and a
+       ``[[fault]]`` against ``spec:jitter_prediction`` in step 8 fails because the bench fails,
+       not because of the ratio.
+     - ``tests/jitter_fault.test`` (``jitter-fault-pmos``, its output prints the sigma and ratio
+       of the skip); ``andelay:fault_pmos_sources``.
+   * - J3
+     - The count checked that sources exist, not their size
+     - A working source of sigma 0 passed, and a MOS of another flavour (``_lvt``) fell into the
+       other elements and was counted by neither count.
+     - medium
+     - A working instance whose group is on must have a source over zero. The reader fails on
+       a MOS flavour without a noise table, and the second count takes every
+       ``sky130_fd_pr__[np]fet_*`` line. Each instance's ``m`` is read back from the ``.op`` and
+       must equal its finger count.
+     - ``tests/jitter_bench.test`` (``bench-count-zero``, ``bench-read-flavour``,
+       ``bench-count-one-removed``, ``bench-count-extra``, ``bench-count-matcher``).
+   * - J4
+     - The search measured the ring before it settled
+     - The search runs settled 20 ns, the noisy run 30 periods. The record ran 0.1 % slower than
+       the search's last run, and at fs 85 °C 0.51 % off 100 MHz.
+     - medium
+     - The search runs settle for the same 30 periods as the noisy run. The records of
+       ``make jitter`` now lie within 0.46 % of 100 MHz at every corner (sf 85 °C, whose one
+       search run ended at -0.453 %).
+     - ``make jitter``.
+   * - J5
+     - The halving check is a one-sigma test
+     - Halving TS draws another random sequence, so the two sigmas are independent, and a pass
+       band of the root sum of both standard errors fails about one run in three when TS is
+       right.
+     - medium
+     - Kept as the issue asks (within the standard error of the change). It passes at
+       tt 27 °C, 7.580 ± 0.310 ps against 7.562 ± 0.309. A miss would be listed as
+       ``andelay:jitter_halving_tt_27c`` rather than eased.
+     - ``make jitter`` and ``make jitter-ci``.
+   * - J6
+     - The floor is near its limit at sf 0 °C
+     - The noiseless run's periods spread by 0.648 ps at sf 0 °C, 0.089 of the noisy sigma,
+       under the 0.1 of ``jitter_floor``. The intervals have no trend over the 300 periods
+       (0.02 ps in all on the earlier run), so it is integration and interpolation error, not
+       settling. At the 5.4 ps that the next resize aims for it would be 0.12.
+     - medium
+     - None in this issue. The resize must tighten the transient (a smaller largest step or
+       reltol) and weigh the cost.
+     - ``ring:spec:jitter_floor``; ``make jitter`` prints it per corner.
+   * - J7
+     - The second measurement is neither method the issue names, and white FM does not hold
+     - The slope of the accumulated error's variance is 1.0 to 1.2 times the crossings' sigma,
+       so periods are correlated and the phase noise inferred from sigma is only the
+       specification's formula.
+     - medium
+     - The phase of the record's fundamental stands in, within 20 % of the crossings' sigma or
+       the run fails, with the reason in ``doc/jitter.md``. The slope is printed. ``pn1m_db`` is
+       kept as the locked row defines it.
+     - ``tests/jitter_bench.test`` (``bench-second-walk``, ``bench-second-factor``,
+       ``bench-second-edges``, ``bench-second-limit``); ``make jitter`` (-3.3 to +5.4 %).
+   * - J8
+     - TS follows the period rather than the node
+     - The 10 to 90 % rise of ``outp`` over ln 9 is 1.41 to 1.50 ns at every corner, with or
+       without the load, about T / 7.
+     - low
+     - Kept. At a fixed 100 MHz the node's time constant is tied to the stage delay, and the
+       halving check shows TS is short enough. ``doc/jitter.md`` says how it is measured.
+     - ``make jitter`` (TS halved).
+   * - J9
+     - One kit device with ``m`` stands for its fingers
+     - The plan repeats instances rather than setting ``m`` on the project's subcircuits.
+     - low
+     - The multiplier is set on the kit's own subcircuit, whose ``mult`` scales the device, and
+       every instance's ``m`` is read back and checked against its finger count. A netlist finger
+       that already carries ``m`` is refused.
+     - ``tests/jitter_bench.test`` (``bench-read-multiplier``); the search runs' check.
+   * - J10
+     - Rows, pending list and cost per run
+     - No ``andelay:jitter_*`` row was listed, the document was missing, core-seconds were printed
+       per corner only, and the stretch row ``phase_noise`` was judged like a binding row.
+     - medium
+     - Every miss has a row with its figure (sigma, unloaded sigma and phase noise at each of the
+       eleven corners), ``andelay:jitter_corners`` gives the cost, and each run's core-seconds
+       are printed. The stretch row stays judged and listed, as every miss of a row is.
+     - ``signoff/pending``; ``doc/jitter.md``.
+   * - J11
+     - Step 8 will need more than a netlist path
+     - The bench maps no ``en`` port, reads its prediction from ``data/size/prediction.csv``
+       rather than from the extracted capacitances, needs the cells' hierarchy for its groups,
+       and gives no source to a resistor.
+     - medium
+     - None in this issue; each comes with the part that needs it (the enable in step 7, the
+       extracted ring in step 8).
+     - ``ring:spec:jitter_prediction``, ``andelay:bias_cell``, ``andelay:tiler``.

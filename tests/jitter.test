@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] tmpdir.tcl]
 lappend ::auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require andelay::equations
+package require andelay::jitter
 package require andelay::netlist
 package require andelay::verify
 package require andelay::ring
@@ -26,7 +27,7 @@ set plain [::andelay::netlist::read_sizes [case finding17_ring4.csv] $::andelay:
 set at [::andelay::equations::point $context $plain 28.97e-6]
 set up [::andelay::equations::point $context $plain [expr {28.97e-6 * 1.02}] [dict get $at solution]]
 set eta [expr {log([dict get $up f] / [dict get $at f]) / log(1.02)}]
-set parts [::andelay::equations::jitter $context $plain $at $eta]
+set parts [::andelay::jitter::predict $context $plain $at $eta]
 proc within {part measured} {
     set ratio [expr {[dict get $::parts $part] / $measured}]
     puts [format "finding 17, %s: %.2f ps predicted against %.1f ps measured (x%.2f)" $part \
@@ -64,7 +65,7 @@ test jitter-finding17-eta {d ln f / d ln ictl within 10 % of the 0.79 of finding
 test jitter-regulated-needs-loop {the regulated ring's jitter without its bias loop fails} -body {
     set design [::andelay::netlist::read_sizes [file join $root data size ring4.csv]]
     set point [::andelay::equations::point $context $design 15e-6]
-    ::andelay::equations::jitter $context $design $point 0.8
+    ::andelay::jitter::predict $context $design $point 0.8
 } -returnCodes error -result {the regulated reference's jitter needs the bias loop}
 
 test jitter-plain-sizes-missing {a plain-mirror sizes table without its reference fails} -body {
@@ -174,7 +175,7 @@ test jitter-dvbp-ngspice {d ln f / d vbp from the transition against the ring wi
 set design [::andelay::netlist::read_sizes [file join $root data size ring4.csv]]
 lassign [::andelay::equations::control_point $context $design 100e6] ictl point eta
 set loop [::andelay::equations::loop $context $design $point]
-set regulated [::andelay::equations::jitter $context $design $point $eta $loop]
+set regulated [::andelay::jitter::predict $context $design $point $eta $loop]
 
 # complex numbers as {re im}
 proc c+ {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }

@@ -4,6 +4,7 @@ source [file join [file dirname [file normalize [info script]]] tmpdir.tcl]
 lappend ::auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require andelay::size
 package require andelay::ring
+package require andelay::jitter
 
 set here [file dirname [file normalize [info script]]]
 set root [file join $here ..]
@@ -58,7 +59,7 @@ test size-current-hand {core current is four tails, both replicas, the amplifier
 # C the output's capacitance at the crossing, times sqrt(2) over the outputs' differential slope there
 set loop [::andelay::equations::loop $context $design $point]
 test size-jitter-hand {the per-transition sigma of the node noise by hand} -body {
-    set jitter [::andelay::equations::jitter $context $design $point 0.8 $loop]
+    set jitter [::andelay::jitter::predict $context $design $point 0.8 $loop]
     dict with point {}
     set kT [expr {1.380649e-23 * 300.15}]
     set gn [dict get [::andelay::equations::row $context nfet [dict get $design pair_length]] gamma_n]
@@ -69,7 +70,7 @@ test size-jitter-hand {the per-transition sigma of the node noise by hand} -body
 } -result 1
 
 test size-phase-noise {-L(1 MHz) = -10 log10(f^3 sigma^2 / (1 MHz)^2)} -body {
-    set jitter [::andelay::equations::jitter $context $design $point 0.8 $loop]
+    set jitter [::andelay::jitter::predict $context $design $point 0.8 $loop]
     set f [dict get $point f]
     set hand [expr {-10 * log10($f ** 3 * [dict get $jitter sigma] ** 2 / 1e12)}]
     expr {abs([dict get $jitter pn1m_db] - $hand) < 1e-9}

@@ -5,6 +5,7 @@ lappend ::auto_path [file join [file dirname [file normalize [info script]]] .. 
 package require andelay::equations
 package require andelay::netlist
 package require andelay::transition
+package require andelay::jitter
 
 set here [file dirname [file normalize [info script]]]
 set root [file join $here ..]
@@ -169,12 +170,12 @@ test transition-window-pole {the window variance of one pole against its closed 
     set tc [expr {1.0 / (2.0 * acos(-1) * $fp)}]
     set a [expr {$period / $tc}]
     set exact [expr {1e-20 * acos(-1) / 2.0 * $fp * 2.0 / $a ** 2 * ($a - 1.0 + exp(-$a))}]
-    set found [::andelay::equations::window_variance 1e-20 [list ::andelay::equations::one_pole $fp] $period]
+    set found [::andelay::jitter::window_variance 1e-20 [list ::andelay::jitter::one_pole $fp] $period]
     expr {[relative $found $exact] < 0.02}
 } -result 1
 
 test transition-window-white {a pole far above 1 / T leaves S0 / (2 T), within 3 %} -body {
-    set found [::andelay::equations::window_variance 1e-20 [list ::andelay::equations::one_pole 1e12] 10e-9]
+    set found [::andelay::jitter::window_variance 1e-20 [list ::andelay::jitter::one_pole 1e12] 10e-9]
     expr {[relative $found [expr {1e-20 / 2e-8}]] < 0.03}
 } -result 1
 

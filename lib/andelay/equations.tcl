@@ -675,34 +675,6 @@ proc ::andelay::equations::pushing {fits corner design ictl nominal} {
     return [list {*}[steepest $frequencies] $points]
 }
 
-# the variance of a noise's mean over a time T, for a one-sided spectrum S0 |H(f)|^2: the
-# integral of S0 |H|^2 sinc^2(pi f T) over f, on a logarithmic grid from 10 kHz to 100 / T by the
-# trapezoid rule; `transfer` returns |H|^2 at a frequency
-proc ::andelay::equations::window_variance {s0 transfer period} {
-    set low 1e4
-    set high [expr {100.0 / $period}]
-    set count 400
-    set ratio [expr {pow($high / $low, 1.0 / $count)}]
-    set sum 0.0
-    set previous_f 0.0
-    set previous_y [expr {$s0 * [{*}$transfer 0.0]}]
-    set f $low
-    for {set index 0} {$index <= $count} {incr index} {
-        set x [expr {acos(-1) * $f * $period}]
-        set y [expr {$s0 * [{*}$transfer $f] * (sin($x) / $x) ** 2}]
-        set sum [expr {$sum + 0.5 * ($y + $previous_y) * ($f - $previous_f)}]
-        set previous_f $f
-        set previous_y $y
-        set f [expr {$f * $ratio}]
-    }
-    return $sum
-}
-
-# |H|^2 of one pole at fp
-proc ::andelay::equations::one_pole {fp f} {
-    return [expr {1.0 / (1.0 + ($f / $fp) ** 2)}]
-}
-
 # |N(j w) / N(0)|^2 / |D(j w) / D(0)|^2 for polynomials in rising powers of s
 proc ::andelay::equations::ratio_transfer {numerator denominator f} {
     set w [expr {2.0 * acos(-1) * $f}]
@@ -854,115 +826,6 @@ proc ::andelay::equations::half_stage_noise {context design point} {
         k_fixed [expr {$gm_tail * (1.0 + $a / $g_load) / sqrt($denominator)}]]
 }
 
-# period jitter from the thermal noise of every device. Each stage's own: the pair and loads as
-# white current into the output's capacitance at the crossing over a stage delay, read at the
-# outputs' own slope there from the transition, and the tail through the delay's sensitivity to
-# its current with vbp held (most of a tail's noise is common to both outputs). Shared by every
-# stage: the reference through the vbn path (one pole, gm_ref over the gates on vbn, for the plain
-# mirror; the bias loop's own transfer when regulated) and d ln f / d ln ictl (eta); the vbp
-# replica through vbp's pole and d ln f / d vbp from the transition; and when regulated the
-# amplifier's input noise and the half-stage replica's noise at th, both through the transfer
-# from the amplifier's input to vbn. A slow shared noise moves a whole period: the variance of
-# its mean over one period
-proc ::andelay::equations::jitter {context design point eta {loop {}}} {
-    variable stages
-    dict with design {}
-    dict with point {}
-    set celsius [dict get $context celsius]
-    set kT [::andelay::noise::kT $celsius]
-    set gamma_n [dict get [row $context nfet $pair_length] gamma_n]
-    set gamma_p [dict get [row $context pfet $load_length] gamma_n]
-    set gamma_t [dict get [row $context nfet $tail_length] gamma_n]
-    set drop [expr {$vdd - $vx}]
-    set overdrive [expr {$vx - $tail}]
-    set gm_pair [gm $context nfet $pair_length $pair_fingers $overdrive $overdrive [pair_vsb $design $tail]]
-    set gm_diode [gm $context pfet $load_length $load_fingers $drop $drop 0]
-    set gm_gated [gm $context pfet $load_length $load_fingers $swing $drop 0]
-    set gm_tail [gm $context nfet $tail_length $tail_fingers $vgs_ref $tail 0]
-    set gm_reference [gm $context nfet $tail_length $reference_fingers $vgs_ref $vref 0]
-    set replica_fingers [expr {2 * $load_fingers * $::andelay::equations::replica_scale}]
-    set replica_tail [expr {$tail_fingers * $::andelay::equations::replica_scale}]
-    set gm_replica [gm $context pfet $load_length $replica_fingers $swing $swing 0]
-    set g_replica [expr {$gm_replica + $replica_fingers * [::andelay::model::output_conductance \
-        [row $context pfet $load_length] $celsius $swing $swing 0]}]
-    set gm_replica_tail [gm $context nfet $tail_length $replica_tail $vgs_ref $vbp 0]
-    set sense [sensitivities $context $design $point]
-    set period [expr {1.0 / $f}]
-
-    # one node: white current noise into the capacitance at the crossing over a stage delay; both
-    # outputs of a stage count, against the slope of their difference
-    set node_noise [expr {4.0 * $kT * ($gamma_n * $gm_pair + $gamma_p * ($gm_diode + $gm_gated))}]
-    set sigma_node [expr {sqrt($node_noise * $delay / 2.0) / $load}]
-    set transition [expr {sqrt(2.0) * $sigma_node / $slope}]
-    set node [expr {sqrt(2.0 * $stages) * $transition}]
-
-    # a tail's own noise, its mean over a stage delay, through eps
-    set tail_noise [expr {4.0 * $kT * $gamma_t * $gm_tail}]
-    set tail_transition [expr {$delay * abs([dict get $sense eps]) * sqrt($tail_noise / (2.0 * $delay)) / $iss}]
-    set tails [expr {sqrt(2.0 * $stages) * $tail_transition}]
-
-    # the reference: the tails' relative current noise, through the vbn path, times eta
-    set ratio [expr {double($tail_fingers) / $reference_fingers}]
-    set relative [expr {$ratio ** 2 * 4.0 * $kT * $gamma_t * $gm_reference / ($ratio * $ictl) ** 2}]
-    set c_vbn [expr {$stages * [gate_capacitance $context nfet $tail_length $tail_fingers $vgs_ref $tail 0]
-        + [gate_capacitance $context nfet $tail_length $replica_tail $vgs_ref $vbp 0]
-        + [::tcl::mathop::+ {*}[lrange [meyer $context nfet $tail_length $reference_fingers $vgs_ref $vref 0] 0 2]]}]
-    if {[dict exists $point plain]} {
-        set vbn_pole [expr {$gm_reference / (2.0 * acos(-1) * $c_vbn)}]
-        set path [list ::andelay::equations::one_pole $vbn_pole]
-    } else {
-        if {$loop eq ""} { fail "the regulated reference's jitter needs the bias loop" }
-        set vbn_pole [expr {[dict get $loop wn] / (2.0 * acos(-1))}]
-        set path [list ::andelay::equations::ratio_transfer [dict get $loop numerator] [dict get $loop denominator]]
-    }
-    set reference [expr {$period * abs($eta) * sqrt([window_variance $relative $path $period])}]
-
-    # the vbp replica: its load's and tail's noise into vbp's own conductance, behind vbp's pole
-    # from the gated loads' gates of every stage, each the mean over the output's levels from the
-    # transition's low to its high (the gated load's channel fills as the output rises), and the
-    # replica load's own
-    set gated 0.0
-    foreach share {0.0 0.25 0.5 0.75 1.0} {
-        set y [expr {$low + $share * ($high - $low)}]
-        set gated [expr {$gated + 0.2 * [::tcl::mathop::+ {*}[meyer $context pfet $load_length $load_fingers $swing \
-            [expr {max($vdd - $y, 0.0)}] 0]]}]
-    }
-    lassign [meyer $context pfet $load_length $replica_fingers $swing $swing 0] replica_gs - replica_gb
-    set c_vbp [expr {2 * $stages * $gated + $replica_gs + $replica_gb}]
-    if {![dict exists $point plain]} {
-        set half [half_stage $design]
-        lassign [meyer $context pfet $load_length [dict get $half load] $swing [expr {$vdd - $xh}] 0] hg_gs hg_gd hg_gb
-        set c_vbp [expr {$c_vbp + $hg_gs + $hg_gd + $hg_gb}]
-    }
-    set vbp_pole [expr {$g_replica / (2.0 * acos(-1) * $c_vbp)}]
-    set vbp_noise [expr {4.0 * $kT * ($gamma_p * $gm_replica + $gamma_t * $gm_replica_tail) / $g_replica ** 2}]
-    set replica [expr {$period * abs([dict get $sense dvbp]) \
-        * sqrt([window_variance $vbp_noise [list ::andelay::equations::one_pole $vbp_pole] $period])}]
-
-    # the amplifier's input noise and the half-stage replica's noise at th, through the transfer
-    # from the amplifier's input to vbn, whose zero at g_ref / (C_ref + Cc) sits near 1 MHz
-    set amplifier 0.0
-    set half_part 0.0
-    if {![dict exists $point plain]} {
-        set sources [loop_noise $context $design $point $loop]
-        foreach {name part} {amplifier amplifier half half_part} {
-            lassign [dict get $sources $name] density numerator
-            set $part [expr {$period * abs($eta) * sqrt([window_variance [expr {$density / $ictl ** 2}] \
-                [list ::andelay::equations::ratio_transfer $numerator [dict get $loop denominator]] $period])}]
-        }
-    }
-
-    set own [expr {sqrt($node ** 2 + $tails ** 2)}]
-    set shared [expr {sqrt($reference ** 2 + $replica ** 2 + $amplifier ** 2 + $half_part ** 2)}]
-    set sigma [expr {sqrt($own ** 2 + $shared ** 2)}]
-    set phase_noise [expr {-10.0 * log10($f ** 3 * $sigma ** 2 / 1e12)}]
-    return [dict create sigma $sigma own $own shared $shared node $node tails $tails reference $reference \
-        replica $replica amplifier $amplifier half $half_part transition $transition tail_transition $tail_transition \
-        eps [dict get $sense eps] dvbp [dict get $sense dvbp] eta $eta vbn_pole $vbn_pole vbp_pole $vbp_pole \
-        c_vbn $c_vbn c_vbp $c_vbp gm_pair $gm_pair gm_diode $gm_diode gm_gated $gm_gated gm_tail $gm_tail \
-        pn1m_db $phase_noise]
-}
-
 # the Pelgrom coefficients of data/fits/mismatch.csv: a dict from type to {a_vt V.um a_beta um}
 proc ::andelay::equations::read_mismatch {path} {
     if {![file readable $path]} { fail "mismatch table $path is missing" }
@@ -1021,7 +884,8 @@ proc ::andelay::equations::corner_figures {fits corner design target} {
     set low_supply [lindex $points [lsearch -exact -real $supplies 1.62]]
     set loop {}
     if {![dict exists $point plain]} { set loop [loop $nominal $design $point] }
-    set jitter [jitter $nominal $design $point $eta $loop]
+    package require andelay::jitter
+    set jitter [::andelay::jitter::predict $nominal $design $point $eta $loop]
     set figures [dict create ictl $ictl eta $eta point $point jitter $jitter margin_1v62 [dict get $low_supply margin] \
         tail_1v62 [dict get $low_supply tail] vdsat_1v62 [dict get $low_supply vdsat] pushing $push \
         push_frequencies $frequencies loop $loop]

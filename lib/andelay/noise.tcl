@@ -555,12 +555,7 @@ proc ::andelay::noise::read_record {folder plan} {
             }
             incr index
         }
-        set changes 0
-        set previous ""
-        foreach value [dict get $table v(probe)] {
-            if {$previous ne "" && $value != $previous} { incr changes }
-            set previous $value
-        }
+        set changes [changes [dict get $table v(probe)]]
         if {$changes < $probe_changes * $holds} {
             fail [format "the sources changed %d times in segment %d, where it holds %.0f holds" \
                 $changes $segment $holds]
@@ -568,6 +563,17 @@ proc ::andelay::noise::read_record {folder plan} {
         lappend result {*}[lrange [dict get $table vdiff] 0 $length-1]
     }
     return $result
+}
+
+# how often a recorded source's value changes from one sample to the next
+proc ::andelay::noise::changes {values} {
+    set count 0
+    set previous ""
+    foreach value $values {
+        if {$previous ne "" && $value != $previous} { incr count }
+        set previous $value
+    }
+    return $count
 }
 
 # the band power of every segment (Hann window, mean removed, the hold's sinc^2 divided out),

@@ -204,11 +204,13 @@ proc ::andelay::spice::errors {text} {
 # figures printed as "name = number"; every wanted name must appear once with a number
 proc ::andelay::spice::figures {text names} {
     variable number_pattern
+    set wanted {}
+    foreach name $names { dict set wanted $name 1 }
     set result {}
     foreach line [split $text \n] {
         # ngspice's meas adds "at=", "from=" and "to=" after the value
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_.]*)\s*=\s*(\S+)((\s+(at|from|to)=\s*\S+)*)\s*$} $line -> name value]} {
-            if {$name ni $names} continue
+            if {![dict exists $wanted $name]} continue
             if {[dict exists $result $name]} { fail "figure $name is printed twice" }
             if {![regexp $number_pattern $value]} { fail "figure $name has no number: '$value'" }
             dict set result $name [expr {double($value)}]

@@ -6,7 +6,8 @@ against ngspice and then sizes the ring. The first product is `ring4`, a four-st
 ring for 100 MHz built from `delay_cell` stages with symmetric loads. Today the repository holds
 the delay cell (schematic, Magic layout, stage and noise testbenches), the device characterisation
 with its fit tables, the gate that checks the hand model against ngspice, the sizing equations with
-the netlists they write, and the start of the Tcl tool. The rest of the plan is listed as open
+the netlists they write, the ring's verification and jitter benches on the schematic, and the Tcl
+tool that runs them. The rest of the plan is listed as open
 items in `signoff/pending`.
 
 ## Commands
@@ -16,7 +17,7 @@ items in `signoff/pending`.
 | `make size` | the main job's first half: evaluates the committed sizes of `ring4` from the committed fits, prints the corner table and writes the sizes, predictions, netlists and generated benches into `build/size` (`doc/ring4.md`); passes when every miss of a sizing limit is a row of `signoff/pending` |
 | `make search` | the sizing search that chose the committed sizes; fails when it chooses others (outside CI, about 25 minutes of one Tcl process) |
 | `make signoff` | the main job: evaluates the sized ring, draws the delay cell from the sizes, writes its GDS, rebuilds the fit tables and signs them off with `signoff run signoff/delay_cell.toml` |
-| `make test` | the fit tables, the model gate, the tcltest suite, every `signoff run` of the project, the open items and each stage's wall time, closing with a line `N passed, N failed` |
+| `make test` | the fit tables, the model gate, the sizing, the ring's benches (with `make jitter-ci`), the tcltest suite, every `signoff run` of the project, the open items and each stage's wall time, closing with a line `N passed, N failed` |
 
 
 ## Sign-off
@@ -48,6 +49,9 @@ checks that the rest is present.
 | `make verify-designs` | the two further designs of `tests/cases/designs` sized from their tables and run at three corners against their own predictions, where the delay equation was not tuned (`doc/ring4.md`); passes when every miss is listed (outside CI, about seven minutes on two cores) |
 | `make verify-pushing` | the same with pushing by the specification (outside CI, about 250 s of ngspice per corner) |
 | `bin/andelay noise-check -corner C -netlist N` | the static noise bench: each working device's transient noise source against its own `id` term in `.noise`, and a fixed-seed transient's band power against `.noise` (`doc/noise.md`); signoff runs it on the extracted cell as the bench `noise` |
+| `bin/andelay jitter -corners C` | the jitter bench: the control current searched for 100 MHz, then 300 periods with a `trrandom` source on every working device, the FFT's peak, the floor with every source at zero, the unloaded ring and, with `-parts` and `-halving`, the stage, tail and bias cell parts alone and TS halved (`doc/jitter.md`); exit 1 when every miss is listed, 3 when one is not, 2 when the bench fails |
+| `make jitter` | the same on the schematic ring at the ten corners and tt 27 °C (outside CI, about 45 core-minutes, `andelay:jitter_corners`) |
+| `make jitter-ci` | the same at tt 27 °C and the two corners of largest predicted jitter, as CI runs it |
 | `make bias` | the bias loop's step response at eleven corners against the equations, and the ring's power-up from zero at ten corners and 1.62 and 1.98 V (`doc/bias_cell.md`); passes when every miss is listed |
 | `make layout` | redraws `mag/*.mag` from the Magic scripts into `build/mag/` |
 | `make gds` | writes `build/gds/*.gds` from `mag/*.mag` |

@@ -222,8 +222,12 @@ part is within the factor of 1.5. The `vbn` pole comes out at 10.8 MHz against 9
 at 0.82 against 0.79. `vbp`'s pole comes out at 147 MHz against the 70 MHz of the finding, a
 factor of 2.1, listed as `andelay:jitter_vbp_pole`. That netlist had no source and drain geometry,
 while the tables have the shared-gap junctions, so the equations run it at 87.5 MHz where it ran
-100 MHz. The amplifier's and half-stage replica's parts are checked at `vbn` only (above); the
-project's own noise transient of the whole ring comes with the jitter bench.
+100 MHz. The amplifier's and half-stage replica's parts are checked at `vbn` above, and the
+whole equation by the jitter bench (`doc/jitter.md`, `make jitter` of 2026-12-26): 7.56 ± 0.31 ps
+simulated at tt 27 °C against the 7.67 ps here, and 0.96 to 1.17 times the simulation at the ten
+corners. Its part runs at tt 27 °C give the stage devices 3.34 ps (3.40 here), the tails 1.61 ps
+(1.96) and the bias cell 6.58 ps (6.59 for the root sum of its four parts). The equation itself
+lives in `lib/andelay/jitter.tcl` (`::andelay::jitter::predict`), beside the bench.
 
 ## What the transition replaced
 
