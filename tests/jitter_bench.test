@@ -268,6 +268,31 @@ test bench-fft-hand {the interpolated FFT peak of a 100.3 MHz sine, and its cros
     list [expr {abs($peak / 100.3e6 - 1.0) < 1e-4}] [expr {abs(1.0 / $mean / 100.3e6 - 1.0) < 1e-6}]
 } -result {1 1}
 
+test bench-fft-largest {of two tones the stronger is the peak, whichever frequency it has} -body {
+    set pi [expr {acos(-1)}]
+    lmap {strong weak} {100.3e6 130.7e6 130.7e6 100.3e6} {
+        set values [lmap t $sine_times {expr {sin(2.0 * $pi * $strong * $t) + 0.3 * sin(2.0 * $pi * $weak * $t)}}]
+        expr {abs([::andelay::jitter::fft_peak [dict create time $sine_times d $values]] / $strong - 1.0) < 1e-4}
+    }
+} -result {1 1}
+
+test bench-time-constant-hand {exponential edges of 1.5 ns give a time constant of 1.5 ns} -body {
+    # a square drive of 30 ns period through one pole, so each edge settles over ten tau
+    set tau 1.5e-9
+    set times {}
+    set values {}
+    set level 0.0
+    for {set index 0} {$index < 12000} {incr index} {
+        set t [expr {$index * 10e-12}]
+        set drive [expr {fmod($t, 30e-9) < 15e-9 ? 1.0 : 0.0}]
+        set level [expr {$drive + ($level - $drive) * exp(-10e-12 / $tau)}]
+        lappend times $t
+        lappend values $level
+    }
+    set found [::andelay::jitter::time_constant [dict create time $times single $values] 30e-9 90e-9]
+    expr {abs($found / $tau - 1.0) < 0.02}
+} -result 1
+
 test bench-fft-no-peak {a record of noise alone has no FFT peak and fails} -body {
     expr {srand(3)}
     set values [lmap t $sine_times {expr {rand() - 0.5}}]

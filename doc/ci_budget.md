@@ -78,6 +78,16 @@ cores with an empty HOME, passed (476 passed, 0 failed) in 1754 s: fits 85 s, ch
 size 61 s, point 56 s, verify 339 s, bias 320 s, tcltest (467 cases) 488 s, signoff delay_cell
 328 s and signoff ring 0 s. That is 29 of the 45 minutes we plan for.
 
+The jitter bench (issue 21) adds `make jitter-ci`: tt 27 °C with its parts and halved TS, and the
+two corners of largest predicted jitter, about 860 core-seconds, and `tests/jitter_fault.test`,
+which runs the bench once more on a copy with the PMOS fault (about a minute). The eleven corners
+of `make jitter` cost 2681 core-seconds, about 22 minutes on two cores, so they run outside CI
+(`andelay:jitter_corners`). The clean-clone run of commit ea7aa61, pinned to two cores with
+`taskset -c 0,1` and an empty HOME, passed (520 passed, 0 failed) in 2246 s: fits 86 s,
+check-model 74 s, size 68 s, point 58 s, verify 355 s, bias 293 s, jitter 451 s (833 s of
+ngspice), tcltest (510 cases) 525 s, signoff delay_cell 333 s and signoff ring 1 s. That is 37 of
+the 45 minutes we plan for.
+
 ## Plan for the later steps
 
 The plan counts about 100 core-minutes once the ring is signed off at ten corners: 40 to 50 for

@@ -47,7 +47,7 @@ reading, and the second count takes every `sky130_fd_pr__nfet_*` and `pfet_*` li
 | step | what it does |
 |---|---|
 | search | noiseless runs from the predicted control current for 100 MHz (`data/size/prediction.csv`), at most four, the next current on the log-log line through the two nearest, each with the same settling as the noisy run and 14 periods after it; the bench fails when the last is more than 0.5 % off. Each run also gives the operating points and the crossing figures above, and the output's time constant |
-| TS | a twelfth of the output node's time constant, which is the mean 10 to 90 % rise time of `outp` in the last search run over ln 9 (1.455 ns at tt 27 °C, so TS = 121 ps); the transient's largest step is TS |
+| TS | a twelfth of the output node's time constant, which is the mean 10 to 90 % rise time of `outp` in the last search run over ln 9 (1.455 ns at tt 27 °C, so TS = 121 ps); the transient's largest step is TS. The measure is exact for an exponential edge, and on the ring's rounder edges it follows the stage delay, so it moves little between corners; halving TS once checks that it is short enough |
 | noisy run | the sources in, stage 1 held until 2 ns, 30 periods of settling, then 303 periods recorded with seed 1; a probe source on a resistor must change in 90 % of the holds, because every `trrandom` source stops for good when ngspice drops one of its breakpoints |
 | floor | the same deck with every sigma 0 |
 | unloaded | a second search and noisy run without the 20 fF on `outp` and `outn` |
@@ -176,4 +176,5 @@ with a finger the reader missed, one source against 4 kT gamma_n gm by hand, sig
 on intervals of known spread, the FFT peak of a 100.3 MHz sine, a record with no crossing, one cut
 short of 300 periods, a garbled or missing record, a record whose sources stopped, a record of
 noise alone without a peak, the second measurement on a random walk of 5 ps a period, the search
-limit and each row just past its limit. `tests/jitter_fault.test` runs the PMOS fault.
+limit and each row just past its limit, the stronger of two tones in both orders as the FFT's
+peak, and the time constant of exponential edges. `tests/jitter_fault.test` runs the PMOS fault.
