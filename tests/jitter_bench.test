@@ -164,7 +164,7 @@ proc sources_of {sized {skip ""} {extra ""}} {
     foreach device $sized {
         set path [dict get $device path]
         if {$path eq $extra || ([dict get $device reason] eq "" && $path ne $skip)} {
-            dict set sources [dict get $device index] 1e-7
+            dict set sources [dict get $device index] [dict create hold 1e-10 sigma 1e-7]
         }
     }
     return $sources
@@ -196,21 +196,24 @@ test bench-count-matcher {fingers that the reader missed fail against the count 
 test bench-count-zero {a working source of zero fails where its group is on, not where it is off} -body {
     set sized [sized_case]
     set sources [sources_of $sized]
-    dict set sources [dict get [instance xring.x1.xmgp1] index] 0
+    dict set sources [dict get [instance xring.x1.xmgp1] index] [dict create hold 1e-10 sigma 0]
     list [dict get [::andelay::jitter::count_sources $sized $sources 16 $::on] problems] \
         [dict get [::andelay::jitter::count_sources $sized $sources 16 [::andelay::jitter::weights {}]] problems]
 } -result {{{1 working instances have a source of zero (xring.x1.xmgp1)}} {}}
 
-test bench-deck-sources {the noisy deck's source lines read back, and a line that is no trrandom source fails} -body {
-    set sources [::andelay::jitter::deck_sources "in3 a b dc 0 trrandom(2 1e-10 0 2.5e-07 0)\nin7 c 0 dc 0 trrandom(2 1e-10 0 0 0)"]
-    list $sources [catch {::andelay::jitter::deck_sources "in4 a b dc 0 trnoise(1n 1e-10 0 0)"} message] $message
-} -result {{3 2.5e-07 7 0} 1 {source line 'in4 a b dc 0 trnoise(1n 1e-10 0 0)' is no trrandom type 2 source}}
+test bench-deck-sources {the noisy deck's source lines read back by the noise bench's reader} -body {
+    set sized [lmap device [sized_case] {dict set device sigma 2.5e-7}]
+    set deck [::andelay::jitter::noise_deck [dict create header {} devices {} others {} nets {} top ring4 load 0 \
+        vdd 1.8] 50e-6 $sized 1e-10 [::andelay::jitter::weights {stage}] 1]
+    set sources [::andelay::noise::deck_sources $deck]
+    list [dict size $sources] [dict get $sources [dict get [instance xring.x1.xma1] index]]
+} -result {6 {hold 1e-10 sigma 2.5e-07}}
 
 # the sources: 4 kT gamma_n gm at the device's own point, a stage device at its cell's crossing
 
 test bench-source-hand {a stage finger's source is the mean of 4 kT gamma_n gm at its two crossings, gamma_n read by hand} -body {
-    set context [::andelay::jitter::context [dict create netlists [list [case jitter_set_aside.spice]] top ring4 \
-        header "" fits [file join $root data fits]] tt_27c 1]
+    set tables [::andelay::noise::tables [file join $root data fits] [dict get $ring devices]]
+    set context [::andelay::jitter::context [dict create top ring4 header ""] $ring $tables tt_27c 1]
     set points {}
     foreach device [dict get $context devices] {
         set point [dict create dc [dict create gm 2e-4 id 4e-5 vgs 0.72 vds 0.7]]

@@ -243,22 +243,15 @@ proc ::andelay::bias::predictions {} {
 
 # one pool for every job, each key {path folder arguments}; any failure fails the call
 proc ::andelay::bias::collect {keys jobs reader} {
-    set runs {}
-    set failures {}
-    foreach key $keys result [::andelay::spice::pool_results $jobs] {
+    set reads [lmap key $keys {
         lassign $key path run_folder arguments
-        lassign $result status log seconds
-        if {$status ne "ok"} {
-            lappend failures "[join $path { }]: $log"
-            continue
-        }
-        if {[catch {$reader $run_folder $log {*}$arguments} figures]} {
-            lappend failures "[join $path { }]: $figures"
-            continue
-        }
-        dict set runs {*}$path [dict merge $figures [dict create seconds $seconds]]
+        list [join $path { }] $reader $arguments
+    }]
+    set runs {}
+    foreach key $keys result [::andelay::spice::pool_read $jobs $reads] {
+        lassign $result figures seconds
+        dict set runs {*}[lindex $key 0] [dict merge $figures [dict create seconds $seconds]]
     }
-    if {[llength $failures]} { fail [join $failures \n] }
     return $runs
 }
 

@@ -189,7 +189,6 @@ proc ::andelay::jitter::local_net {net map prefix} {
 # a second count of the MOS devices under the top cell, from the text alone: in every subcircuit
 # the lines that name a kit MOS model of any flavour, and the lines that call each other subcircuit
 proc ::andelay::jitter::model_count {text top} {
-    variable models
     set own {}
     set calls {}
     set cell ""
@@ -275,7 +274,6 @@ proc ::andelay::jitter::ring_nets {cells top} {
     }]
 }
 
-# the netlist, its devices and the independent count; options: netlists top
 # parallel fingers of one cell with the same nets, model and parameters, as one instance: ngspice evaluates
 # one kit device with m set to their count, ten times fewer than the ring's fingers, and its
 # source carries the sum of theirs. Each instance keeps the paths of its fingers
@@ -466,9 +464,9 @@ proc ::andelay::jitter::time_constant {record first last} {
     return [expr {[::math::statistics::mean $rises] / log(9.0)}]
 }
 
-# one search run read: the oscillation, the output's time constant, every device's operating
-# point and each stage device's figures at its cell's crossings (the mean of rising and falling)
-proc ::andelay::jitter::read_search {context folder log ictl} {
+# one search run read: the oscillation, the output's time constant, every instance's operating
+# point and multiplier, and each stage instance's figures at its two crossings
+proc ::andelay::jitter::read_search {folder log context ictl} {
     dict with context {}
     set names {}
     foreach device $devices {
@@ -526,8 +524,6 @@ proc ::andelay::jitter::gamma_at {tables device corner vgs} {
         [expr {$held != $vgs}]]
 }
 
-# every device's source from the final search run: set aside, or sized at its own point (a stage
-# device at its cell's crossing, every other at the operating point)
 # every instance's source from the final search run: set aside, or sized at its own point. A
 # stage instance takes the mean of its PSDs at its two crossings, every other its PSD at the
 # operating point. Its fingers share the point, so gm is theirs together
@@ -583,32 +579,16 @@ proc ::andelay::jitter::noise_deck {context ictl sized hold weights seed} {
     foreach device $sized {
         if {[dict get $device reason] ne ""} continue
         set weight [dict get $weights [dict get $device group]]
-        lappend deck [format "in%d %s %s dc 0 trrandom(2 %s 0 %s 0)" [dict get $device index] \
-            [dict get $device drain] [dict get $device source] [::andelay::noise::format_number $hold] \
-            [::andelay::noise::format_number [expr {$weight * [dict get $device sigma]}]]]
+        lappend deck [::andelay::noise::source_line [dict get $device index] [dict get $device drain] \
+            [dict get $device source] $hold [expr {$weight * [dict get $device sigma]}]]
     }
-    lappend deck "iprobe 0 probe dc 0 trrandom(2 [::andelay::noise::format_number $hold] 0 1 0)" "rprobe probe 0 1" \
-        .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "setseed $seed" \
+    lappend deck {*}[::andelay::noise::probe_lines $hold] .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "setseed $seed" \
         "save v(outp) v(outn) v(probe)" \
         [format "tran %s %s %s %s" [::andelay::noise::format_number [expr {$hold / 4.0}]] \
             [::andelay::noise::format_number $stop] [::andelay::noise::format_number $start] \
             [::andelay::noise::format_number $hold]] \
         "let d = v(outp) - v(outn)" "wrdata record.txt d v(probe)" .endc .end
     return [join $deck \n]
-}
-
-# the sources a noisy deck holds: a dict from the instance's index to its sigma
-proc ::andelay::jitter::deck_sources {text} {
-    set result {}
-    foreach line [split $text \n] {
-        if {![regexp {^in([0-9]+)\s} $line -> index]} continue
-        if {![regexp {trrandom\(2\s+\S+\s+0\s+(\S+)\s+0\)} $line -> sigma] || ![::andelay::spice::number $sigma]} {
-            fail "source line '$line' is no trrandom type 2 source"
-        }
-        if {[dict exists $result $index]} { fail "device $index has two sources" }
-        dict set result $index $sigma
-    }
-    return $result
 }
 
 # the source count, by fingers: every working instance has a source, none of zero where its
@@ -630,7 +610,7 @@ proc ::andelay::jitter::count_sources {sized sources counted weights} {
     set silent [lmap device $sized {
         set index [dict get $device index]
         expr {[dict exists $sources $index] && [dict get $weights [dict get $device group]] > 0
-            && !([dict get $sources $index] > 0) ? $index : [continue]}
+            && !([dict get $sources $index sigma] > 0) ? $index : [continue]}
     }]
     set found [::tcl::mathop::+ {*}[lmap device $sized {dict get $device count}]]
     set problems {}
@@ -672,8 +652,8 @@ proc ::andelay::jitter::interval_sigma {crossings} {
         error [expr {$sigma / sqrt(2.0 * ($count - 1))}] intervals $intervals]
 }
 
-# the second measurement: the variance of the time over k periods against k for k = 1 to
-# accumulated_periods; its slope is the variance that each period adds
+# the variance of the time over k periods against k for k = 1 to accumulated_periods; its slope
+# is the variance that each period adds where neighbouring periods are independent
 proc ::andelay::jitter::accumulated_sigma {crossings} {
     variable accumulated_periods
     if {[llength $crossings] < 4 * $accumulated_periods} {
@@ -835,11 +815,11 @@ proc ::andelay::jitter::read_noise {folder hold full} {
     return $result
 }
 
-# one case of the bench: a corner with or without the load, its devices and tables
-proc ::andelay::jitter::context {options corner loaded} {
+# one case of the bench: a corner with or without the load, the ring read by read_ring and the
+# noise tables of its devices
+proc ::andelay::jitter::context {options ring tables corner loaded} {
     variable load
     dict with options {}
-    set ring [read_ring $netlists $top]
     set corner_row [::andelay::spice::corner $corner]
     if {$header eq ""} {
         set header_lines [split [::andelay::spice::header $corner_row] \n]
@@ -852,10 +832,9 @@ proc ::andelay::jitter::context {options corner loaded} {
     set first [lindex [lmap device $devices {expr {[dict get $device group] eq "stage" ? $device : [continue]}}] 0]
     if {![dict exists $first ports vbp]} { fail "stage cell [dict get $first parent] has no port vbp" }
     return [dict create corner $corner celsius [dict get $corner_row temp] vdd [dict get $corner_row vdd] \
-        header $header_lines netlists $netlists top $top nets [ring_nets [dict get $ring cells] $top] \
+        header $header_lines top $top nets [ring_nets [dict get $ring cells] $top] \
         load [expr {$loaded ? $load : 0.0}] devices $devices counted [dict get $ring counted] \
-        others [dict get $ring others] stage_cells $cells vbp [dict get $first ports vbp] \
-        tables [::andelay::noise::tables $fits $devices]]
+        others [dict get $ring others] stage_cells $cells vbp [dict get $first ports vbp] tables $tables]
 }
 
 # the searches of several cases side by side, a round of at most one run per case at a time;
@@ -869,6 +848,7 @@ proc ::andelay::jitter::search {contexts starts folder} {
     for {set step 1} {$step <= $steps} {incr step} {
         set jobs {}
         set keys {}
+        set reads {}
         dict for {name tried} $runs {
             if {[llength $tried]} {
                 set last [lindex $tried end]
@@ -877,27 +857,15 @@ proc ::andelay::jitter::search {contexts starts folder} {
             } else {
                 set ictl [dict get $starts $name]
             }
-            set run_folder [file join $folder ${name}_search$step]
-            lappend jobs [search_deck [dict get $contexts $name] $ictl] $run_folder
-            lappend keys [list $name $ictl $run_folder]
+            lappend jobs [search_deck [dict get $contexts $name] $ictl] [file join $folder ${name}_search$step]
+            lappend keys $name
+            lappend reads [list "$name search $step" ::andelay::jitter::read_search [list [dict get $contexts $name] $ictl]]
         }
         if {![llength $keys]} break
-        set failures {}
-        foreach key $keys result [::andelay::spice::pool_results $jobs] {
-            lassign $key name ictl run_folder
-            lassign $result status log seconds
-            if {$status ne "ok"} {
-                lappend failures "$name search $step: $log"
-                continue
-            }
-            if {[catch {read_search [dict get $contexts $name] $run_folder $log $ictl} run]} {
-                lappend failures "$name search $step: $run"
-                continue
-            }
-            dict set run seconds $seconds
-            dict lappend runs $name $run
+        foreach name $keys result [::andelay::spice::pool_read $jobs $reads] {
+            lassign $result run seconds
+            dict lappend runs $name [dict merge $run [dict create seconds $seconds]]
         }
-        if {[llength $failures]} { fail [join $failures \n] }
     }
     set result {}
     dict for {name tried} $runs {
@@ -920,6 +888,7 @@ proc ::andelay::jitter::hold_of {found scale} {
 proc ::andelay::jitter::noisy_runs {contexts searches jobs folder} {
     set decks {}
     set keys {}
+    set reads {}
     foreach job $jobs {
         lassign $job name case weights scale seed full
         set context [dict get $contexts $case]
@@ -929,27 +898,20 @@ proc ::andelay::jitter::noisy_runs {contexts searches jobs folder} {
         set hold [hold_of $found $scale]
         set sized [size_sources $context $final $hold]
         set deck [noise_deck $context [dict get $final ictl] $sized $hold $weights $seed]
-        set run_folder [file join $folder $name]
-        lappend decks $deck $run_folder
-        lappend keys [list $name $case $hold $sized $deck $run_folder $full $weights]
+        lappend decks $deck [file join $folder $name]
+        lappend keys [list $name $case $hold $sized $deck $weights]
+        # the record's reader needs no log
+        lappend reads [list $name {apply {{folder log hold full} {::andelay::jitter::read_noise $folder $hold $full}}} \
+            [list $hold $full]]
     }
     set results {}
-    set failures {}
-    foreach key $keys outcome [::andelay::spice::pool_results $decks] {
-        lassign $key name case hold sized deck run_folder full weights
-        lassign $outcome status log seconds
-        if {$status ne "ok"} {
-            lappend failures "$name: $log"
-            continue
-        }
-        if {[catch {read_noise $run_folder $hold $full} figures]} {
-            lappend failures "$name: $figures"
-            continue
-        }
+    foreach key $keys result [::andelay::spice::pool_read $decks $reads] {
+        lassign $key name case hold sized deck weights
+        lassign $result figures seconds
         dict set results $name [dict merge $figures [dict create case $case hold $hold seconds $seconds sized $sized \
-            weights $weights count [count_sources $sized [deck_sources $deck] [dict get $contexts $case counted] $weights]]]
+            weights $weights count [count_sources $sized [::andelay::noise::deck_sources $deck] \
+                [dict get $contexts $case counted] $weights]]]
     }
-    if {[llength $failures]} { fail [join $failures \n] }
     return $results
 }
 
@@ -998,19 +960,19 @@ proc ::andelay::jitter::worst_corners {prediction count} {
 # the whole bench; options: corners netlists top header fits predictions folder seed unloaded
 # floor parts halving. Returns {corner figures ...} and the failures
 proc ::andelay::jitter::bench {options} {
-    variable target
     package require andelay::ring
-    package require andelay::verify
     dict with options {}
     set prediction [::andelay::ring::read_predictions $predictions]
+    set ring [read_ring $netlists $top]
+    set tables [::andelay::noise::tables $fits [dict get $ring devices]]
     set contexts {}
     set starts {}
     foreach corner $corners {
         if {![dict exists $prediction $corner]} { fail "the predictions have no corner $corner" }
-        dict set contexts $corner [context $options $corner 1]
+        dict set contexts $corner [context $options $ring $tables $corner 1]
         dict set starts $corner [dict get $prediction $corner ictl_100]
         if {$unloaded} {
-            dict set contexts ${corner}_unloaded [context $options $corner 0]
+            dict set contexts ${corner}_unloaded [context $options $ring $tables $corner 0]
             dict set starts ${corner}_unloaded [dict get $prediction $corner ictl_100]
         }
     }
@@ -1033,6 +995,10 @@ proc ::andelay::jitter::bench {options} {
         if {$corner in $halving} { lappend jobs [list ${corner}_halved $corner $all 0.5 $seed 0] }
     }
     set runs [noisy_runs $contexts $searches $jobs $folder]
+    dict for {name run} $runs {
+        set problems [dict get $run count problems]
+        if {[llength $problems]} { lappend failures "[regsub {_noisy$} $name {}]: [join $problems {; }]" }
+    }
 
     set result {}
     foreach corner $corners {
@@ -1049,9 +1015,6 @@ proc ::andelay::jitter::bench {options} {
         set spent [list search [lmap step [dict get $found runs] {format %.0f [dict get $step seconds]}] \
             noisy [format %.0f [dict get $run seconds]]]
         if {[catch {judge_second $corner $sigma $demodulated} message]} { lappend failures $message }
-        if {[llength [dict get $count problems]]} {
-            lappend failures "$corner: [join [dict get $count problems] {; }]"
-        }
         if {$floor} {
             set quiet [dict get $runs ${corner}_floor]
             dict set figures floor_sigma [dict get $quiet sigma]

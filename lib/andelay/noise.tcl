@@ -490,14 +490,13 @@ proc ::andelay::noise::transient_deck {header lines devices plan} {
     set working {}
     foreach device $devices {
         if {[dict get $device working]} {
-            lappend deck [format "in%d %s %s dc 0 trrandom(2 %s 0 %s 0)" $index [dict get $device bench_drain] \
-                [dict get $device bench_source] [format_number [dict get $plan hold]] \
-                [format_number [dict get $device sigma]]]
+            lappend deck [source_line $index [dict get $device bench_drain] [dict get $device bench_source] \
+                [dict get $plan hold] [dict get $device sigma]]
             lappend working $device
         }
         incr index
     }
-    lappend deck "iprobe 0 probe dc 0 trrandom(2 [format_number [dict get $plan hold]] 0 1 0)" "rprobe probe 0 1"
+    lappend deck {*}[probe_lines [dict get $plan hold]]
     dict with plan {}
     set count [expr {$last - $first + 1}]
     lappend deck .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
@@ -515,6 +514,19 @@ proc ::andelay::noise::transient_deck {header lines devices plan} {
     }
     lappend deck "wrdata band.txt thermal" .endc .end
     return [join $deck \n]
+}
+
+# device `index`'s noise source from drain to source, a gaussian of `sigma` held for `hold`;
+# deck_sources reads it back
+proc ::andelay::noise::source_line {index drain source hold sigma} {
+    return [format "in%d %s %s dc 0 trrandom(2 %s 0 %s 0)" $index $drain $source [format_number $hold] \
+        [format_number $sigma]]
+}
+
+# a source of sigma 1 on a resistor with the same hold, so that its record shows whether the
+# sources' breakpoints kept coming
+proc ::andelay::noise::probe_lines {hold} {
+    return [list "iprobe 0 probe dc 0 trrandom(2 [format_number $hold] 0 1 0)" "rprobe probe 0 1"]
 }
 
 # the sources a transient deck holds: a dict from the index of the device to {hold sigma}

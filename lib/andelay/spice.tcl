@@ -147,6 +147,29 @@ proc ::andelay::spice::pool_results {jobs {workers 0}} {
     return $results
 }
 
+# runs a pool and reads every run: each read is {label reader arguments}, and the reader is called
+# with the run's folder, its log and then its arguments. Returns {figures seconds} for every job
+# in order; a run that fails or can't be read fails the call with every such message
+proc ::andelay::spice::pool_read {jobs reads} {
+    set results {}
+    set failures {}
+    foreach {deck folder} $jobs read $reads outcome [pool_results $jobs] {
+        lassign $read label reader arguments
+        lassign $outcome status log seconds
+        if {$status ne "ok"} {
+            lappend failures "$label: $log"
+            continue
+        }
+        if {[catch {{*}$reader $folder $log {*}$arguments} figures]} {
+            lappend failures "$label: $figures"
+            continue
+        }
+        lappend results [list $figures $seconds]
+    }
+    if {[llength $failures]} { fail [join $failures \n] }
+    return $results
+}
+
 proc ::andelay::spice::start {index deck folder} {
     variable pool_state
     file mkdir $folder

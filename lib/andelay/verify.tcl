@@ -202,21 +202,15 @@ proc ::andelay::verify::run {corners prediction sizes folder} {
 
 # runs a pool and reads every run; a run that can't be read stops the command
 proc ::andelay::verify::collect {runs keys jobs} {
-    set failures {}
-    foreach key $keys result [::andelay::spice::pool_results $jobs] {
-        lassign $key corner name ictl run_folder
-        lassign $result status log seconds
-        if {$status ne "ok"} {
-            lappend failures "$corner $name: $log"
-            continue
-        }
-        if {[catch {read_run $run_folder $log $corner $ictl} figures]} {
-            lappend failures "$corner $name: $figures"
-            continue
-        }
+    set reads [lmap key $keys {
+        lassign $key corner name ictl
+        list "$corner $name" ::andelay::verify::read_run [list $corner $ictl]
+    }]
+    foreach key $keys result [::andelay::spice::pool_read $jobs $reads] {
+        lassign $key corner name
+        lassign $result figures seconds
         dict set runs $corner $name [dict merge $figures [dict create seconds $seconds]]
     }
-    if {[llength $failures]} { fail [join $failures \n] }
     return $runs
 }
 
