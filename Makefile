@@ -131,19 +131,37 @@ verify-pushing:
 		status=$$?; cat build/verify-pushing.txt; case $$status in 0|1) ;; *) exit 1 ;; esac
 
 # the jitter bench on the schematic ring (doc/jitter.md): the ten corners and tt 27 C, with the
-# parts and TS halved at tt 27 C, about 35 core-minutes, so outside CI (andelay:jitter_corners).
-# CI runs jitter-ci, tt 27 C and the two corners with the largest predicted jitter. A listed miss
-# passes here
+# parts, TS halved and the pair halves following their noise at tt 27 C, seeds 1 to 4 pooled at
+# tt 27 C and at the corner of largest sigma at seed 1, outside CI for its time
+# (andelay:jitter_corners). CI runs jitter-ci, tt 27 C and the two corners with the largest
+# predicted jitter. Both keep stdout and stderr in their record, whose last line is the verdict.
+# A listed miss passes here
 JITTER_CORNERS := tt_27c,tt_0c,tt_85c,ss_0c,ss_85c,ff_0c,ff_85c,fs_0c,fs_85c,sf_0c,sf_85c
-.PHONY: jitter jitter-ci
+.PHONY: jitter jitter-ci jitter-share jitter-floor
 jitter:
 	@mkdir -p build
-	bin/andelay jitter -corners $(JITTER_CORNERS) -parts tt_27c -halving tt_27c -dir build/jitter \
-		-listed signoff/pending >build/jitter.txt; status=$$?; cat build/jitter.txt; \
-		case $$status in 0|1) ;; *) echo "jitter failed with status $$status"; exit 1 ;; esac
+	bin/andelay jitter -corners $(JITTER_CORNERS) -parts tt_27c -halving tt_27c -pooled tt_27c -pool-worst 1 \
+		-following tt_27c -dir build/jitter -listed signoff/pending >build/jitter.txt 2>&1; status=$$?; \
+		cat build/jitter.txt; case $$status in 0|1) ;; *) echo "jitter failed with status $$status"; exit 1 ;; esac
 
 jitter-ci:
 	@mkdir -p build
 	bin/andelay jitter -corners tt_27c -worst 2 -parts tt_27c -halving tt_27c -dir build/jitter-ci \
-		-listed signoff/pending >build/jitter-ci.txt; status=$$?; cat build/jitter-ci.txt; \
+		-listed signoff/pending >build/jitter-ci.txt 2>&1; status=$$?; cat build/jitter-ci.txt; \
 		case $$status in 0|1) ;; *) echo "jitter failed with status $$status"; exit 1 ;; esac
+
+# the pfet sources' share of the period jitter at tt 27 C: the nfet and the pfet sources alone
+# and all of them, seeds 1 to 4 each, without the unloaded and floor runs (doc/jitter.md)
+jitter-share:
+	@mkdir -p build
+	bin/andelay jitter -corners tt_27c -no-unloaded -no-floor -share tt_27c -dir build/jitter-share \
+		-listed signoff/pending >build/jitter-share.txt 2>&1; status=$$?; cat build/jitter-share.txt; \
+		case $$status in 0|1) ;; *) echo "jitter-share failed with status $$status"; exit 1 ;; esac
+
+# the floor at sf 0 C, where it was largest, with the largest step at TS, TS/2 and TS/4 and with
+# reltol 1e-4, each read on cubic and on linear crossings (doc/jitter.md)
+jitter-floor:
+	@mkdir -p build
+	bin/andelay jitter -corners sf_0c -no-unloaded -floor-study sf_0c -dir build/jitter-floor \
+		-listed signoff/pending >build/jitter-floor.txt 2>&1; status=$$?; cat build/jitter-floor.txt; \
+		case $$status in 0|1) ;; *) echo "jitter-floor failed with status $$status"; exit 1 ;; esac

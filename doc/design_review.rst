@@ -847,9 +847,8 @@ those of ``make jitter`` of 2026-12-26 on the bench as committed (``doc/jitter.m
      - high
      - The pair is sized where its own inputs cross (where it is balanced) and the loads where the
        outputs cross, and the PSDs at the rising and falling crossing are averaged, not gm and
-       Vgs. The stage devices alone now give 3.336 ± 0.136 ps (1.02). The sources still hold
-       their crossing PSD over the whole period, which a time-varying source would not; that is
-       not bounded by a run.
+       Vgs. The stage devices alone now give 3.312 ± 0.135 ps (1.03). The sources still hold
+       their crossing PSD over the whole period; row 24 bounds that difference for the pair.
      - ``tests/jitter_bench.test`` (``bench-source-hand``, the mean of two PSDs by hand;
        ``bench-crossing-kind``); ``make jitter``.
    * - J2
@@ -857,16 +856,14 @@ those of ``make jitter`` of 2026-12-26 on the bench as committed (``doc/jitter.m
      - With every pfet source left out the run at tt 27 °C gave a prediction ratio near 0.96,
        like the full run.
      - high
-     - Measured at tt 27 °C on the search point of ``make jitter``: the deck with the pfet
-       sources at zero gave 6.64 to 7.42 ps over seven seeds (mean 7.05), with the pfet sources
-       left out 6.73 to 7.43 over six (mean 7.07, the fault's own run at seed 1 is 7.427), with
-       only the pfet sources 3.75 ps, and with all of them 7.56, 7.81 and 8.19 ps at seeds 1 to 3.
-       The pfet share is about a fifth of the power, so leaving it out moves the ratio by about
-       9 %, inside 0.667 to 1.5. The bench fails the fault by its source count, and a
-       ``[[fault]]`` against ``spec:jitter_prediction`` in step 8 fails because the bench fails,
-       not because of the ratio.
+     - ``make jitter-share`` at tt 27 °C over seeds 1 to 4: the nfet sources alone 6.880 ± 0.141
+       ps, the pfet sources alone 3.977 ± 0.081 ps, all 7.968 ± 0.163 ps. The pfet share is 0.255
+       of the power, so leaving it out moves the ratio by about 16 %, inside 0.667 to 1.5. The
+       bench fails the fault by its source count, and a ``[[fault]]`` against
+       ``spec:jitter_prediction`` in step 8 fails because the bench fails, not because of the
+       ratio.
      - ``tests/jitter_fault.test`` (``jitter-fault-pmos``, its output prints the sigma and ratio
-       of the skip); ``andelay:fault_pmos_sources``.
+       of the skip); ``make jitter-share``; ``andelay:fault_pmos_sources``.
    * - J3
      - The count checked that sources exist, not their size
      - A working source of sigma 0 passed, and a MOS of another flavour (``_lvt``) fell into the
@@ -893,10 +890,10 @@ those of ``make jitter`` of 2026-12-26 on the bench as committed (``doc/jitter.m
        band of the root sum of both standard errors fails about one run in three when TS is
        right.
      - medium
-     - Kept as the issue asks (within the standard error of the change). It passes at
-       tt 27 °C, 7.580 ± 0.310 ps against 7.562 ± 0.309. A miss would be listed as
-       ``andelay:jitter_halving_tt_27c`` rather than eased.
-     - ``make jitter`` and ``make jitter-ci``.
+     - Replaced by row 28: the halving is judged on seeds 1 to 4 pooled at both TS, within two
+       standard errors of the difference.
+     - ``make jitter`` and ``make jitter-ci``; ``tests/jitter_bench.test``
+       (``bench-halving-limit``).
    * - J6
      - The floor is near its limit at sf 0 °C
      - The noiseless run's periods spread by 0.648 ps at sf 0 °C, 0.089 of the noisy sigma,
@@ -904,9 +901,14 @@ those of ``make jitter`` of 2026-12-26 on the bench as committed (``doc/jitter.m
        (0.02 ps in all on the earlier run), so it is integration and interpolation error, not
        settling. At the 5.4 ps that the next resize aims for it would be 0.12.
      - medium
-     - None in this issue. The resize must tighten the transient (a smaller largest step or
-       reltol) and weigh the cost.
-     - ``ring:spec:jitter_floor``; ``make jitter`` prints it per corner.
+     - Found in issue 29 to be the crossings' linear interpolation, not the integration: the
+       cubic through the two samples on either side puts the same record's floor at 0.121 ps,
+       reltol 1e-4 leaves it at 0.620 ps on the line, and a largest step of TS / 4 brings it to
+       0.177 ps on the line at 1.5 times the run's cost (``make jitter-floor``). The crossings are
+       taken on the cubic, so the floor is 0.10 to 0.18 ps at every corner (``make jitter``).
+     - ``ring:spec:jitter_floor``; ``make jitter`` prints it per corner, on both crossings;
+       ``make jitter-floor``; ``tests/jitter_bench.test`` (``bench-crossings-cubic``,
+       ``bench-cubic-hand``, ``bench-cubic-ends``, ``bench-floor-sense``).
    * - J7
      - The second measurement is neither method the issue names, and white FM does not hold
      - The slope of the accumulated error's variance is 1.0 to 1.2 times the crossings' sigma,
@@ -952,3 +954,114 @@ those of ``make jitter`` of 2026-12-26 on the bench as committed (``doc/jitter.m
      - None in this issue; each comes with the part that needs it (the enable in step 7, the
        extracted ring in step 8).
      - ``ring:spec:jitter_prediction``, ``andelay:bias_cell``, ``andelay:tiler``.
+
+
+The jitter bench's repairs (issue 29)
+-------------------------------------
+
+Rows 24 to 30 are the findings of the design review of the landed bench. The figures are those
+of ``make jitter``, ``make jitter-share`` and ``make jitter-floor`` of 2026-12-26
+(``doc/jitter.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 24
+     - A fixed source overstates the stage devices' part
+     - At tt 27 °C the running ring's ``tail`` swings by several hundred millivolts twice a
+       period, so a pair half is starved where its inputs cross and off through much of the
+       window in which its noise moves the crossings. A study outside the project put the stage
+       part with following sources 1.28 times under the bench's fixed ones.
+     - medium
+     - ``-following`` runs the stage part again with each pair half's source a unit
+       ``trrandom`` current times ``exp(pwl(Vgs))`` in a B source, the two tables (Vds under and
+       over 0.25 V) from ``.noise`` of the half alone at 64 points of the last period of the
+       final search run, read against the device's own node voltages. At tt 27 °C over seeds 1
+       to 4 the stage part is 3.473 ± 0.071 ps fixed and 2.642 ± 0.054 ps following, a paired
+       ratio of 1.314 ± 0.006, and the whole ring 7.640 ± 0.156 ps following against
+       7.968 ± 0.163 ps fixed. The loads keep fixed sources. The equation's node part is 1.29
+       times the following run.
+     - ``make jitter``; ``tests/following.test`` (the table against a ``.noise`` deck of its own
+       at two points and against 4 kT gamma_n gm by hand, the B source's current in ngspice);
+       ``tests/jitter_bench.test`` (``bench-table-*``, ``bench-points-*``,
+       ``bench-following-line``).
+   * - 25
+     - One seed gives a low draw at tt 27 °C
+     - Seed 1 was the lowest of five seeds at tt 27 °C, and one 300-period run has an error of
+       about 4 %.
+     - high
+     - ``make jitter`` pools seeds 1 to 4 at tt 27 °C and at the corner of largest sigma at seed
+       1 besides it, and the ``jitter`` row is held on the pooled figure too. At tt 27 °C the
+       seeds give 7.557, 7.802, 8.178 and 8.313 ps, pooled 7.968 ± 0.163 ps; at ff 0 °C 7.878,
+       7.462, 8.484 and 8.760 ps, pooled 8.162 ± 0.167 ps. Both miss and are listed.
+     - ``make jitter``; ``andelay:jitter_pooled_tt_27c``, ``andelay:jitter_pooled_ff_0c``;
+       ``tests/jitter_bench.test`` (``bench-pooled-hand``, ``bench-pooled-row``,
+       ``bench-pooled-none``, ``bench-one-seed``).
+   * - 26
+     - The PMOS-sources fault has a route that passes
+     - A ``set_aside`` that calls every pfet a dummy balances the count, because the count
+       compares the deck with what the same code set aside.
+     - high
+     - The netlist text is read a second time, apart from the bench's reader, with the calls'
+       nets carried down, and gives the dummies on its own. Before any noisy run every
+       set-aside instance must be a dummy of that reading in each of its fingers, or carry under
+       ``off_ratio`` of the largest finger current at the ``.op`` and at each crossing. The
+       second patch ``tests/faults/jitter_set_aside_pfet.patch`` takes the route and fails.
+     - ``tests/jitter_fault.test`` (``jitter-fault-set-aside``); ``tests/jitter_bench.test``
+       (``bench-text-dummies``, ``bench-set-aside-text``, ``bench-set-aside-crossings``).
+   * - 27
+     - A failed jitter run leaves a record that reads as a pass
+     - With the PMOS fault the run exits 2, its failures on stderr, and ``build/jitter.txt``
+       kept stdout alone.
+     - high
+     - The bench's stdout ends with one verdict line (``jitter bench: PASS``, ``OPEN``,
+       ``MISS`` or ``FAIL``), written after stderr. ``make jitter`` and ``make jitter-ci`` keep
+       both streams, and ``doc/jitter_table.tcl`` refuses a record that does not end with PASS or
+       OPEN.
+     - ``tests/jitter_fault.test`` (``jitter-fault-pmos`` reads the FAIL line,
+       ``jitter-fault-pmos-record`` has the table script refuse that record).
+   * - 28
+     - The bench's own judgements are looser than they read
+     - The probe allowed 10 % of stuck holds, the halving row one combined error, unknown
+       corners of ``-parts`` and ``-halving`` passed, and mutants with 30 periods, 150 intervals
+       or TS at a third of the time constant passed ``tests/jitter_bench.test``.
+     - medium
+     - The probe must change in at least 0.995 of the holds in every tenth of the record. TS
+       halved is judged on seeds 1 to 4 pooled at both TS, within two standard errors of the
+       difference: 0.461 ps at tt 27 °C, 5.8 % of sigma, so a correct TS fails one run in about
+       twenty, a bias of 5.8 % half the time and one of 11.6 % about 98 times in a hundred. The
+       run gave +0.005 ps. A corner of any option that is not run fails. The accumulated error's
+       slope is printed, and one at or under zero too. The second measurement keeps 0.903 of the
+       period variance of white frequency noise by design (``doc/jitter.md``). The three mutants
+       above, applied by hand to a copy, each fail the suite now, as do a probe limit of 0.9,
+       a probe judged over the whole record, one standard error for the halving, linear
+       crossings, a part ratio or floor ratio of the other sense, a check of the set-aside that
+       passes every instance, and a pooled row on the first seed.
+     - ``tests/jitter_bench.test`` (``bench-probe-last-tenth``, ``bench-probe-limit``,
+       ``bench-periods-pinned``, ``bench-hold-pinned``, ``bench-deck-hold``,
+       ``bench-part-limit``, ``bench-halving-limit``, ``bench-floor-sense``,
+       ``bench-corner-not-run``, ``bench-accumulated-flat``); ``make jitter``.
+   * - 29
+     - Figures in ``doc/jitter.md`` name no run
+     - The 13-run seed study, 503 s to 43 s, the lag-1 correlation, "38 % over" and 4.475 ps
+       could not be reproduced from the repository.
+     - medium
+     - Each figure names ``make jitter``, ``make jitter-share``, ``make jitter-floor`` or a
+       test. The seed study is ``make jitter-share``; the lag is printed by the bench per corner
+       (0.12 to 0.25); the other three went.
+     - ``doc/jitter.md``.
+   * - 30
+     - CI has little room left for the ring's sign-off
+     - The clean-clone CI took 2543 s on two cores before any ring layout exists.
+     - medium
+     - Fixed with the ring's sign-off in step 8, where the ring's benches on the extracted
+       netlist take the place of the schematic's ``jitter-ci`` and of the verify runs that
+       measure the same rows. This issue's CI run is in ``doc/ci_budget.md``.
+     - ``doc/ci_budget.md``; step 8.

@@ -323,7 +323,7 @@ test bench-record-missing {a missing record fails} -body {
 test bench-record-probe-stuck {a record in which the sources stopped changing fails} -body {
     set folder [write_record [file join $scratch stuck] $sine_times $sine_values 1.0]
     ::andelay::jitter::read_noise $folder 50e-12 0
-} -returnCodes error -result {the sources changed 0 times in a record of 59999 holds}
+} -returnCodes error -result {the sources changed 0 times in part 1 of 10 of the record, which holds 6000 holds}
 
 set walk [walk_record 100e6 5e-12 20e-12 306 7]
 
@@ -410,6 +410,336 @@ test bench-parts-hand {the bias cell's part is the root sum of its four parts} -
         jitter_reference 1e-12 jitter_replica 2e-12 jitter_amplifier 2e-12 jitter_half 4e-12]]
     format %.3f [expr {[dict get $parts bias] * 1e12}]
 } -result 5.000
+
+# the probe in every tenth of the record, just past its limit both ways
+
+# a probe that changes at every sample of a record of one sample a hold, frozen over `frozen`
+# samples from `from` on
+proc probe_record {count from frozen} {
+    set values {}
+    set level 0.0
+    for {set index 0} {$index < $count} {incr index} {
+        if {$index < $from || $index >= $from + $frozen} { set level [expr {$level + 1.0}] }
+        lappend values $level
+    }
+    set times {}
+    for {set index 0} {$index < $count} {incr index} { lappend times [expr {$index * 1e-10}] }
+    return [list $times $values]
+}
+
+test bench-probe-last-tenth {a record whose probe is frozen for its last tenth fails} -body {
+    lassign [probe_record 20001 18001 2000] times values
+    ::andelay::jitter::check_probe $times $values 1e-10
+} -returnCodes error -result {the sources changed 0 times in part 10 of 10 of the record, which holds 2000 holds}
+
+test bench-probe-limit {a tenth with its probe frozen for 0.4 % of its holds passes, for 0.6 % fails, early or late} -body {
+    lmap {from frozen} {500 8 500 12 18500 8 18500 12} {
+        lassign [probe_record 20001 $from $frozen] times values
+        catch {::andelay::jitter::check_probe $times $values 1e-10}
+    }
+} -result {0 1 0 1}
+
+# the record's length, the intervals and TS, pinned
+
+test bench-periods-pinned {the noisy run settles 30 periods after the hold and records 303, and sigma takes 300 intervals} -body {
+    set deck [::andelay::jitter::noise_deck [dict create header {} devices {} others {} nets {} top ring4 load 0 \
+        vdd 1.8] 50e-6 [sized_case] 1e-10 $::on 1]
+    regexp -line {^tran (\S+) (\S+) (\S+) (\S+)$} $deck -> print stop start largest
+    set sine_long [dict create time {} d {}]
+    for {set index 0} {$index < 70000} {incr index} {
+        dict lappend sine_long time [expr {$index * 50e-12}]
+        dict lappend sine_long d [expr {sin(2.0 * acos(-1) * 100.3e6 * $index * 50e-12 + 0.4)}]
+    }
+    set folder [write_record [file join $::scratch long] [dict get $sine_long time] [dict get $sine_long d]]
+    set figures [::andelay::jitter::read_noise $folder 50e-12 0]
+    list [format %.4g [expr {($start - 2e-9) * 100e6}]] [format %.4g [expr {($stop - $start) * 100e6}]] \
+        [format %.4g $largest] [llength [dict get $figures intervals]]
+} -result {30 303 1e-10 300}
+
+test bench-hold-pinned {TS is a twelfth of the output's time constant, and halving it gives a 24th} -body {
+    set found [dict create final [dict create tau 1.2e-9]]
+    list [format %.6g [::andelay::jitter::hold_of $found 1.0]] [format %.6g [::andelay::jitter::hold_of $found 0.5]]
+} -result {1e-10 5e-11}
+
+test bench-deck-hold {the noisy deck's sources and probe hold for TS and its largest step is TS times the step given} -body {
+    set deck [::andelay::jitter::noise_deck [dict create header {} devices {} others {} nets {} top ring4 load 0 \
+        vdd 1.8] 50e-6 [sized_case] 1.25e-10 $::on 1 {} 0.25]
+    set holds [lsort -unique [lmap {- hold} [regexp -all -inline {trrandom\(2 (\S+) } $deck] {set hold}]]
+    regexp -line {^tran \S+ \S+ \S+ (\S+)$} $deck -> largest
+    list $holds [format %.4g $largest]
+} -result {1.25e-10 3.125e-11}
+
+# crossings on the cubic through four samples
+
+test bench-cubic-hand {the cubic through the samples about a crossing finds a cubic's root, where the line does not} -body {
+    # (t - 0.3)^3 + 0.01 (t - 0.3) sampled unevenly, one root at 0.3
+    set times {0.0 0.11 0.25 0.37 0.52 0.6}
+    set values [lmap t $times {expr {($t - 0.3) ** 3 + 0.01 * ($t - 0.3)}}]
+    set cubic [::andelay::jitter::cubic_crossings $times $values]
+    set linear [::andelay::verify::crossings $times $values]
+    list [llength $cubic] [expr {abs([lindex $cubic 0] - 0.3) < 1e-12}] [expr {abs([lindex $linear 0] - 0.3) > 1e-3}]
+} -result {1 1 1}
+
+test bench-crossings-cubic {the record's rising crossings are the cubic's, within 1e-4 of a 100 ps step of the true roots} -body {
+    # a fundamental with a second harmonic, so the crossings are no points of inflection
+    set pi [expr {acos(-1)}]
+    set omega [expr {2.0 * $pi * 100e6}]
+    set signal [list apply {{omega t} {expr {sin($omega * $t) + 0.3 * cos(2.0 * $omega * $t)}}} $omega]
+    set times {}
+    set values {}
+    for {set index 0} {$index < 3200} {incr index} {
+        lappend times [expr {$index * 100e-12}]
+        lappend values [{*}$signal [lindex $times end]]
+    }
+    set found [::andelay::jitter::rising_crossings [dict create time $times d $values] 30]
+    set linear [lrange [::andelay::verify::crossings $times $values] 0 30]
+    set worst 0.0
+    set worst_linear 0.0
+    foreach t $found l $linear {
+        # the true root by bisection on the signal itself
+        set low [expr {$t - 100e-12}]
+        set high [expr {$t + 100e-12}]
+        for {set step 0} {$step < 80} {incr step} {
+            set middle [expr {0.5 * ($low + $high)}]
+            if {[{*}$signal $middle] < 0} { set low $middle } else { set high $middle }
+        }
+        set worst [expr {max($worst, abs($t - $low))}]
+        set worst_linear [expr {max($worst_linear, abs($l - $low))}]
+    }
+    list [expr {$worst < 1e-14}] [expr {$worst_linear > 1e-13}]
+} -result {1 1}
+
+test bench-cubic-ends {a crossing between the first two samples or the last two takes the samples there are} -body {
+    set first [::andelay::jitter::cubic_crossings {0.0 1.0 2.0} {-1.0 1.0 3.0}]
+    set last [::andelay::jitter::cubic_crossings {0.0 1.0 2.0} {-3.0 -1.0 1.0}]
+    list [format %.6f [lindex $first 0]] [format %.6f [lindex $last 0]]
+} -result {0.500000 1.500000}
+
+test bench-cubic-sense {falling crossings are found only in the falling sense} -body {
+    set times {0 1 2 3 4 5}
+    set values {1.0 0.5 -0.5 -1.0 -0.5 0.5}
+    list [llength [::andelay::jitter::cubic_crossings $times $values]] [llength [::andelay::jitter::cubic_crossings $times $values fall]]
+} -result {1 1}
+
+# pooling, the lag, the accumulated error
+
+test bench-pooled-hand {two runs of 300 intervals with sigmas 3 and 4 pool to the root of 12.5, error over 598 degrees} -body {
+    set runs [list [dict create sigma 3.0 intervals [lrepeat 300 0]] [dict create sigma 4.0 intervals [lrepeat 300 0]]]
+    set pooled [::andelay::jitter::pooled_sigma $runs]
+    list [format %.6f [dict get $pooled sigma]] [format %.6f [expr {[dict get $pooled error] * sqrt(2.0 * 598)}]] \
+        [dict get $pooled runs]
+} -result {3.535534 3.535534 2}
+
+test bench-pooled-none {pooling no run fails} -body {
+    ::andelay::jitter::pooled_sigma {}
+} -returnCodes error -result {no run to pool}
+
+test bench-lag-hand {intervals that alternate correlate with their neighbours by -1} -body {
+    set crossings {0.0}
+    for {set index 1} {$index <= 300} {incr index} {
+        lappend crossings [expr {[lindex $crossings end] + ($index % 2 ? 10.01e-9 : 9.99e-9)}]
+    }
+    format %.6f [dict get [::andelay::jitter::interval_sigma $crossings] lag]
+} -result -1.000000
+
+test bench-accumulated-flat {alternating intervals give a slope at or under zero, returned and not failed} -body {
+    set crossings {0.0}
+    for {set index 1} {$index <= 300} {incr index} {
+        lappend crossings [expr {[lindex $crossings end] + ($index % 2 ? 10.01e-9 : 9.99e-9)}]
+    }
+    set result [::andelay::jitter::accumulated_sigma $crossings]
+    list [expr {[dict get $result slope] <= 0}] [dict get $result sigma]
+} -result {1 {}}
+
+# the part, halving, floor and pooled rows just past their limits, both ways
+
+test bench-part-limit {a part 1.499 or 0.668 of the measured one passes, 1.501 or 0.666 misses, with the ratio's sense} -body {
+    set verdicts [lmap {measured expected} {1.0 1.499 1.0 1.501 1.0 0.668 1.0 0.666 1.501 1.0 1.499 1.0} {
+        lindex [::andelay::jitter::part_row tt_27c stage $measured $expected] 4
+    }]
+    # the limits are nearly each other's inverse, so the ratio's sense shows in its value only
+    list $verdicts [format %.3f [lindex [::andelay::jitter::part_row tt_27c stage 2.0 3.0] 2]]
+} -result {{pass MISS pass MISS MISS pass} 1.500}
+
+test bench-halving-limit {TS halved just inside two standard errors of the difference passes, just past misses, up or down} -body {
+    # errors 0.3 and 0.4 ps combine to 0.5 ps, so the limit is 1.0 ps
+    lmap change {0.99 1.01 -0.99 -1.01} {
+        lindex [::andelay::jitter::halving_row tt_27c 7e-12 0.3e-12 [expr {7e-12 + $change * 1e-12}] 0.4e-12] 4
+    }
+} -result {pass MISS pass MISS}
+
+test bench-floor-sense {the floor is the noiseless sigma over the noisy one: 0.099 passes, 0.101 misses, swapped misses} -body {
+    lmap {floor noisy} {0.099 1.0 0.101 1.0 1.0 0.099} {
+        lindex [::andelay::jitter::spec_row tt_27c jitter_floor [::andelay::jitter::floor_ratio $floor $noisy] $spec] 4
+    }
+} -result {pass MISS MISS}
+
+test bench-floor-no-sigma {a noisy run with no sigma fails the floor} -body {
+    ::andelay::jitter::floor_ratio 1e-13 0.0
+} -returnCodes error -result {the noisy run has no sigma to set the floor against}
+
+test bench-pooled-row {the pooled seeds are held to the jitter row: 5.999 ps passes, 6.001 misses, with its own key} -body {
+    set rows {}
+    foreach pooled {5.999e-12 6.001e-12} {
+        set figures [dict create sigma 5e-12 sigma_ratio 1.0 f_agree_pct 0.1 pn1m_db 111.0 \
+            pooled [dict create sigma $pooled error 1e-13]]
+        set row [lindex [::andelay::jitter::rows [dict create tt_27c $figures] $spec] end]
+        lappend rows [lrange $row 1 1] [lindex $row 4] [::andelay::jitter::key $row]
+    }
+    set rows
+} -result {pooled pass andelay:jitter_pooled_tt_27c pooled MISS andelay:jitter_pooled_tt_27c}
+
+test bench-corner-not-run {a corner of -parts, -halving, -pooled or -following that is not run fails} -body {
+    lmap option {parts halving pooled following share floor_study} {
+        set options [dict create corners tt_27c seeds 4 parts {} halving {} pooled {} following {} share {} \
+            floor_study {} pool_worst 0]
+        dict set options $option sf_0c
+        catch {::andelay::jitter::bench $options} message
+        string match "corner sf_0c of -* is not among the corners run (tt_27c)" $message
+    }
+} -result {1 1 1 1 1 1}
+
+test bench-one-seed {pooling with one seed fails} -body {
+    ::andelay::jitter::bench [dict create corners tt_27c seeds 1 parts {} halving tt_27c pooled {} following {} \
+        share {} floor_study {} pool_worst 0]
+} -returnCodes error -result {pooling needs at least two seeds, not 1}
+
+# the set-aside instances against the text reading
+
+test bench-text-dummies {the text reading finds the dummies and the hold devices tied off in stage 2} -body {
+    set text [::andelay::spice::slurp [case jitter_set_aside.spice]]
+    lsort [dict keys [::andelay::jitter::text_dummies $text ring4 xring {vdd 0 ictl hold hold_b outp outn}]]
+} -result {xring.x1.xmdm xring.x1.xmdt1 xring.x1.xmhn xring.x2.xmdm xring.x2.xmdt1 xring.x2.xmhn xring.x2.xmhp}
+
+# every instance of the case at `id` a finger at the operating point, with reasons by name
+proc aside_case {reasons id} {
+    lmap device [dict get $::ring devices] {
+        set path [dict get $device path]
+        set reason [expr {[dict exists $reasons $path] ? [dict get $reasons $path] : ""}]
+        dict merge $device [dict create reason $reason dc [dict create gm 1e-4 id [expr {$id * [dict get $device count]}] \
+            vgs 0.7 vds 0.5]]
+    }
+}
+
+test bench-set-aside-text {a set-aside load that works fails the check; a text dummy or a device off passes} -body {
+    set dummies [dict get $ring dummies]
+    set sized [aside_case {xring.x1.xmgp1 {dummy: gate on its own source} xring.x1.xmdm {dummy: gate on its own source}} 1e-5]
+    set working [::andelay::jitter::check_set_aside $sized $dummies]
+    set off [lmap device $sized {
+        if {[dict get $device path] eq "xring.x1.xmgp1"} { dict set device dc id 1e-10 }
+        set device
+    }]
+    list $working [::andelay::jitter::check_set_aside $off $dummies]
+} -result {{{xring.x1.xmgp1 is set aside (dummy: gate on its own source) but is no dummy of the netlist text and carries 1e-05 A a finger, 1 of the largest}} {}}
+
+test bench-set-aside-crossings {a set-aside device off at the operating point but on at a crossing fails the check, either crossing} -body {
+    lmap order {0 1} {
+        set sized [lmap device [aside_case {xring.x1.xmgp1 {off at the operating point: 1e-12 A a finger}} 1e-5] {
+            if {[dict get $device path] eq "xring.x1.xmgp1"} {
+                dict set device dc id 1e-12
+                set points [list [dict create gm 1e-4 id 2e-5 vgs 1.0 vds 0.6] [dict create gm 1e-9 id 1e-12 vgs 0.3 vds 0.6]]
+                dict set device crossings [expr {$order ? [lreverse $points] : $points}]
+            }
+            set device
+        }]
+        llength [::andelay::jitter::check_set_aside $sized [dict get $ring dummies]]
+    }
+} -result {1 1}
+
+test bench-weights-type {type weights switch the nfet or the pfet sources off within a group} -body {
+    set weights [::andelay::jitter::weights {stage} pfet]
+    list [::andelay::jitter::weight $weights [instance xring.x1.xma1]] [::andelay::jitter::weight $weights [instance xring.x1.xmgp1]]
+} -result {0.0 1.0}
+
+# the pair halves' tables
+
+test bench-table-value-hand {a pair half's ln sigma from its class's table, linear between points and held at its ends} -body {
+    set tables [dict create low {{0.5 -20.0} {1.0 -18.0}} high {{0.0 -40.0} {0.5 -30.0} {0.9 -26.0}}]
+    set offset [expr {log(2e-10)}]
+    lmap {vgs vds density} {0.75 0.1 -19.0 0.25 0.6 -35.0 2.0 0.6 -26.0 -1.0 0.1 -20.0} {
+        expr {abs([::andelay::jitter::table_value $tables $vgs $vds 1e-10] - 0.5 * ($density - $offset)) < 1e-12}
+    }
+} -result {1 1 1 1}
+
+test bench-table-merged {points within 0.1 mV merge into their mean, in rising order} -body {
+    lmap entry [::andelay::jitter::merged_table {{0.5 -10.0} {0.2 -20.0} {0.50005 -12.0} {0.3 -15.0}}] {
+        format "%.6f %.3f" {*}$entry
+    }
+} -result {{0.200000 -20.000} {0.300000 -15.000} {0.500025 -11.000}}
+
+proc half_case {} {
+    return [list [dict create index 3 path xring.x1.xma1 gate xring.inp drain xring.outn source xring.tail bulk xring.tail]]
+}
+
+test bench-table-read {the thermal term at each point goes to the table of its drain-source class} -body {
+    # {gate drain source bulk}: two points under 0.25 V of drain-source voltage, two over it
+    set points [dict create 3 {{0.9 0.55 0.5 0.5} {1.0 0.6 0.5 0.5} {0.4 1.5 0.5 0.5} {0.6 1.2 0.5 0.5}}]
+    set log "sf3_0 = 3e-12\nsf3_1 = 2e-12\nsf3_2 = 1e-13\nsf3_3 = 1e-12\n"
+    set tables [dict get [::andelay::jitter::read_following $log [half_case] $points] 3]
+    lmap class {low high} { lmap entry [dict get $tables $class] { format "%.2f %.4f" {*}$entry } }
+} -result [list [list "0.40 [format %.4f [expr {log(9e-24)}]]" "0.50 [format %.4f [expr {log(4e-24)}]]"] \
+    [list "-0.10 [format %.4f [expr {log(1e-26)}]]" "0.10 [format %.4f [expr {log(1e-24)}]]"]]
+
+test bench-table-one-class {a class with one point takes the other class's table} -body {
+    set points [dict create 3 {{1.0 0.6 0.5 0.5} {0.4 1.5 0.5 0.5} {0.6 1.2 0.5 0.5}}]
+    set log "sf3_0 = 2e-12\nsf3_1 = 1e-13\nsf3_2 = 1e-12\n"
+    set tables [dict get [::andelay::jitter::read_following $log [half_case] $points] 3]
+    expr {[dict get $tables low] eq [dict get $tables high]}
+} -result 1
+
+test bench-table-missing {a table deck's log without one of its points fails} -body {
+    set points [dict create 3 {{1.0 0.9 0.5 0.5} {0.4 1.5 0.5 0.5}}]
+    ::andelay::jitter::read_following "sf3_0 = 2e-12\n" [half_case] $points
+} -returnCodes error -result {figure sf3_1 is missing from the output}
+
+test bench-table-garbled {a table deck's log with a point that is no number fails} -body {
+    set points [dict create 3 {{1.0 0.9 0.5 0.5} {0.4 1.5 0.5 0.5}}]
+    ::andelay::jitter::read_following "sf3_0 = 2e-12\nsf3_1 = nan\n" [half_case] $points
+} -returnCodes error -result {figure sf3_1 has no number: 'nan'}
+
+test bench-table-zero {a point with no thermal noise fails} -body {
+    set points [dict create 3 {{1.0 0.9 0.5 0.5} {0.4 1.5 0.5 0.5}}]
+    ::andelay::jitter::read_following "sf3_0 = 2e-12\nsf3_1 = 0\n" [half_case] $points
+} -returnCodes error -result {pair half xring.x1.xma1 has no thermal noise at point 1}
+
+# a search run's folder: its record and the terminal voltages of the pair halves
+proc terminal_folder {name terminals} {
+    set folder [file join $::scratch $name]
+    set record [list "time d vbp single"]
+    set lines [list "time n0 n1 n2 n3"]
+    for {set index 0} {$index <= 400} {incr index} {
+        set t [expr {$index * 0.1e-9}]
+        set d [expr {sin(2.0 * acos(-1) * 100e6 * $t)}]
+        lappend record [format "%.6e %.6e 1.2 %.6e" $t $d $d]
+        lappend lines [format "%.6e %.6e %.6e 0.5 0.5" $t [expr {0.9 + 0.3 * $d}] [expr {1.2 - 0.3 * $d}]]
+    }
+    write_file [file join $folder record.txt] [join $record \n]\n
+    if {$terminals ne ""} { write_file [file join $folder terminals.txt] [string map [list @ [join $lines \n]] $terminals]\n }
+    return $folder
+}
+
+test bench-points-hand {the points lie evenly over the last period, the voltages interpolated} -body {
+    set folder [terminal_folder points @]
+    set points [::andelay::jitter::following_points $folder [half_case] {xring.inp xring.outn xring.tail xring.unused} 4]
+    lmap voltages [dict get $points 3] { lmap value $voltages { format %.4f $value } }
+} -result {{0.9000 1.2000 0.5000 0.5000} {1.2000 0.9000 0.5000 0.5000} {0.9000 1.2000 0.5000 0.5000} {0.6000 1.5000 0.5000 0.5000}}
+
+test bench-points-missing {a search run without its terminal voltages fails} -body {
+    ::andelay::jitter::following_points [terminal_folder none ""] [half_case] {xring.inp xring.outn xring.tail xring.unused} 4
+} -returnCodes error -match glob -result {ngspice wrote no table */none/terminals.txt}
+
+test bench-points-garbled {garbled terminal voltages fail} -body {
+    set folder [terminal_folder garbled "@\n4.1e-08 x 1 2 3"]
+    ::andelay::jitter::following_points $folder [half_case] {xring.inp xring.outn xring.tail xring.unused} 4
+} -returnCodes error -match glob -result {table */garbled/terminals.txt: row * has no number in n0: 'x'}
+
+test bench-following-line {a pair half's B source scales its unit source by the exp of its two tables, held 10 V past their ends} -body {
+    set device [dict create index 3 gate xring.inp drain xring.outn source xring.tail]
+    set lines [::andelay::jitter::following_line $device [dict create low {{0.5 -20.0} {1.0 -18.0}} high {{0.0 -40.0} {0.5 -30.0}}] 1e-10]
+    set offset [expr {log(2e-10)}]
+    list [llength $lines] [lindex $lines 0] [string match "+ ? pwl(v(xring.inp,xring.tail), -9.5, [format %.8g [expr {0.5 * (-20.0 - $offset)}]], 0.5, *, 11, *)" [lindex $lines 1]] \
+        [string match "+ : pwl(v(xring.inp,xring.tail), -10, *, 10.5, [format %.8g [expr {0.5 * (-30.0 - $offset)}]]))" [lindex $lines 2]]
+} -result {3 {bf3 xring.outn xring.tail i = v(fu3) * exp(v(xring.outn,xring.tail) < 0.25} 1 1}
 
 file delete -force $scratch
 cleanupTests

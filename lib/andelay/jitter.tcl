@@ -1,10 +1,12 @@
 package require Tcl 8.6
-package require math::fourier
 package require math::statistics
 package require andelay::spice
 package require andelay::noise
 package require andelay::equations
 package require andelay::verify
+package require andelay::jitter::ring
+package require andelay::jitter::record
+package require andelay::jitter::following
 
 namespace eval ::andelay::jitter {
     # the prediction takes the ring equations' devices, capacitances and transfers
@@ -26,321 +28,33 @@ namespace eval ::andelay::jitter {
     variable spare_periods 3
     variable seed 1
 
+    # seeds 1 to `seeds` of a pooled corner
+    variable seeds 4
+
     # TS is this part of the output node's time constant
     variable hold_fraction [expr {1.0 / 12}]
 
     # the datasheet load on outp and outn
     variable load 20e-15
 
-    # FFT of the record: samples, and how far the peak's power must stand over the median bin
-    variable fft_length 32768
-    variable peak_ratio 1e3
-
-    # the second measurement, from the phase of the fundamental, must come this close to the
-    # zero-crossing sigma; the accumulated error's variance over 1 to accumulated_periods periods
-    # is printed only, because the bias cell's slow noise correlates neighbouring periods
-    variable second_limit 0.2
-    variable accumulated_periods 8
-
     # phase noise inferred from sigma at this offset
     variable offset 1e6
 
-    # the least part of the noisy run's holds in which the probe source must change
-    variable probe_changes 0.9
+    # TS halved must leave the pooled sigma within this many standard errors of the difference
+    variable halving_limit 2.0
 
-    # the kit's MOS subcircuits; the cells whose devices make each part of the jitter, with the
-    # mirror's replica tail counted with the vbp replica in the bias cell's part
-    variable models {sky130_fd_pr__nfet_01v8 nfet sky130_fd_pr__pfet_01v8 pfet}
-    variable groups {delay_cell stage tail_mirror tails bias_cell bias}
-    variable replica_tail trep
-    variable stage_outputs {outp outn}
-    variable stage_inputs {inp inn}
+    # the part rows: the equation's part over the measured one
+    variable part_limits {0.667 1.5}
 
-    # the bench's nets for the ring's ports
-    variable bench_nets {vdd vdd vss 0 ictl ictl hold hold hold_b hold_b outp outp outn outn}
-}
+    # the pair halves whose sources follow their own noise: points along the last period of the
+    # final search run, the drain-source voltage that splits their two tables, and the spot
+    # frequency of .noise
+    variable following_points 64
+    variable following_split 0.25
+    variable following_frequency 1e6
 
-proc ::andelay::jitter::fail {message} {
-    return -code error -errorcode {ANDELAY JITTER} $message
-}
-
-# the subcircuits of a netlist text: a dict from the lower-case name to {ports elements}, every
-# element a list of its lower-case fields
-proc ::andelay::jitter::subcircuits {text} {
-    set lines {}
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\+(.*)$} $line -> rest]} {
-            if {![llength $lines]} { fail "the netlist begins with a continuation line" }
-            lset lines end "[lindex $lines end] $rest"
-        } else {
-            lappend lines $line
-        }
-    }
-    set cells {}
-    set current ""
-    foreach line $lines {
-        set fields [regexp -all -inline {\S+} [string tolower $line]]
-        if {![llength $fields] || [string index [lindex $fields 0] 0] eq "*"} continue
-        set first [lindex $fields 0]
-        if {$first eq ".subckt"} {
-            if {$current ne ""} { fail "subcircuit [lindex $fields 1] is defined inside $current" }
-            set current [lindex $fields 1]
-            if {[dict exists $cells $current]} { fail "subcircuit $current is defined twice" }
-            set ports [lmap field [lrange $fields 2 end] {expr {[string match *=* $field] ? [break] : $field}}]
-            dict set cells $current [dict create ports $ports elements {}]
-            continue
-        }
-        if {$first eq ".ends"} {
-            if {$current eq ""} { fail ".ends without a subcircuit" }
-            set current ""
-            continue
-        }
-        if {$current eq "" || [string index $first 0] eq "."} continue
-        dict with cells $current { lappend elements $fields }
-    }
-    if {$current ne ""} { fail "subcircuit $current has no .ends" }
-    return $cells
-}
-
-# an instance line's nets and the cell or model it calls: the last field before the parameters
-proc ::andelay::jitter::instance_parts {fields} {
-    set index [llength $fields]
-    while {$index > 1 && [string match *=* [lindex $fields $index-1]]} { incr index -1 }
-    incr index -1
-    if {$index < 2} { fail "instance line '[join $fields]' has no nets" }
-    set parameters {}
-    foreach field [lrange $fields $index+1 end] {
-        lassign [split $field =] key value
-        dict set parameters $key $value
-    }
-    return [list [lrange $fields 1 $index-1] [lindex $fields $index] $parameters]
-}
-
-# every kit MOS device under the top cell and every other element, their nets as ngspice names
-# them under the instance `prefix`; `nets` gives the top cell's ports. Each device is a dict of
-# its path, cell, local drain, type, length, flattened nets and parameters, and the nets of its
-# cell's ports. Every other element is {letter path nets rest}
-proc ::andelay::jitter::flatten {cells top prefix nets} {
-    variable models
-    if {![dict exists $cells $top]} { fail "the netlist has no subcircuit $top" }
-    set ports [dict get $cells $top ports]
-    if {[llength $ports] != [llength $nets]} {
-        fail "subcircuit $top has [llength $ports] ports, the bench connects [llength $nets]"
-    }
-    set map {}
-    foreach port $ports net $nets { dict set map $port $net }
-    set devices {}
-    set others {}
-    foreach fields [dict get $cells $top elements] {
-        set name [lindex $fields 0]
-        set path $prefix.$name
-        set letter [string index $name 0]
-        switch -- $letter {
-            m { fail "device $path is a bare MOS, not the kit's subcircuit" }
-            x {
-                lassign [instance_parts $fields] terminals called parameters
-                set terminals [lmap net $terminals {local_net $net $map $prefix}]
-                if {[dict exists $models $called]} {
-                    if {[llength $terminals] != 4} { fail "device $path has [llength $terminals] nets, not four" }
-                    foreach key {w l} {
-                        if {![dict exists $parameters $key] || ![::andelay::spice::number [dict get $parameters $key]]} {
-                            fail "device $path has no $key"
-                        }
-                    }
-                    if {[dict exists $parameters m] || [dict exists $parameters mult]} {
-                        fail "device $path has a multiplier; every finger must be its own line"
-                    }
-                    lassign $terminals drain gate source bulk
-                    lappend devices [dict create path $path name $name cell $top local_drain [lindex $fields 1] \
-                        local_gate [lindex $fields 2] \
-                        drain $drain gate $gate source $source bulk $bulk model $called \
-                        type [dict get $models $called] width [dict get $parameters w] length [dict get $parameters l] \
-                        parameters $parameters parent $prefix ports $map]
-                } elseif {[dict exists $cells $called]} {
-                    lassign [flatten $cells $called $path $terminals] inner outer
-                    lappend devices {*}$inner
-                    lappend others {*}$outer
-                } elseif {[regexp {^sky130_fd_pr__[np]fet_} $called]} {
-                    fail "device $path is a $called, a MOS the bench has no noise table for"
-                } elseif {[string match sky130_fd_pr__* $called]} {
-                    set rest [list $called {*}[lmap {key value} $parameters {expr {"$key=$value"}}]]
-                    lappend others [list x $path $terminals $rest]
-                } else {
-                    fail "instance $path calls $called, which is no subcircuit of the netlist nor a kit device"
-                }
-            }
-            c - r {
-                if {[llength $fields] < 4} { fail "element $path has no two nets and a value" }
-                set terminals [lmap net [lrange $fields 1 2] {local_net $net $map $prefix}]
-                lappend others [list $letter $path $terminals [lrange $fields 3 end]]
-            }
-            default { fail "element $path is of a kind the bench does not flatten" }
-        }
-    }
-    return [list $devices $others]
-}
-
-proc ::andelay::jitter::local_net {net map prefix} {
-    if {$net in {0 gnd}} { return 0 }
-    if {[dict exists $map $net]} { return [dict get $map $net] }
-    return $prefix.$net
-}
-
-# a second count of the MOS devices under the top cell, from the text alone: in every subcircuit
-# the lines that name a kit MOS model of any flavour, and the lines that call each other subcircuit
-proc ::andelay::jitter::model_count {text top} {
-    set own {}
-    set calls {}
-    set cell ""
-    set text [regsub -all {\n\s*\+} [string tolower $text] " "]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*\.subckt\s+(\S+)} $line -> name]} {
-            set cell $name
-            dict set own $cell 0
-            dict set calls $cell {}
-            continue
-        }
-        if {[regexp {^\s*\.ends} $line]} {
-            set cell ""
-            continue
-        }
-        if {$cell eq "" || ![regexp {^\s*x} $line]} continue
-        if {[regexp {\ssky130_fd_pr__[np]fet_\S*(\s|$)} $line]} {
-            dict incr own $cell
-        } else {
-            dict lappend calls $cell [regexp -all -inline {\S+} $line]
-        }
-    }
-    return [count_under $own $calls $top]
-}
-
-proc ::andelay::jitter::count_under {own calls cell} {
-    if {![dict exists $own $cell]} { fail "the netlist has no subcircuit $cell to count" }
-    set total [dict get $own $cell]
-    foreach fields [dict get $calls $cell] {
-        foreach field [lreverse $fields] {
-            if {[dict exists $own $field]} {
-                incr total [count_under $own $calls $field]
-                break
-            }
-        }
-    }
-    return $total
-}
-
-# the part of the jitter a device belongs to
-proc ::andelay::jitter::group {device} {
-    variable groups
-    variable replica_tail
-    set cell [dict get $device cell]
-    if {![dict exists $groups $cell]} { return other }
-    set group [dict get $groups $cell]
-    if {$group eq "tails" && [dict get $device local_drain] eq $replica_tail} { return bias }
-    return $group
-}
-
-# the largest current of an instance at the operating point and, for a stage device, at the
-# crossings where it is sized
-proc ::andelay::jitter::largest_current {device} {
-    set currents [list [dict get $device dc id]]
-    if {[dict exists $device crossings]} {
-        foreach point [dict get $device crossings] { lappend currents [dict get $point id] }
-    }
-    return [::tcl::mathfunc::max {*}$currents]
-}
-
-# why an instance gets no source, or "" when it works: a dummy has its gate on its own source or
-# bulk, or its drain on its source; a device off carries under a part of the largest current a
-# finger, at the operating point and at its crossings
-proc ::andelay::jitter::set_aside {device largest} {
-    dict with device {}
-    if {$gate eq $source} { return "dummy: gate on its own source" }
-    if {$gate eq $bulk} { return "dummy: gate on its own bulk" }
-    if {$drain eq $source} { return "dummy: drain on its own source" }
-    set finger [expr {[largest_current $device] / [dict get $device count]}]
-    if {!($finger >= $::andelay::noise::off_ratio * $largest)} {
-        return [format "off at the operating point: %.3g A a finger" $finger]
-    }
-    return ""
-}
-
-# the ring's nets as the bench connects them
-proc ::andelay::jitter::ring_nets {cells top} {
-    variable bench_nets
-    if {![dict exists $cells $top]} { fail "the netlist has no subcircuit $top" }
-    return [lmap port [dict get $cells $top ports] {
-        if {![dict exists $bench_nets $port]} { fail "port $port of $top has no net on the bench" }
-        dict get $bench_nets $port
-    }]
-}
-
-# parallel fingers of one cell with the same nets, model and parameters, as one instance: ngspice evaluates
-# one kit device with m set to their count, ten times fewer than the ring's fingers, and its
-# source carries the sum of theirs. Each instance keeps the paths of its fingers
-proc ::andelay::jitter::merge {devices} {
-    set order {}
-    set found {}
-    foreach device $devices {
-        dict with device {}
-        set key [list $parent $group $model $drain $gate $source $bulk [lsort -stride 2 $parameters]]
-        if {![dict exists $found $key]} {
-            lappend order $key
-            dict set found $key [dict merge $device [dict create fingers {}]]
-        }
-        dict with found $key { lappend fingers $path }
-    }
-    set index 0
-    return [lmap key $order {
-        set instance [dict get $found $key]
-        dict set instance index $index
-        dict set instance count [llength [dict get $instance fingers]]
-        dict set instance instance m.[dict get $instance path].m[dict get $instance model]
-        incr index
-        set instance
-    }]
-}
-
-# the netlist read: its fingers, their instances, the other elements and the independent count
-proc ::andelay::jitter::read_ring {netlists top} {
-    set text ""
-    foreach path $netlists {
-        if {![file readable $path]} { fail "netlist $path is missing" }
-        append text [::andelay::spice::slurp $path] \n
-    }
-    set cells [subcircuits $text]
-    lassign [flatten $cells $top xring [ring_nets $cells $top]] devices others
-    if {![llength $devices]} { fail "subcircuit $top holds no MOS device" }
-    set devices [lmap device $devices {dict set device group [group $device]}]
-    return [dict create cells $cells devices [merge $devices] fingers [llength $devices] others $others \
-        counted [model_count $text $top]]
-}
-
-# the stage cells: for each stage instance the nets of its outputs and of its inputs
-proc ::andelay::jitter::stage_cells {devices} {
-    variable stage_outputs
-    variable stage_inputs
-    set result {}
-    foreach device $devices {
-        if {[dict get $device group] ne "stage"} continue
-        set parent [dict get $device parent]
-        if {[dict exists $result $parent]} continue
-        set ports [dict get $device ports]
-        foreach kind {outputs inputs} names [list $stage_outputs $stage_inputs] {
-            dict set result $parent $kind [lmap name $names {
-                if {![dict exists $ports $name]} { fail "stage cell $parent has no port $name" }
-                dict get $ports $name
-            }]
-        }
-    }
-    if {![dict size $result]} { fail "the ring has no stage cell" }
-    return $result
-}
-
-# which crossings of its cell size a stage device: the pair is balanced where its inputs cross,
-# the loads work hardest where the outputs cross
-proc ::andelay::jitter::crossing_kind {device} {
-    variable stage_inputs
-    return [expr {[dict get $device local_gate] in $stage_inputs ? "inputs" : "outputs"}]
+    # the floor study's runs: the largest step as a part of TS, and the transient's reltol
+    variable floor_runs {{0.5 1e-3} {0.25 1e-3} {1.0 1e-4}}
 }
 
 proc ::andelay::jitter::node {net} {
@@ -385,7 +99,7 @@ proc ::andelay::jitter::circuit {context ictl} {
 # a noiseless run for the search: each instance's figures and multiplier at the operating point,
 # each stage instance's figures at the last rising and falling crossing of its cell's inputs (the
 # pair) or outputs (the loads), and the record of outp - outn, vbp and outp after the same
-# settling as the noisy run
+# settling as the noisy run; for a case with terminals also their voltages over the whole run
 proc ::andelay::jitter::search_deck {context ictl} {
     variable search_periods
     variable settle_periods
@@ -426,6 +140,17 @@ proc ::andelay::jitter::search_deck {context ictl} {
             }
         }
         incr cell_index
+    }
+    # linearize makes a plot of its own, so the transient's plot is made current again after it
+    if {[llength $terminals]} {
+        set names {}
+        set index 0
+        foreach net $terminals {
+            lappend deck "let n$index = [node $net]"
+            lappend names n$index
+            incr index
+        }
+        lappend deck "linearize [join $names]" "wrdata terminals.txt [join $names]" "setplot tran1"
     }
     lappend deck "let d = v(outp) - v(outn)" "let vbp = [node $vbp]" "let single = v(outp)" \
         "linearize d vbp single" "wrdata record.txt d vbp single" .endc .end
@@ -482,6 +207,7 @@ proc ::andelay::jitter::read_search {folder log context ictl} {
     set record [::andelay::spice::columns [file join $folder record.txt] {time d vbp single} any]
     set result [::andelay::verify::oscillation $record $vdd]
     dict set result ictl $ictl
+    dict set result folder $folder
     if {![dict get $result oscillates]} { return $result }
     dict set result tau [time_constant $record [dict get $result first] [dict get $result last]]
     set points {}
@@ -563,9 +289,14 @@ proc ::andelay::jitter::size_sources {context run hold} {
     return $result
 }
 
-# the noisy run: one source per working instance, its sigma times the weight of its group, a
-# probe source on a resistor that shares the sources' breakpoints, settling, then the record
-proc ::andelay::jitter::noise_deck {context ictl sized hold weights seed} {
+# the noisy run: one source per working instance, its sigma times its weight, a probe source on
+# a resistor that shares the sources' breakpoints, settling, then the record. An instance with a
+# table in `following` gets a unit source on a resistor instead, and a B source from drain to
+# source that scales it by its own noise at its own gate and drain voltages. Every source is a
+# current, because a deck that mixed voltage and current trrandom sources stopped its transient
+# at 2 TS in ngspice 45. `step` is the largest step, a part of TS, and `reltol` the transient's
+# relative tolerance, when it is not ngspice's own
+proc ::andelay::jitter::noise_deck {context ictl sized hold weights seed {following {}} {step 1.0} {reltol ""}} {
     variable settle_periods
     variable periods
     variable spare_periods
@@ -578,212 +309,24 @@ proc ::andelay::jitter::noise_deck {context ictl sized hold weights seed} {
         {*}[circuit $context $ictl] ""]
     foreach device $sized {
         if {[dict get $device reason] ne ""} continue
-        set weight [dict get $weights [dict get $device group]]
-        lappend deck [::andelay::noise::source_line [dict get $device index] [dict get $device drain] \
-            [dict get $device source] $hold [expr {$weight * [dict get $device sigma]}]]
+        set index [dict get $device index]
+        set scale [weight $weights $device]
+        if {[dict exists $following $index]} {
+            lappend deck [::andelay::noise::source_line $index 0 fu$index $hold $scale] "rfu$index fu$index 0 1" \
+                {*}[following_line $device [dict get $following $index] $hold]
+        } else {
+            lappend deck [::andelay::noise::source_line $index [dict get $device drain] [dict get $device source] $hold \
+                [expr {$scale * [dict get $device sigma]}]]
+        }
     }
-    lappend deck {*}[::andelay::noise::probe_lines $hold] .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" "setseed $seed" \
-        "save v(outp) v(outn) v(probe)" \
+    lappend deck {*}[::andelay::noise::probe_lines $hold] .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames"
+    if {$reltol ne ""} { lappend deck "option reltol=$reltol" }
+    lappend deck "setseed $seed" "save v(outp) v(outn) v(probe)" \
         [format "tran %s %s %s %s" [::andelay::noise::format_number [expr {$hold / 4.0}]] \
             [::andelay::noise::format_number $stop] [::andelay::noise::format_number $start] \
-            [::andelay::noise::format_number $hold]] \
+            [::andelay::noise::format_number [expr {$hold * $step}]]] \
         "let d = v(outp) - v(outn)" "wrdata record.txt d v(probe)" .endc .end
     return [join $deck \n]
-}
-
-# the source count, by fingers: every working instance has a source, none of zero where its
-# group is on, no other instance has one, and the fingers found make the independent count
-proc ::andelay::jitter::count_sources {sized sources counted weights} {
-    set working {}
-    set fingers 0
-    set aside 0
-    foreach device $sized {
-        if {[dict get $device reason] eq ""} {
-            lappend working [dict get $device index]
-            if {[dict exists $sources [dict get $device index]]} { incr fingers [dict get $device count] }
-        } else {
-            incr aside [dict get $device count]
-        }
-    }
-    set missing [lmap index $working {expr {[dict exists $sources $index] ? [continue] : $index}}]
-    set extra [lmap index [dict keys $sources] {expr {$index in $working ? [continue] : $index}}]
-    set silent [lmap device $sized {
-        set index [dict get $device index]
-        expr {[dict exists $sources $index] && [dict get $weights [dict get $device group]] > 0
-            && !([dict get $sources $index sigma] > 0) ? $index : [continue]}
-    }]
-    set found [::tcl::mathop::+ {*}[lmap device $sized {dict get $device count}]]
-    set problems {}
-    if {[llength $missing]} {
-        lappend problems "[llength $missing] working instances have no source ([join [lrange [lmap index $missing {
-            dict get [lindex $sized $index] path}] 0 4] {, }])"
-    }
-    if {[llength $extra]} { lappend problems "[llength $extra] instances that are set aside have a source" }
-    if {[llength $silent]} {
-        lappend problems "[llength $silent] working instances have a source of zero ([join [lrange [lmap index $silent {
-            dict get [lindex $sized $index] path}] 0 4] {, }])"
-    }
-    if {$found != $counted} {
-        lappend problems "$found MOS fingers found, but the netlist names a kit MOS model on $counted lines"
-    }
-    return [dict create sources $fingers instances [llength $working] set_aside $aside counted $counted problems $problems]
-}
-
-# the rising zero crossings of a record of outp - outn; fewer than `periods` + 1 fails
-proc ::andelay::jitter::rising_crossings {record periods} {
-    set found [::andelay::verify::crossings [dict get $record time] [dict get $record d]]
-    if {![llength $found]} { fail "the record has no rising crossing of outp - outn" }
-    if {[llength $found] < $periods + 1} {
-        fail "the record holds [llength $found] rising crossings, fewer than the [expr {$periods + 1}] of $periods periods"
-    }
-    return [lrange $found 0 $periods]
-}
-
-# sigma of the intervals and its standard error
-proc ::andelay::jitter::interval_sigma {crossings} {
-    set intervals {}
-    foreach previous [lrange $crossings 0 end-1] next [lrange $crossings 1 end] {
-        lappend intervals [expr {$next - $previous}]
-    }
-    set count [llength $intervals]
-    if {$count < 3} { fail "$count intervals are too few for a sigma" }
-    set sigma [::math::statistics::stdev $intervals]
-    return [dict create mean [::math::statistics::mean $intervals] sigma $sigma \
-        error [expr {$sigma / sqrt(2.0 * ($count - 1))}] intervals $intervals]
-}
-
-# the variance of the time over k periods against k for k = 1 to accumulated_periods; its slope
-# is the variance that each period adds where neighbouring periods are independent
-proc ::andelay::jitter::accumulated_sigma {crossings} {
-    variable accumulated_periods
-    if {[llength $crossings] < 4 * $accumulated_periods} {
-        fail "[llength $crossings] crossings are too few for the accumulated error over $accumulated_periods periods"
-    }
-    set points {}
-    for {set k 1} {$k <= $accumulated_periods} {incr k} {
-        set spans {}
-        foreach early [lrange $crossings 0 end-$k] late [lrange $crossings $k end] {
-            lappend spans [expr {$late - $early}]
-        }
-        lappend points $k [::math::statistics::var $spans]
-    }
-    set fit [::math::statistics::linear-model [dict keys $points] [dict values $points] 1]
-    set slope [lindex $fit 1]
-    if {!($slope > 0)} { fail "the accumulated error does not grow with the periods (slope $slope)" }
-    return [dict create sigma [expr {sqrt($slope)}] variances [dict values $points] intercept [lindex $fit 0]]
-}
-
-# outp - outn resampled evenly over the whole record, fft_length samples: {start step samples}
-proc ::andelay::jitter::resample {record} {
-    variable fft_length
-    set times [dict get $record time]
-    set values [dict get $record d]
-    set start [lindex $times 0]
-    set span [expr {[lindex $times end] - $start}]
-    if {!($span > 0)} { fail "the record spans no time" }
-    set step [expr {$span / $fft_length}]
-    set samples {}
-    set index 0
-    set count [llength $times]
-    for {set sample 0} {$sample < $fft_length} {incr sample} {
-        set t [expr {$start + $sample * $step}]
-        while {$index < $count - 2 && [lindex $times $index+1] < $t} { incr index }
-        set t0 [lindex $times $index]
-        set t1 [lindex $times $index+1]
-        set v0 [lindex $values $index]
-        set v1 [lindex $values $index+1]
-        lappend samples [expr {$t1 > $t0 ? $v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0) : $v0}]
-    }
-    return [list $start $step $samples]
-}
-
-# the power of each bin from DC to half the rate of even samples under a Hann window
-proc ::andelay::jitter::hann_powers {samples} {
-    set length [llength $samples]
-    set pi [expr {acos(-1)}]
-    set index 0
-    set windowed [lmap value $samples {
-        set value [expr {$value * (0.5 - 0.5 * cos(2.0 * $pi * $index / $length))}]
-        incr index
-        set value
-    }]
-    return [lmap pair [lrange [::math::fourier::dft $windowed] 0 [expr {$length / 2}]] {
-        lassign $pair real imaginary
-        expr {$real * $real + $imaginary * $imaginary}
-    }]
-}
-
-# the interpolated peak of the FFT of the record: Hann window, the largest bin and a parabola
-# through the logarithms of it and its neighbours
-proc ::andelay::jitter::fft_peak {record} {
-    variable fft_length
-    variable peak_ratio
-    lassign [resample $record] start step samples
-    set powers [hann_powers $samples]
-    set best 1
-    for {set bin 2} {$bin < [llength $powers] - 1} {incr bin} {
-        if {[lindex $powers $bin] > [lindex $powers $best]} { set best $bin }
-    }
-    set median [lindex [lsort -real $powers] [expr {[llength $powers] / 2}]]
-    set peak [lindex $powers $best]
-    if {$best < 2 || $best >= [llength $powers] - 2 || !($peak > $peak_ratio * $median)} {
-        fail [format "the record's spectrum has no peak: its largest bin %d stands %.3g times over the median" \
-            $best [expr {$median > 0 ? $peak / $median : 0}]]
-    }
-    set before [expr {log([lindex $powers $best-1])}]
-    set here [expr {log($peak)}]
-    set after [expr {log([lindex $powers $best+1])}]
-    set shift [expr {0.5 * ($before - $after) / ($before - 2.0 * $here + $after)}]
-    return [expr {($best + $shift) / ($fft_length * $step)}]
-}
-
-# the second measurement: the phase of the record's fundamental. The bins from DC to twice the
-# carrier are kept (outp - outn has no even harmonic, so the third is the nearest), which gives
-# the carrier with its phase noise up to one carrier's offset; the timing error is the phase
-# less its straight line, over 2 pi f, and sigma is the spread of its change over one period,
-# away from the record's ends where the cut spectrum rings
-proc ::andelay::jitter::demodulated_sigma {record frequency} {
-    variable fft_length
-    lassign [resample $record] start step samples
-    set span [expr {$fft_length * $step}]
-    set top [expr {int(round(2.0 * $frequency * $span))}]
-    if {$top < 4 || $top >= $fft_length / 2} { fail "the record holds no band about its carrier" }
-    set index 0
-    set kept [lmap pair [::math::fourier::dft $samples] {
-        set pair [expr {$index >= 1 && $index < $top ? $pair : {0.0 0.0}}]
-        incr index
-        set pair
-    }]
-    set pi [expr {acos(-1)}]
-    set phases {}
-    set previous ""
-    set turns 0.0
-    foreach pair [::math::fourier::inverse_dft $kept] {
-        lassign $pair real imaginary
-        set angle [expr {atan2($imaginary, $real)}]
-        if {$previous ne ""} {
-            while {$angle + $turns - $previous > $pi} { set turns [expr {$turns - 2.0 * $pi}] }
-            while {$angle + $turns - $previous < -$pi} { set turns [expr {$turns + 2.0 * $pi}] }
-        }
-        set previous [expr {$angle + $turns}]
-        lappend phases $previous
-    }
-    set first [expr {$fft_length / 10}]
-    set last [expr {$fft_length - $first}]
-    set times {}
-    for {set sample $first} {$sample < $last} {incr sample} { lappend times [expr {$sample * $step}] }
-    set middle [lrange $phases $first $last-1]
-    lassign [::math::statistics::linear-model $times $middle 1] offset slope
-    set carrier [expr {$slope / (2.0 * $pi)}]
-    if {!($carrier > 0)} { fail "the record's phase does not advance" }
-    set errors [lmap t $times phase $middle {expr {-($phase - $offset - $slope * $t) / (2.0 * $pi * $carrier)}}]
-    set shift [expr {int(round(1.0 / ($carrier * $step)))}]
-    set changes {}
-    foreach early [lrange $errors 0 end-$shift] late [lrange $errors $shift end] {
-        lappend changes [expr {$late - $early}]
-    }
-    if {[llength $changes] < 2 * $shift} { fail "the record is too short for the phase's change over a period" }
-    return [dict create sigma [::math::statistics::stdev $changes] carrier $carrier]
 }
 
 # phase noise at the offset from sigma for white frequency noise, as a positive figure
@@ -792,32 +335,29 @@ proc ::andelay::jitter::phase_noise {frequency sigma} {
     return [expr {-10.0 * log10($frequency ** 3 * $sigma ** 2 / $offset ** 2)}]
 }
 
-# the noisy record, its probe checked: the rising crossings and the sigma of their intervals;
-# with `full` also the FFT's peak and the two further measurements
+# the noisy record, its probe checked: the rising crossings and the sigma of their intervals,
+# with the sigma of the same record's crossings on the line through the two nearest samples; with
+# `full` also the FFT's peak and the two further measurements
 proc ::andelay::jitter::read_noise {folder hold full} {
-    variable probe_changes
     variable periods
     set record [::andelay::spice::columns [file join $folder record.txt] {time d v(probe)} any]
-    set times [dict get $record time]
-    set holds [expr {([lindex $times end] - [lindex $times 0]) / $hold}]
-    set changes [::andelay::noise::changes [dict get $record v(probe)]]
-    if {$changes < $probe_changes * $holds} {
-        fail [format "the sources changed %d times in a record of %.0f holds" $changes $holds]
-    }
+    check_probe [dict get $record time] [dict get $record v(probe)] $hold
     set crossings [rising_crossings $record $periods]
     set result [interval_sigma $crossings]
     dict set result crossings $crossings
+    set linear [lrange [::andelay::verify::crossings [dict get $record time] [dict get $record d]] 0 $periods]
+    dict set result linear [dict get [interval_sigma $linear] sigma]
     if {$full} {
         dict set result fft [fft_peak $record]
         dict set result demodulated [dict get [demodulated_sigma $record [expr {1.0 / [dict get $result mean]}]] sigma]
-        dict set result accumulated [dict get [accumulated_sigma $crossings] sigma]
+        dict set result accumulated [dict get [accumulated_sigma $crossings] slope]
     }
     return $result
 }
 
 # one case of the bench: a corner with or without the load, the ring read by read_ring and the
-# noise tables of its devices
-proc ::andelay::jitter::context {options ring tables corner loaded} {
+# noise tables of its devices; a case whose pair halves follow their noise records their nets
+proc ::andelay::jitter::context {options ring tables corner loaded {terminals_too 0}} {
     variable load
     dict with options {}
     set corner_row [::andelay::spice::corner $corner]
@@ -831,10 +371,20 @@ proc ::andelay::jitter::context {options ring tables corner loaded} {
     set cells [stage_cells $devices]
     set first [lindex [lmap device $devices {expr {[dict get $device group] eq "stage" ? $device : [continue]}}] 0]
     if {![dict exists $first ports vbp]} { fail "stage cell [dict get $first parent] has no port vbp" }
+    set terminals {}
+    if {$terminals_too} {
+        foreach device [pair_halves $devices] {
+            foreach key {gate drain source bulk} {
+                set net [dict get $device $key]
+                if {$net ne "0" && $net ni $terminals} { lappend terminals $net }
+            }
+        }
+    }
     return [dict create corner $corner celsius [dict get $corner_row temp] vdd [dict get $corner_row vdd] \
         header $header_lines top $top nets [ring_nets [dict get $ring cells] $top] \
         load [expr {$loaded ? $load : 0.0}] devices $devices counted [dict get $ring counted] \
-        others [dict get $ring others] stage_cells $cells vbp [dict get $first ports vbp] tables $tables]
+        dummies [dict get $ring dummies] others [dict get $ring others] stage_cells $cells \
+        vbp [dict get $first ports vbp] tables $tables terminals $terminals]
 }
 
 # the searches of several cases side by side, a round of at most one run per case at a time;
@@ -883,27 +433,48 @@ proc ::andelay::jitter::hold_of {found scale} {
     return [expr {[dict get $found final tau] * $hold_fraction * $scale}]
 }
 
-# noisy runs side by side; each job is {name case weights scale seed full}. A run's result holds
-# its figures, the sources' count and its core-seconds
-proc ::andelay::jitter::noisy_runs {contexts searches jobs folder} {
+# a noisy run's job, by name: the case, seed and TS scale, the weights, whether the record gets
+# its FFT and further measurements, whether the pair halves follow their noise, the largest step
+# and the transient's reltol
+proc ::andelay::jitter::job {name case seed args} {
+    return [dict merge [dict create name $name case $case seed $seed scale 1.0 weights [weights {stage tails bias other}] \
+        full 0 following 0 step 1.0 reltol ""] $args]
+}
+
+# noisy runs side by side. Every set-aside instance is checked before any run, so a wrong set-aside
+# fails at once; a run's result holds its figures, the sources' count and its core-seconds.
+# `pair_tables` gives the pair halves' tables of a case
+proc ::andelay::jitter::noisy_runs {contexts searches jobs folder {pair_tables {}}} {
     set decks {}
     set keys {}
     set reads {}
+    set checked {}
+    set problems {}
     foreach job $jobs {
-        lassign $job name case weights scale seed full
+        dict with job {}
         set context [dict get $contexts $case]
         set found [dict get $searches $case]
         set final [dict get $found final]
         if {!([dict get $final f] > 0)} { fail "$case: the ring does not run at the search's last control current" }
         set hold [hold_of $found $scale]
         set sized [size_sources $context $final $hold]
-        set deck [noise_deck $context [dict get $final ictl] $sized $hold $weights $seed]
+        if {$case ni $checked} {
+            lappend checked $case
+            foreach problem [check_set_aside $sized [dict get $context dummies]] { lappend problems "$case: $problem" }
+        }
+        set tables {}
+        if {$following} {
+            if {![dict exists $pair_tables $case]} { fail "$name: the case $case has no tables of the pair halves" }
+            set tables [dict get $pair_tables $case]
+        }
+        set deck [noise_deck $context [dict get $final ictl] $sized $hold $weights $seed $tables $step $reltol]
         lappend decks $deck [file join $folder $name]
         lappend keys [list $name $case $hold $sized $deck $weights]
         # the record's reader needs no log
         lappend reads [list $name {apply {{folder log hold full} {::andelay::jitter::read_noise $folder $hold $full}}} \
             [list $hold $full]]
     }
+    if {[llength $problems]} { fail [join $problems \n] }
     set results {}
     foreach key $keys result [::andelay::spice::pool_read $decks $reads] {
         lassign $key name case hold sized deck weights
@@ -915,28 +486,12 @@ proc ::andelay::jitter::noisy_runs {contexts searches jobs folder} {
     return $results
 }
 
-# weights that switch on the named groups only
-proc ::andelay::jitter::weights {on} {
-    set result {}
-    foreach group {stage tails bias other} { dict set result $group [expr {$group in $on ? 1.0 : 0.0}] }
-    return $result
-}
-
 # the search's last error against its limit
 proc ::andelay::jitter::judge_search {name error} {
     variable tolerance
     if {!(abs($error) <= $tolerance)} {
         fail [format "%s: the search for 100 MHz ended %+.3f %% off, past %.1f %%" $name \
             [expr {100.0 * $error}] [expr {100.0 * $tolerance}]]
-    }
-}
-
-# the second measurement against the zero-crossing sigma
-proc ::andelay::jitter::judge_second {name sigma second} {
-    variable second_limit
-    if {!(abs($second / $sigma - 1.0) <= $second_limit)} {
-        fail [format "%s: the phase of the fundamental gives %.3f ps against %.3f ps from the crossings, past %.0f %%" \
-            $name [expr {$second * 1e12}] [expr {$sigma * 1e12}] [expr {100.0 * $second_limit}]]
     }
 }
 
@@ -957,11 +512,60 @@ proc ::andelay::jitter::worst_corners {prediction count} {
     return [lmap pair [lrange $order 0 $count-1] {lindex $pair 0}]
 }
 
-# the whole bench; options: corners netlists top header fits predictions folder seed unloaded
-# floor parts halving. Returns {corner figures ...} and the failures
+# the seeds of a pooled corner, from the bench's seed on
+proc ::andelay::jitter::seed_list {first count} {
+    set result {}
+    for {set index 0} {$index < $count} {incr index} { lappend result [expr {$first + $index}] }
+    return $result
+}
+
+# the name of a corner's full run at a seed: the first seed's is the main noisy run
+proc ::andelay::jitter::seed_run {corner seed first} {
+    return [expr {$seed == $first ? "${corner}_noisy" : "${corner}_seed$seed"}]
+}
+
+# the pair halves' tables of the following corners, from the final search run of each
+proc ::andelay::jitter::pair_tables {contexts searches corners folder} {
+    variable following_points
+    set decks {}
+    set reads {}
+    foreach corner $corners {
+        set context [dict get $contexts $corner]
+        set halves [pair_halves [dict get $context devices]]
+        if {![llength $halves]} { fail "$corner: the ring has no pair half" }
+        set points [following_points [dict get $searches $corner final folder] $halves [dict get $context terminals] \
+            $following_points]
+        lappend decks [following_deck [dict get $context header] $halves $points] [file join $folder ${corner}_pair_tables]
+        lappend reads [list "$corner pair tables" {apply {{folder log devices points} {
+            ::andelay::jitter::read_following $log $devices $points}}} [list $halves $points]]
+    }
+    set result {}
+    set seconds {}
+    foreach corner $corners outcome [::andelay::spice::pool_read $decks $reads] {
+        dict set result $corner [lindex $outcome 0]
+        dict set seconds $corner [lindex $outcome 1]
+    }
+    return [list $result $seconds]
+}
+
+# the whole bench; options: corners netlists top header fits predictions folder seed seeds
+# unloaded floor parts halving pooled pool_worst following share floor_study. Returns
+# {corner figures ...} and the failures
 proc ::andelay::jitter::bench {options} {
     package require andelay::ring
+    variable floor_runs
     dict with options {}
+    foreach {option list} [list parts $parts halving $halving pooled $pooled following $following share $share \
+            floor-study $floor_study] {
+        foreach corner $list {
+            if {$corner ni $corners} { fail "corner $corner of -$option is not among the corners run ([join $corners ,])" }
+        }
+    }
+    if {$seeds < 2 && ([llength $pooled] || [llength $halving] || [llength $following] || [llength $share] || $pool_worst > 0)} {
+        fail "pooling needs at least two seeds, not $seeds"
+    }
+    set chosen [seed_list $seed $seeds]
+    set pool [lsort -unique [concat $pooled $halving $following $share]]
     set prediction [::andelay::ring::read_predictions $predictions]
     set ring [read_ring $netlists $top]
     set tables [::andelay::noise::tables $fits [dict get $ring devices]]
@@ -969,7 +573,7 @@ proc ::andelay::jitter::bench {options} {
     set starts {}
     foreach corner $corners {
         if {![dict exists $prediction $corner]} { fail "the predictions have no corner $corner" }
-        dict set contexts $corner [context $options $ring $tables $corner 1]
+        dict set contexts $corner [context $options $ring $tables $corner 1 [expr {$corner in $following}]]
         dict set starts $corner [dict get $prediction $corner ictl_100]
         if {$unloaded} {
             dict set contexts ${corner}_unloaded [context $options $ring $tables $corner 0]
@@ -982,19 +586,58 @@ proc ::andelay::jitter::bench {options} {
         if {[catch {judge_search $name [dict get $found error]} message]} { lappend failures $message }
     }
     if {[llength $failures]} { fail [join $failures \n] }
+    lassign [pair_tables $contexts $searches $following $folder] pair_tables table_seconds
 
-    set all [weights {stage tails bias other}]
     set jobs {}
     foreach corner $corners {
-        lappend jobs [list ${corner}_noisy $corner $all 1.0 $seed 1]
-        if {$floor} { lappend jobs [list ${corner}_floor $corner [weights {}] 1.0 $seed 0] }
-        if {$unloaded} { lappend jobs [list ${corner}_unloaded_noisy ${corner}_unloaded $all 1.0 $seed 0] }
+        lappend jobs [job ${corner}_noisy $corner $seed full 1]
+        if {$floor} { lappend jobs [job ${corner}_floor $corner $seed weights [weights {}]] }
+        if {$unloaded} { lappend jobs [job ${corner}_unloaded_noisy ${corner}_unloaded $seed] }
         if {$corner in $parts} {
-            foreach part {stage tails bias} { lappend jobs [list ${corner}_$part $corner [weights $part] 1.0 $seed 0] }
+            foreach part {stage tails bias} { lappend jobs [job ${corner}_$part $corner $seed weights [weights $part]] }
         }
-        if {$corner in $halving} { lappend jobs [list ${corner}_halved $corner $all 0.5 $seed 0] }
+        if {$corner in $pool} {
+            foreach other [lrange $chosen 1 end] { lappend jobs [job ${corner}_seed$other $corner $other] }
+        }
+        if {$corner in $halving} {
+            foreach other $chosen { lappend jobs [job ${corner}_halved_seed$other $corner $other scale 0.5] }
+        }
+        if {$corner in $following} {
+            foreach other $chosen {
+                if {$other != $seed || $corner ni $parts} {
+                    lappend jobs [job ${corner}_stage_seed$other $corner $other weights [weights stage]]
+                }
+                lappend jobs [job ${corner}_following_stage_seed$other $corner $other weights [weights stage] following 1] \
+                    [job ${corner}_following_seed$other $corner $other following 1]
+            }
+        }
+        if {$corner in $share} {
+            foreach other $chosen {
+                foreach type {nfet pfet} {
+                    lappend jobs [job ${corner}_${type}_seed$other $corner $other weights [weights {stage tails bias other} $type]]
+                }
+            }
+        }
+        if {$corner in $floor_study} {
+            foreach entry $floor_runs {
+                lassign $entry fraction tolerance
+                lappend jobs [job ${corner}_floor_step${fraction}_reltol$tolerance $corner $seed weights [weights {}] \
+                    step $fraction reltol $tolerance]
+            }
+        }
     }
-    set runs [noisy_runs $contexts $searches $jobs $folder]
+    set runs [noisy_runs $contexts $searches $jobs $folder $pair_tables]
+
+    # the corners of largest sigma at the first seed, beside those pooled already, pooled too
+    if {$pool_worst > 0} {
+        set order [lsort -real -decreasing -index 1 [lmap corner $corners {
+            expr {$corner in $pool ? [continue] : [list $corner [dict get $runs ${corner}_noisy sigma]]}}]]
+        set worst [lmap pair [lrange $order 0 $pool_worst-1] {lindex $pair 0}]
+        set jobs [concat {*}[lmap corner $worst {
+            lmap other [lrange $chosen 1 end] {job ${corner}_seed$other $corner $other}}]]
+        if {[llength $jobs]} { set runs [dict merge $runs [noisy_runs $contexts $searches $jobs $folder]] }
+        lappend pool {*}$worst
+    }
     dict for {name run} $runs {
         set problems [dict get $run count problems]
         if {[llength $problems]} { lappend failures "[regsub {_noisy$} $name {}]: [join $problems {; }]" }
@@ -1008,7 +651,7 @@ proc ::andelay::jitter::bench {options} {
         dict with run {}
         set figures [dict create ictl [dict get $found final ictl] search_error [dict get $found error] \
             search_runs [llength [dict get $found runs]] tau [dict get $found final tau] hold $hold \
-            sigma $sigma sigma_error $error mean $mean fft $fft \
+            sigma $sigma sigma_error $error mean $mean fft $fft linear $linear lag $lag \
             f_agree_pct [expr {100.0 * abs($fft * $mean - 1.0)}] predicted [dict get $row jitter] \
             sigma_ratio [expr {[dict get $row jitter] / $sigma}] pn1m_db [phase_noise [expr {1.0 / $mean}] $sigma] \
             demodulated $demodulated accumulated $accumulated count $count sized $sized intervals $intervals]
@@ -1018,7 +661,8 @@ proc ::andelay::jitter::bench {options} {
         if {$floor} {
             set quiet [dict get $runs ${corner}_floor]
             dict set figures floor_sigma [dict get $quiet sigma]
-            dict set figures floor_ratio [expr {[dict get $quiet sigma] / $sigma}]
+            dict set figures floor_linear [dict get $quiet linear]
+            dict set figures floor_ratio [floor_ratio [dict get $quiet sigma] $sigma]
             lappend spent floor [format %.0f [dict get $quiet seconds]]
         }
         if {$unloaded} {
@@ -1039,10 +683,53 @@ proc ::andelay::jitter::bench {options} {
                 lappend spent $part [format %.0f [dict get $measured seconds]]
             }
         }
+        if {$corner in $pool} {
+            set list [lmap other $chosen {dict get $runs [seed_run $corner $other $seed]}]
+            dict set figures pooled [dict merge [pooled_sigma $list] [dict create seeds $chosen \
+                sigmas [lmap run $list {dict get $run sigma}]]]
+            lappend spent seeds [lmap run [lrange $list 1 end] {format %.0f [dict get $run seconds]}]
+        }
         if {$corner in $halving} {
-            set halved [dict get $runs ${corner}_halved]
-            dict set figures halved [list [dict get $halved sigma] [dict get $halved error] [dict get $halved hold]]
-            lappend spent halved [format %.0f [dict get $halved seconds]]
+            set list [lmap other $chosen {dict get $runs ${corner}_halved_seed$other}]
+            dict set figures halved [dict merge [pooled_sigma $list] [dict create hold [dict get [lindex $list 0] hold] \
+                sigmas [lmap run $list {dict get $run sigma}]]]
+            lappend spent halved [lmap run $list {format %.0f [dict get $run seconds]}]
+        }
+        if {$corner in $following} {
+            set fixed [lmap other $chosen {
+                dict get $runs [expr {$other == $seed && $corner in $parts ? "${corner}_stage" : "${corner}_stage_seed$other"}]}]
+            set moving [lmap other $chosen {dict get $runs ${corner}_following_stage_seed$other}]
+            set total [lmap other $chosen {dict get $runs ${corner}_following_seed$other}]
+            set ratios [lmap a $fixed b $moving {expr {[dict get $a sigma] / [dict get $b sigma]}}]
+            dict set figures following [dict create fixed [pooled_sigma $fixed] following [pooled_sigma $moving] \
+                total [pooled_sigma $total] ratios $ratios ratio [::math::statistics::mean $ratios] \
+                ratio_error [expr {[::math::statistics::stdev $ratios] / sqrt([llength $ratios])}] \
+                fixed_sigmas [lmap run $fixed {dict get $run sigma}] following_sigmas [lmap run $moving {dict get $run sigma}]]
+            lappend spent tables [format %.0f [dict get $table_seconds $corner]] \
+                following [lmap run [concat $fixed $moving $total] {format %.0f [dict get $run seconds]}]
+        }
+        if {$corner in $share} {
+            set all [dict get $figures pooled sigma]
+            set by_type {}
+            foreach type {nfet pfet} {
+                set list [lmap other $chosen {dict get $runs ${corner}_${type}_seed$other}]
+                dict set by_type $type [dict merge [pooled_sigma $list] [dict create sigmas [lmap run $list {dict get $run sigma}]]]
+                lappend spent $type [lmap run $list {format %.0f [dict get $run seconds]}]
+            }
+            dict set by_type pfet_power [expr {1.0 - ([dict get $by_type nfet sigma] / $all) ** 2}]
+            dict set figures share $by_type
+        }
+        if {$corner in $floor_study} {
+            set study {}
+            set study_seconds {}
+            foreach entry $floor_runs {
+                lassign $entry fraction tolerance
+                set quiet [dict get $runs ${corner}_floor_step${fraction}_reltol$tolerance]
+                lappend study [list $fraction $tolerance [dict get $quiet sigma] [dict get $quiet linear] [dict get $quiet seconds]]
+                lappend study_seconds [format %.0f [dict get $quiet seconds]]
+            }
+            dict set figures floor_study $study
+            lappend spent "floor study" $study_seconds
         }
         dict set figures spent $spent
         dict set figures seconds [::tcl::mathop::+ {*}[concat {*}[dict values $spent]]]
@@ -1051,7 +738,31 @@ proc ::andelay::jitter::bench {options} {
     return [list $result $failures]
 }
 
-# rows {corner figure value limit verdict}: the specification's rows and the tool's own checks
+# the floor's sigma over the noisy sigma
+proc ::andelay::jitter::floor_ratio {floor noisy} {
+    if {!($noisy > 0)} { fail "the noisy run has no sigma to set the floor against" }
+    return [expr {$floor / $noisy}]
+}
+
+# a part row: the equation's part over the measured one, within part_limits
+proc ::andelay::jitter::part_row {corner part measured expected} {
+    variable part_limits
+    lassign $part_limits low high
+    set ratio [expr {$expected / $measured}]
+    return [list $corner part_$part $ratio "$low to $high" [expr {$ratio >= $low && $ratio <= $high ? "pass" : "MISS"}]]
+}
+
+# the halving row: the pooled sigma at TS/2 less the pooled sigma at TS, within halving_limit
+# standard errors of the difference
+proc ::andelay::jitter::halving_row {corner full full_error halved halved_error} {
+    variable halving_limit
+    set allowed [expr {$halving_limit * hypot($full_error, $halved_error)}]
+    return [list $corner halving [expr {($halved - $full) * 1e12}] [format "%.3f" [expr {$allowed * 1e12}]] \
+        [expr {abs($halved - $full) <= $allowed ? "pass" : "MISS"}]]
+}
+
+# rows {corner figure value limit verdict}: the specification's rows at the first seed, the jitter
+# row on the pooled seeds, and the tool's own checks
 proc ::andelay::jitter::rows {result spec} {
     set rows {}
     dict for {corner figures} $result {
@@ -1064,18 +775,17 @@ proc ::andelay::jitter::rows {result spec} {
         if {[dict exists $figures unloaded_sigma]} {
             lappend rows [spec_row $corner jitter_unloaded [expr {$unloaded_sigma * 1e12}] $spec]
         }
+        if {[dict exists $figures pooled]} {
+            lappend rows [lreplace [spec_row $corner jitter [expr {[dict get $pooled sigma] * 1e12}] $spec] 1 1 pooled]
+        }
         foreach part {stage tails bias} {
             if {![dict exists $figures part_$part]} continue
             lassign [dict get $figures part_$part] measured - expected
-            set ratio [expr {$expected / $measured}]
-            lappend rows [list $corner part_$part $ratio "0.667 to 1.5" \
-                [expr {$ratio >= 0.667 && $ratio <= 1.5 ? "pass" : "MISS"}]]
+            lappend rows [part_row $corner $part $measured $expected]
         }
         if {[dict exists $figures halved]} {
-            lassign $halved other other_error
-            set allowed [expr {hypot($sigma_error, $other_error)}]
-            lappend rows [list $corner halving [expr {($other - $sigma) * 1e12}] [format "%.3f" [expr {$allowed * 1e12}]] \
-                [expr {abs($other - $sigma) <= $allowed ? "pass" : "MISS"}]]
+            lappend rows [halving_row $corner [dict get $pooled sigma] [dict get $pooled error] \
+                [dict get $halved sigma] [dict get $halved error]]
         }
     }
     return $rows
@@ -1127,7 +837,8 @@ proc ::andelay::jitter::spec_row {corner name value spec} {
 }
 
 # the pending key of a missed row: andelay:jitter_sigma_tt_27c for the row jitter,
-# andelay:jitter_unloaded_tt_27c for jitter_unloaded, andelay:jitter_part_stage_tt_27c for a part
+# andelay:jitter_unloaded_tt_27c for jitter_unloaded, andelay:jitter_pooled_tt_27c for the pooled
+# seeds, andelay:jitter_part_stage_tt_27c for a part
 proc ::andelay::jitter::key {row} {
     lassign $row corner figure
     regsub {^spec:} $figure {} figure
@@ -1142,8 +853,10 @@ proc ::andelay::jitter::report {result rows} {
     variable hold_fraction
     variable periods
     variable accumulated_periods
+    variable halving_limit
     set lines {}
     set single [expr {[dict size $result] == 1}]
+    set ps {apply {{values} {join [lmap value $values {format %.3f [expr {$value * 1e12}]}] ", "}}}
     dict for {corner figures} $result {
         dict with figures {}
         lappend lines [format "ring4 jitter bench at %s: %.3f uA for 100 MHz (%d search runs, final error %+.3f %%), output time constant %.4g ns, TS %.4g ps (1/%.0f of it), largest step TS" \
@@ -1161,21 +874,40 @@ proc ::andelay::jitter::report {result rows} {
         }
         set held [llength [lmap device $sized {expr {[dict exists $device held] && [dict get $device held] ? 1 : [continue]}}]]
         if {$held} { lappend lines "  $held instances take gamma_n at the noise table's end, their Vgs lying outside it" }
+        if {$accumulated > 0} {
+            set growth [format "rises as %.3f ps a period" [expr {sqrt($accumulated) * 1e12}]]
+        } else {
+            set growth [format "has a slope of %.3g s^2 a period, which does not rise" $accumulated]
+        }
         lappend lines [format "sigma %.3f +- %.3f ps over %d periods (mean interval %.5f ns), predicted %.3f ps, predicted over simulated %.3f" \
             [expr {$sigma * 1e12}] [expr {$sigma_error * 1e12}] $periods [expr {$mean * 1e9}] \
             [expr {$predicted * 1e12}] $sigma_ratio] \
+            [format "  the same record on linear crossings: %.3f ps; neighbouring periods correlate by %.3f" \
+                [expr {$linear * 1e12}] $lag] \
             [format "FFT peak %.4f MHz against %.4f MHz from the mean interval, %.4f %% apart" [expr {$fft * 1e-6}] \
                 [expr {1e-6 / $mean}] $f_agree_pct] \
-            [format "phase of the fundamental: %.3f ps (%+.1f %% from the crossings); the accumulated error's variance over 1 to %d periods rises as %.3f ps a period" \
-                [expr {$demodulated * 1e12}] [expr {100.0 * ($demodulated / $sigma - 1.0)}] $accumulated_periods \
-                [expr {$accumulated * 1e12}]]
+            [format "phase of the fundamental: %.3f ps (%+.1f %% from the crossings); the accumulated error's variance over 1 to %d periods %s" \
+                [expr {$demodulated * 1e12}] [expr {100.0 * ($demodulated / $sigma - 1.0)}] $accumulated_periods $growth]
         if {[dict exists $figures floor_ratio]} {
-            lappend lines [format "sources at zero: %.4f ps, %.4f of the noisy sigma" [expr {$floor_sigma * 1e12}] $floor_ratio]
+            lappend lines [format "sources at zero: %.4f ps, %.4f of the noisy sigma (%.4f ps on linear crossings)" \
+                [expr {$floor_sigma * 1e12}] $floor_ratio [expr {$floor_linear * 1e12}]]
+        }
+        if {[dict exists $figures floor_study]} {
+            foreach entry $floor_study {
+                lassign $entry fraction tolerance quiet linear_quiet spent_here
+                lappend lines [format "  largest step %.3g TS, reltol %.3g: sources at zero %.4f ps (%.4f ps on linear crossings), %.0f core-seconds" \
+                    $fraction $tolerance [expr {$quiet * 1e12}] [expr {$linear_quiet * 1e12}] $spent_here]
+            }
         }
         if {[dict exists $figures unloaded_sigma]} {
             lappend lines [format "unloaded: %.3f uA for 100 MHz (final error %+.3f %%), sigma %.3f +- %.3f ps" \
                 [expr {$unloaded_ictl * 1e6}] [expr {100.0 * $unloaded_search_error}] [expr {$unloaded_sigma * 1e12}] \
                 [expr {$unloaded_error * 1e12}]]
+        }
+        if {[dict exists $figures pooled]} {
+            lappend lines [format "pooled over seeds %s: sigma %.3f +- %.3f ps (seeds at %s ps)" [join [dict get $pooled seeds] ,] \
+                [expr {[dict get $pooled sigma] * 1e12}] [expr {[dict get $pooled error] * 1e12}] \
+                [{*}$ps [dict get $pooled sigmas]]]
         }
         foreach part {stage tails bias} {
             if {![dict exists $figures part_$part]} continue
@@ -1184,9 +916,35 @@ proc ::andelay::jitter::report {result rows} {
                 $part [expr {$measured * 1e12}] [expr {$error * 1e12}] [expr {$expected * 1e12}] [expr {$expected / $measured}]]
         }
         if {[dict exists $figures halved]} {
-            lassign $halved other other_error other_hold
-            lappend lines [format "TS halved to %.4g ps: sigma %.3f +- %.3f ps, %+.3f ps from the full TS" \
-                [expr {$other_hold * 1e12}] [expr {$other * 1e12}] [expr {$other_error * 1e12}] [expr {($other - $sigma) * 1e12}]]
+            set full [dict get $pooled sigma]
+            set combined [expr {hypot([dict get $pooled error], [dict get $halved error])}]
+            lappend lines [format "TS halved to %.4g ps, pooled over the same seeds: sigma %.3f +- %.3f ps (seeds at %s ps), %+.3f ps from the pooled sigma at TS, limit %.3f ps (%.0f standard errors of the difference, %.1f %% of sigma)" \
+                [expr {[dict get $halved hold] * 1e12}] [expr {[dict get $halved sigma] * 1e12}] \
+                [expr {[dict get $halved error] * 1e12}] [{*}$ps [dict get $halved sigmas]] \
+                [expr {([dict get $halved sigma] - $full) * 1e12}] [expr {$halving_limit * $combined * 1e12}] \
+                $halving_limit [expr {100.0 * $halving_limit * $combined / $full}]]
+        }
+        if {[dict exists $figures following]} {
+            set fixed [dict get $following fixed]
+            set moving [dict get $following following]
+            set total [dict get $following total]
+            lappend lines [format "stage part with fixed sources: %.3f +- %.3f ps (seeds at %s ps); with the pair halves following their noise: %.3f +- %.3f ps (seeds at %s ps); paired ratio fixed over following %.3f +- %.3f" \
+                [expr {[dict get $fixed sigma] * 1e12}] [expr {[dict get $fixed error] * 1e12}] \
+                [{*}$ps [dict get $following fixed_sigmas]] [expr {[dict get $moving sigma] * 1e12}] \
+                [expr {[dict get $moving error] * 1e12}] [{*}$ps [dict get $following following_sigmas]] \
+                [dict get $following ratio] [dict get $following ratio_error]] \
+                [format "all sources with the pair halves following their noise: %.3f +- %.3f ps, against %.3f +- %.3f ps with fixed sources" \
+                    [expr {[dict get $total sigma] * 1e12}] [expr {[dict get $total error] * 1e12}] \
+                    [expr {[dict get $pooled sigma] * 1e12}] [expr {[dict get $pooled error] * 1e12}]]
+        }
+        if {[dict exists $figures share]} {
+            foreach type {nfet pfet} {
+                set alone [dict get $share $type]
+                lappend lines [format "%s sources alone: %.3f +- %.3f ps (seeds at %s ps)" $type \
+                    [expr {[dict get $alone sigma] * 1e12}] [expr {[dict get $alone error] * 1e12}] \
+                    [{*}$ps [dict get $alone sigmas]]]
+            }
+            lappend lines [format "the pfet sources' share of the period jitter's power: %.3f" [dict get $share pfet_power]]
         }
         lappend lines [format "core-seconds at %s: %s; %.0f in all" $corner \
             [join [lmap {name value} $spent {expr {"$name [join $value " + "]"}}] ", "] $seconds]

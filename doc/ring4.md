@@ -224,10 +224,13 @@ factor of 2.1, listed as `andelay:jitter_vbp_pole`. That netlist had no source a
 while the tables have the shared-gap junctions, so the equations run it at 87.5 MHz where it ran
 100 MHz. The amplifier's and half-stage replica's parts are checked at `vbn` above, and the
 whole equation by the jitter bench (`doc/jitter.md`, `make jitter` of 2026-12-26): 7.56 ± 0.31 ps
-simulated at tt 27 °C against the 7.67 ps here, and 0.96 to 1.17 times the simulation at the ten
-corners. Its part runs at tt 27 °C give the stage devices 3.34 ps (3.40 here), the tails 1.61 ps
-(1.96) and the bias cell 6.58 ps (6.59 for the root sum of its four parts). The equation itself
-lives in `lib/andelay/jitter.tcl` (`::andelay::jitter::predict`), beside the bench.
+simulated at tt 27 °C at seed 1 and 7.97 ± 0.16 ps over seeds 1 to 4, against the 7.67 ps here,
+and 0.969 to 1.165 times the simulation at the ten corners at seed 1. Its part runs at tt 27 °C give
+the stage devices 3.31 ps (3.40 here), the tails 1.59 ps (1.96) and the bias cell 6.57 ps (6.59 for
+the root sum of its four parts). With the pair halves' sources following their own noise the
+stage part falls to 2.64 ps over four seeds, so the equation's node part is 1.29 times that run.
+The equation itself lives in `lib/andelay/jitter.tcl` (`::andelay::jitter::predict`), beside the
+bench.
 
 ## What the transition replaced
 
