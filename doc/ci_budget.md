@@ -88,6 +88,14 @@ check-model 74 s, size 68 s, point 58 s, verify 355 s, bias 293 s, jitter 451 s 
 ngspice), tcltest (510 cases) 525 s, signoff delay_cell 333 s and signoff ring 1 s. That is 37 of
 the 45 minutes we plan for.
 
+The repairs of the jitter bench (issue 29) add four seeds at tt 27 °C at TS and at TS/2 to
+`make jitter-ci`, a second fault copy and `tests/following.test`, and `tests/run` now runs the
+tcltest files in two processes side by side, one for each core. The clean-clone run of commit
+45f0734, pinned to two cores with `taskset -c 0,1` and an empty HOME, passed (563 passed,
+0 failed) in 2190 s: fits 88 s, check-model 69 s, size 54 s, point 51 s, verify 375 s, bias
+354 s, jitter 523 s (933 s of ngspice), tcltest (553 cases) 401 s, signoff delay_cell 270 s and
+signoff ring 1 s. That is 37 of the 45 minutes we plan for.
+
 ## Plan for the later steps
 
 The plan counts about 100 core-minutes once the ring is signed off at ten corners: 40 to 50 for
