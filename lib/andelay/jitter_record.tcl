@@ -1,6 +1,7 @@
 package require Tcl 8.6
 package require math::fourier
 package require math::statistics
+package require andelay::noise
 package require andelay::jitter::ring
 
 namespace eval ::andelay::jitter {
@@ -252,15 +253,18 @@ proc ::andelay::jitter::check_probe {times values hold} {
     set start [lindex $times 0]
     set span [expr {([lindex $times end] - $start) / $probe_parts}]
     if {!($span > 0)} { fail "the record spans no time" }
-    set changes [lrepeat $probe_parts 0]
-    set previous [lindex $values 0]
-    set previous_part 0
-    foreach t [lrange $times 1 end] value [lrange $values 1 end] {
-        set part [expr {min(int(($t - $start) / $span), $probe_parts - 1)}]
-        if {$value != $previous && $part == $previous_part} { lset changes $part [expr {[lindex $changes $part] + 1}] }
-        set previous $value
-        set previous_part $part
+    # the times rise, so each part is one run of samples from the first index of its own
+    set firsts [list 0]
+    set index 0
+    foreach t $times {
+        while {[llength $firsts] < $probe_parts && $t >= $start + [llength $firsts] * $span} { lappend firsts $index }
+        incr index
     }
+    while {[llength $firsts] < $probe_parts} { lappend firsts [llength $times] }
+    lappend firsts [llength $times]
+    set changes [lmap first [lrange $firsts 0 end-1] next [lrange $firsts 1 end] {
+        ::andelay::noise::changes [lrange $values $first $next-1]
+    }]
     set holds [expr {$span / $hold}]
     set part 0
     foreach count $changes {

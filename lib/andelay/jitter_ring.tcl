@@ -204,29 +204,31 @@ proc ::andelay::jitter::text_fingers {cells top prefix map} {
     return $result
 }
 
-# a second count of the MOS fingers under the top cell, from the text reading alone
-proc ::andelay::jitter::model_count {text top} {
+# the text reading under the top cell, parsed and flattened once: the count of its MOS fingers
+# and its dummies, a dict from the finger's path to 1 (gate on its own source or bulk, or drain on
+# its source). `nets` puts top's ports on the bench's nets; without it they keep their names
+proc ::andelay::jitter::text_reading {text top prefix {nets ""}} {
     set cells [text_cells $text]
     if {![dict exists $cells $top]} { fail "the netlist has no subcircuit $top to count" }
     set ports [dict get $cells $top ports]
+    if {$nets eq ""} { set nets $ports }
     set map {}
-    foreach port $ports { dict set map $port $port }
-    return [dict size [text_fingers $cells $top $top $map]]
+    foreach port $ports net $nets { dict set map $port $net }
+    set fingers [text_fingers $cells $top $prefix $map]
+    set dummies {}
+    dict for {path terminals} $fingers {
+        lassign $terminals drain gate source bulk
+        if {$gate eq $source || $gate eq $bulk || $drain eq $source} { dict set dummies $path 1 }
+    }
+    return [dict create counted [dict size $fingers] dummies $dummies]
 }
 
-# the dummies of the text reading, a dict from the finger's path to 1: gate on its own source or
-# bulk, or drain on its source, with top's ports on the bench's nets
+proc ::andelay::jitter::model_count {text top} {
+    return [dict get [text_reading $text $top $top] counted]
+}
+
 proc ::andelay::jitter::text_dummies {text top prefix nets} {
-    set cells [text_cells $text]
-    if {![dict exists $cells $top]} { fail "the netlist has no subcircuit $top to count" }
-    set map {}
-    foreach port [dict get $cells $top ports] net $nets { dict set map $port $net }
-    set result {}
-    dict for {path terminals} [text_fingers $cells $top $prefix $map] {
-        lassign $terminals drain gate source bulk
-        if {$gate eq $source || $gate eq $bulk || $drain eq $source} { dict set result $path 1 }
-    }
-    return $result
+    return [dict get [text_reading $text $top $prefix $nets] dummies]
 }
 
 # the part of the jitter a device belongs to
@@ -313,8 +315,9 @@ proc ::andelay::jitter::read_ring {netlists top} {
     lassign [flatten $cells $top xring [ring_nets $cells $top]] devices others
     if {![llength $devices]} { fail "subcircuit $top holds no MOS device" }
     set devices [lmap device $devices {dict set device group [group $device]}]
+    set reading [text_reading $text $top xring [ring_nets $cells $top]]
     return [dict create cells $cells devices [merge $devices] fingers [llength $devices] others $others \
-        counted [model_count $text $top] dummies [text_dummies $text $top xring [ring_nets $cells $top]]]
+        counted [dict get $reading counted] dummies [dict get $reading dummies]]
 }
 
 # the stage cells: for each stage instance the nets of its outputs and of its inputs
