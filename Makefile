@@ -1,4 +1,6 @@
 PDK_ROOT ?= /opt/pdk
+comma := ,
+space := $(empty) $(empty)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC := magic -dnull -noconsole -rcfile $(MAGICRC)
 CELLS := delay_cell
@@ -140,7 +142,7 @@ JITTER_CORNERS := tt_27c,tt_0c,tt_85c,ss_0c,ss_85c,ff_0c,ff_85c,fs_0c,fs_85c,sf_
 .PHONY: jitter jitter-ci jitter-share jitter-floor
 jitter:
 	@mkdir -p build
-	bin/andelay jitter -corners $(JITTER_CORNERS) -parts tt_27c -halving tt_27c -pooled tt_27c -pool-worst 1 \
+	bin/andelay jitter -corners $(JITTER_CORNERS) -parts tt_27c -bias-parts tt_27c -halving tt_27c -pooled tt_27c -pool-worst 1 \
 		-following tt_27c -dir build/jitter -listed signoff/pending >build/jitter.txt 2>&1; status=$$?; \
 		cat build/jitter.txt; case $$status in 0|1) ;; *) echo "jitter failed with status $$status"; exit 1 ;; esac
 
@@ -149,6 +151,21 @@ jitter-ci:
 	bin/andelay jitter -corners tt_27c -worst 2 -parts tt_27c -halving tt_27c -dir build/jitter-ci \
 		-listed signoff/pending >build/jitter-ci.txt 2>&1; status=$$?; cat build/jitter-ci.txt; \
 		case $$status in 0|1) ;; *) echo "jitter failed with status $$status"; exit 1 ;; esac
+
+# the vbp filter alone on the sizes before the resize (tests/cases/designs/filter_only.csv), at
+# tt 27 C with the stage, tail and bias parts and the bias cell's two paths (doc/ring4.md, Levers)
+LEVER_NETLISTS := $(subst $(space),$(comma),$(foreach cell,delay_cell tail_mirror bias_cell ring4,build/lever/netlist/$(cell).spice))
+.PHONY: jitter-lever
+jitter-lever: build/gate/verdicts.csv
+	rm -rf build/lever
+	@mkdir -p build
+	bin/andelay size -design tests/cases/designs/filter_only.csv -fits data/fits -gate build/gate/verdicts.csv \
+		-out build/lever >build/lever-size.txt; status=$$?; \
+		case $$status in 0|1) ;; *) cat build/lever-size.txt; exit 1 ;; esac
+	bin/andelay jitter -corners tt_27c -parts tt_27c -bias-parts tt_27c -no-unloaded -netlists $(LEVER_NETLISTS) \
+		-predictions build/lever/data/size/prediction.csv -dir build/jitter-lever -listed signoff/pending \
+		>build/jitter-lever.txt 2>&1; status=$$?; cat build/jitter-lever.txt; \
+		case $$status in 0|1) ;; *) echo "jitter-lever failed with status $$status"; exit 1 ;; esac
 
 # the pfet sources' share of the period jitter at tt 27 C: the nfet and the pfet sources alone
 # and all of them, seeds 1 to 4 each, without the unloaded and floor runs (doc/jitter.md)

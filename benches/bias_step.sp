@@ -9,10 +9,10 @@ vdd vdd 0 {vdd}
 
 * control current, +5 % at 1 us
 ic 0 ictl dc {ictl} pwl(0 {ictl} 1u {ictl} 1.001u {1.05 * ictl})
-xbias ictl vbn vbp vdd 0 bias_cell
+xbias ictl vbn vrep vbp vdd 0 bias_cell
 
-* every tail drain on one source; the replica tail on vbp, as in ring4
-xmirror vbn tails tails tails tails vbp 0 tail_mirror
+* every tail drain on one source; the replica tail on the replica load's node, as in ring4
+xmirror vbn tails tails tails tails vrep 0 tail_mirror
 vtail tails 0 {vtail}
 
 .control

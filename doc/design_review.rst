@@ -835,10 +835,12 @@ those of ``make jitter`` of 2026-12-26 on the bench as committed (``doc/jitter.m
      - high
      - ``make jitter`` measures the parts at tt 27 °C: stage devices 3.336 ± 0.136 ps against
        3.398 predicted, the four tails 1.605 ± 0.066 against 1.962, the bias cell 6.576 ± 0.269
-       against 6.586, the whole 7.562 ± 0.309 against 7.667. The bias cell makes more of the
-       period jitter than the stages' own devices, as found. The resize that takes it out of
-       the period is the next issue.
-     - ``make jitter`` (``doc/jitter.md``); ``andelay:jitter_sigma_*`` per corner.
+       against 6.586, the whole 7.562 ± 0.309 against 7.667. The bias cell made more of the
+       period jitter than the stages' own devices, as found. The resize of issue 22 filters
+       ``vbp`` (review rows F1 to F10): on the resized ring the bias cell's part is 2.590 ±
+       0.106 ps against the stage devices' 4.216 ± 0.172 ps at tt 27 °C, and every corner meets
+       6 ps at seed 1 (5.067 to 5.851 ps).
+     - ``make jitter`` (``doc/jitter.md``).
    * - J1
      - The stage sources were sized where the pair never sits
      - Sized at the mean of the figures at the two output crossings, where one pair side is on
@@ -1065,3 +1067,191 @@ of ``make jitter``, ``make jitter-share`` and ``make jitter-floor`` of 2026-12-2
        netlist take the place of the schematic's ``jitter-ci`` and of the verify runs that
        measure the same rows. This issue's CI run is in ``doc/ci_budget.md``.
      - ``doc/ci_budget.md``; step 8.
+
+Review of the vbp filter (issue 22)
+-----------------------------------
+
+One reviewer read the requirements and the plan with the change as first proposed: a slow RC
+filter on ``vbp`` (a 0.5 to 2 Mohm poly resistor, a 1 to 3 pF MOS capacitor), a second one
+between the bias loop's ``vbn`` and the stage tails, and bypass switches on ``hold``. It worked
+by hand calculation and reported the rows below. The ``vbn`` filter, the bypasses and the slow
+pole went; the filter that stands is a 52 kohm poly resistor (7 um of the 0.35 um bar) from the
+replica's node ``vrep`` to ``vbp`` and a 60 x 60 um MIM capacitor from ``vbp`` to ``vdd``, its
+pole at 0.39 MHz at tt 27 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - F1
+     - A filter between the loop's ``vbn`` and the tails puts a 10 to 40 kHz pole in the
+       control path
+     - The tune staircase (12 steps of 25 periods, about 3 us) would reach 9 to 30 % of the
+       range through a 4 to 16 us time constant and read ``f_high`` near 75 to 88 MHz; a PLL
+       around the ring loses its phase margin.
+     - high
+     - The ``vbn`` filter is dropped. ``vbp``'s filter still puts the part of the tuning that
+       goes through the swing (eta less eps, about half of eta at tt 27 °C) behind its pole near
+       0.4 MHz (about 0.4 us), so the tune bench of step 8 must let each step settle for at least
+       2 us or start each step from its own ``.op``, and the datasheet gives the pole.
+     - The ``ring:spec:f_low``, ``f_high`` and ``tune_gaps`` rows of ``signoff/pending``
+       carry this for step 8.
+   * - F2
+     - A ``vbn`` filter lets a supply step reach ``vbn`` through the tails' Cgd
+     - Cgd over the gate is 2.2 % at L = 2 um; on a filtered node that stays for the time
+       constant, about 15 %/V in the 50-period supply steps of the ``op100`` bench.
+     - high
+     - Dropped with F1. ``vbp``'s capacitor goes to ``vdd``, so ``vbp`` follows the supply.
+     - ``make verify-pushing`` on the filtered ring (``doc/ring4.md``).
+   * - F3
+     - A resistor's own noise is about kT/C whatever its value
+     - With 1 to 3 pF and a 2 to 6 us pole the 300 periods keep 15 to 36 % of kT/C, 1.4 to
+       3.7 ps of jitter, not zero.
+     - high
+     - The capacitor is large (7.2 pF) and the prediction carries the resistor's 4 kT R behind
+       its pole (``jitter_filter_p``), with every shared part weighed by the variance of 300
+       periods about their own mean. ``bin/andelay size`` also prints the prediction over 3000
+       periods.
+     - ``tests/filter.test`` (``filter-part-hand`` against kT W / (3 R C^2) by hand),
+       ``tests/transition.test`` (``transition-window-pole``, ``-slow-pole``, ``-white``,
+       ``-periods`` against the closed form).
+   * - F4
+     - The bench gave sources to MOS devices only
+     - A filter resistor's noise would never reach ``jitter.sigma_ps``.
+     - high
+     - Every kit poly resistor gets a ``trrandom`` source of 4 kT / R, R measured in ngspice at
+       the corner, and the resistors are counted against the netlist text. ``-bias-parts``
+       runs the ``vbn`` and ``vbp`` paths of the bias cell alone.
+     - ``tests/jitter_bench.test`` (``bench-resistor-*``, ``bench-bias-split``,
+       ``bench-bias-parts-not-run``).
+   * - F5
+     - Every disturbance of a filtered node decays with its time constant
+     - With a 0.1 MHz pole (0.74 Mohm, 1.8 pF) the noiseless run of the jitter bench drifted
+       by 18.5 ps of sigma (a probe of this issue, the filter's node 4 mV off the replica's after
+       the release and 1.5 mV off 3.6 us later).
+     - high
+     - The search takes only the 3.5 and 7 um resistors (poles near 0.7 and 0.4 MHz) and the
+       bench settles 150 periods after the release instead of 30. With the 3.5 um filter on the
+       sizes before the resize the floor was 0.66 ps (0.13 of the noisy sigma) after 30 periods
+       and 0.11 ps (0.022) after 100 (two runs of the bench during this issue, with the
+       half-stage replica's loads still behind the filter), and 0.121 ps (0.028) after 150 in
+       ``make jitter-lever``; on the committed sizes ``make jitter`` gives 0.020 to 0.047.
+     - ``make jitter`` (floor ratio per corner, ``doc/jitter.md``).
+   * - F6
+     - A capacitance from ``vbp`` to anything but ``vdd`` turns a supply step into an error
+     - The resistor's model puts about 8.5 fF on each end to its body.
+     - medium
+     - The resistor's body is ``vdd`` (drawn over an n-well on ``vdd``) and the MIM's bottom
+       plate is ``vdd``.
+     - ``tests/filter.test`` (``filter-netlist``); the layout of step 7.
+   * - F7
+     - Bypass switches inject charge at the release and can be off at 1.62 V
+     - About 0.4 mV on ``vbp`` at the release, and an nfet bypass near cut-off at ss 0 °C and
+       1.62 V.
+     - medium
+     - No bypass: at a 0.4 us time constant the filter settles during the hold.
+     - ``make bias`` (``vbn`` settled before the release, the ring's start).
+   * - F8
+     - A resistor on the loop's node changes the bias loop
+     - With the ``vbn`` filter the loop's node loses two thirds of its capacitance.
+     - medium
+     - Dropped with F1; the loop is as before.
+     - ``make bias`` (step against the equations).
+   * - F9
+     - The filter's area and the L = 1 um lever compete for the 169 um^2 left
+     - A 3 pF MOS capacitor is 600 to 800 um^2 of devices.
+     - medium
+     - The capacitor is a MIM stacked over the tail mirror, so the area estimate counts only
+       what it has beyond the mirror; the mirror's layout must leave met3 free under it. Tails
+       at L = 1 um are refused by the gate (nfet L = 1 um misses in the weak region at 0 °C).
+     - ``tests/filter.test`` (``filter-area-hand``, ``filter-area-mim-over``);
+       ``andelay:tail_mirror`` in ``signoff/pending``.
+   * - F10
+     - The resistor's corners and temperature are not run
+     - The ten corners load the typical resistor; the kit's 0.35 um xhigh model in ngspice has
+       no temperature coefficient (7375 ohm per um at 0, 27 and 85 °C).
+     - low
+     - With the pole well above 1 / (300 T) the filter's part goes as kT/C and moves little with
+       R; a 15 % lower R moves the pole 15 % up.
+     - ``tests/filter.test`` (``filter-resistance-kit``).
+
+Found in the resize (issue 22)
+------------------------------
+
+Found by the probes of the resize. Each row is a case that the named run or test now covers, or
+an open item of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - G1
+     - At 0 °C the reference enters its knee at 1.62 V and speeds the ring up
+     - At sf 0 °C and 52.85 uA the half-stage replica's tail node ``th``, where the amplifier
+       holds the reference's drain, falls from 0.190 to 0.144 V between 1.71 and 1.62 V. The
+       reference's margin over vdsat falls from 0.098 to 0.052 V and its gds/id rises from 0.29
+       to 0.64 /V, so the loop raises ``vbn`` by 1.13 mV, and the tails, at a mean Vds near
+       0.5 V, gain 0.94 % over the control current: 101.67 against 100.47 MHz, -13.4 %/V. With
+       ``vbn`` held at its 1.71 V value the step is +4.9 %/V. No device of the stages or the
+       amplifier leaves its region.
+     - high
+     - Wider pairs (12 and 16 a side) made it worse, and more replica loads (5 and 6 a side)
+       raised ``th`` past the tails' mean and cut the amplifier's tail off. Tails, reference and
+       every nfet on ``vbn`` at L = 1 um with the amplifier's pair at two fingers gave -4.9 %/V
+       at sf 0 °C and -2.0 to -2.5 %/V at ss, ff and tt 0 °C in ngspice, but the gate refuses
+       nfet L = 1 um in the weak region at 0 °C (its misses lie at Vsb = 1 V) and the equations'
+       ``th`` does not rise with it (-11.3 %/V predicted), so the search can't choose it. Open.
+     - ``andelay:verify_pushing_sf_0c`` with the attempts; the probe is in ``doc/ring4.md``.
+   * - G2
+     - The predicted tail margin at 1.62 V was 0.034 to 0.036 V over the crossings bench
+     - The bench subtracts the kit's vdsat, which tends to 2 kT/q below threshold, where the
+       equations' overdrive over m goes to zero (14 to 16 mV), and the transition carried the
+       p-well's junction on the tail node, which the schematic netlists leave out (review row
+       E2), so it held the tail node up by 7 to 27 mV.
+     - medium
+     - Vds,sat is the smoothed overdrive and 2 kT/q in quadrature over m, and the margin at
+       1.62 V comes from a second fixed point of the stage without the well's junction.
+     - The crossings bench (``doc/ring4.md``).
+   * - G3
+     - Whether the ring starts at 1.62 V from the bench's ``.op`` depends on the sixth digit of
+       the control current
+     - At sf 0 °C 52.80, 52.85, 52.86 and 52.90 uA latched in the common-mode state of E4 and
+       52.84 uA ran; at ss 0 °C 51.03 to 51.05 uA latched and 51.02 and 51.06 uA ran.
+     - high
+     - The start sequence of step 7 (E4). The pushing probes of this issue start the supply at
+       1.8 V and step it down after 10 ns.
+     - ``andelay:verify_dead_pushing_*``; step 7.
+   * - G4
+     - The equations' pushing at ff 0 °C jumps with the control current
+     - Across 47.5 to 52.5 uA the first step moves between -4.9 and -13.4 %/V while Iss over
+       ictl moves smoothly, the fixed point's tolerance showing through.
+     - low
+     - None in this issue; the predicted pushing stays a sizing figure and ngspice judges the
+       row.
+     - ``andelay:verify_pushing_prediction``.
+   * - G5
+     - With the half-stage replica's gated loads behind the filter the bias loop waits for it
+     - ``make bias`` on the first filtered netlist: the tail current overshot its step by 34 to
+       56 % against 4 to 7 % predicted, the hand comparison at tt 27 °C missed (46.5 % and
+       108 ns against 5.6 % and 72 ns), the ring took 21 periods to start at sf 0 °C and
+       1.62 V, and ``vbn`` had not settled within 1 % before the release at sf 85 °C and 1.62 V.
+     - high
+     - The half-stage replica's gated loads sit on ``vrep``, ahead of the filter, and the
+       equations carry ``vrep``'s noise through them to ``vbn`` in the ``vbp`` replica's part
+       (1.33 against 0.65 ps at tt 27 °C), where the bench's ``vbp`` path has it. A first
+       accounting put it in the half-stage replica's part, and ``make jitter`` then found the
+       ``vbp`` path at 0.625 of the simulation and the ``vbn`` path at 1.446. The rerun of
+       ``make bias`` gave 6.8 to 9.1 % against 4.2 to 6.7 %, and starts within 14 periods.
+     - ``make bias`` (``doc/bias_cell.md``).

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 source [file join [file dirname [file normalize [info script]]] tmpdir.tcl]
 lappend ::auto_path [file join [file dirname [file normalize [info script]]] .. lib]
 package require andelay::noise
+package require andelay::netlist
 
 set here [file dirname [file normalize [info script]]]
 set root [file join $here ..]
@@ -21,6 +22,7 @@ proc relative {a b} { expr {abs($a - $b) / abs($b)} }
 set options [dict create netlist [file join $root netlist delay_cell.spice] header "" corner tt_27c \
     fits [file join $root data fits] sizes [file join $root data size ring4.csv] \
     predictions [file join $root data size prediction.csv] cell delay_cell]
+set sizes [::andelay::netlist::read_sizes [file join $root data size ring4.csv]]
 set context [::andelay::noise::setup $options]
 
 # the recorded operating run of tests/fixtures/record_noise.tcl, read as the bench reads it
@@ -39,11 +41,11 @@ proc sized {devices {hold 1e-9}} {
 
 # --- the source of one device by hand
 
-# xma1, the first pair finger, in the recorded run at tt_27c: gm 64.65077 uS, gate 1.042887 V,
-# source 0.3177305 V, so Vgs 0.725157 V; the noise table of nfet L = 1 at tt_27c holds 2.08679 at
-# 0.70 V and 2.14933 at 0.75 V, so gamma_n = 2.08679 + 0.50314 * 0.06254 = 2.11826; kT at 27 C is
-# 1.380649e-23 * 300.15 = 4.14402e-21 J, and S = 4 kT gamma_n gm = 2.27004e-24 A^2/Hz
-set hand_psd 2.27004e-24
+# xma1, the first pair finger, in the recorded run at tt_27c: gm 68.07351 uS, gate 1.044743 V,
+# source 0.3128021 V, so Vgs 0.731941 V; the noise table of nfet L = 1 at tt_27c holds 2.08679 at
+# 0.70 V and 2.14933 at 0.75 V, so gamma_n = 2.08679 + 0.63882 * 0.06254 = 2.12674; kT at 27 C is
+# 1.380649e-23 * 300.15 = 4.14402e-21 J, and S = 4 kT gamma_n gm = 2.39980e-24 A^2/Hz
+set hand_psd 2.39980e-24
 
 test noise-hand-device {the tool's source PSD of xma1 at tt_27c against 4 kT gamma_n gm by hand, within 0.1 %} -body {
     lassign [recorded] figures devices
@@ -91,7 +93,8 @@ test devices-schematic {the schematic's devices by role} -body {
         dict incr counts [::andelay::noise::role $device]
     }
     lsort -stride 2 $counts
-} -result {{diode load} 16 dummy 2 {gated load} 16 hold 2 pair 16 twin 2}
+} -result [list {diode load} [expr {2 * [dict get $sizes load_fingers]}] dummy 2 \
+    {gated load} [expr {2 * [dict get $sizes load_fingers]}] hold 2 pair [expr {2 * [dict get $sizes pair_fingers]}] twin 2]
 
 test devices-continued {a device line continued with + reads whole} -body {
     set text ".subckt cell a b vss\nX1 a b vss vss sky130_fd_pr__nfet_01v8\n+ w=2 l=1 m=2\n.ends\n"
@@ -119,12 +122,14 @@ test devices-extracted-net {a working device on a net that is no port of the cel
 
 # --- the recorded .noise output
 
+# the count is every finger of the committed cell and the bench's tail device; the output level is
+# the recorded run's (tests/fixtures/record_noise.tcl on the committed netlist of 2026-12-26)
 test recorded-read {the recorded run gives every device, six of them off at balance} -body {
     lassign [recorded] figures devices sweep
     set sized [sized $devices]
     list [llength $sized] [llength [lsearch -all -index 1 [lmap device $sized {list x [dict get $device working]}] 0]] \
         [llength [dict get $sweep frequency]] [format %.4f [dict get $figures v_outp]]
-} -result {55 6 61 1.0429}
+} -result [list [expr {2 * [dict get $sizes pair_fingers] + 4 * [dict get $sizes load_fingers] + 7}] 6 61 1.0447]
 
 test recorded-missing-device {a working device's id term missing from the .noise output fails} -body {
     set log [::andelay::spice::slurp [fixture noise run.txt]]
@@ -147,9 +152,9 @@ test recorded-garbled-term {a garbled id term fails} -body {
 
 test recorded-nan-term {an id term of nan fails} -body {
     set log [::andelay::spice::slurp [fixture noise run.txt]]
-    regsub -line {^sid_9 = .*$} $log {sid_9 = nan} log
+    if {![regsub -line {^sid_10 = .*$} $log {sid_10 = nan} log]} { error "the recorded run has no sid_10" }
     recorded $log
-} -returnCodes error -result {sid_9 has no number: 'nan'}
+} -returnCodes error -result {sid_10 has no number: 'nan'}
 
 test recorded-truncated {a run cut before its last figures fails} -body {
     set log [::andelay::spice::slurp [fixture noise run.txt]]

@@ -436,9 +436,9 @@ test size-check-pfet-capacitor {a capacitor length of 0.25 um passes for nfet ca
         [catch {::andelay::size::check_sizes [dict replace $design cap_length 0.25 cap_p_fingers 1]} message] $message
 } -result {{} 1 {cap_length 0.25 um is no characterised pfet length (0.35, 0.5, 1, 2 um)}}
 
-test size-check-divisor {a replica divisor of 3 does not divide 8 pair fingers and is refused} -body {
+test size-check-divisor {a replica divisor of 3 does not divide the committed pair fingers and is refused} -body {
     ::andelay::size::check_sizes [dict replace $design replica_divisor 3]
-} -returnCodes error -result {replica_divisor 3: the half-stage replica can't divide 8 pair fingers by 3}
+} -returnCodes error -result "replica_divisor 3: the half-stage replica can't divide [dict get $design pair_fingers] pair fingers by 3"
 
 test size-check-divisor-zero {a replica divisor of 0 is refused} -body {
     ::andelay::size::check_sizes [dict replace $design replica_divisor 0]

@@ -162,21 +162,41 @@ test transition-warm-start {a point started from another supply's solution gives
 
 # --- the window of a shared noise
 
-# one pole at fp: the mean over T of a noise with a one-sided spectrum S0 / (1 + (f / fp)^2) has the
-# variance S0 (pi / 2) fp 2 (tc / T)^2 (T / tc - 1 + exp(-T / tc)), tc = 1 / (2 pi fp)
-test transition-window-pole {the window variance of one pole against its closed form, within 2 %} -body {
-    set fp 9e6
-    set period 10e-9
+# one pole at fp: the mean over a time W of a noise with a one-sided spectrum S0 / (1 + (f / fp)^2)
+# has the variance S0 (pi / 2) fp 2 (tc / W)^2 (W / tc - 1 + exp(-W / tc)), tc = 1 / (2 pi fp). The
+# periods of a record of N about their own mean vary by that at W = T less that at W = N T
+proc mean_variance {s0 fp window} {
     set tc [expr {1.0 / (2.0 * acos(-1) * $fp)}]
-    set a [expr {$period / $tc}]
-    set exact [expr {1e-20 * acos(-1) / 2.0 * $fp * 2.0 / $a ** 2 * ($a - 1.0 + exp(-$a))}]
-    set found [::andelay::jitter::window_variance 1e-20 [list ::andelay::jitter::one_pole $fp] $period]
+    set a [expr {$window / $tc}]
+    return [expr {$s0 * acos(-1) / 2.0 * $fp * 2.0 / $a ** 2 * ($a - 1.0 + exp(-$a))}]
+}
+
+test transition-window-pole {the window variance of one pole against its closed form, within 2 %} -body {
+    set period 10e-9
+    set exact [expr {[mean_variance 1e-20 9e6 $period] - [mean_variance 1e-20 9e6 [expr {300 * $period}]]}]
+    set found [::andelay::jitter::window_variance 1e-20 [list ::andelay::jitter::one_pole 9e6] $period]
     expr {[relative $found $exact] < 0.02}
 } -result 1
 
-test transition-window-white {a pole far above 1 / T leaves S0 / (2 T), within 3 %} -body {
+# a filter's pole far below 1 / (N T): what is left is about kT W / (3 R C^2) of the slow noise,
+# a few percent of its whole variance, and the closed form holds it within 2 %
+test transition-window-slow-pole {a pole at 20 kHz under a 300-period window, against the closed form within 2 %} -body {
+    set period 10e-9
+    set exact [expr {[mean_variance 1e-14 2e4 $period] - [mean_variance 1e-14 2e4 [expr {300 * $period}]]}]
+    set found [::andelay::jitter::window_variance 1e-14 [list ::andelay::jitter::one_pole 2e4] $period]
+    set whole [expr {1e-14 * acos(-1) / 2.0 * 2e4}]
+    list [expr {[relative $found $exact] < 0.02}] [expr {$found < 0.2 * $whole && $found > 0.05 * $whole}]
+} -result {1 1}
+
+test transition-window-white {a pole far above 1 / T leaves S0 / (2 T) less S0 / (2 N T), within 3 %} -body {
     set found [::andelay::jitter::window_variance 1e-20 [list ::andelay::jitter::one_pole 1e12] 10e-9]
-    expr {[relative $found [expr {1e-20 / 2e-8}]] < 0.03}
+    expr {[relative $found [expr {1e-20 / 2e-8 * (1.0 - 1.0 / 300)}]] < 0.03}
+} -result 1
+
+test transition-window-periods {a longer record keeps more of a slow noise} -body {
+    set short [::andelay::jitter::window_variance 1e-14 [list ::andelay::jitter::one_pole 2e4] 10e-9 300]
+    set long [::andelay::jitter::window_variance 1e-14 [list ::andelay::jitter::one_pole 2e4] 10e-9 3000]
+    expr {$long > 3.0 * $short}
 } -result 1
 
 test transition-ratio-transfer {the ratio of polynomials at one pole is the one pole} -body {

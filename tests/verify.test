@@ -291,6 +291,12 @@ test verify-pushing-deck {the deck steps the supply through the five supplies in
     list [lsort -unique -real [lmap {t v} $points {set v}]] [regexp -line {^vdd vdd 0 \{vdd\}} $deck]
 } -result {{1.62 1.71 1.8 1.89 1.98} 0}
 
+test verify-pushing-deck-preroll {the staircase holds 1.8 V for its first 10 ns and is at 1.62 V from 11 ns} -body {
+    set deck [::andelay::verify::pushing_deck tt_27c 30e-6 100e6]
+    regexp -line {^vdd vdd 0 pwl\((.*)\)$} $deck -> points
+    lrange $points 0 5
+} -result {0 1.8 10n 1.8 11n 1.62}
+
 test verify-pushing-deck-line {a bench whose supply line differs fails, rather than run every step at one supply} -setup {
     rename ::andelay::verify::deck ::andelay::verify::deck_kept
     proc ::andelay::verify::deck {args} {

@@ -47,11 +47,20 @@ proc ::andelay::bias::netlists {names} {
     return [lmap name $names {file join $root netlist $name.spice}]
 }
 
+# a bias cell without vbp's filter keeps its replica load on vbp, so the bench's mirror puts the
+# replica tail there too
+proc ::andelay::bias::replica_net {deck} {
+    set cell [lindex [netlists bias_cell] 0]
+    if {![file readable $cell]} { fail "netlist $cell is missing" }
+    if {[regexp -line {^xrp vrep vbp } [::andelay::spice::slurp $cell]]} { return $deck }
+    return [regsub -all -line {^(xmirror .*) vrep 0 tail_mirror$} $deck {\1 vbp 0 tail_mirror}]
+}
+
 # decks
 proc ::andelay::bias::step_deck {corner ictl vtail} {
     set root $::andelay::spice::root
-    set deck [::andelay::spice::compose [file join $root benches bias_step.sp] \
-        [::andelay::spice::corner $corner] [netlists {tail_mirror bias_cell}]]
+    set deck [replica_net [::andelay::spice::compose [file join $root benches bias_step.sp] \
+        [::andelay::spice::corner $corner] [netlists {tail_mirror bias_cell}]]]
     set deck [::andelay::spice::set_param $deck ictl [format %.6gu [expr {$ictl * 1e6}]]]
     return [::andelay::spice::set_param $deck vtail [format %.6g $vtail]]
 }
@@ -303,8 +312,8 @@ proc ::andelay::bias::vbn_noise_deck {corner ictl vtail} {
             if {$prefix in $prefixes} { dict lappend members $group "m.xbias.$prefix$number.m$model" }
         }
     }
-    set deck [::andelay::spice::compose [file join $root benches vbn_noise.sp] \
-        [::andelay::spice::corner $corner] [netlists {tail_mirror bias_cell}]]
+    set deck [replica_net [::andelay::spice::compose [file join $root benches vbn_noise.sp] \
+        [::andelay::spice::corner $corner] [netlists {tail_mirror bias_cell}]]]
     set deck [::andelay::spice::set_param $deck ictl [format %.6gu [expr {$ictl * 1e6}]]]
     set deck [::andelay::spice::set_param $deck vtail [format %.6g $vtail]]
     set lines [list .control "set num_threads=1" "set wr_singlescale" "set wr_vecnames" op \

@@ -21,6 +21,26 @@ namespace eval ::andelay::equations {
     # its tap blocks, and the well's height (um)
     variable well_side 0.98
     variable well_height 2.69
+
+    # the filter of vbp: the kit's 0.35 um poly resistor, 7375 ohm per um of length in ngspice
+    # at every corner (an .op of l = 50, 250 and 500 um gave 7372 to 7376 ohm per um, and no
+    # change between 0 and 85 C)
+    variable filter_model sky130_fd_pr__res_xhigh_po_0p35
+    variable filter_ohms_per_um 7375.0
+}
+
+# the filter rows of a design, 0 where a row is missing (no resistor, no capacitor)
+proc ::andelay::equations::filters {design} {
+    set result {}
+    foreach {key name} {p_length filter_p_length cap_side filter_cap_side} {
+        dict set result $key [expr {[dict exists $design $name] ? [dict get $design $name] : 0}]
+    }
+    return $result
+}
+
+proc ::andelay::equations::filter_resistance {length} {
+    variable filter_ohms_per_um
+    return [expr {$filter_ohms_per_um * $length}]
 }
 
 proc ::andelay::equations::fail {message} {
@@ -359,17 +379,51 @@ proc ::andelay::equations::timing {context design levels {from {}}} {
     set ring [::andelay::transition::ring $stage $stages $output_load [delay_guess $stage $design $levels] $from]
     set tail [dict get $ring tail_low]
     set vgs_ref [dict get $levels vgs_ref]
-    # the tail's Vds,sat is its smoothed overdrive over the triode factor
     set row [row $context nfet $tail_length]
     set overdrive [expr {$vgs_ref - [::andelay::model::threshold $row 0 $tail]}]
-    set vdsat [expr {[::andelay::model::effective_overdrive $row [dict get $context celsius] $overdrive]
-        / [::andelay::model::body_factor $row 0]}]
+    set vdsat [vds_sat $row [dict get $context celsius] $overdrive]
     return [dict create f [dict get $ring f] delay [dict get $ring delay] delay_last [dict get $ring delay_last] \
         delay_first [dict get $ring delay_first] vx [dict get $ring vx] tail $tail iss [dict get $ring iss] \
         vdsat $vdsat margin [expr {$tail - $vdsat}] load [dict get $ring c_x] slope [dict get $ring slope] \
         high [dict get $ring high] low [dict get $ring low] passes [dict get $ring passes] \
         tail_region [::andelay::model::region $row [dict get $context celsius] $vgs_ref $tail 0] \
         solution [dict get $ring solution]]
+}
+
+# a device's Vds,sat as the kit's model reports it (its vdsat, which the benches subtract from the
+# tail node): the smoothed overdrive in strong inversion and 2 kT/q below threshold, where the current
+# saturates after a few kT/q, in quadrature, over the triode factor. The overdrive alone goes to zero
+# below threshold and was 0.010 to 0.016 V under the kit's vdsat of a tail finger (2/2 um) at the
+# tail's bias; with 2 kT/q it is within 0.006 V of it at Vgs 0.51 to 0.79 V and within 0.004 V from
+# 0.57 to 0.77 V, at Vds 0.2 V at sf 0 C, ss 0 C and tt 27 C
+proc ::andelay::equations::vds_sat {row celsius overdrive} {
+    set veff [::andelay::model::effective_overdrive $row $celsius $overdrive]
+    set thermal [expr {2.0 * [::andelay::noise::thermal_voltage $celsius]}]
+    return [expr {hypot($veff, $thermal) / [::andelay::model::body_factor $row 0]}]
+}
+
+# the tail's lowest point and its margin as the schematic netlists have the stage: without the
+# p-well's junction on the tail node, which they leave out (review row E2) and which holds the tail
+# node up. The transition with it sat 0.026 and 0.029 V above the schematic ring's lowest tail node
+# at sf 0 C and ss 0 C and 1.62 V, and the junction as a linear capacitor on every tail of that
+# ring raised its lowest tail node by 0.012 and 0.029 V, so the margin without it is the one the
+# benches measure and the smaller one. The fixed point starts cold: started from the point's own
+# solution at ss 0 C and 1.62 V it stopped 0.010 V low, its crossing still drifting, and a cold
+# start that does not settle is run again from that solution: {tail vdsat margin}, empty for a pair
+# on vss
+proc ::andelay::equations::schematic_margin {context design point} {
+    variable stages
+    variable output_load
+    if {![isolated $design]} { return {} }
+    set stage [::andelay::transition::stage $context $design $point 0]
+    if {[catch {::andelay::transition::ring $stage $stages $output_load [delay_guess $stage $design $point]} ring]} {
+        set ring [::andelay::transition::ring $stage $stages $output_load [dict get $point delay] [dict get $point solution]]
+    }
+    set tail [dict get $ring tail_low]
+    set row [row $context nfet [dict get $design tail_length]]
+    set overdrive [expr {[dict get $point vgs_ref] - [::andelay::model::threshold $row 0 $tail]}]
+    set vdsat [vds_sat $row [dict get $context celsius] $overdrive]
+    return [dict create tail $tail vdsat $vdsat margin [expr {$tail - $vdsat}]]
 }
 
 # every figure at one control current; `from` is a solution to start from. A warm start that does
@@ -459,6 +513,13 @@ proc ::andelay::equations::mim {side} {
 # the gate capacitance of a device of several fingers, every part counted
 proc ::andelay::equations::gate_capacitance {context type length fingers vgs vds vsb} {
     return [::tcl::mathop::+ {*}[meyer $context $type $length $fingers $vgs $vds $vsb]]
+}
+
+# the filter's MIM capacitor from vbp to vdd
+proc ::andelay::equations::filter_capacitor {design} {
+    set side [dict get [filters $design] cap_side]
+    if {$side <= 0} { return 0.0 }
+    return [mim $side]
 }
 
 # the bias loop at one point, as two nodes: vbn (the amplifier's output, every gate on vbn) and
@@ -554,7 +615,8 @@ proc ::andelay::equations::loop {context design levels} {
     set unity [expr {$gm_amp / $c_c}]
     set p2 [expr {$gm_ref * $c_c / ($c_vbn * $c_ref + $c_c * ($c_vbn + $c_ref))}]
     set margin [expr {90.0 - atan($unity / $p2) * 180.0 / acos(-1)}]
-    return [dict create numerator $numerator denominator $denominator c_vbn $c_vbn c_ref $c_ref c_c $c_c gm_ref $gm_ref g_ref $g_ref gm_amp $gm_amp \
+    return [dict create numerator $numerator denominator $denominator c_vbn $c_vbn c_ref $c_ref c_c $c_c gm_ref $gm_ref \
+        g_ref $g_ref gm_amp $gm_amp \
         g_amp $g_amp k_r $k_r k_fixed $k_fixed tau_replica $tau c_replica $c_r gm_tail $gm_t wn $wn overshoot $overshoot peak_time $peak_time \
         settle_time $settle_time p1 $p1 unity $unity p2 $p2 phase_margin $margin]
 }
@@ -753,10 +815,13 @@ proc ::andelay::equations::loop_noise {context design point loop} {
     set kT [::andelay::noise::kT [dict get $context celsius]]
     set gamma_t [dict get [row $context nfet $tail_length] gamma_n]
     set g_ref [dict get $loop g_ref]
+    set half [half_stage_noise $context $design $point]
+    set own [expr {[dict get $half density] - [dict get $half replica]}]
     return [dict create \
         reference [list [expr {4.0 * $kT * $gamma_t * [dict get $loop gm_ref]}] [dict get $loop numerator]] \
         amplifier [list [expr {$g_ref ** 2 * [amplifier_noise $context $design $point $loop]}] [amp_transfer $loop 1]] \
-        half [list [expr {$g_ref ** 2 * [dict get [half_stage_noise $context $design $point] density]}] [amp_transfer $loop 0]]]
+        half [list [expr {$g_ref ** 2 * $own}] [amp_transfer $loop 0]] \
+        replica [list [expr {$g_ref ** 2 * [dict get $half replica]}] [amp_transfer $loop 0]]]
 }
 
 # the same sources at vbn, in V^2/Hz at a frequency, with the control current fixed; ngspice's
@@ -821,9 +886,39 @@ proc ::andelay::equations::half_stage_noise {context design point} {
     set load_part [expr {4.0 * $kT * $gamma_p * ($gm_diode + $gm_gated) * ($a / $g_load) ** 2 / $denominator}]
     set pair_part [expr {4.0 * $kT * $gamma_n * $gm_pair / $denominator}]
     set tail_part [expr {4.0 * $kT * $gamma_t * $gm_tail * (1.0 + $a / $g_load) ** 2 / $denominator}]
-    return [dict create density [expr {$load_part + $pair_part + $tail_part}] load $load_part pair $pair_part \
-        tail $tail_part g_load $g_load a $a b $b g_tail $g_tail gm_tail $gm_tail \
+    # behind vbp's filter the gated loads' gates sit on the replica's own node, whose noise moves
+    # their current as a load's own noise does
+    set replica_part 0.0
+    if {[dict get [filters $design] p_length] > 0} {
+        set replica_part [expr {[replica_noise $context $design $point] * $gm_gated ** 2 * ($a / $g_load) ** 2 / $denominator}]
+    }
+    return [dict create density [expr {$load_part + $pair_part + $tail_part + $replica_part}] load $load_part \
+        pair $pair_part tail $tail_part replica $replica_part g_load $g_load a $a b $b g_tail $g_tail gm_tail $gm_tail \
         k_fixed [expr {$gm_tail * (1.0 + $a / $g_load) / sqrt($denominator)}]]
+}
+
+# the vbp replica's load and tail noise at its own node, one-sided, in V^2/Hz at low frequency:
+# {density gm_replica g_replica gm_replica_tail}
+proc ::andelay::equations::replica_node {context design point} {
+    variable replica_scale
+    dict with design {}
+    set swing [dict get $point swing]
+    set celsius [dict get $context celsius]
+    set kT [::andelay::noise::kT $celsius]
+    set replica_fingers [expr {2 * $load_fingers * $replica_scale}]
+    set replica_tail [expr {$tail_fingers * $replica_scale}]
+    set gm_replica [gm $context pfet $load_length $replica_fingers $swing $swing 0]
+    set g_replica [expr {$gm_replica + $replica_fingers * [::andelay::model::output_conductance \
+        [row $context pfet $load_length] $celsius $swing $swing 0]}]
+    set gm_replica_tail [gm $context nfet $tail_length $replica_tail [dict get $point vgs_ref] [dict get $point vbp] 0]
+    set gamma_p [dict get [row $context pfet $load_length] gamma_n]
+    set gamma_t [dict get [row $context nfet $tail_length] gamma_n]
+    set density [expr {4.0 * $kT * ($gamma_p * $gm_replica + $gamma_t * $gm_replica_tail) / $g_replica ** 2}]
+    return [list $density $gm_replica $g_replica $gm_replica_tail]
+}
+
+proc ::andelay::equations::replica_noise {context design point} {
+    return [lindex [replica_node $context $design $point] 0]
 }
 
 # the Pelgrom coefficients of data/fits/mismatch.csv: a dict from type to {a_vt V.um a_beta um}
@@ -882,9 +977,11 @@ proc ::andelay::equations::corner_figures {fits corner design target} {
     lassign [control_point $nominal $design $target] ictl point eta
     lassign [pushing $fits $corner $design $ictl $point] push frequencies points
     set low_supply [lindex $points [lsearch -exact -real $supplies 1.62]]
+    # the tail margin at 1.62 V as the schematic ring has it, which the crossings bench measures
+    set low_supply [dict merge $low_supply [schematic_margin [context $fits $corner 1.62] $design $low_supply]]
     set loop {}
     if {![dict exists $point plain]} { set loop [loop $nominal $design $point] }
-    package require andelay::jitter
+    package require andelay::jitter::predict
     set jitter [::andelay::jitter::predict $nominal $design $point $eta $loop]
     set figures [dict create ictl $ictl eta $eta point $point jitter $jitter margin_1v62 [dict get $low_supply margin] \
         tail_1v62 [dict get $low_supply tail] vdsat_1v62 [dict get $low_supply vdsat] pushing $push \

@@ -7,6 +7,7 @@ package require andelay::verify
 package require andelay::jitter::ring
 package require andelay::jitter::record
 package require andelay::jitter::following
+package require andelay::jitter::predict
 
 namespace eval ::andelay::jitter {
     # the prediction takes the ring equations' devices, capacitances and transfers
@@ -22,8 +23,10 @@ namespace eval ::andelay::jitter {
     variable hold_end 2e-9
     variable search_periods 14
 
-    # the noisy run: settling after the hold's release, then the recorded periods, by count
-    variable settle_periods 30
+    # the noisy run: settling after the hold's release, then the recorded periods, by count. vbp's
+    # filter moves after the ring starts and settles with its own time constant (0.2 to 0.4 us):
+    # with a 0.2 us filter 30 periods left a floor of 0.66 ps at tt 27 C, 0.13 of the noisy sigma
+    variable settle_periods 150
     variable periods 300
     variable spare_periods 3
     variable seed 1
@@ -45,6 +48,9 @@ namespace eval ::andelay::jitter {
 
     # the part rows: the equation's part over the measured one
     variable part_limits {0.667 1.5}
+
+    # each kit resistor is measured alone with this voltage across it
+    variable resistor_volts 0.01
 
     # the pair halves whose sources follow their own noise: points along the last period of the
     # final search run, the drain-source voltage that splits their two tables, and the spot
@@ -286,7 +292,96 @@ proc ::andelay::jitter::size_sources {context run hold} {
         lappend result [dict merge $device [dict create gm $gm vgs $voltages held $held psd $psd \
             gamma [expr {$psd / (4.0 * [::andelay::noise::kT $celsius] * $gm)}] sigma [::andelay::noise::sigma $psd $hold]]]
     }
+    foreach resistor $resistors {
+        set key [resistor_key $resistor]
+        if {![dict exists $resistances $key]} {
+            fail "resistor [dict get $resistor path] has no measured resistance at $corner"
+        }
+        set ohms [dict get $resistances $key]
+        set psd [expr {4.0 * [::andelay::noise::kT $celsius] / $ohms}]
+        lappend result [dict merge $resistor [dict create reason "" ohms $ohms psd $psd sigma [::andelay::noise::sigma $psd $hold]]]
+    }
     return $result
+}
+
+# what sets a kit resistor's resistance: its model, w and l
+proc ::andelay::jitter::resistor_key {resistor} {
+    return [list [dict get $resistor model] [dict get $resistor width] [dict get $resistor length]]
+}
+
+# each distinct kit resistor of the ring alone at one corner, resistor_volts across it and its
+# body on ground, for its resistance at the corner's temperature
+proc ::andelay::jitter::resistance_deck {header keys} {
+    variable resistor_volts
+    set deck [list "* jitter: the ring's kit resistors alone, for their thermal noise" {*}$header ""]
+    set names {}
+    set index 0
+    foreach key $keys {
+        lassign $key model width length
+        set line "xr$index r$index 0 0 $model l=$length"
+        if {[named_width $model] eq ""} { append line " w=$width" }
+        lappend deck "vr$index r$index 0 dc $resistor_volts" $line
+        lappend names i_$index
+        incr index
+    }
+    lappend deck .control "set num_threads=1" op
+    set index 0
+    foreach key $keys {
+        lappend deck "let i_$index = -i(vr$index)"
+        incr index
+    }
+    lappend deck "print [join $names]" .endc .end
+    return [join $deck \n]
+}
+
+# the resistances from the deck's log: a dict from each key to ohms
+proc ::andelay::jitter::read_resistances {log keys} {
+    variable resistor_volts
+    set names {}
+    for {set index 0} {$index < [llength $keys]} {incr index} { lappend names i_$index }
+    set figures [::andelay::spice::figures $log $names]
+    set result {}
+    set index 0
+    foreach key $keys {
+        set current [dict get $figures i_$index]
+        if {!($current > 0)} { fail "kit resistor [join $key] carries [format %.4g $current] A with $resistor_volts V across it" }
+        dict set result $key [expr {$resistor_volts / $current}]
+        incr index
+    }
+    return $result
+}
+
+# the resistances of the ring's kit resistors at each corner of the contexts, one deck a corner;
+# each context gets those of its corner
+proc ::andelay::jitter::measure_resistances {contexts folder} {
+    set keys {}
+    set corners {}
+    dict for {name context} $contexts {
+        foreach resistor [dict get $context resistors] {
+            set key [resistor_key $resistor]
+            if {$key ni $keys} { lappend keys $key }
+        }
+        set corner [dict get $context corner]
+        if {![dict exists $corners $corner]} { dict set corners $corner [dict get $context header] }
+    }
+    if {![llength $keys]} { return [list $contexts {}] }
+    set jobs {}
+    set reads {}
+    dict for {corner header} $corners {
+        lappend jobs [resistance_deck $header $keys] [file join $folder ${corner}_resistors]
+        lappend reads [list "$corner resistors" {apply {{folder log keys} {::andelay::jitter::read_resistances $log $keys}}} \
+            [list $keys]]
+    }
+    set found {}
+    set seconds {}
+    foreach corner [dict keys $corners] outcome [::andelay::spice::pool_read $jobs $reads] {
+        dict set found $corner [lindex $outcome 0]
+        dict set seconds $corner [lindex $outcome 1]
+    }
+    dict for {name context} $contexts {
+        dict set contexts $name resistances [dict get $found [dict get $context corner]]
+    }
+    return [list $contexts $seconds]
 }
 
 # the noisy run: one source per working instance, its sigma times its weight, a probe source on
@@ -315,7 +410,7 @@ proc ::andelay::jitter::noise_deck {context ictl sized hold weights seed {follow
             lappend deck [::andelay::noise::source_line $index 0 fu$index $hold $scale] "rfu$index fu$index 0 1" \
                 {*}[following_line $device [dict get $following $index] $hold]
         } else {
-            lappend deck [::andelay::noise::source_line $index [dict get $device drain] [dict get $device source] $hold \
+            lappend deck [::andelay::noise::source_line $index {*}[source_nets $device] $hold \
                 [expr {$scale * [dict get $device sigma]}]]
         }
     }
@@ -384,7 +479,8 @@ proc ::andelay::jitter::context {options ring tables corner loaded {terminals_to
         header $header_lines top $top nets [ring_nets [dict get $ring cells] $top] \
         load [expr {$loaded ? $load : 0.0}] devices $devices counted [dict get $ring counted] \
         dummies [dict get $ring dummies] others [dict get $ring others] stage_cells $cells \
-        vbp [dict get $first ports vbp] tables $tables terminals $terminals]
+        vbp [dict get $first ports vbp] tables $tables terminals $terminals \
+        resistors [dict get $ring resistors] counted_resistors [dict get $ring counted_resistors] resistances {}]
 }
 
 # the searches of several cases side by side, a round of at most one run per case at a time;
@@ -481,7 +577,7 @@ proc ::andelay::jitter::noisy_runs {contexts searches jobs folder {pair_tables {
         lassign $result figures seconds
         dict set results $name [dict merge $figures [dict create case $case hold $hold seconds $seconds sized $sized \
             weights $weights count [count_sources $sized [::andelay::noise::deck_sources $deck] \
-                [dict get $contexts $case counted] $weights]]]
+                [dict get $contexts $case counted] $weights [dict get $contexts $case counted_resistors]]]]
     }
     return $results
 }
@@ -495,14 +591,20 @@ proc ::andelay::jitter::judge_search {name error} {
     }
 }
 
-# the equation's parts that the part runs measure
-proc ::andelay::jitter::predicted_parts {row} {
+# the equation's parts that the part runs measure, the bias cell's also split in its vbn and vbp
+# paths. The vbp filter resistor's part counts as zero only in a ring with no kit resistor
+proc ::andelay::jitter::predicted_parts {row {resistors 0}} {
     foreach name {jitter_node jitter_tails jitter_reference jitter_replica jitter_amplifier jitter_half} {
         if {![dict exists $row $name]} { fail "the predictions have no $name" }
     }
+    if {![dict exists $row jitter_filter_p]} {
+        if {$resistors > 0} { fail "the ring has $resistors kit resistors, but the predictions have no jitter_filter_p" }
+        dict set row jitter_filter_p 0.0
+    }
     dict with row {}
-    return [dict create stage $jitter_node tails $jitter_tails \
-        bias [expr {sqrt($jitter_reference ** 2 + $jitter_replica ** 2 + $jitter_amplifier ** 2 + $jitter_half ** 2)}]]
+    set vbn [expr {sqrt($jitter_reference ** 2 + $jitter_amplifier ** 2 + $jitter_half ** 2)}]
+    set vbp [expr {hypot($jitter_replica, $jitter_filter_p)}]
+    return [dict create stage $jitter_node tails $jitter_tails bias [expr {hypot($vbn, $vbp)}] vbn $vbn vbp $vbp]
 }
 
 # the corners with the largest predicted jitter, largest first
@@ -549,14 +651,15 @@ proc ::andelay::jitter::pair_tables {contexts searches corners folder} {
 }
 
 # the whole bench; options: corners netlists top header fits predictions folder seed seeds
-# unloaded floor parts halving pooled pool_worst following share floor_study. Returns
+# unloaded floor parts bias_parts halving pooled pool_worst following share floor_study. Returns
 # {corner figures ...} and the failures
 proc ::andelay::jitter::bench {options} {
     package require andelay::ring
     variable floor_runs
+    set options [dict merge [dict create bias_parts {}] $options]
     dict with options {}
-    foreach {option list} [list parts $parts halving $halving pooled $pooled following $following share $share \
-            floor-study $floor_study] {
+    foreach {option list} [list parts $parts bias-parts $bias_parts halving $halving pooled $pooled following $following \
+            share $share floor-study $floor_study] {
         foreach corner $list {
             if {$corner ni $corners} { fail "corner $corner of -$option is not among the corners run ([join $corners ,])" }
         }
@@ -568,6 +671,11 @@ proc ::andelay::jitter::bench {options} {
     set pool [lsort -unique [concat $pooled $halving $following $share]]
     set prediction [::andelay::ring::read_predictions $predictions]
     set ring [read_ring $netlists $top]
+    set resistors [llength [dict get $ring resistors]]
+    foreach corner [lsort -unique [concat $parts $bias_parts]] {
+        if {![dict exists $prediction $corner]} { fail "the predictions have no corner $corner" }
+        predicted_parts [dict get $prediction $corner] $resistors
+    }
     set tables [::andelay::noise::tables $fits [dict get $ring devices]]
     set contexts {}
     set starts {}
@@ -580,6 +688,7 @@ proc ::andelay::jitter::bench {options} {
             dict set starts ${corner}_unloaded [dict get $prediction $corner ictl_100]
         }
     }
+    lassign [measure_resistances $contexts $folder] contexts resistor_seconds
     set searches [search $contexts $starts $folder]
     set failures {}
     dict for {name found} $searches {
@@ -595,6 +704,9 @@ proc ::andelay::jitter::bench {options} {
         if {$unloaded} { lappend jobs [job ${corner}_unloaded_noisy ${corner}_unloaded $seed] }
         if {$corner in $parts} {
             foreach part {stage tails bias} { lappend jobs [job ${corner}_$part $corner $seed weights [weights $part]] }
+        }
+        if {$corner in $bias_parts} {
+            foreach part {vbn vbp} { lappend jobs [job ${corner}_$part $corner $seed weights [weights $part]] }
         }
         if {$corner in $pool} {
             foreach other [lrange $chosen 1 end] { lappend jobs [job ${corner}_seed$other $corner $other] }
@@ -675,10 +787,22 @@ proc ::andelay::jitter::bench {options} {
             lappend spent "unloaded search" [lmap step [dict get $other runs] {format %.0f [dict get $step seconds]}] \
                 unloaded [format %.0f [dict get $loose seconds]]
         }
+        if {[dict exists $resistor_seconds $corner]} { lappend spent resistors [format %.0f [dict get $resistor_seconds $corner]] }
         if {$corner in $parts} {
-            set expected [predicted_parts $row]
+            set expected [predicted_parts $row $resistors]
             foreach part {stage tails bias} {
                 set measured [dict get $runs ${corner}_$part]
+                dict set figures part_$part [list [dict get $measured sigma] [dict get $measured error] [dict get $expected $part]]
+                lappend spent $part [format %.0f [dict get $measured seconds]]
+            }
+        }
+        if {$corner in $bias_parts} {
+            set expected [predicted_parts $row $resistors]
+            foreach part {vbn vbp} {
+                set measured [dict get $runs ${corner}_$part]
+                if {![weighted_sources [dict get $measured sized] [dict get $measured weights]]} {
+                    lappend failures "$corner: the bias cell's $part path has no working source"
+                }
                 dict set figures part_$part [list [dict get $measured sigma] [dict get $measured error] [dict get $expected $part]]
                 lappend spent $part [format %.0f [dict get $measured seconds]]
             }
@@ -778,7 +902,7 @@ proc ::andelay::jitter::rows {result spec} {
         if {[dict exists $figures pooled]} {
             lappend rows [lreplace [spec_row $corner jitter [expr {[dict get $pooled sigma] * 1e12}] $spec] 1 1 pooled]
         }
-        foreach part {stage tails bias} {
+        foreach part {stage tails bias vbn vbp} {
             if {![dict exists $figures part_$part]} continue
             lassign [dict get $figures part_$part] measured - expected
             lappend rows [part_row $corner $part $measured $expected]
@@ -865,6 +989,15 @@ proc ::andelay::jitter::report {result rows} {
         dict with count {
             lappend lines [format "sources: %d fingers in %d instances, %d fingers set aside, %d fingers named by the netlist's kit MOS lines" \
                 $sources $instances $set_aside $counted]
+            if {$counted_resistors > 0 || $resistors > 0} {
+                lappend lines [format "resistor sources: %d, %d resistors named by the netlist's kit poly resistor lines" \
+                    $resistors $counted_resistors]
+            }
+        }
+        foreach device $sized {
+            if {[dict get $device type] ne "resistor"} continue
+            lappend lines [format "  resistor %s (%s, w %s, l %s): %.5g ohm measured, 4 kT / R %.4g A^2/Hz" [dict get $device path] \
+                [dict get $device model] [dict get $device width] [dict get $device length] [dict get $device ohms] [dict get $device psd]]
         }
         foreach device $sized {
             if {[dict get $device reason] eq ""} continue
@@ -909,11 +1042,12 @@ proc ::andelay::jitter::report {result rows} {
                 [expr {[dict get $pooled sigma] * 1e12}] [expr {[dict get $pooled error] * 1e12}] \
                 [{*}$ps [dict get $pooled sigmas]]]
         }
-        foreach part {stage tails bias} {
+        foreach part {stage tails bias vbn vbp} {
             if {![dict exists $figures part_$part]} continue
             lassign [dict get $figures part_$part] measured error expected
+            set name [expr {$part in {vbn vbp} ? "bias $part path" : $part}]
             lappend lines [format "part %s only: %.3f +- %.3f ps against %.3f ps from the equation, predicted over simulated %.3f" \
-                $part [expr {$measured * 1e12}] [expr {$error * 1e12}] [expr {$expected * 1e12}] [expr {$expected / $measured}]]
+                $name [expr {$measured * 1e12}] [expr {$error * 1e12}] [expr {$expected * 1e12}] [expr {$expected / $measured}]]
         }
         if {[dict exists $figures halved]} {
             set full [dict get $pooled sigma]
@@ -965,143 +1099,6 @@ proc ::andelay::jitter::report {result rows} {
         lappend lines [format "%s %s %.4g %s %s" $corner $figure $value [string map {" " _} $limit] $verdict]
     }
     return $lines
-}
-
-# the variance of a noise's mean over a time T, for a one-sided spectrum S0 |H(f)|^2: the
-# integral of S0 |H|^2 sinc^2(pi f T) over f, on a logarithmic grid from 10 kHz to 100 / T by the
-# trapezoid rule; `transfer` returns |H|^2 at a frequency
-proc ::andelay::jitter::window_variance {s0 transfer period} {
-    set low 1e4
-    set high [expr {100.0 / $period}]
-    set count 400
-    set ratio [expr {pow($high / $low, 1.0 / $count)}]
-    set sum 0.0
-    set previous_f 0.0
-    set previous_y [expr {$s0 * [{*}$transfer 0.0]}]
-    set f $low
-    for {set index 0} {$index <= $count} {incr index} {
-        set x [expr {acos(-1) * $f * $period}]
-        set y [expr {$s0 * [{*}$transfer $f] * (sin($x) / $x) ** 2}]
-        set sum [expr {$sum + 0.5 * ($y + $previous_y) * ($f - $previous_f)}]
-        set previous_f $f
-        set previous_y $y
-        set f [expr {$f * $ratio}]
-    }
-    return $sum
-}
-
-# |H|^2 of one pole at fp
-proc ::andelay::jitter::one_pole {fp f} {
-    return [expr {1.0 / (1.0 + ($f / $fp) ** 2)}]
-}
-
-# period jitter from the thermal noise of every device. Each stage's own: the pair and loads as
-# white current into the output's capacitance at the crossing over a stage delay, read at the
-# outputs' own slope there from the transition, and the tail through the delay's sensitivity to
-# its current with vbp held (most of a tail's noise is common to both outputs). Shared by every
-# stage: the reference through the vbn path (one pole, gm_ref over the gates on vbn, for the plain
-# mirror; the bias loop's own transfer when regulated) and d ln f / d ln ictl (eta); the vbp
-# replica through vbp's pole and d ln f / d vbp from the transition; and when regulated the
-# amplifier's input noise and the half-stage replica's noise at th, both through the transfer
-# from the amplifier's input to vbn. A slow shared noise moves a whole period: the variance of
-# its mean over one period
-proc ::andelay::jitter::predict {context design point eta {loop {}}} {
-    set stages $::andelay::equations::stages
-    dict with design {}
-    dict with point {}
-    set celsius [dict get $context celsius]
-    set kT [::andelay::noise::kT $celsius]
-    set gamma_n [dict get [row $context nfet $pair_length] gamma_n]
-    set gamma_p [dict get [row $context pfet $load_length] gamma_n]
-    set gamma_t [dict get [row $context nfet $tail_length] gamma_n]
-    set drop [expr {$vdd - $vx}]
-    set overdrive [expr {$vx - $tail}]
-    set gm_pair [gm $context nfet $pair_length $pair_fingers $overdrive $overdrive [pair_vsb $design $tail]]
-    set gm_diode [gm $context pfet $load_length $load_fingers $drop $drop 0]
-    set gm_gated [gm $context pfet $load_length $load_fingers $swing $drop 0]
-    set gm_tail [gm $context nfet $tail_length $tail_fingers $vgs_ref $tail 0]
-    set gm_reference [gm $context nfet $tail_length $reference_fingers $vgs_ref $vref 0]
-    set replica_fingers [expr {2 * $load_fingers * $::andelay::equations::replica_scale}]
-    set replica_tail [expr {$tail_fingers * $::andelay::equations::replica_scale}]
-    set gm_replica [gm $context pfet $load_length $replica_fingers $swing $swing 0]
-    set g_replica [expr {$gm_replica + $replica_fingers * [::andelay::model::output_conductance \
-        [row $context pfet $load_length] $celsius $swing $swing 0]}]
-    set gm_replica_tail [gm $context nfet $tail_length $replica_tail $vgs_ref $vbp 0]
-    set sense [sensitivities $context $design $point]
-    set period [expr {1.0 / $f}]
-
-    # one node: white current noise into the capacitance at the crossing over a stage delay; both
-    # outputs of a stage count, against the slope of their difference
-    set node_noise [expr {4.0 * $kT * ($gamma_n * $gm_pair + $gamma_p * ($gm_diode + $gm_gated))}]
-    set sigma_node [expr {sqrt($node_noise * $delay / 2.0) / $load}]
-    set transition [expr {sqrt(2.0) * $sigma_node / $slope}]
-    set node [expr {sqrt(2.0 * $stages) * $transition}]
-
-    # a tail's own noise, its mean over a stage delay, through eps
-    set tail_noise [expr {4.0 * $kT * $gamma_t * $gm_tail}]
-    set tail_transition [expr {$delay * abs([dict get $sense eps]) * sqrt($tail_noise / (2.0 * $delay)) / $iss}]
-    set tails [expr {sqrt(2.0 * $stages) * $tail_transition}]
-
-    # the reference: the tails' relative current noise, through the vbn path, times eta
-    set ratio [expr {double($tail_fingers) / $reference_fingers}]
-    set relative [expr {$ratio ** 2 * 4.0 * $kT * $gamma_t * $gm_reference / ($ratio * $ictl) ** 2}]
-    set c_vbn [expr {$stages * [gate_capacitance $context nfet $tail_length $tail_fingers $vgs_ref $tail 0]
-        + [gate_capacitance $context nfet $tail_length $replica_tail $vgs_ref $vbp 0]
-        + [::tcl::mathop::+ {*}[lrange [meyer $context nfet $tail_length $reference_fingers $vgs_ref $vref 0] 0 2]]}]
-    if {[dict exists $point plain]} {
-        set vbn_pole [expr {$gm_reference / (2.0 * acos(-1) * $c_vbn)}]
-        set path [list ::andelay::jitter::one_pole $vbn_pole]
-    } else {
-        if {$loop eq ""} { fail "the regulated reference's jitter needs the bias loop" }
-        set vbn_pole [expr {[dict get $loop wn] / (2.0 * acos(-1))}]
-        set path [list ::andelay::equations::ratio_transfer [dict get $loop numerator] [dict get $loop denominator]]
-    }
-    set reference [expr {$period * abs($eta) * sqrt([window_variance $relative $path $period])}]
-
-    # the vbp replica: its load's and tail's noise into vbp's own conductance, behind vbp's pole
-    # from the gated loads' gates of every stage, each the mean over the output's levels from the
-    # transition's low to its high (the gated load's channel fills as the output rises), and the
-    # replica load's own
-    set gated 0.0
-    foreach share {0.0 0.25 0.5 0.75 1.0} {
-        set y [expr {$low + $share * ($high - $low)}]
-        set gated [expr {$gated + 0.2 * [::tcl::mathop::+ {*}[meyer $context pfet $load_length $load_fingers $swing \
-            [expr {max($vdd - $y, 0.0)}] 0]]}]
-    }
-    lassign [meyer $context pfet $load_length $replica_fingers $swing $swing 0] replica_gs - replica_gb
-    set c_vbp [expr {2 * $stages * $gated + $replica_gs + $replica_gb}]
-    if {![dict exists $point plain]} {
-        set half [half_stage $design]
-        lassign [meyer $context pfet $load_length [dict get $half load] $swing [expr {$vdd - $xh}] 0] hg_gs hg_gd hg_gb
-        set c_vbp [expr {$c_vbp + $hg_gs + $hg_gd + $hg_gb}]
-    }
-    set vbp_pole [expr {$g_replica / (2.0 * acos(-1) * $c_vbp)}]
-    set vbp_noise [expr {4.0 * $kT * ($gamma_p * $gm_replica + $gamma_t * $gm_replica_tail) / $g_replica ** 2}]
-    set replica [expr {$period * abs([dict get $sense dvbp]) \
-        * sqrt([window_variance $vbp_noise [list ::andelay::jitter::one_pole $vbp_pole] $period])}]
-
-    # the amplifier's input noise and the half-stage replica's noise at th, through the transfer
-    # from the amplifier's input to vbn, whose zero at g_ref / (C_ref + Cc) sits near 1 MHz
-    set amplifier 0.0
-    set half_part 0.0
-    if {![dict exists $point plain]} {
-        set sources [loop_noise $context $design $point $loop]
-        foreach {name part} {amplifier amplifier half half_part} {
-            lassign [dict get $sources $name] density numerator
-            set $part [expr {$period * abs($eta) * sqrt([window_variance [expr {$density / $ictl ** 2}] \
-                [list ::andelay::equations::ratio_transfer $numerator [dict get $loop denominator]] $period])}]
-        }
-    }
-
-    set own [expr {sqrt($node ** 2 + $tails ** 2)}]
-    set shared [expr {sqrt($reference ** 2 + $replica ** 2 + $amplifier ** 2 + $half_part ** 2)}]
-    set sigma [expr {sqrt($own ** 2 + $shared ** 2)}]
-    set phase_noise [expr {-10.0 * log10($f ** 3 * $sigma ** 2 / 1e12)}]
-    return [dict create sigma $sigma own $own shared $shared node $node tails $tails reference $reference \
-        replica $replica amplifier $amplifier half $half_part transition $transition tail_transition $tail_transition \
-        eps [dict get $sense eps] dvbp [dict get $sense dvbp] eta $eta vbn_pole $vbn_pole vbp_pole $vbp_pole \
-        c_vbn $c_vbn c_vbp $c_vbp gm_pair $gm_pair gm_diode $gm_diode gm_gated $gm_gated gm_tail $gm_tail \
-        pn1m_db $phase_noise]
 }
 
 package provide andelay::jitter 0.1

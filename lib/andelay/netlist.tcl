@@ -100,20 +100,25 @@ proc ::andelay::netlist::tail_mirror {design} {
 # the regulated reference: the control current into the reference's drain, an amplifier that
 # holds that drain at the tail node of a half-stage replica by driving vbn, the amplifier's bias
 # from vbn, a follower that lifts vbn while the reference is off, the compensation capacitor from
-# vbn to the reference's drain, and the replica load that sets vbp
+# vbn to the reference's drain, and the replica load on vrep. The filter joins vrep to vbp through
+# a kit poly resistor over an n-well on vdd, with a MIM capacitor from vbp to vdd; without the
+# resistor vrep and vbp are one net in ring4
 proc ::andelay::netlist::bias_cell {design} {
     variable title
+    set filter [::andelay::equations::filters $design]
     dict with design {}
     set half [::andelay::equations::half_stage $design]
     set bulk [expr {[::andelay::equations::isolated $design] ? "th" : "vss"}]
-    set n [::andelay::characterise::model nfet]
+    set length [dict get $filter p_length]
+    set replica [expr {$length > 0 ? "vrep" : "vbp"}]
     set lines [list $title "* bias_cell: the regulated reference that sets vbn, and the replica load that sets vbp" \
-        ".subckt bias_cell ictl vbn vbp vdd vss" "" \
+        ".subckt bias_cell ictl vbn vrep vbp vdd vss" "" \
         "* reference: the control current into its drain, gate on vbn"]
     lappend lines {*}[repeat mr $reference_fingers "ictl vbn vss vss" nfet $tail_length]
-    lappend lines "" "* half-stage replica at balance: one side's loads, one pair half with its gate on its drain, half a tail"
+    lappend lines "" "* half-stage replica at balance: one side's loads, one pair half with its gate on its drain, half a tail;" \
+        "* its gated loads sit on the replica's own node, ahead of the filter, so that the loop does not wait for it"
     lappend lines {*}[repeat mhd [dict get $half load] "xh xh vdd vdd" pfet $load_length]
-    lappend lines {*}[repeat mhg [dict get $half load] "xh vbp vdd vdd" pfet $load_length]
+    lappend lines {*}[repeat mhg [dict get $half load] "xh $replica vdd vdd" pfet $load_length]
     lappend lines {*}[repeat mha [dict get $half pair] "xh xh th $bulk" nfet $pair_length]
     lappend lines {*}[repeat mht [dict get $half tail] "th vbn vss vss" nfet $tail_length]
     lappend lines "" "* amplifier: pfet pair in its own well on its source, the reference's drain on the diode side"
@@ -130,12 +135,21 @@ proc ::andelay::netlist::bias_cell {design} {
         "" "* compensation: the kit's MIM capacitor from vbn to the reference's drain" \
         "xcc vbn ictl sky130_fd_pr__cap_mim_m3_1 w=$cc_side l=$cc_side"
     lappend lines "" "* the vbp replica load: one side's fingers, all diode-connected, on the tail_mirror's replica tail"
-    lappend lines {*}[repeat mrl $load_fingers "vbp vbp vdd vdd" pfet $load_length]
+    lappend lines {*}[repeat mrl $load_fingers "$replica $replica vdd vdd" pfet $load_length]
+    if {$length > 0} {
+        lappend lines "" "* filter from vrep to vbp" \
+            [format "xrp vrep vbp vdd %s l=%s" $::andelay::equations::filter_model $length]
+    }
+    set side [dict get $filter cap_side]
+    if {$side > 0} {
+        lappend lines "" "* the kit's MIM capacitor from vbp to vdd, so that vbp follows the supply; its bottom plate is vdd" \
+            "xcf vbp vdd sky130_fd_pr__cap_mim_m3_1 w=$side l=$side"
+    }
     lappend lines .ends
     return [join $lines \n]
 }
 
-# four stages with the closing wires crossed, the mirror and the replica; outp and outn are the
+# four stages with the closing wires crossed, the mirror and the bias cell; outp and outn are the
 # last stage's outputs, and the hold stays a port until the bias cell has its enable
 proc ::andelay::netlist::ring4 {design} {
     variable title
@@ -151,8 +165,9 @@ proc ::andelay::netlist::ring4 {design} {
     }
     set lines [string map [list "s${stages}p" outp "s${stages}n" outn] $lines]
     set tails [lmap index [numbers $stages] {format t%d $index}]
+    set replica [expr {[dict get [::andelay::equations::filters $design] p_length] > 0 ? "vrep" : "vbp"}]
     lappend lines "" "* the bias cell sets vbn from the control current; the vbp replica's tail is in the mirror" \
-        "xmirror vbn [join $tails] vbp vss tail_mirror" "xbias ictl vbn vbp vdd vss bias_cell" .ends
+        "xmirror vbn [join $tails] $replica vss tail_mirror" "xbias ictl vbn $replica vbp vdd vss bias_cell" .ends
     return [join $lines \n]
 }
 

@@ -28,26 +28,30 @@ namespace eval ::andelay::size {
     # the datasheet range reaches 5 % past the widest corner on each side
     variable range_margin 0.05
 
-    # the search begins at the best of these; the last is the ring sized before the isolated pair
+    # the search begins at the best of these; the last is the ring sized before the filters
     variable starts {
-        {pair_length 2 pair_fingers 8 pair_well 1 load_length 0.35 load_fingers 8 cap_length 1
-            cap_n_fingers 0 cap_p_fingers 0 tail_length 2 tail_fingers 80 reference_fingers 80
-            replica_divisor 2 amp_fingers 2 amp_bias_fingers 4 cc_side 20}
         {pair_length 1 pair_fingers 8 pair_well 1 load_length 0.35 load_fingers 8 cap_length 1
-            cap_n_fingers 2 cap_p_fingers 0 tail_length 2 tail_fingers 64 reference_fingers 64
-            replica_divisor 2 amp_fingers 2 amp_bias_fingers 4 cc_side 20}
-        {pair_length 1 pair_fingers 4 pair_well 1 load_length 0.35 load_fingers 6 cap_length 1
             cap_n_fingers 0 cap_p_fingers 0 tail_length 2 tail_fingers 96 reference_fingers 64
-            replica_divisor 2 amp_fingers 2 amp_bias_fingers 4 cc_side 20}
-        {pair_length 0.5 pair_fingers 8 pair_well 1 load_length 0.35 load_fingers 6 cap_length 1
-            cap_n_fingers 2 cap_p_fingers 0 tail_length 2 tail_fingers 64 reference_fingers 64
-            replica_divisor 2 amp_fingers 2 amp_bias_fingers 4 cc_side 20}
-        {pair_length 1 pair_fingers 8 pair_well 1 load_length 0.35 load_fingers 6 cap_length 1
+            replica_divisor 2 amp_fingers 1 amp_bias_fingers 2 cc_side 20
+            filter_p_length 3.5 filter_cap_side 60}
+        {pair_length 1 pair_fingers 8 pair_well 1 load_length 0.35 load_fingers 8 cap_length 1
             cap_n_fingers 0 cap_p_fingers 0 tail_length 2 tail_fingers 80 reference_fingers 48
-            replica_divisor 2 amp_fingers 2 amp_bias_fingers 2 cc_side 20}
+            replica_divisor 2 amp_fingers 1 amp_bias_fingers 2 cc_side 20
+            filter_p_length 7 filter_cap_side 45}
+        {pair_length 1 pair_fingers 8 pair_well 1 load_length 0.35 load_fingers 6 cap_length 1
+            cap_n_fingers 2 cap_p_fingers 0 tail_length 2 tail_fingers 96 reference_fingers 64
+            replica_divisor 2 amp_fingers 1 amp_bias_fingers 2 cc_side 20
+            filter_p_length 3.5 filter_cap_side 60}
+        {pair_length 1 pair_fingers 8 pair_well 1 load_length 0.35 load_fingers 8 cap_length 1
+            cap_n_fingers 0 cap_p_fingers 0 tail_length 2 tail_fingers 80 reference_fingers 48
+            replica_divisor 2 amp_fingers 1 amp_bias_fingers 2 cc_side 20
+            filter_p_length 0 filter_cap_side 0}
     }
 
-    # the values the search may give each size: characterised lengths and whole fingers. The pair
+    # the values the search may give each size: characterised lengths and whole fingers. vbp's
+    # filter takes the two shortest resistors: with 14 um its pole fell to 0.2 MHz, and a pole of
+    # 0.1 MHz left the jitter bench's noiseless run drifting by 18.5 ps after the ring's start
+    # (review row F5). The pair
     # is drawn in two-finger units, in ABBA order, so an even number of units keeps its centroid.
     # mag/delay_cell.tcl has no row for pfet load capacitors, so the search offers none (it chose
     # two per side once, 2026-12-25, and the layout refused the sizes)
@@ -64,6 +68,8 @@ namespace eval ::andelay::size {
         amp_fingers {1 2 4}
         amp_bias_fingers {2 4 8}
         cc_side {14 20 28}
+        filter_p_length {0 3.5 7}
+        filter_cap_side {0 30 45 60}
     }
 
     # the amplifier's devices the search does not vary: long pfet pair and tail, long nfet mirror
@@ -71,6 +77,14 @@ namespace eval ::andelay::size {
 
     # the n-well ring over a deep n-well's edge, 1.03 um inside and 0.4 um outside
     variable well_ring 1.43
+
+    # a filter resistor's meander: the 0.35 um bar and 0.8 um to the next, and each head's length
+    # (the contact's 2.16 um poly extension and its contact)
+    variable filter_pitch 1.15
+
+    # the shortest filter resistor, ten squares of the 0.35 um bar
+    variable filter_least 3.5
+    variable filter_head 2.7
 
     # passes over every size; a third pass took the search with the isolated pair past 20 minutes
     variable passes 2
@@ -97,6 +111,8 @@ proc ::andelay::size::fail {message} {
 # doubled for wiring and wells; the MIM capacitor and the guard ring
 proc ::andelay::size::area {design} {
     variable well_ring
+    variable filter_pitch
+    variable filter_head
     dict with design {}
     set stages $::andelay::equations::stages
     set finger [list apply {{width length count} {expr {$count * ($width + 0.6) * ($length + 0.85)}}}]
@@ -113,9 +129,20 @@ proc ::andelay::size::area {design} {
         lassign [::andelay::equations::well_size $pair_length [dict get $half pair]] width height
         set bias [expr {$bias + ($width + 2.0 * $well_ring) * ($height + 2.0 * $well_ring) - $width * $height}]
     }
+    # vbp's filter: the resistor as a meander of its length at the pitch below with its heads,
+    # beside the devices. Its MIM capacitor is stacked over the tail mirror, which leaves met3
+    # under it free, so only what it has beyond the mirror's estimate counts
+    set filter [::andelay::equations::filters $design]
+    set length [dict get $filter p_length]
+    set resistor 0.0
+    if {$length > 0} { set resistor [expr {$filter_pitch * ($length + 2.0 * $filter_head)}] }
+    set side [dict get $filter cap_side]
+    if {$side > 0} {
+        set resistor [expr {$resistor + max(0.0, ($side + 2.0) ** 2 - 2.0 * $mirror)}]
+    }
     # the MIM capacitor is counted beside the devices, with 1 um round it
     set capacitor [expr {($cc_side + 2.0) ** 2}]
-    set core [expr {$stages * [cell_area $design] + 2.0 * ($mirror + $bias) + $capacitor}]
+    set core [expr {$stages * [cell_area $design] + 2.0 * ($mirror + $bias) + $capacitor + $resistor}]
     # a guard ring 2 um wide round a square core
     return [expr {$core + 4.0 * 2.0 * sqrt($core)}]
 }
@@ -263,6 +290,18 @@ proc ::andelay::size::check_sizes {design {tech ""}} {
         set value [dict get $design $name]
         if {![string is entier -strict $value] || $value < 0} {
             fail "$name $value is not a whole number of 0 or more"
+        }
+    }
+    if {[dict exists $design filter_p_length]} {
+        set value [dict get $design filter_p_length]
+        if {![string is double -strict $value] || $value < 0 || ($value > 0 && $value < $::andelay::size::filter_least)} {
+            fail "filter_p_length $value um is neither 0 (no filter) nor a resistor of at least $::andelay::size::filter_least um"
+        }
+    }
+    if {[dict exists $design filter_cap_side]} {
+        set value [dict get $design filter_cap_side]
+        if {![string is double -strict $value] || $value < 0 || ($value > 0 && $value < [mim_side $tech])} {
+            fail "filter_cap_side $value um is neither 0 (no capacitor) nor at least the least MIM width of [mim_side $tech] um (capm.1)"
         }
     }
     if {[dict get $design pair_well] ni {0 1}} {
@@ -500,7 +539,7 @@ proc ::andelay::size::format_table {rows} {
 proc ::andelay::size::views {design evaluation typical low high ends} {
     set title "# generated by bin/andelay size (make size) from the committed fits"
     set lines [list $title name,value,unit]
-    set units {pair_length um load_length um cap_length um tail_length um}
+    set units {pair_length um load_length um cap_length um tail_length um filter_p_length um filter_cap_side um}
     dict for {name value} $design {
         lappend lines [join [list $name $value [expr {[dict exists $units $name] ? [dict get $units $name] : ""}]] ,]
     }
@@ -509,9 +548,10 @@ proc ::andelay::size::views {design evaluation typical low high ends} {
         [format "ictl_min,%.4g,A" $low] [format "ictl_max,%.4g,A" $high]
     set sizes [join $lines \n]
 
-    set parts {node tails reference replica amplifier half}
+    set parts {node tails reference replica amplifier half filter_p}
     set columns [concat {corner ictl_100 iss vbp vx tail vdsat margin margin_1v62 load f_min f_max current pushing jitter pn1m_db
-        vbn vref half_current amp_current overshoot peak_time settle_time loop_p1 loop_unity loop_p2 phase_margin} \
+        vbn vref half_current amp_current overshoot peak_time settle_time loop_p1 loop_unity loop_p2 phase_margin
+        filter_p_pole} \
         [lmap part $parts {string cat jitter_ $part}]]
     set lines [list $title [join $columns ,]]
     dict for {corner figures} [dict merge $evaluation $typical] {
@@ -524,7 +564,7 @@ proc ::andelay::size::views {design evaluation typical low high ends} {
             [dict get $point vgs_ref] [dict get $point vref] [dict get $point half_current] [dict get $point amp_current] \
             [dict get $figures loop overshoot] [dict get $figures loop peak_time] [dict get $figures loop settle_time] \
             [dict get $figures loop p1] [dict get $figures loop unity] [dict get $figures loop p2] \
-            [dict get $figures loop phase_margin]
+            [dict get $figures loop phase_margin] [dict get $figures jitter filter_p_pole]
         foreach part $parts { lappend values [dict get $figures jitter $part] }
         lappend lines [join [lmap value $values {expr {[string is double -strict $value] ? [format %.5g $value] : $value}}] ,]
     }

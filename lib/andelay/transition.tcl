@@ -102,7 +102,7 @@ proc ::andelay::transition::clamped {cv kind voltage} {
 # so the integration takes them from the model at each instant. With the pair in its own p-well
 # (pair_well 1) its bulk is the tail node: the pair's drain junctions then sit between an output
 # and the tail node, and the well's junction to the deep n-well between the tail node and vdd
-proc ::andelay::transition::stage {context design levels} {
+proc ::andelay::transition::stage {context design levels {with_well 1}} {
     set isolated [::andelay::equations::isolated $design]
     dict with design {}
     set vdd [dict get $levels vdd]
@@ -155,8 +155,10 @@ proc ::andelay::transition::stage {context design levels} {
 
     # on the tail node: the tail's drain junction and gate-drain part to vbn, and the two dummies
     # with drain and source on it and their gates on vss; with the bulk on vss also the pair's
-    # source junctions and the dummies' junctions, and in its own p-well the well's junction to vdd
-    set well [::andelay::equations::well $context $design]
+    # source junctions and the dummies' junctions, and in its own p-well the well's junction to vdd,
+    # which `with_well` 0 leaves out as the schematic netlists do
+    set well [list apply {{v} { return 0.0 }}]
+    if {$with_well} { set well [::andelay::equations::well $context $design] }
     set tail_node [list apply {{design isolated well tail cv_pair cv_tail celsius vdd vbn pair v} {
         dict with design {}
         lassign [::andelay::model::meyer $tail $celsius $vbn [expr {max($v, 0.0)}] 0.0] - gd

@@ -222,16 +222,23 @@ proc ::andelay::verify::final {corner_runs} {
 
 # pushing as the specification defines it: the control current held, VDD from 1.62 to 1.98 V in
 # 0.09 V steps of 50 periods each, in one transient; each step's frequency comes from its last
-# 40 periods
+# 40 periods. The staircase begins at the nominal supply for its first 10 ns, where the ring
+# starts from its operating point and the hold's release, because from its 1.62 V operating point
+# the ring rests at some corners (review rows E4 and G3), which the start sequence of step 7 must
+# remove and its own bench judges
 variable ::andelay::verify::step_periods 50
 variable ::andelay::verify::step_measured 40
+variable ::andelay::verify::preroll {1.8 10e-9}
 
 proc ::andelay::verify::pushing_deck {corner ictl frequency} {
     set supplies $::andelay::equations::supplies
     variable step_periods
     variable settle
+    variable preroll
     set step [expr {$step_periods / $frequency}]
-    set points [list 0 [lindex $supplies 0]]
+    lassign $preroll start_supply start_time
+    set points [list 0 $start_supply [format %.6gn [expr {$start_time * 1e9}]] $start_supply \
+        [format %.6gn [expr {($start_time + 1e-9) * 1e9}]] [lindex $supplies 0]]
     set time [expr {$settle + $step}]
     foreach supply [lrange $supplies 1 end] {
         lappend points [format %.6gn [expr {$time * 1e9}]] [lindex $points end] \

@@ -49,9 +49,10 @@ checks that the rest is present.
 | `make verify-designs` | the two further designs of `tests/cases/designs` sized from their tables and run at three corners against their own predictions, where the delay equation was not tuned (`doc/ring4.md`); passes when every miss is listed (outside CI, about seven minutes on two cores) |
 | `make verify-pushing` | the same with pushing by the specification (outside CI, about 250 s of ngspice per corner) |
 | `bin/andelay noise-check -corner C -netlist N` | the static noise bench: each working device's transient noise source against its own `id` term in `.noise`, and a fixed-seed transient's band power against `.noise` (`doc/noise.md`); signoff runs it on the extracted cell as the bench `noise` |
-| `bin/andelay jitter -corners C` | the jitter bench: the control current searched for 100 MHz, then 300 periods with a `trrandom` source on every working device, the FFT's peak, the floor with every source at zero, the unloaded ring and, with `-parts`, `-pooled`, `-halving`, `-following` and `-share`, the stage, tail and bias cell parts alone, seeds 1 to 4 pooled, TS halved over those seeds, the pair halves' sources following their own noise and the nfet and pfet sources alone (`doc/jitter.md`); its last line is the verdict; exit 1 when every miss is listed, 3 when one is not, 2 when the bench fails |
-| `make jitter` | the same on the schematic ring at the ten corners and tt 27 °C, with seeds 1 to 4 at tt 27 °C and at the corner of largest sigma, and the pair halves following their noise at tt 27 °C (outside CI, about 50 core-minutes, `andelay:jitter_corners`) |
+| `bin/andelay jitter -corners C` | the jitter bench: the control current searched for 100 MHz, then 300 periods with a `trrandom` source on every working device, the FFT's peak, the floor with every source at zero, the unloaded ring and, with `-parts`, `-bias-parts`, `-pooled`, `-halving`, `-following` and `-share`, the stage, tail and bias cell parts alone, the bias cell's `vbn` and `vbp` paths alone, seeds 1 to 4 pooled, TS halved over those seeds, the pair halves' sources following their own noise and the nfet and pfet sources alone (`doc/jitter.md`); its last line is the verdict; exit 1 when every miss is listed, 3 when one is not, 2 when the bench fails |
+| `make jitter` | the same on the schematic ring at the ten corners and tt 27 °C, with seeds 1 to 4 at tt 27 °C and at the corner of largest sigma, the bias cell's two paths and the pair halves following their noise at tt 27 °C (outside CI, about 176 core-minutes, `andelay:jitter_corners`) |
 | `make jitter-ci` | tt 27 °C with its parts and TS halved over seeds 1 to 4, and the two corners of largest predicted jitter, as CI runs it |
+| `make jitter-lever` | the vbp filter alone on the sizes before the resize (`tests/cases/designs/filter_only.csv`) at tt 27 °C with its parts and the bias cell's two paths (outside CI, about 19 core-minutes, `doc/ring4.md`) |
 | `make jitter-share` | the nfet and the pfet sources alone and all of them over seeds 1 to 4 at tt 27 °C (outside CI, about 11 core-minutes) |
 | `make jitter-floor` | the floor at sf 0 °C at three largest steps and a smaller reltol, on cubic and on linear crossings (outside CI, about 4 core-minutes) |
 | `make bias` | the bias loop's step response at eleven corners against the equations, and the ring's power-up from zero at ten corners and 1.62 and 1.98 V (`doc/bias_cell.md`); passes when every miss is listed |

@@ -11,14 +11,15 @@ voltage is the accurate active-feedback cascode mirror of "New High-Performance 
 Suitable for Continuous-Time OTA-C Filters" (section 3.1.2.1).
 
 `bin/andelay size` writes the cell into `netlist/bias_cell.spice` from the sizes in
-`data/size/ring4.csv`. Every device is a kit device (nfet_01v8, pfet_01v8 and the MIM capacitor
-sky130_fd_pr__cap_mim_m3_1).
+`data/size/ring4.csv`. Every device is a kit device (nfet_01v8, pfet_01v8, the MIM capacitor
+sky130_fd_pr__cap_mim_m3_1 and the poly resistor sky130_fd_pr__res_xhigh_po_0p35).
 
 | ports | meaning |
 |---|---|
 | `ictl` | control current in, into the reference's drain |
 | `vbn` | tail gate voltage out, to `tail_mirror` |
-| `vbp` | gated-load gate voltage out, to every delay cell |
+| `vrep` | the vbp replica load's node, to the replica's tail in `tail_mirror` |
+| `vbp` | gated-load gate voltage out, to every delay cell, through the filter |
 | `vdd`, `vss` | supply |
 
 | device | instances | terminals (d g s b) | role |
@@ -33,7 +34,9 @@ sky130_fd_pr__cap_mim_m3_1).
 | `xmbn`, `xmbp` | amp_bias_fingers nfet, amp_tail_fingers pfet | pb vbn vss vss, pb pb vdd vdd | amplifier bias from `vbn` |
 | `xms` | one nfet W2 L2 | vdd ictl vbn vss | start-up follower |
 | `xcc` | MIM, cc_side x cc_side um | vbn ictl | compensation |
-| `xmrl` | load_fingers, pfet | vbp vbp vdd vdd | vbp replica load, on the mirror's replica tail |
+| `xmrl` | load_fingers, pfet | vrep vrep vdd vdd | vbp replica load, on the mirror's replica tail |
+| `xrp` | one res_xhigh_po_0p35, filter_p_length long | vrep vbp (body vdd) | vbp filter resistor |
+| `xcf` | MIM, filter_cap_side x filter_cap_side um | vbp vdd | vbp filter capacitor |
 
 The half-stage replica carries half a tail's current through one side's loads and one pair half
 whose gate is tied to its drain, so it sits where a stage sits at balance. Dividing every one of its
@@ -43,6 +46,21 @@ The compared nodes sit a few tenths of a volt above ground (see Measured), too l
 input pair, so the amplifier has a pfet pair in its own n-well on its common source. It is biased
 from `vbn` through a leg that copies the control current into a pfet diode, so its current scales
 with the ring's.
+
+## The vbp filter
+
+The replica load sets `vrep`, and `vbp` follows it through the filter's resistor, with the
+filter's capacitor from `vbp` to `vdd`. At DC nothing flows in the resistor, so `vbp` equals
+`vrep`. Above the filter's pole (0.39 MHz at tt 27 °C on the committed sizes) the replica's noise
+and the reference's noise through the replica no longer reach the stages' gated loads, which is
+why the filter is there ([ring4.md](ring4.md), The vbp filter and the other levers). Without a
+resistor in the sizes, `vrep` and `vbp` are one net in `ring4`.
+
+The half-stage replica's gated loads sit on `vrep`, ahead of the filter. With them on the
+filtered `vbp` the loop waited for the filter: `make bias` gave a tail current that overshot its
+step by 34 to 56 % at the ten corners against 4 to 7 % predicted, and the ring at sf 0 °C and
+1.62 V took 21 periods to start after the release. On `vrep` they see the replica's own noise,
+which the jitter equation carries in the half-stage replica's part.
 
 ## Start-up
 
@@ -75,9 +93,9 @@ the amplifier's tail 0.1 V above Vds,sat at 1.62 V.
 
 ## Measured
 
-The step and power-up figures below are from one `make bias` run of 2026-12-25 on the committed
-sizes and netlists, on 8 workers that other runs shared. It took 31 ngspice runs, 614 s of ngspice
-and 97 s of wall time.
+The step and power-up figures below are from one `make bias` run of 2026-12-26 on the committed
+sizes and netlists, on 7 workers. It took 31 ngspice runs, 756.8 s of ngspice and 129.2 s of wall
+time.
 
 `make bias` (`bin/andelay bias`, in CI) runs two benches. `benches/bias_step.sp` holds the
 bias cell and the tail mirror with the tails' drains at the predicted tail voltage and steps the
@@ -87,15 +105,16 @@ side, and releases the hold at 2 us.
 
 | figure | ngspice over the corners | predicted | limit |
 |---|---|---|---|
-| overshoot of a tail's current after the step | 4.8 to 9.0 % | 4.9 to 9.1 % | at most 25 % (sizing) |
-| settling to 1 % of the step | 144 to 226 ns | 156 to 241 ns | printed |
-| at tt 27 °C, overshoot and time to peak | 7.4 %, 60 ns | 7.9 %, 53.3 ns | within 5 points and a factor of 1.4 |
-| `vbn` within 1 % of its `.op` value | 0.93 to 1.36 us from the start of the ramp | | before the release at 2 us |
-| periods after the release to full swing | 1 at every corner and supply | | at most 20 |
+| overshoot of a tail's current after the step | 6.8 to 9.1 % | 4.2 to 6.7 % | at most 25 % (sizing) |
+| settling to 1 % of the step | 342 to 389 ns | 217 to 335 ns | printed |
+| at tt 27 °C, overshoot and time to peak | 8.4 %, 84 ns | 5.6 %, 72.1 ns | within 5 points and a factor of 1.4 |
+| `vbn` within 1 % of its `.op` value | 0.93 to 1.40 us from the start of the ramp | | before the release at 2 us |
+| periods after the release to full swing | 1 to 14 | | at most 20 |
 
-`vbn` settles at most 0.36 us after the supply ramp ends (fs 0 °C at 1.62 V). The ring starts in
-its first period, because the hold leaves stage 1 fully apart. The compared nodes sat at 0.25 to
-0.51 V over the corners at 1.8 V (the reference's drain in the step bench's `.op`).
+The ring starts within one period of the release at 85 °C and takes 4 to 14 periods at 0 °C
+(14 at ff 0 °C and sf 0 °C at 1.62 V, and at sf 0 °C at 1.98 V), where the sizes before the
+filter started in one period at every corner. The compared nodes sit a few tenths of a volt above
+ground.
 
 Without the follower, in a copy of the netlist, the loop keeps a state with too little current.
 The fixture of `bias-powerup-no-follower` in `tests/bias.test` is such a copy at ff 85 °C and
@@ -106,11 +125,11 @@ ngspice's transient `.op`, where this record's gmin stepping converged). On this
 misses, and it is listed as `andelay:bias_no_follower_op`.
 
 The tail current follows the control current over the supply. In the running ring at tt 27 °C,
-stage 4's tail current changed by -2.71 %/V from 1.62 to 1.98 V in ngspice against -2.22 %/V
-predicted (`verify-tail-current-supply` in `tests/verify.test`, run on its own on 2026-12-25).
+stage 4's tail current changed by -2.17 %/V from 1.62 to 1.98 V in ngspice against -1.43 %/V
+predicted (`verify-tail-current-supply` in `tests/verify.test`, the run of 2026-12-26 on the
+resized ring).
 The plain mirror gave about +11 %/V (review finding 15).
 
-The cell costs 25.4 uA of the 0.468 mA core at tt 27 °C (the half-stage replica 21.0 uA, the
-amplifier with its bias leg 4.3 uA), as predicted by `make size` of 2026-12-25. Of that run's area
-estimate of 9831 um^2 the cell takes 1984 um^2 by the same estimate (1500 um^2 of devices with
-wiring and wells, 484 um^2 for the MIM capacitor with its margin).
+The cell's own figures on the committed sizes (the half-stage replica at full size, the filter)
+are in `data/size/prediction.csv` (`half_current`, `amp_current`) from `make size` of 2026-12-26;
+the core current at tt 27 °C is 0.275 mA there.

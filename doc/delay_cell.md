@@ -87,8 +87,8 @@ The `stage` testbench (written by `bin/andelay size` with the tail current for 1
 large inductor, so the cell settles where input and output levels agree, and then measures the
 low-frequency differential gain. At that point the gated load is saturated and the diode load
 carries only the few microamps that the gated one does not, so it sits below threshold. The
-gain is gm_pair / (gds_pair + gm_diode + gds_diode + gds_gated) per side, 14.6 at tt 27 °C from
-`bin/andelay stage-gain` on the sizes of 2026-12-25. The tcltest case `stage-gain-hand` holds it within 5 % of the
+gain is gm_pair / (gds_pair + gm_diode + gds_diode + gds_gated) per side, 14.3 at tt 27 °C from
+`bin/andelay stage-gain` on the sizes of 2026-12-26. The tcltest case `stage-gain-hand` holds it within 5 % of the
 testbench. A four-stage ring needs more than sqrt(2), and the limit is 1.5.
 
 Note that the balanced point is low. The outputs settle near VDD - |VTP|, well below the
@@ -114,22 +114,22 @@ mirrored pairs so that both sides keep their centroid. The committed row needs n
 The picture is drawn by `$PYTHON_EXE doc/delay_cell_layout.py` from `build/gds/delay_cell.gds`
 (after `make layout gds`), with the deep n-well in blue and the n-well outlined in green.
 
-| item | at the committed sizes (pair of 8 + 8 fingers, L = 1 um) |
+| item | at the committed sizes (pair of 4 + 4 fingers, L = 1 um, loads 4 + 4 a side) |
 |---|---|
-| isolated p-well | 25.30 x 2.69 um, 68.1 um^2, perimeter 56.0 um |
-| deep n-well | 27.36 x 4.75 um, 130.0 um^2 |
-| cell | 29.5 x 14.58 um, 430.1 um^2, against 25.6 x 14.58 um (373.2 um^2) with the pair on `vss` |
+| isolated p-well | 15.06 x 2.69 um, 40.5 um^2, perimeter 35.5 um |
+| cell | 19.2 x 14.58 um, 279.9 um^2 |
 
-The well costs 3.9 um of width, 56.9 um^2 per stage (15 %). `bin/andelay size` draws the same
-outline in its area estimate (`cell_area` in `lib/andelay/size.tcl`), so the ring's estimate
-counts the well as drawn: 9831 um^2 against the 10000 um^2 limit (`make search`, 2026-12-25).
+`bin/andelay size` draws the same outline in its area estimate (`cell_area` in
+`lib/andelay/size.tcl`), so the ring's estimate counts the well as drawn: 9740 um^2 against the
+10000 um^2 limit (`make search`, 2026-12-26). On the sizes before the resize (pair of 8 + 8, loads
+8 + 8) the cell was 29.5 x 14.58 um, 430.1 um^2.
 
 The p-well's junction to the deep n-well sits between `tail` and `vdd`. The kit's junction model
 gives 0.26 fF/um^2 at 1.3 V and 0.37 fF/um of perimeter (`data/fits/cv_well.csv`, from `make
-fits`), 38.5 fF for the committed well at tt 27 °C and 1.3 V of reverse bias, and the equations
-carry it on the tail node at the node's own voltage. Magic extracts only the area part, at
-120 aF/um^2, and the extracted netlist of `signoff run signoff/delay_cell.toml` has 8.66 fF from
-`tail` to `vdd`. The predicted frequency barely depends on it: a fifth of the
+fits`), and the equations carry it on the tail node at the node's own voltage (38.5 fF for the
+well of the sizes before the resize at tt 27 °C and 1.3 V of reverse bias). Magic extracts only
+the area part, at 120 aF/um^2 (8.66 fF from `tail` to `vdd` for that well in `signoff run
+signoff/delay_cell.toml`). The predicted frequency barely depends on it: a fifth of the
 model's value moves it by under 0.5 % (`tests/well.test`, `well-tail-insensitive`). The schematic
 netlists carry no well junction, because the kit's diode stopped the ring's transients (review
 row E2).
@@ -162,8 +162,9 @@ own residue and reached 0.9 Vsw after 11.2 ns, which no design should rest on. T
 
 `mag/delay_cell.tcl` reads `data/size/ring4.csv` and draws the cell layer by layer with the
 helpers in `mag/draw.tcl`. `mag/delay_cell.mag` is its output, and CI redraws it and compares the
-two. The sized cell of 2026-12-25 (`make search` with the isolated pair) is 29.5 x 14.58 um,
-430.1 um^2 (the area `signoff run signoff/delay_cell.toml` prints). From the bottom up it holds the
+two. The sized cell of 2026-12-26 (`make search` with the vbp filter) is 19.2 x 14.58 um,
+279.9 um^2 (the outline of `cell_area`; `signoff run signoff/delay_cell.toml` prints the drawn
+area). From the bottom up it holds the
 `vss` rail in met1 over a p-tap strip, the capacitor row (now only the hold device and its twin),
 the met1 tracks for the outputs and inputs between `vss` shields, the input pair in ABBA units
 between its dummies in its own p-well with p-tap blocks on `tail` at the row's ends, and the load

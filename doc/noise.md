@@ -63,8 +63,10 @@ sqrt(18). An estimate from fewer than 16 segments, or with an expected sigma ove
 
 ## Results
 
-`signoff run signoff/delay_cell.toml` of 2026-12-25 on the extracted cell passed both rows at all
-ten corners. The error of the transient is shown with its sign (transient over `.noise`).
+`signoff run signoff/delay_cell.toml` of 2026-12-26 on the extracted cell of the resized ring
+(pair of 4 a side) passed both rows at all ten corners. The table below is from the run of
+2026-12-25 on the cell before the resize (pair of 8 a side) and was not written again. The error of
+the transient is shown with its sign (transient over `.noise`).
 
 | corner | output tau (ns) | TS (ns) | flicker corner (MHz) | band (MHz) | expected sigma (dB) | src_err_db (worst device) | transient error (dB) | output rms (mV) |
 |---|---|---|---|---|---|---|---|---|

@@ -15,7 +15,7 @@ jitter at every corner.
 |---|---|---|
 | `netlist/delay_cell.spice` | pair with two dummies, diode and gated loads, load capacitors, hold devices with idle twins | `inp inn outp outn tail vbp hold hold_b vdd vss` |
 | `netlist/tail_mirror.spice` | one tail per stage, the vbp replica's tail (half a stage) and two dummies, all on `vbn` | `vbn tail1 tail2 tail3 tail4 trep vss` |
-| `netlist/bias_cell.spice` | the reference, a half-stage replica, the amplifier that holds the reference's drain at the replica's tail node, start-up, compensation and the vbp replica load ([bias_cell.md](bias_cell.md)) | `ictl vbn vbp vdd vss` |
+| `netlist/bias_cell.spice` | the reference, a half-stage replica, the amplifier that holds the reference's drain at the replica's tail node, start-up, compensation, the vbp replica load and the filter from its node `vrep` to `vbp` ([bias_cell.md](bias_cell.md)) | `ictl vbn vrep vbp vdd vss` |
 | `netlist/ring4.spice` | four stages, the mirror and the bias cell | `vdd vss ictl hold hold_b outp outn` |
 
 All four are written by `bin/andelay size` and repeat every finger as its own instance. The
@@ -30,27 +30,102 @@ both on the committed fits.
 
 | device | type | finger W/L (um) | fingers |
 |---|---|---|---|
-| pair | nfet_01v8 | 2 / 1 | 8 per side, 2 dummies, in its own p-well on the stage's tail |
-| diode and gated loads | pfet_01v8 | 3 / 0.35 | 8 + 8 per side |
+| pair | nfet_01v8 | 2 / 1 | 4 per side, 2 dummies, in its own p-well on the stage's tail |
+| diode and gated loads | pfet_01v8 | 3 / 0.35 | 4 + 4 per side |
 | load capacitors | | | none |
 | tail, per stage | nfet_01v8 | 2 / 2 | 80 |
-| reference | nfet_01v8 | 2 / 2 | 48 |
-| vbp replica tail and load | nfet_01v8, pfet_01v8 | 2 / 2, 3 / 0.35 | 40, 8 |
-| half-stage replica (divided by 2) | pair in its own p-well on its tail node, loads, tail | as above | 4, 4 + 4, 20 |
+| reference | nfet_01v8 | 2 / 2 | 64 |
+| vbp replica tail and load | nfet_01v8, pfet_01v8 | 2 / 2, 3 / 0.35 | 40, 4 |
+| half-stage replica (divided by 1) | pair in its own p-well on its tail node, loads, tail | as above | 4, 4 + 4, 40 |
 | amplifier pair, mirror, tail | pfet_01v8, nfet_01v8, pfet_01v8 | 3 / 2, 2 / 2, 3 / 2 | 1 + 1, 2 + 2, 2 |
 | amplifier bias leg and diode | nfet_01v8, pfet_01v8 | 2 / 2, 3 / 2 | 2, 2 |
 | start-up follower | nfet_01v8 | 2 / 2 | 1 |
 | compensation | cap_mim_m3_1 | 20 x 20 | 1 |
+| vbp filter resistor | res_xhigh_po_0p35 | 0.35 / 7 | 1 (52 kohm) |
+| vbp filter capacitor | cap_mim_m3_1 | 60 x 60 | 1 (7.2 pF) |
 
 Every finger carries the source and drain geometry of half a shared gap (ad = as = 0.14 W,
-pd = ps = W + 0.28 um), as the C-V tables were measured. The datasheet control range is 30.8 to
-72.7 uA. It reaches 5 % below the least control current
-for 80 MHz and 5 % above the greatest for 120 MHz over the ten corners, with the 20 fF load on
-`outp` and `outn`. The area estimate is 9831 um^2 against 10 000 um^2 (the delay cell's outline
-as `mag/delay_cell.tcl` draws it, 430.1 um^2, for each stage; for the undrawn cells each finger
-with its source and drain share and spacing, doubled for wiring and wells, and the deep n-well's
-ring round the bias cell's pair half; the MIM capacitor beside the devices; a 2 um guard ring).
-These are the figures of `make search` on 2026-12-25.
+pd = ps = W + 0.28 um), as the C-V tables were measured. The datasheet control range is 22.9 to
+51.2 uA. It reaches 5 % below the least control current for 80 MHz and 5 % above the greatest for
+120 MHz over the ten corners, with the 20 fF load on `outp` and `outn`. The area estimate is
+9740 um^2 against 10 000 um^2 (the delay cell's outline as `mag/delay_cell.tcl` draws it for each
+stage; for the undrawn cells each finger with its source and drain share and spacing, doubled for
+wiring and wells, and the deep n-well's ring round the bias cell's pair half; the compensation
+capacitor beside the devices and the filter's capacitor over the tail mirror; the filter resistor
+as a meander at a 1.15 um pitch with its heads; a 2 um guard ring). These are the figures of
+`make search` and `make size` on 2026-12-26.
+
+## The vbp filter and the other levers
+
+Before this resize the shared bias noise made more of the period jitter than the stages' own
+devices (review finding 23): `make jitter` of 2026-12-26 gave 7.56 ps at tt 27 °C, 6.57 ps of it
+from the bias cell when its sources ran alone. The largest part was the `vbp` replica, whose load
+and tail noise moved `vbp` at its own pole near 180 MHz. Two things follow from the equations.
+First, `vbp` needs a low-pass far below that pole. Second, once `vbp` is filtered, a common change
+of the tails' current moves the frequency only by eps (0.36 at tt 27 °C, with `vbp` held) at
+frequencies above the filter's pole, instead of eta (0.82), because the swing no longer follows.
+So the same filter also takes most of the reference's, amplifier's and half-stage replica's noise
+out of the period.
+
+The filter is a kit poly resistor (`sky130_fd_pr__res_xhigh_po_0p35`, 7 um, 52 kohm in ngspice)
+from the replica's node `vrep` to `vbp`, and a 60 x 60 um MIM capacitor (7.2 pF) from `vbp` to
+`vdd`. Its pole sits at 0.39 MHz at tt 27 °C. The capacitor goes to `vdd`, so `vbp` follows the
+supply at once, and the resistor's body is `vdd` too, drawn over an n-well. The capacitor is
+stacked over the tail mirror, so the area estimate counts only what it has beyond the mirror's own
+estimate. The resistor's own noise (4 kT R behind the pole) is a part of the prediction, and the
+jitter bench gives the resistor a source of its own.
+
+A slow filter settles slowly. With its pole near 0.1 MHz (0.74 Mohm and 1.8 pF) the bench's
+noiseless run drifted by 18.5 ps of sigma after the ring's start, because `vbp` moves when the ring
+starts and then relaxes with the filter's time constant (review row F5). The search may therefore
+take only the two shortest resistors (3.5 and 7 um, poles near 0.7 and 0.4 MHz, time constants of
+0.2 and 0.4 us), and the bench settles 150 periods after the release. The same time constant sits
+in the control path: about half of the frequency's response to the control current goes through
+the swing and follows with it (review row F1).
+
+The jitter row takes the sigma of 300 periods, and a noise far below 1 / (300 T) moves every
+period of a record alike. Every shared part of the prediction is therefore the variance of 300
+periods about their own mean, the integral of its spectrum times sinc^2(pi f T) - sinc^2(pi f N T).
+`bin/andelay size` also prints the prediction over 3000 periods.
+
+### Levers
+
+Each lever applied to the sizes before the resize, in the equations at tt 27 °C, ff 85 °C (the
+corner of largest predicted jitter) and tt 0 °C (the largest core current), and asked of the gate
+as the search asks.
+
+<!-- lever table: generated by doc/lever_table.tcl -->
+
+Run: tclsh doc/lever_table.tcl on 2026-12-26, the equations of this commit on the committed fits.
+
+| lever | tt 27 °C jitter (ps) | ff 85 °C jitter (ps) | tt 0 °C current (mA) | sf 0 °C pushing (%/V) | sf 0 °C tail margin at 1.62 V (V) | area (um^2) | gate |
+|---|---|---|---|---|---|---|---|
+| sizes before the resize | 7.64 | 8.17 | 0.487 | -17.4 | 0.096 | 9831 | accepted |
+| vbp filter, 26 kohm and 7.2 pF (pole near 0.7 MHz, tests/cases/designs/filter_only.csv) | 4.90 | 5.45 | 0.487 | -17.4 | 0.096 | 9842 | accepted |
+| the capacitor alone, no resistor | 6.07 | 6.45 | 0.487 | -17.4 | 0.096 | 9831 | accepted |
+| vbp filter with its pole near 0.1 MHz (0.74 Mohm, 1.8 pF) | 4.87 | 5.41 | 0.487 | -17.4 | 0.096 | 9957 | accepted |
+| filter, and the reference's overdrive raised (32 fingers) | 5.30 | 5.73 | 0.470 | -17.4 | 0.096 | 9595 | accepted |
+| filter, and the loop's capacitor larger (28 um) | 4.90 | 5.45 | 0.487 | -17.4 | 0.096 | 10275 | accepted |
+| filter, and the amplifier's pair doubled | 5.07 | 5.55 | 0.487 | -17.5 | 0.096 | 9885 | accepted |
+| filter, and tails and reference at L = 1 um | 5.54 | 5.98 | 0.488 | -11.3 | 0.106 | 7868 | refused: gate: nfet L=1 misses in weak, asked at tt_27c: id error -67.3 % at tt_0c, Vgs 0.700 Vds 0.700 Vsb 1.00, limit 50 % |
+| filter, and more core current (96 tail fingers) | 4.62 | 5.23 | 0.493 | -15.0 | 0.108 | 11260 | accepted |
+| the committed sizes | 5.37 | 6.03 | 0.286 | -8.2 | 0.141 | 9740 | accepted |
+
+<!-- end of lever table -->
+
+The filter was kept. On the sizes before the resize with only the filter added
+(`tests/cases/designs/filter_only.csv`, 3.5 um and 60 um), `make jitter-lever` at tt 27 °C (seed 1,
+2026-12-26) gave 4.386 ± 0.179 ps against 4.903 ps predicted, down from 7.557 ± 0.309 ps without it.
+Its parts were the stage devices 3.324 ps (3.398 predicted), the tails 1.712 ps (1.962), the bias
+cell 2.605 ps (2.939), the bias cell's `vbn` path 2.056 ps (2.439) and its `vbp` path 1.768 ps
+(1.640). The noiseless floor was 0.121 ps. A MOS capacitor, as the plan first had it, needs about 860 um^2 of
+gate for 7.2 pF at 8.4 fF/um^2, about 2900 um^2 in the estimate's measure of undrawn fingers,
+against the 169 um^2 that the sizes before the resize left. A filter from the bias loop's `vbn` to
+the tails, the first proposal, put a 10 to 40 kHz pole into the control path and let supply steps
+reach the tails through their gate-drain capacitance; the review dropped it (rows F1 and F2).
+Tails and reference at L = 1 um are refused by the gate, whose nfet L = 1 um misses the weak region
+at 0 °C (at a raised source, where the tails never sit), although in ngspice that change with the
+amplifier's pair doubled also removes most of the pushing at 0 °C (below).
 
 ## Equations
 
@@ -128,7 +203,7 @@ was most of why the ring ran 11 to 20 % faster than the constant k predicted.
 
 Stage 2 of the written ring at tt 27 °C and 50.49 uA in ngspice, with the transition's fixed point
 over it (`tclsh doc/transition_plot.tcl` after `make size`, which runs the ring once and draws the
-picture with `doc/transition_plot.gp`; run of 2026-12-25 on the committed sizes, the pair in its
+picture with `doc/transition_plot.gp`; run of 2026-12-25 on the sizes before this resize, not drawn again, the pair in its
 own p-well). The tail node follows ngspice within about 20 mV over the whole half period. In
 ngspice the rising output pauses near 1.12 V before the crossing, where the transition's keeps
 rising, so the transition's rising output runs up to about 0.1 V above ngspice's there, and the
@@ -156,63 +231,65 @@ at one corner, with pushing and jitter, in about 1.2 to 4.8 s.
 
 ### Jitter
 
-The period jitter adds six parts in power. The figures below are for the committed sizes at
-tt 27 °C and 50.49 uA, the control current for 100 MHz (`make size`, 2026-12-25), in ps:
+The period jitter adds seven parts in power. The figures below are for the committed sizes at
+tt 27 °C and 36.49 uA, the control current for 100 MHz (`make size`, 2026-12-26), in ps. Every
+shared part is the variance of 300 periods about their own mean, as the jitter row measures it:
+the integral of the noise's spectrum at the period times sinc^2(pi f T) - sinc^2(pi f N T), N = 300,
+so a noise far below 1 / (N T) moves the whole record and leaves its sigma.
 
 - **Node noise, each stage's own**: 4 kT (gamma_n gm_pair + gamma_n,p (gm_diode + gm_gated)) at
   the balanced crossing, integrated into the output's capacitance at the crossing over one stage
   delay, read at the outputs' differential slope there from the transition, over the 2N
-  transitions of a period: 3.40.
+  transitions of a period: 3.82.
 - **Tails, each stage's own**: a tail's noise, its mean over a stage delay, moves that stage's
-  delay by eps = d ln t_d / d ln Iss with `vbp` held, from a second integration with the tail 2 %
-  stronger. Most of a tail's noise is common to both outputs and leaves the crossing, which eps
-  carries: 1.96. Against ngspice (`tests/jitter.test`, the written ring with four more fingers in
-  each stage's tail): eps 0.360 from the transition, 0.319 from ngspice. A 2 % step of the tail
-  moves the frequency by under 1 %, so the fixed point's tolerance of 0.05 % leaves eps uncertain
-  by about 0.03.
-- **Reference, shared**: the tails' relative current noise from the reference, times
-  eta = d ln f / d ln ictl (0.82), through the bias loop's closed-loop transfer from the control
-  current to `vbn` (`doc/bias_cell.md`), or one pole at gm_ref over the gates on `vbn` for the
-  plain mirror. A slow shared noise moves a whole period, so the part is the period times the root
-  of the variance of the noise's mean over one period, the integral of its spectrum times
-  sinc^2(pi f T): 3.78.
-- **`vbp` replica, shared**: the `vbp` replica's load and tail noise into `vbp`'s own conductance,
-  behind `vbp`'s pole (the gated loads' gates over the output's levels), times d ln f / d vbp with
-  the tails held (-5.4 /V from a third integration with `vbp` 10 mV up, -5.7 /V from ngspice in
-  `tests/jitter.test`): 4.13.
+  delay by eps = d ln f / d ln Iss with `vbp` held (0.32), from a second integration with the tail
+  2 % stronger. Most of a tail's noise is common to both outputs and leaves the crossing, which eps
+  carries: 2.50. Against ngspice (`tests/jitter.test`, the written ring with four more fingers in
+  each stage's tail) eps is 0.318 from the transition and 0.238 from ngspice, within the factor
+  of 1.5. A 2 % step of the tail moves the frequency
+  by under 1 %, so the fixed point's tolerance of 0.05 % leaves eps uncertain by about 0.03.
+- **Reference, shared**: the tails' relative current noise from the reference, through the bias
+  loop's closed-loop transfer from the control current to `vbn` (`doc/bias_cell.md`), or one pole
+  at gm_ref over the gates on `vbn` for the plain mirror. A common change of the tails moves the
+  frequency by eta = d ln f / d ln ictl (0.82) below the vbp filter's pole and by eps above it,
+  because the swing then no longer follows: |G|^2 = eps^2 + (eta^2 - eps^2) / (1 + (f / f_p)^2).
+  1.80.
+- **`vbp` replica, shared**: the `vbp` replica's load and tail noise into its own conductance,
+  behind `vrep`'s pole and then the filter's, times d ln f / d vbp with the tails held (-5.8 /V
+  from a third integration with `vbp` 10 mV up, -6.3 /V from ngspice in `tests/jitter.test`), 0.65, and the same noise through the half-stage
+  replica's gated loads, which sit on `vrep`, to `th` and through the amplifier's transfer to
+  `vbn`, 1.16: 1.33 in all.
+- **`vbp` filter, shared**: the resistor's 4 kT R behind the filter's pole (0.39 MHz, 52 kohm into
+  the gated loads' gates and the 7.2 pF capacitor), through d ln f / d vbp: 1.14.
 - **Amplifier, shared**: the amplifier's input noise (pfet pair and nfet mirror) sits in series
   with `th`. With `ictl` fixed it reaches `vbn` through -gm_amp (1 + s tau) y22 / D, where
-  y22 = g_ref + s (C_ref + Cc) puts a zero near g_ref / 2 pi (C_ref + Cc), 0.8 MHz, tau is the
-  half-stage replica's lag and D the loop's characteristic polynomial. Over its DC value |H|^2 is
-  2.2 at 1 MHz and 6.1 at 10 MHz, where the control current's transfer gives 1.04 and 0.82. At DC
-  the input acts as a control current of -g_ref times it, so the part takes eta as the
-  reference's does: 0.96.
+  y22 = g_ref + s (C_ref + Cc) puts a zero near g_ref / 2 pi (C_ref + Cc), tau is the half-stage
+  replica's lag and D the loop's characteristic polynomial. At DC the input acts as a control
+  current of -g_ref times it, so the part takes |G| as the reference's does: 0.39.
 - **Half-stage replica, shared**: its tail, loads and pair half make noise at `th` with `vbn` and
-  `vbp` held. The tail's moves `th` by k_fixed / gm_ht of its current (37.5 over 331 uS). The
-  loads' enters at `xh` over G_load, only 7.1 uS because the gated load carries nearly all of the
-  replica's 21 uA and the diode loads sit near threshold, and `th` follows `xh`. In all
-  1.96e-13 V^2/Hz at `th`, three quarters of it the tail's, against 1.2e-14 of the amplifier's
-  input. It is already behind the replica's own pole, so it takes the amplifier's transfer
-  without the (1 + s tau): 3.34.
+  `vbp` held. The tail's moves `th` by k_fixed / gm_ht of its current (46.9 over 414 uS). The
+  loads' enters at `xh` over G_load (6.6 uS), and `th` follows `xh`. In all 2.36e-13 V^2/Hz at
+  `th`, 0.78 of it the tail's. It is already behind the replica's own pole, so it takes the
+  amplifier's transfer without the (1 + s tau): 1.22.
 
-Total 7.67 ps. Before the review of the transition the equation left out the half-stage replica
-and took the amplifier through the control current's transfer (0.38 ps), for 6.85 ps. The
-frequency spread adds the reference's mismatch (common to all stages) to the tails' and the
-loads' (each stage's own, averaged over four) from A_VT and A_beta.
+Total 5.37 ps, and 5.43 ps over 3000 periods, where more of the slow shared noise counts. On the
+sizes before the resize, without the filter, the same equation gave 7.64 ps. The frequency spread
+adds the reference's mismatch (common to all stages) to the tails' and the loads' (each stage's
+own, averaged over four) from A_VT and A_beta.
 
 The bias loop's part of this is checked against ngspice at `vbn` (`tests/jitter.test`,
 `jitter-vbn-noise-ngspice`): `.noise` of the bias cell and tail mirror with the tails held at the
 predicted tail voltage, each group's thermal terms summed. Predicted over simulated, at 1 and
-10 MHz:
+10 MHz, on the committed sizes (the run of the test on 2026-12-26):
 
 | group at `vbn` | 1 MHz | 10 MHz |
 |---|---|---|
-| reference | x1.12 | x1.26 |
-| amplifier | x0.97 | x1.29 |
-| half-stage replica | x0.83 | x1.09 |
+| reference | x1.15 | x1.47 |
+| amplifier | x1.11 | x1.63 |
+| half-stage replica | x0.95 | x1.24 |
 
-The half-stage replica puts 18 times the amplifier's noise power on `vbn` at 1 MHz in ngspice,
-so its part is about 3.4 ps, not the 1.1 ps that the review of the transition estimated.
+The amplifier at 10 MHz lies past the factor of 1.5 and is listed
+(`andelay:vbn_noise_amplifier_10mhz`); its part of the jitter is 0.39 ps.
 
 Against review finding 17 (`tests/jitter.test`): its ring (the sizes of commit a57e628, the plain
 mirror, `tests/cases/finding17_ring4.csv`) at tt 27 °C and 28.97 uA gives, predicted against
@@ -223,14 +300,15 @@ at 0.82 against 0.79. `vbp`'s pole comes out at 147 MHz against the 70 MHz of th
 factor of 2.1, listed as `andelay:jitter_vbp_pole`. That netlist had no source and drain geometry,
 while the tables have the shared-gap junctions, so the equations run it at 87.5 MHz where it ran
 100 MHz. The amplifier's and half-stage replica's parts are checked at `vbn` above, and the
-whole equation by the jitter bench (`doc/jitter.md`, `make jitter` of 2026-12-26): 7.56 ± 0.31 ps
-simulated at tt 27 °C at seed 1 and 7.97 ± 0.16 ps over seeds 1 to 4, against the 7.67 ps here,
-and 0.969 to 1.165 times the simulation at the ten corners at seed 1. Its part runs at tt 27 °C give
-the stage devices 3.31 ps (3.40 here), the tails 1.59 ps (1.96) and the bias cell 6.57 ps (6.59 for
-the root sum of its four parts). With the pair halves' sources following their own noise the
-stage part falls to 2.64 ps over four seeds, so the equation's node part is 1.29 times that run.
-The equation itself lives in `lib/andelay/jitter.tcl` (`::andelay::jitter::predict`), beside the
-bench.
+whole equation by the jitter bench (`doc/jitter.md`, `make jitter` of 2026-12-26 on the committed
+sizes): 5.11 ± 0.21 ps simulated at tt 27 °C at seed 1 and 5.22 ± 0.11 ps over seeds 1 to 4,
+against the 5.37 ps here, and 0.933 to 1.050 times the simulation at the ten corners at seed 1.
+Its part runs at tt 27 °C give the stage devices 4.22 ps (3.82 here), the tails 1.77 ps (2.50) and
+the bias cell 2.59 ps (2.83 for the root sum of its five parts), the bias cell's `vbn` path
+1.73 ps (2.22) and its `vbp` path 2.11 ps (1.75). With the pair halves' sources following their
+own noise the stage part falls to 3.54 ps over four seeds, so the equation's node part is 1.08
+times that run. The equation lives in `lib/andelay/jitter_predict.tcl`
+(`::andelay::jitter::predict`).
 
 ## What the transition replaced
 
@@ -243,10 +321,11 @@ Both constants and the averaged C_L are gone, and so is the recorded first run t
 
 ## Sizing
 
-The search starts from the best of five start designs (the last of them the sizes kept before
-the isolated pair) and changes one size at a time through its list of values (characterised
+The search starts from the best of four start designs (the last of them the sizes kept before
+the vbp filter) and changes one size at a time through its list of values (characterised
 lengths and whole fingers, pair fingers in multiples of four so that its ABBA units stay
-common-centroid), two passes over all sizes. Every design has its pair in its own p-well. Each design is
+common-centroid, the filter's resistor at 0, 3.5 or 7 um and its capacitor at 0, 30, 45 or
+60 um a side), two passes over all sizes. Every design has its pair in its own p-well. Each design is
 judged at ss 0 °C, tt 0 °C and ff 85 °C. Its score is the worst over those corners of pushing
 over 5 %/V, jitter over 4 ps and 0.1 V over the tail margin at 1.62 V, plus a twentieth of their
 mean. The current at tt, the area, the tail's margin at 1.62 V, the amplifier tail's margin at
@@ -264,13 +343,13 @@ search that only traded it against jitter chose a 0.58 mA design with 0.052 V of
 ss 0 °C, and that ring stopped oscillating at 1.62 V at ss 0 °C and sf 0 °C (its tail node sat
 at 17 mV; `make verify-pushing`, 2026-12-25). The design kept here runs at 0.41 mA at tt 27 °C.
 
-The search is `make search`. It took 592.3 s for 64 designs on 2026-12-25 with the isolated pair
-and the repaired jitter equation, and chose the committed sizes again (1273.6 s in the run before
-the repair, 925 s for 94 designs with three passes and the pair on `vss`, 196 s for 105 designs with
-the constant k), against a budget of one second, listed as `andelay:size_time`. That is too long
-for CI next to the simulations, so CI runs `make size`, which evaluates the committed sizes at the
-ten corners and writes the same predictions, netlists and benches in about two minutes, and
-`make search` runs outside CI (`andelay:size_search`) and fails when it chooses other sizes than
+The search is `make search`. It took 829.2 s for 75 designs on 2026-12-26 with the vbp filter and
+the margin at 1.62 V from the schematic's stage, and chose the committed sizes (592.3 s for 64
+designs on 2026-12-25 before the filter, 1273.6 s in the run before the jitter repair, 196 s for
+105 designs with the constant k), against a budget of one second, listed as `andelay:size_time`.
+That is too long for CI next to the simulations, so CI runs `make size`, which evaluates the
+committed sizes at the ten corners and writes the same predictions, netlists and benches in about
+two minutes, and `make search` runs outside CI (`andelay:size_search`) and fails when it chooses other sizes than
 `data/size/ring4.csv` holds.
 
 ### Result per corner
@@ -281,40 +360,38 @@ counts at tt only, and the area is one estimate for all corners.
 
 <!-- size table: generated by doc/ring4_size_table.tcl from build/search.txt -->
 
-Run: make search on 2026-12-25, 64 designs tried in 592.3 s.
+Run: make search on 2026-12-26, 75 designs tried in 829.2 s.
 
 | figure | limit | worst | corner | corners that miss |
 |---|---|---|---|---|
-| f at the bottom of the range | at most 80.0 MHz | 76.7 MHz | fs 85 °C | 0 of 10 |
+| f at the bottom of the range | at most 80.0 MHz | 76.6 MHz | fs 85 °C | 0 of 10 |
 | f at the top of the range | at least 120.0 MHz | 125.1 MHz | sf 0 °C | 0 of 10 |
-| tail margin at the top of the range, 1.8 V | at least 0.000 V | 0.229 V | sf 0 °C | 0 of 10 |
-| tail margin at 1.62 V | at least 0.100 V | 0.113 V | sf 0 °C | 0 of 10 |
-| pushing | at most 5.0 %/V | 17.4 %/V | sf 0 °C | 4 of 10 |
-| jitter | at most 4.0 ps | 8.6 ps | fs 85 °C | 10 of 10 |
-| bias loop overshoot, control current step | at most 25.0 % | 9.1 % | fs 85 °C | 0 of 10 |
-| amplifier tail margin at 1.62 V | at least 0.100 V | 0.136 V | sf 0 °C | 0 of 10 |
-| core current at 100 MHz (tt) | at most 0.800 mA | 0.487 mA | tt 0 °C | 0 of 2 |
-| area estimate | at most 10000 um^2 | 9831 um^2 | all | 0 of 1 |
+| tail margin at the top of the range, 1.8 V | at least 0.000 V | 0.278 V | sf 0 °C | 0 of 10 |
+| tail margin at 1.62 V | at least 0.100 V | 0.141 V | sf 0 °C | 0 of 10 |
+| pushing | at most 5.0 %/V | 8.2 %/V | sf 0 °C | 2 of 10 |
+| jitter | at most 4.0 ps | 6.0 ps | ff 85 °C | 10 of 10 |
+| bias loop overshoot, control current step | at most 25.0 % | 6.7 % | fs 85 °C | 0 of 10 |
+| amplifier tail margin at 1.62 V | at least 0.100 V | 0.231 V | sf 0 °C | 0 of 10 |
+| core current at 100 MHz (tt) | at most 0.800 mA | 0.286 mA | tt 0 °C | 0 of 2 |
+| area estimate | at most 10000 um^2 | 9740 um^2 | all | 0 of 1 |
 
 <!-- end of size table -->
 
-### Why jitter and pushing miss
+### Why jitter and pushing still miss the sizing limits
 
-With the pair on `vss` the transition carried the pair's body effect, and predicted pushing was
-10.7 to 12.9 %/V at nine corners. In its own p-well the pair's threshold no longer follows the
-tail node, and the frequency from 1.71 to 1.98 V barely moves in the equations or in ngspice
-(pushing above). What is left in the prediction is a fall from 1.62 to 1.71 V at the 0 °C
-corners, 8.2 to 17.4 %/V at four of them against the search's 5 %/V, about half again as steep as
-ngspice shows where the ring runs there. The jitter equation puts the committed design at 7.0 to
-8.6 ps (`make size`, 2026-12-25, with the half-stage replica and the amplifier's own transfer),
-every part of the plain mirror within 1.5 of review finding 17 on its ring. The node noise is 3.0
-to 4.2 ps, and the four shared parts of the bias (reference, `vbp` replica, half-stage replica and
-amplifier) add up to more than it at every corner, so the 4 ps limit needs both more current into
-the nodes and a quieter bias. The 20 pF on `vbp` that review finding 17 tried
-would take about 10 000 um^2 as the kit's MIM capacitor (2 fF/um^2) or about 2600 um^2 of gate
-oxide (7.6 fF/um^2, the fitted cox of a pfet at L = 2 um), against the 169 um^2 that the area estimate leaves under 10 000 um^2, so the
-search does not offer it. The predicted misses and the sizing time are listed in
-`signoff/pending` with their figures.
+Jitter and pushing cannot both meet the search's own limits (4 ps and 5 %/V), which are stricter
+than the specification's 6 ps and 8 %/V, so the search trades them. Predicted pushing at 0 °C is
+a fall from 1.62 to 1.71 V, and it comes from the bias cell (see Pushing below): the reference
+enters its knee as the half-stage replica's tail node falls with VDD, and the loop then raises
+`vbn`. A tail that runs with more margin at 1.62 V pushes less, so the search moved to a smaller
+pair and loads (4 fingers a side each) and a full-size half-stage replica, at 0.275 mA in place of
+0.468 mA at tt 27 °C. That took predicted pushing at sf 0 °C from 17.4 to 8.2 %/V and the tail
+margin there from 0.096 to 0.141 V, and the lower current raised the node noise from 3.40 to
+3.82 ps at tt 27 °C. With the vbp filter the committed sizes predict 4.92 to 6.03 ps over the ten
+corners (`make size`, 2026-12-26), over the 5.4 ps that the resize aimed for at tt 85 °C, ff 85 °C,
+fs 85 °C and sf 85 °C; the sizes before the resize with the filter alone predict 4.90 ps at
+tt 27 °C and 5.45 ps at ff 85 °C but 17.4 %/V of pushing at sf 0 °C (the lever table above).
+Every predicted miss is listed in `signoff/pending` with its figure.
 
 The search may not give the delay cell pfet load capacitors, because `mag/delay_cell.tcl` has no
 row for them: a run that offered them chose two per side, and the layout refused those sizes.
@@ -364,14 +441,14 @@ crossings 10 to 20 of `outp - outn`, supply current averaged over the same perio
 
 | figure | predicted | ngspice | error | limit |
 |---|---|---|---|---|
-| frequency | 100.0 MHz | 103.1 MHz | +3.1 % | 15 % |
-| core current | 0.4080 mA | 0.4092 mA | +0.3 % | 15 % |
-| crossing | 1.223 V | 1.159 V | -5.2 % | shown |
-| tail node at the crossing | 0.418 V | 0.372 V (least over the periods) | -11.1 % | shown |
+| frequency | 100.0 MHz | 103.8 MHz | +3.8 % | 15 % |
+| core current | 0.2749 mA | 0.2755 mA | +0.2 % | 15 % |
+| crossing | 1.212 V | 1.134 V | -6.4 % | shown |
+| tail node at the crossing | 0.503 V | 0.497 V (least over the periods) | -1.1 % | shown |
 
-The run (make point, 2026-12-25) took 122.3 s on one core while other runs shared the machine.
-With the constant k, the ring sized before the regulated reference ran 18.6 % fast (commit
-9cb6c85) and the one after it 16.8 % fast.
+The run (make point, 2026-12-26, at 36.49 uA) took 86.9 s of ngspice on one core while other runs
+shared the machine. With the constant k, the ring sized before the regulated reference ran 18.6 %
+fast (commit 9cb6c85) and the one after it 16.8 % fast.
 
 ## Verification at every corner
 
@@ -389,29 +466,26 @@ inputs cross) less the tail's `vdsat` from the `.op`. At tt 0 °C the `.op` supp
 printed beside the branch sum of the four tails, both replicas and the amplifier, 0.4004 mA
 against 0.4004 mA.
 
-The run of 2026-12-25 on the committed sizes, with the pair in its own p-well (make verify,
-39 ngspice runs, 343 s of wall time on 8 workers shared with other runs), gave these errors,
-simulated over predicted less one, across the ten corners:
+The run of 2026-12-26 on the committed sizes (make verify, 38 ngspice runs, 149.3 s of wall time
+on 7 workers) gave these errors, simulated over predicted less one, across the ten corners:
 
 | figure | error over the corners | limit | corners that miss |
 |---|---|---|---|
-| frequency at the predicted current for 100 MHz | -1.9 to +4.5 % | 15 % | 0 |
-| frequency at the bottom of the range | -2.1 to +5.3 % | 15 % | 0 |
-| frequency at the top of the range | -1.9 to +3.8 % | 15 % | 0 |
-| control current found for 100 MHz | -5.3 to +2.5 % | 15 % | 0 |
-| core current at 100 MHz | -5.0 to +3.0 % | 15 % | 0 |
+| frequency at the predicted current for 100 MHz | -0.7 to +6.3 % | 15 % | 0 |
+| frequency at the bottom of the range | -0.9 to +7.4 % | 15 % | 0 |
+| frequency at the top of the range | -0.6 to +5.5 % | 15 % | 0 |
+| control current found for 100 MHz | -7.3 to +0.9 % | 15 % | 0 |
+| core current at 100 MHz | -7.2 to +1.4 % | 15 % | 0 |
 | final search error | within 0.5 % | 0.5 % | 0 |
 
-The ring runs faster than predicted at 0 °C (+3.8 to +4.5 % at the predicted current for
-100 MHz) and within -1.9 to -0.4 % at 85 °C. Held as schematic figures against the
-specification, every corner reaches 80 MHz at the bottom of the range (at most 75.1 MHz there)
-and 120 MHz at the top (at least 129.5 MHz), and the core current at tt is at most 0.464 mA. The
-tail keeps at least 0.221 V over the kit's `vdsat` at the crossing.
+The ring runs faster than predicted at 0 °C (+5.1 to +6.3 % at the predicted current for
+100 MHz) and within -0.7 to +1.2 % at 85 °C. Held as schematic figures against the
+specification, every corner reaches 80 MHz at the bottom of the range (at most 75.9 MHz there)
+and 120 MHz at the top (at least 131.9 MHz), and the core current at tt is at most 0.267 mA. The
+tail keeps at least 0.325 V over the kit's `vdsat` at the crossing at 1.8 V.
 
-On the sizes before the isolated pair (pair on `vss`, six load fingers) the same run gave -3.4
-to +7.3 % in frequency and -8.3 to +4.6 % in the control current (make verify, 2026-12-25), and
-with the constant k the design before that ran +10.8 to +19.8 % at the predicted current for
-100 MHz and missed at 32 rows.
+On the sizes before this resize (pair 8 a side, loads 8 + 8, no filter) the same run gave -1.9 to
++4.5 % in frequency and -5.3 to +2.5 % in the control current (make verify, 2026-12-25).
 
 ### Further designs
 
@@ -439,55 +513,65 @@ missed only at ff 85 °C (+20.5 and +21.2 %). Every miss is listed
 
 Pushing by the specification holds the control current for 100 MHz at 1.8 V and steps VDD from
 1.62 to 1.98 V in 0.09 V steps of 50 periods each, in one transient per corner, with each step's
-frequency from its last 40 periods. That is about 250 s of ngspice per corner, so it runs outside
-CI with `make verify-pushing`. On the committed sizes, with the pair in its own p-well (run of
-2026-12-25, 49 ngspice runs, 1142.8 s of wall time on 8 workers shared with other runs), the ring
-pushed, as the largest step per volt with its sign:
+frequency from its last 40 periods. The staircase begins at 1.8 V for its first 10 ns, where the
+ring starts, because from its operating point at 1.62 V the ring rests at some corners (review rows
+E4 and G3, the crossings below). That is about 250 s of ngspice per corner, so it runs outside CI
+with `make verify-pushing`. On the committed sizes (run of 2026-12-26, 48 ngspice runs, 559.6 s of
+wall time on 6 workers shared with other runs), the ring pushed, as the largest step per volt with
+its sign:
 
 | corner | tt 0 | tt 85 | ss 0 | ss 85 | ff 0 | ff 85 | fs 0 | fs 85 | sf 0 | sf 85 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ngspice, %/V | no start at 1.62 V | -2.60 | -4.98 | -2.65 | no start at 1.62 V | -2.53 | -3.36 | -2.21 | -12.93 | -4.79 |
-| predicted, %/V | -8.69 | -1.47 | -8.23 | -1.17 | -13.30 | -1.29 | -4.77 | +1.70 | -17.42 | -4.32 |
+| ngspice, %/V | +2.59 | -1.64 | +4.94 | -1.55 | -2.19 | -1.94 | -1.96 | -1.64 | +3.33 | -1.51 |
+| predicted, %/V | -4.62 | +1.09 | -5.29 | +1.25 | -3.32 | +1.27 | +1.60 | +2.23 | -8.19 | -1.07 |
 
-With the pair on `vss` the same runs gave +8.4 to +11.2 %/V at eight corners and -13.25 %/V at
-sf 0 °C. The frequency now stays within 99.3 and 100.5 MHz from 1.71 to 1.98 V at every corner,
-and seven corners meet the 8 %/V row. At sf 0 °C the ring runs 101.64 MHz at 1.62 V and
-100.48 MHz at 1.71 V, -12.93 %/V in that first step and -7.0, -2.6 and -1.1 %/V after it
-(`andelay:verify_pushing_sf_0c`). The equations put the largest fall in the same step at the
-0 °C corners, about half again as steep as ngspice, and they miss the -2 to -3 %/V that ngspice
-shows at 85 °C (`andelay:verify_pushing_prediction`). Why the first step falls is not analysed
-yet.
+Every corner meets the 8 %/V row. The frequency stays within 99.4 and 100.5 MHz over the five
+supplies at every corner; at the 0 °C corners it rises by at most 0.45 % from 1.62 to 1.71 V and
+then falls slowly. Note that each step is 50 periods (0.5 us) against the filter's time constant of
+about 0.4 us, so a step's frequency includes some of `vbp`'s settling; the specification's `op100`
+bench has the same steps.
 
-At tt 0 °C and ff 0 °C the ring did not start in the first step at 1.62 V. The deck's operating
-point there is balanced with stage 4's tail node at 0.03 and 0.05 V, deep in triode, and the ring
-stays in that state after the hold's release; from 1.71 V on it runs (review row E4). Power-up
-from zero (`make bias`) starts at 1.62 V at every corner, so the state is one that the bias cell's
-start-up and hold of step 7 must avoid. The reader of the pushing run gives such a step no
-frequency and the pushing no figure, with its own key (`andelay:verify_dead_pushing_tt_0c`,
-`andelay:verify_dead_pushing_ff_0c`). A pushing that falls with VDD is not a dead ring: the key of
-sf 0 °C came out as a dead one until only the exact zero of a dead step counted (review row E5).
+Before the resize the ring pushed -12.93 %/V at sf 0 °C, from a fall between 1.62 and 1.71 V.
+The probe of review row G1 found its cause in the bias cell: the amplifier holds the reference's
+drain at the half-stage replica's tail node `th`, which falls with VDD, so at 1.62 V the reference
+enters its knee (its margin over vdsat fell from 0.098 to 0.052 V at sf 0 °C and its gds/id rose
+from 0.29 to 0.64 /V), the loop raises `vbn`, and the tails, at a much higher mean Vds, gain 0.94 %
+of current. With `vbn` held at its 1.71 V value the step was +4.9 %/V. The resized ring runs its
+tails at about half the current a finger (47 uA over 80 fingers at tt 27 °C against 91 uA), so at
+a lower Vds,sat (0.072 against 0.092 V at sf 0 °C and 1.62 V), and the step became +3.3 %/V. Wider pairs made the step worse and more half-stage
+replica loads cut the amplifier's tail off; tails and reference at L = 1 um with the amplifier's
+pair doubled gave -4.9 %/V on the sizes before the resize but are refused by the gate (row G1).
+The equations still put a fall in the first step at the 0 °C corners (-3.3 to -8.2 %/V), and
+they miss the sign there (`andelay:verify_pushing_prediction`).
 
 ### The crossings
 
 `tclsh benches/crossings.tcl` (after `make verify`, outside CI) runs the shortest bench at the
-control current found for 100 MHz at 1.8 V, at the supply of each crossing:
+control current found for 100 MHz at 1.8 V, at the supply of each crossing. A ring that rests
+from its operating point at 1.62 V (the common-mode state of review rows E4 and G3) runs once
+more with the supply held at 1.8 V for the first 10 ns, and both are printed. Run of 2026-12-26
+on the committed sizes, 9 ngspice runs, 99.7 s:
 
-| corner | VDD (V) | control current (uA) | f (MHz) | swing of 2 Vsw (V) | tail node (V) | Vds,sat (V) | margin (V) |
-|---|---|---|---|---|---|---|---|
-| ss 0 °C | 1.62 | 51.04 | 100.52 | 2.255 of 2.224 | 0.189 | 0.092 | 0.097 |
-| ff 85 °C | 1.62 | 45.48 | 100.15 | 1.835 of 1.827 | 0.356 | 0.107 | 0.249 |
-| ff 0 °C | 1.98 | 48.55 | 99.78 | 2.154 of 2.128 | 0.560 | 0.086 | 0.474 |
-| sf 0 °C | 1.62 | 52.85 | 101.49 | 2.340 of 2.300 | 0.172 | 0.092 | 0.079 |
-| sf 85 °C | 1.62 | 50.03 | 100.01 | 2.029 of 2.006 | 0.288 | 0.112 | 0.175 |
-| fs 0 °C | 1.62 | 47.42 | 100.25 | 2.070 of 2.055 | 0.244 | 0.088 | 0.156 |
-| fs 85 °C | 1.62 | 44.11 | 100.12 | 1.742 of 1.752 | 0.380 | 0.107 | 0.273 |
+| corner | VDD (V) | control current (uA) | f (MHz) | swing of 2 Vsw (V) | tail node (V) | Vds,sat (V) | margin (V) | predicted margin (V) |
+|---|---|---|---|---|---|---|---|---|
+| ss 0 °C | 1.62 | 36.31 | 99.35, supply from 1.8 V | 2.217 of 2.235 | 0.270 | 0.073 | 0.197 | 0.161 |
+| ff 85 °C | 1.62 | 32.31 | 99.96 | 1.806 of 1.838 | 0.442 | 0.086 | 0.356 | 0.366 |
+| ff 0 °C | 1.98 | 34.14 | 99.72 | 2.112 of 2.135 | 0.665 | 0.069 | 0.596 | |
+| sf 0 °C | 1.62 | 36.24 | 99.51, supply from 1.8 V | 2.278 of 2.306 | 0.233 | 0.072 | 0.161 | 0.141 |
+| sf 85 °C | 1.62 | 34.93 | 100.18 | 1.987 of 2.016 | 0.359 | 0.089 | 0.269 | 0.287 |
+| fs 0 °C | 1.62 | 34.34 | 100.21 | 2.047 of 2.068 | 0.346 | 0.071 | 0.276 | 0.229 |
+| fs 85 °C | 1.62 | 32.25 | 100.18 | 1.733 of 1.770 | 0.472 | 0.087 | 0.385 | 0.384 |
 
-Every block at these seven crossings oscillates at full swing (run of 2026-12-25 on the committed
-sizes, 7 runs, 52.3 s), and the frequency stays within 99.8 and 101.5 MHz. The tail keeps 0.079 V
-over the kit's own `vdsat` at sf 0 °C and 1.62 V and 0.097 V at ss 0 °C, under the 0.1 V that
-sizing holds from its own prediction (0.113 and 0.133 V there), and at least 0.156 V elsewhere
-(`andelay:headroom_1v62_sf_0c`, `andelay:headroom_1v62_ss_0c`). tt 0 °C is not one of the
-crossings, and its rest at 1.62 V is above.
+Every block oscillates at full swing at the seven crossings, within 99.35 and 100.21 MHz, and the
+tail keeps at least 0.161 V over the kit's `vdsat` at 1.62 V. From their operating points at
+1.62 V the ring rested at ss 0 °C and sf 0 °C (with every tail node near 0.02 V), which step 7's
+start sequence must remove (`andelay:verify_dead_pushing_*`). The predicted margin at 1.62 V
+(`make size`, the margin from the stage without the well's junction and Vds,sat with 2 kT/q, review
+row G2) lies 0.020 V under ngspice at sf 0 °C and 0.036 V under at ss 0 °C, so it now errs on the
+safe side but by more than the 0.02 V that was aimed for at ss 0 °C
+(`andelay:margin_prediction_ss_0c`, `andelay:margin_prediction_sf_0c`). On the sizes before the
+resize the same change took the errors from +0.034 and +0.036 V to +0.017 and +0.004 V (a probe of
+2026-12-26 outside the repository, at the control currents of `make size`).
 
 ### What the design costs in simulation
 
@@ -518,6 +602,7 @@ design before, and with the transition it is 2.7 to 10.5 % low on this one.
 
 `mag/delay_cell.tcl` reads `data/size/ring4.csv` and draws every row from it, so `make layout`
 redraws the cell from the committed sizes. The sized cell, with its pair in its own p-well, is
-29.5 x 14.58 um (2026-12-25, `doc/delay_cell.md`). `signoff run signoff/delay_cell.toml` checks
-DRC, LVS, extraction, the rebuilt files and the stage gain (13.0 to 15.5 at the ten corners on the
-extracted cell, against at least 1.5).
+19.2 x 14.58 um (2026-12-26, `doc/delay_cell.md`). `signoff run signoff/delay_cell.toml` checks
+DRC, LVS, extraction, the rebuilt files and the stage gain (12.7 to 15.2 at the ten corners on the
+extracted cell, against at least 1.5), and passed on the resized cell (2026-12-26, SIGNOFF PASS,
+drawn area 279.94 um^2).
