@@ -1212,8 +1212,11 @@ an open item of ``signoff/pending``.
        every nfet on ``vbn`` at L = 1 um with the amplifier's pair at two fingers gave -4.9 %/V
        at sf 0 °C and -2.0 to -2.5 %/V at ss, ff and tt 0 °C in ngspice, but the gate refuses
        nfet L = 1 um in the weak region at 0 °C (its misses lie at Vsb = 1 V) and the equations'
-       ``th`` does not rise with it (-11.3 %/V predicted), so the search can't choose it. Open.
-     - ``andelay:verify_pushing_sf_0c`` with the attempts; the probe is in ``doc/ring4.md``.
+       ``th`` does not rise with it (-11.3 %/V predicted), so the search can't choose it. The
+       search's own answer, tails at half the current a finger, met the row: +3.33 %/V at
+       sf 0 °C and 1.51 to 4.94 %/V at the ten corners. The equations still predict a fall at
+       0 °C.
+     - ``make verify-pushing`` (``doc/ring4.md``, Pushing); ``andelay:verify_pushing_prediction``.
    * - G2
      - The predicted tail margin at 1.62 V was 0.034 to 0.036 V over the crossings bench
      - The bench subtracts the kit's vdsat, which tends to 2 kT/q below threshold, where the

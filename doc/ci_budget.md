@@ -96,6 +96,17 @@ tcltest files in two processes side by side, one for each core. The clean-clone 
 354 s, jitter 523 s (933 s of ngspice), tcltest (553 cases) 401 s, signoff delay_cell 270 s and
 signoff ring 1 s. That is 37 of the 45 minutes we plan for.
 
+The resize of issue 22 adds the vbp filter's resistor to every jitter run (a resistance deck per
+corner and a source of its own), settles each noisy run 150 periods after the release instead of
+30 (the filter's time constant is about 0.4 us), and adds `tests/filter.test`, the resistor cases
+of `tests/jitter_bench.test` and the ngspice checks of the resized ring. The clean-clone run of
+commit 67a6541, pinned to two cores with `taskset -c 0,1` and an empty HOME, passed (601 passed,
+0 failed) in 3185 s: fits 107 s, check-model 86 s, size 61 s, point 70 s, verify 403 s, bias
+359 s, jitter 1172 s (2123 s of ngspice), tcltest (591 cases) 722 s, signoff delay_cell 200 s and
+signoff ring 1 s. That is 53 minutes, inside the 60 allowed but over the 45 we plan for, and it is
+listed as `andelay:ci_time`. The jitter stage grew most (516 s before): its noisy runs are about
+twice as long, and TS halved over four seeds alone costs about 500 core-seconds.
+
 ## Plan for the later steps
 
 The plan counts about 100 core-minutes once the ring is signed off at ten corners: 40 to 50 for
