@@ -92,14 +92,22 @@ trials:
 	bin/andelay trials benches/trials.csv -dir build/trials >build/trials.txt; status=$$?; \
 		cat build/trials.txt; exit $$status
 
-# the written ring4 in ngspice at the ten corners against the predictions; listed misses pass here
-# the bias loop's step at every corner and the ring's power-up at both supply ends
-.PHONY: bias
+# the bias loop's step at every corner, the ring's power-up at both supply ends and its slow
+# power-up at sf_0c
+.PHONY: bias starts
 bias:
 	@mkdir -p build
 	bin/andelay bias -dir build/bias -listed signoff/pending >build/bias.txt; status=$$?; \
 		cat build/bias.txt; case $$status in 0|1) ;; *) echo "bias failed with status $$status"; exit 1 ;; esac
 
+# the start matrix: ten corners, four supplies, both ends of the control range and the current for
+# 100 MHz, each after a 1 us and a 20 us ramp and from the .op (360 runs, outside CI for its time)
+starts:
+	@mkdir -p build
+	bin/andelay bias -starts -dir build/starts -listed signoff/pending >build/starts.txt; status=$$?; \
+		cat build/starts.txt; case $$status in 0|1) ;; *) echo "starts failed with status $$status"; exit 1 ;; esac
+
+# the written ring4 in ngspice at the ten corners against the predictions; listed misses pass here
 .PHONY: verify
 verify:
 	@mkdir -p build

@@ -1,16 +1,18 @@
 * powerup: the whole ring4 from a supply ramp, its control current from a kit pfet mirror, stage 1 held until release
 .param ictl=36u
 .param vsupply=1.8
+.param ramp=1u
 .param release=2u
+.param after=400n
 .param tstep=0.2n
 .param maxstep=1n
 .csparam tstep={tstep}
 .csparam maxstep={maxstep}
-.csparam tstop={release + 400n}
+.csparam tstop={release + after}
 
-* supply and reference current ramp together over 1 us; the dc values are the final ones for the op
-vdd vdd 0 dc {vsupply} pwl(0 0 1u {vsupply})
-iref pref 0 dc {ictl} pwl(0 0 1u {ictl})
+* supply and reference current ramp together; the dc values are the final ones for the op
+vdd vdd 0 dc {vsupply} pwl(0 0 {ramp} {vsupply})
+iref pref 0 dc {ictl} pwl(0 0 {ramp} {ictl})
 
 * the control current comes through a pfet mirror of 8 fingers a side, so the ictl pin sees a
 * real compliance limit; with 8 fingers the diode's gate stays above ground at 120 uA and 1.62 V
@@ -36,7 +38,7 @@ cop outp 0 20f
 con outn 0 20f
 
 * hold follows the supply until release, hold_b is its complement
-vhold hold 0 dc {vsupply} pwl(0 0 1u {vsupply} {release} {vsupply} {release + 0.1n} 0)
+vhold hold 0 dc {vsupply} pwl(0 0 {ramp} {vsupply} {release} {vsupply} {release + 0.1n} 0)
 vhold_b hold_b 0 dc 0 pwl(0 0 {release} 0 {release + 0.1n} {vsupply})
 
 .control

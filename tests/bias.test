@@ -163,16 +163,33 @@ test bias-step-deck {the step deck holds the tails at the given vtail and steps 
         [regexp {\mm=} $deck]
 } -result {1 1 1 2 0}
 
-test bias-powerup-deck {the power-up deck sets the supply and current, and stops 400 ns after release} -body {
+test bias-powerup-deck {the power-up deck sets the supply and current, a 1 us ramp, and stops 400 ns after release} -body {
     set deck [::andelay::bias::powerup_deck tt_27c 36.044e-6 1.62 1.5e-6]
     list [regexp -line {^\.param vsupply=1\.62$} $deck] [regexp -line {^\.param release=1500n$} $deck] \
-        [regexp -line {^\.csparam tstop=\{release \+ 400n\}$} $deck] [regexp -line {^set num_threads=1$} $deck] \
+        [regexp -line {^\.csparam tstop=\{release \+ after\}$} $deck] [regexp -line {^\.param after=400n$} $deck] \
+        [regexp -line {^\.param ramp=1000n$} $deck] [regexp -line {^set num_threads=1$} $deck] \
         [regexp -all -line {^\.include .*/(delay_cell|tail_mirror|bias_cell|ring4)\.spice$} $deck] [regexp {\mm=} $deck]
-} -result {1 1 1 1 4 0}
+} -result {1 1 1 1 1 1 4 0}
 
 test bias-powerup-deck-release {the release defaults to 2 us} -body {
     regexp -line {^\.param release=2000n$} [::andelay::bias::powerup_deck tt_27c 36e-6 1.8]
 } -result 1
+
+test bias-powerup-deck-ramp {a slow power-up sets its ramp, release and a record 600 ns past release} -body {
+    set deck [::andelay::bias::powerup_deck sf_0c 36.24e-6 1.62 22e-6 20e-6 600e-9]
+    list [regexp -line {^\.param ramp=20000n$} $deck] [regexp -line {^\.param release=22000n$} $deck] \
+        [regexp -line {^\.param after=600n$} $deck] \
+        [regexp -line {^vdd vdd 0 dc \{vsupply\} pwl\(0 0 \{ramp\} \{vsupply\}\)$} $deck] \
+        [regexp -line {^vhold hold 0 dc \{vsupply\} pwl\(0 0 \{ramp\} } $deck] [regexp -line {^tran .* uic$} $deck]
+} -result {1 1 1 1 1 1}
+
+test bias-powerup-deck-op {without a ramp every source starts at its final value and the transient from its .op} -body {
+    set deck [::andelay::bias::powerup_deck sf_0c 36.24e-6 1.62 5e-9 0 600e-9]
+    list [regexp -line {^vdd vdd 0 dc \{vsupply\}$} $deck] [regexp -line {^iref pref 0 dc \{ictl\}$} $deck] \
+        [regexp -line {^vhold hold 0 dc \{vsupply\} pwl\(0 \{vsupply\} \{release\} } $deck] \
+        [regexp -line {^vhold_b hold_b 0 dc 0 pwl\(0 0 \{release\} } $deck] \
+        [regexp -line {^tran \$&tstep \$&tstop 0 \$&maxstep$} $deck] [regexp {uic} $deck] [regexp {\{ramp\}} $deck]
+} -result {1 1 1 1 1 0 0}
 
 test bias-deck-corner {an unknown corner fails before any run} -body {
     ::andelay::bias::step_deck nocorner 36e-6 0.37
@@ -213,6 +230,61 @@ test bias-run-powerup {run_powerup reads each supply with its own Vsw, so the sa
     list [dict keys [dict get $runs tt_27c]] [pick [dict get $runs tt_27c 1.62] {started cycles seconds}] \
         [pick [dict get $runs tt_27c 1.98] {vsw started cycles}]
 } -cleanup unstub_pool -result {{1.62 1.98} {1 3 2.5} {1.39 0 30}}
+
+test bias-run-starts {a ramp's case is released its wait after the ramp's end and read 500 ns past release} -setup {
+    stub_pool [case powerup_late] {}
+} -body {
+    set runs [::andelay::bias::run_starts {{tt_27c 1.62 100 1e-6 1e-6} {tt_27c 1.98 low 1e-6 1e-6}} \
+        [file join $scratch starts]]
+    list [dict keys [dict get $runs tt_27c]] [pick [dict get $runs tt_27c 1.62_ramp1us_100] {started running cycles}]
+} -cleanup unstub_pool -result {{1.62_ramp1us_100 1.98_ramp1us_low} {1 1 3}}
+
+test bias-run-starts-short {a record that ends 499.5 ns after the release of a start case fails} -setup {
+    stub_pool [case powerup_late_short] {}
+} -body {
+    ::andelay::bias::run_starts {{tt_27c 1.62 100 1e-6 1e-6}} [file join $scratch starts_short]
+} -cleanup unstub_pool -returnCodes error -result {tt_27c 1.62_ramp1us_100: the record ends at 2499.5 ns, before release + 500 ns}
+
+test bias-run-starts-release {the release is the ramp and its wait, or op_release from the .op} -setup {
+    set kept_jobs {}
+    rename ::andelay::spice::pool_results ::andelay::spice::pool_kept
+    proc ::andelay::spice::pool_results {jobs {workers 0}} {
+        lappend ::kept_jobs {*}$jobs
+        lmap {deck folder} $jobs { list error "not run" 1.0 }
+    }
+} -body {
+    catch {::andelay::bias::run_starts {{sf_0c 1.62 100 20e-6 2e-6} {sf_0c 1.71 high 0 3e-6}} [file join $scratch none]}
+    lmap {deck folder} $kept_jobs {
+        list [file tail $folder] [lindex [regexp -inline -line {^\.param release=.*$} $deck] 0] \
+            [lindex [regexp -inline -line {^\.param ictl=.*$} $deck] 0]
+    }
+} -cleanup unstub_pool -result {{sf_0c_1.62_ramp20us_100 {.param release=22000n} {.param ictl=39.08u}} {sf_0c_1.71_op_high {.param release=5n} {.param ictl=51.2u}}}
+
+test bias-case-current {the ends of the datasheet range, and the corner's own current for 100 MHz} -body {
+    set prediction {sf_0c {ictl_100 3.62e-05}}
+    set sizes {ictl_min 2.29e-05 ictl_max 5.12e-05}
+    lmap current {low 100 high} { ::andelay::bias::case_current $prediction $sizes sf_0c $current }
+} -result {2.29e-05 3.62e-05 5.12e-05}
+
+test bias-case-current-unknown {a control current that is not low, 100 or high fails} -body {
+    ::andelay::bias::case_current {} {ictl_min 2.29e-05 ictl_max 5.12e-05} sf_0c top
+} -returnCodes error -result {control current 'top' is not low, 100 or high}
+
+test bias-case-current-corner {the current for 100 MHz at a corner without predictions fails} -body {
+    ::andelay::bias::case_current {sf_0c {ictl_100 3.62e-05}} {} nocorner 100
+} -returnCodes error -result {the predictions have no corner nocorner}
+
+test bias-case-label {a case is named by its supply, its ramp in us or op, and its current} -body {
+    list [::andelay::bias::case_label 1.62 20e-6 100] [::andelay::bias::case_label 1.98 1e-6 low] \
+        [::andelay::bias::case_label 1.71 0 high]
+} -result {1.62_ramp20us_100 1.98_ramp1us_low 1.71_op_high}
+
+test bias-matrix-starts {the matrix holds every supply, current and start at each corner, released 3 us after a ramp} -body {
+    set cases [::andelay::bias::matrix_starts {sf_0c ss_0c}]
+    list [llength $cases] [llength [lsearch -all -index 0 $cases ss_0c]] [lsort -unique [lmap case $cases {lindex $case 1}]] \
+        [lsort -unique [lmap case $cases {lindex $case 2}]] [lsort -unique -real [lmap case $cases {lindex $case 3}]] \
+        [lsort -unique [lmap case $cases {lindex $case 4}]]
+} -result {72 36 {1.62 1.71 1.8 1.98} {100 high low} {0 1e-6 20e-6} 3e-6}
 
 test bias-run-failures {a failed run and a run that can't be read fail the call, both listed} -setup {
     stub_pool [case step_missing] tt_0c_step

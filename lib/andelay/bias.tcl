@@ -12,13 +12,33 @@ namespace eval ::andelay::bias {
     variable step_after 200e-9
     variable step_band 0.01
 
-    # the power-up bench: vbn within 1 % of the .op over the last 200 ns before release, then a
-    # period that reaches 90 % of Vsw both ways; the record runs at least 300 ns past release
+    # the power-up bench: a 1 us ramp and release at 2 us, vbn within 1 % of the .op over the
+    # last 200 ns before release, then a period that reaches 90 % of Vsw both ways; the record
+    # runs 400 ns and must reach at least 300 ns past release
+    variable ramp 1e-6
     variable release 2e-6
+    variable after 400e-9
     variable vbn_band 0.01
     variable settle_window 200e-9
     variable start_share 0.9
     variable record_after 300e-9
+
+    # the slow power-up and the start matrix must still run at full swing 500 ns after the
+    # release, so their record runs 600 ns past it. make bias runs the slow power-up at sf_0c, a
+    # 20 us ramp released 2 us after its end, at the control current for 100 MHz at 1.62 V and at
+    # the top of the range at 1.71 V
+    variable late_after 600e-9
+    variable late_least 500e-9
+    variable slow_cases {{sf_0c 1.62 100 20e-6 2e-6} {sf_0c 1.71 high 20e-6 2e-6}}
+
+    # the start matrix (make starts): every supply, both ends of the range and the control
+    # current for 100 MHz, after a 1 us and a 20 us ramp released 3 us after its end, and from
+    # the .op released after 5 ns
+    variable matrix_supplies {1.62 1.71 1.8 1.98}
+    variable matrix_currents {low 100 high}
+    variable matrix_ramps {1e-6 20e-6 0}
+    variable matrix_wait 3e-6
+    variable op_release 5e-9
 
     # times from ngspice's linearize may miss a limit by rounding, so limits allow 1 fs
     variable slack 1e-15
@@ -65,14 +85,31 @@ proc ::andelay::bias::step_deck {corner ictl vtail} {
     return [::andelay::spice::set_param $deck vtail [format %.6g $vtail]]
 }
 
-proc ::andelay::bias::powerup_deck {corner ictl vsupply {release ""}} {
-    if {$release eq ""} { set release $::andelay::bias::release }
+proc ::andelay::bias::powerup_deck {corner ictl vsupply {release ""} {ramp ""} {after ""}} {
+    foreach name {release ramp after} {
+        if {[set $name] eq ""} { set $name [set ::andelay::bias::$name] }
+    }
     set root $::andelay::spice::root
     set deck [::andelay::spice::compose [file join $root benches powerup.sp] \
         [::andelay::spice::corner $corner] [netlists {delay_cell tail_mirror bias_cell ring4}]]
     set deck [::andelay::spice::set_param $deck ictl [format %.6gu [expr {$ictl * 1e6}]]]
     set deck [::andelay::spice::set_param $deck vsupply [format %.6g $vsupply]]
-    return [::andelay::spice::set_param $deck release [format %.6gn [expr {$release * 1e9}]]]
+    set deck [::andelay::spice::set_param $deck ramp [format %.6gn [expr {$ramp * 1e9}]]]
+    set deck [::andelay::spice::set_param $deck after [format %.6gn [expr {$after * 1e9}]]]
+    set deck [::andelay::spice::set_param $deck release [format %.6gn [expr {$release * 1e9}]]]
+    if {$ramp > 0} { return $deck }
+
+    # no ramp: every source at its final value, and the transient starts from its own .op
+    foreach {old new} {
+        "vdd vdd 0 dc {vsupply} pwl(0 0 {ramp} {vsupply})" "vdd vdd 0 dc {vsupply}"
+        "iref pref 0 dc {ictl} pwl(0 0 {ramp} {ictl})" "iref pref 0 dc {ictl}"
+        "vhold hold 0 dc {vsupply} pwl(0 0 {ramp} {vsupply} {release} {vsupply} {release + 0.1n} 0)"
+        "vhold hold 0 dc {vsupply} pwl(0 {vsupply} {release} {vsupply} {release + 0.1n} 0)"
+        "tran $&tstep $&tstop 0 $&maxstep uic" "tran $&tstep $&tstop 0 $&maxstep"
+    } {
+        set deck [::andelay::verify::replace_line $deck $old $new]
+    }
+    return $deck
 }
 
 # a record's columns by name, every one as long as time, with time rising
@@ -162,20 +199,21 @@ proc ::andelay::bias::step_figures {record} {
 }
 
 # settling of vbn before release and the start of the ring after it
-proc ::andelay::bias::powerup_figures {record vbn_op vsupply release} {
+proc ::andelay::bias::powerup_figures {record vbn_op vsupply release {least ""}} {
     variable vbn_band
     variable settle_window
     variable start_share
     variable record_after
     variable slack
+    if {$least eq ""} { set least $record_after }
     lassign [record_columns $record {time d vbn vbp}] time d vbn vbp
     foreach {name value} [list vbn_op $vbn_op vsupply $vsupply release $release] {
         if {![string is double -strict $value] || $value <= 0} { fail "$name '$value' is no positive number" }
     }
     set end [lindex $time end]
-    if {$end < $release + $record_after - $slack} {
+    if {$end < $release + $least - $slack} {
         fail [format "the record ends at %.1f ns, before release + %.0f ns" \
-            [expr {$end * 1e9}] [expr {$record_after * 1e9}]]
+            [expr {$end * 1e9}] [expr {$least * 1e9}]]
     }
 
     # vbn before release
@@ -238,12 +276,12 @@ proc ::andelay::bias::read_step {folder log} {
     return [dict merge $op [step_figures $record]]
 }
 
-proc ::andelay::bias::read_powerup {folder log vsupply release} {
+proc ::andelay::bias::read_powerup {folder log vsupply release {least ""}} {
     variable powerup_columns
     variable powerup_op
     set op [::andelay::spice::figures $log $powerup_op]
     set record [::andelay::spice::columns [file join $folder powerup.txt] $powerup_columns any]
-    return [dict merge $op [powerup_figures $record [dict get $op vbn_op] $vsupply $release]]
+    return [dict merge $op [powerup_figures $record [dict get $op vbn_op] $vsupply $release $least]]
 }
 
 proc ::andelay::bias::predictions {} {
@@ -293,6 +331,66 @@ proc ::andelay::bias::run_powerup {corners supplies folder} {
         }
     }
     return [collect $keys $jobs ::andelay::bias::read_powerup]
+}
+
+# a start case's control current: the datasheet range's ends (low, high) or the corner's
+# current for 100 MHz (100)
+proc ::andelay::bias::case_current {prediction sizes corner current} {
+    switch -- $current {
+        low { return [dict get $sizes ictl_min] }
+        high { return [dict get $sizes ictl_max] }
+        100 {
+            if {![dict exists $prediction $corner ictl_100]} { fail "the predictions have no corner $corner" }
+            return [dict get $prediction $corner ictl_100]
+        }
+    }
+    fail "control current '$current' is not low, 100 or high"
+}
+
+# a start case's name after its supply: the ramp in us, or op for a start from the .op
+proc ::andelay::bias::case_label {supply ramp current} {
+    set start [expr {$ramp > 0 ? [format ramp%gus [expr {$ramp * 1e6}]] : "op"}]
+    return ${supply}_${start}_$current
+}
+
+# start cases {corner supply current ramp wait}: a ramp of zero starts from the .op and releases
+# after op_release, a ramp releases wait after its end; each record runs late_after past the
+# release and must still run at full swing late_least after it
+proc ::andelay::bias::run_starts {cases folder} {
+    variable late_after
+    variable late_least
+    variable op_release
+    set prediction [predictions]
+    set sizes [::andelay::netlist::read_sizes [file join $::andelay::spice::root data size ring4.csv]]
+    set jobs {}
+    set keys {}
+    foreach case $cases {
+        lassign $case corner supply current ramp wait
+        ::andelay::spice::corner $corner
+        set ictl [case_current $prediction $sizes $corner $current]
+        set release [expr {$ramp > 0 ? $ramp + $wait : $op_release}]
+        set label [case_label $supply $ramp $current]
+        set run_folder [file join $folder ${corner}_$label]
+        lappend jobs [powerup_deck $corner $ictl $supply $release $ramp $late_after] $run_folder
+        lappend keys [list [list $corner $label] $run_folder [list $supply $release $late_least]]
+    }
+    return [collect $keys $jobs ::andelay::bias::read_powerup]
+}
+
+proc ::andelay::bias::matrix_starts {corners} {
+    variable matrix_supplies
+    variable matrix_currents
+    variable matrix_ramps
+    variable matrix_wait
+    set cases {}
+    foreach corner $corners {
+        foreach supply $matrix_supplies {
+            foreach current $matrix_currents {
+                foreach ramp $matrix_ramps { lappend cases [list $corner $supply $current $ramp $matrix_wait] }
+            }
+        }
+    }
+    return $cases
 }
 
 # the thermal noise at vbn of the bias cell's groups of devices, from .noise over a sweep: the

@@ -120,6 +120,9 @@ write_case powerup_band_high $powerup_log powerup.txt $columns [powerup_rows vbn
 write_case powerup_band_low $powerup_log powerup.txt $columns [powerup_rows vbn_changes {1900 0.98995}]
 write_case powerup_band_early $powerup_log powerup.txt $columns [powerup_rows vbn_changes {1780 1.02}]
 write_case powerup_short $powerup_log powerup.txt $columns [powerup_rows last 299.5]
+# the slow power-up and the start matrix judge the ring 500 ns after the release
+write_case powerup_late $powerup_log powerup.txt $columns [powerup_rows last 600.5]
+write_case powerup_late_short $powerup_log powerup.txt $columns [powerup_rows last 499.5]
 set rows [powerup_rows]
 write_case powerup_garbled $powerup_log powerup.txt $columns \
     [lreplace $rows 120 120 [lreplace [lindex $rows 120] 1 1 0.4x]]
