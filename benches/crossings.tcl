@@ -25,40 +25,14 @@ foreach {corner vdd} $crossings {
 set start [clock milliseconds]
 set count [llength $currents]
 
-# a ring that rests from its 1.62 V operating point (review rows E4 and G3) runs once more with the
-# supply held at 1.8 V for the first 10 ns, so that the crossing's margin is still measured
-set report [list apply {{corner vdd ictl run how} {
-    puts [format "%-7s %.2f V  %.2f uA  %.2f MHz  swing %.3f V of 2 Vsw %.3f V  tail %.3f V  Vds,sat %.3f V  margin %.3f V%s" \
-        $corner $vdd [expr {$ictl * 1e6}] [expr {[dict get $run f] / 1e6}] [dict get $run swing] \
-        [expr {2 * [dict get $run vsw]}] [dict get $run tail] [dict get $run vdsat_tail] [dict get $run margin] $how]
-}}]
-set again {}
 foreach {corner vdd} $crossings ictl $currents log [::andelay::spice::pool $jobs] {
     set run [::andelay::verify::read_run [file join $folder ${corner}_$vdd] $log $corner $ictl $vdd]
     if {![dict get $run oscillates]} {
         puts [format "%-7s %.2f V  %.2f uA  does not oscillate: %s" $corner $vdd [expr {$ictl * 1e6}] [dict get $run why]]
-        lappend again $corner $vdd $ictl
         continue
     }
-    {*}$report $corner $vdd $ictl $run ""
-}
-set jobs {}
-foreach {corner vdd ictl} $again {
-    set deck [::andelay::spice::set_param [::andelay::verify::deck $corner $ictl [::andelay::verify::stop_time 100e6]] vdd $vdd]
-    if {![regsub -line {^vdd vdd 0 \{vdd\}$} $deck "vdd vdd 0 dc {vdd} pwl(0 1.8 10n 1.8 11n {vdd})" deck]} {
-        error "the verify deck has no plain supply line to step"
-    }
-    lappend jobs $deck [file join $folder ${corner}_${vdd}_from_1.8]
-}
-if {[llength $jobs]} {
-    foreach {corner vdd ictl} $again log [::andelay::spice::pool $jobs] {
-        set run [::andelay::verify::read_run [file join $folder ${corner}_${vdd}_from_1.8] $log $corner $ictl $vdd]
-        incr count
-        if {![dict get $run oscillates]} {
-            puts [format "%-7s %.2f V  %.2f uA  does not oscillate from 1.8 V either: %s" $corner $vdd [expr {$ictl * 1e6}] [dict get $run why]]
-            continue
-        }
-        {*}$report $corner $vdd $ictl $run "  (supply from 1.8 V)"
-    }
+    puts [format "%-7s %.2f V  %.2f uA  %.2f MHz  swing %.3f V of 2 Vsw %.3f V  tail %.3f V  Vds,sat %.3f V  margin %.3f V" \
+        $corner $vdd [expr {$ictl * 1e6}] [expr {[dict get $run f] / 1e6}] [dict get $run swing] \
+        [expr {2 * [dict get $run vsw]}] [dict get $run tail] [dict get $run vdsat_tail] [dict get $run margin]]
 }
 puts [format "%d ngspice runs, %.1f s" $count [expr {([clock milliseconds] - $start) / 1000.0}]]

@@ -1,4 +1,4 @@
-* powerup: the whole ring4 from a supply ramp, its control current from a kit pfet mirror, stage 1 held until release
+* powerup: the whole ring4 from a supply ramp, its control current from a kit pfet mirror, stages 1 and 2 held until release
 .param ictl=36u
 .param vsupply=1.8
 .param ramp=1u

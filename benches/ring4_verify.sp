@@ -16,7 +16,7 @@ xring vdd 0 ictl hold hold_b outp outn ring4
 cop outp 0 20f
 con outn 0 20f
 
-* stage 1 held apart until hold_end in the transient; released at the operating point
+* stages 1 and 2 held apart until hold_end in the transient; released at the operating point
 vhold hold 0 dc 0 pwl(0 {vdd} {hold_end} {vdd} {hold_end + 0.1n} 0)
 vhold_b hold_b 0 dc {vdd} pwl(0 0 {hold_end} 0 {hold_end + 0.1n} {vdd})
 

@@ -394,8 +394,9 @@ Second review of the plan (issue 5)
      - high
      - ``delay_cell`` has hold devices and the inputs ``hold`` and ``hold_b`` from step 1, each
        hold device with an idle twin on the other output so every stage carries the same load.
-       The bias cell gets both hold outputs for stage 1, and stages 2 to 4 tie ``hold`` to
-       ``vss`` and ``hold_b`` to ``vdd``. Row R1 below made the hold differential.
+       The bias cell gets both hold outputs for stages 1 and 2 (row E4), and stages 3 and 4
+       tie ``hold`` to ``vss`` and ``hold_b`` to ``vdd``. Row R1 below made the hold
+       differential.
      - The delay cell part is built and its ``signoff run`` passes DRC, LVS (46 devices, 10
        ports) and the stage row. ``tests/hold.test`` starts the ring within 5 ns of release at
        tt and sf 0 °C. The bias cell's hold outputs are step 7 and the start-up row step 8, open
@@ -474,7 +475,7 @@ simulations of its own with an NMOS tail mirror and a diode replica.
        0.0034 for a W2 L1 NMOS at Vgs = 0 against 2.35 at 1.2 V (the reviewer's ``.noise``
        runs at tt 27 °C, not repeated here), so a source sized from
        gamma_n would be 28 dB too high. A rule that calls every gate on a supply a dummy treats
-       stage 1 differently from stages 2 to 4.
+       the held stages differently from the others.
      - medium
      - The hold devices and twins are named classes (``xmhp``, ``xmhn``, ``xmhbn``,
        ``xmhbp``). They get no noise source, are printed as excluded, and ``jitter.sources``
@@ -608,18 +609,17 @@ now covers.
      - ``tests/well.test`` (``well-control-sf0c``), ``make size``.
    * - E4
      - The ring rests in a second DC state at the low supply
-     - On the first well design the pushing deck's operating point at sf 0 °C and 1.62 V was
-       balanced with stage 4's tail node at 0.02 V, deep in triode, and the ring did not leave it
-       after the hold's release; at 1.8 V it ran. On the committed sizes the same happens at tt
-       0 °C and ff 0 °C (tail node at 0.03 and 0.05 V), and the ring runs from 1.71 V. An
-       ``.op`` of the previous sizes' netlists at sf 0 °C and 1.62 V lands in the same state, and
-       their pushing run at tt 0 °C did not start at 1.62 V. Power-up from zero (``make bias``)
-       starts at 1.62 V at every corner.
-     - medium
-     - None yet: the bias cell's start-up and hold sequence of step 7 must keep the ring out of
-       it.
-     - ``make verify-pushing``; listed as ``andelay:verify_dead_pushing_tt_0c`` and
-       ``andelay:verify_dead_pushing_ff_0c``.
+     - At 1.62 V stages 1 and 3 conduct with both outputs near 0.65 V and stages 2 and 4 starve
+       with their tail nodes near 0.02 V. With the hold on stage 1 alone the ring stayed there
+       after the release from its ``.op`` at ss 0 °C, sf 0 °C, tt 0 °C and ff 0 °C, and after a
+       20 us power-up at sf 0 °C at 1.62 V (36.24 uA) and at 1.71 V (51.2 uA).
+     - high
+     - The hold acts on stages 1 and 2 with one polarity, so stage 3's inputs sit at ``vss`` and
+       VDD and every stage conducts at the release (``doc/delay_cell.md``, Start-up hold). The
+       state is still a DC solution of the released ring at 1.62 V, so the hold must come after
+       ``vbp`` has settled (H1).
+     - ``make bias`` (the 20 us power-up at sf 0 °C), ``make starts`` (360 cases),
+       ``make verify-pushing`` and the crossings bench from the ``.op`` at 1.62 V.
    * - E5
      - A falling pushing was taken for a dead ring
      - sf 0 °C pushed -12.9 %/V in ngspice, and the pending key of that miss came out as
@@ -824,10 +824,8 @@ those of ``make jitter`` of 2026-12-26 on the bench as committed (``doc/jitter.m
      - At tt 0 °C, 1.62 V and 52.33 uA the operating point with the hold asserted has stage 1's
        outputs 0.14 V apart, stages 2 and 4 starved, and the ring stays there after the release.
      - high
-     - The same state as row E4. The bias cell's enable and start sequence of step 7 must leave
-       no resting state.
-     - ``make verify-pushing``; ``andelay:verify_dead_pushing_tt_0c``,
-       ``andelay:verify_dead_pushing_ff_0c`` and ``andelay:bias_cell``.
+     - The state of row E4, left by holding stages 1 and 2.
+     - ``make starts`` and ``make bias`` (row E4).
    * - 23
      - The bias cell, not the stages, sets the period jitter
      - A transient-noise run of the committed ring at tt 27 °C came out above the equation's
@@ -1213,9 +1211,9 @@ an open item of ``signoff/pending``.
        at sf 0 °C and -2.0 to -2.5 %/V at ss, ff and tt 0 °C in ngspice, but the gate refuses
        nfet L = 1 um in the weak region at 0 °C (its misses lie at Vsb = 1 V) and the equations'
        ``th`` does not rise with it (-11.3 %/V predicted), so the search can't choose it. The
-       search's own answer, tails at half the current a finger, met the row: +3.33 %/V at
-       sf 0 °C and 1.51 to 4.94 %/V at the ten corners. The equations still predict a fall at
-       0 °C.
+       search's own answer, tails at half the current a finger, meets the row: from the
+       ``.op`` at 1.62 V, -4.13 %/V at sf 0 °C and 1.71 to 4.13 %/V in size at the ten corners
+       (``make verify-pushing``, 2026-12-27).
      - ``make verify-pushing`` (``doc/ring4.md``, Pushing); ``andelay:verify_pushing_prediction``.
    * - G2
      - The predicted tail margin at 1.62 V was 0.034 to 0.036 V over the crossings bench
@@ -1233,9 +1231,9 @@ an open item of ``signoff/pending``.
      - At sf 0 °C 52.80, 52.85, 52.86 and 52.90 uA latched in the common-mode state of E4 and
        52.84 uA ran; at ss 0 °C 51.03 to 51.05 uA latched and 51.02 and 51.06 uA ran.
      - high
-     - The start sequence of step 7 (E4). The pushing probes of this issue start the supply at
-       1.8 V and step it down after 10 ns.
-     - ``andelay:verify_dead_pushing_*``; step 7.
+     - With stages 1 and 2 held (row E4) the ring starts from its ``.op`` at every case of
+       ``make starts``, and the pushing staircase and the crossings begin at 1.62 V.
+     - ``make starts``, ``make verify-pushing``.
    * - G4
      - The equations' pushing at ff 0 °C jumps with the control current
      - Across 47.5 to 52.5 uA the first step moves between -4.9 and -13.4 %/V while Iss over
@@ -1258,3 +1256,25 @@ an open item of ``signoff/pending``.
        ``vbp`` path at 0.625 of the simulation and the ``vbn`` path at 1.446. The rerun of
        ``make bias`` gave 6.8 to 9.1 % against 4.2 to 6.7 %, and starts within 14 periods.
      - ``make bias`` (``doc/bias_cell.md``).
+
+The hold on two stages (issue 35)
+---------------------------------
+
+One reviewer read the requirement, the plan and the change (the hold on stages 1 and 2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 22 8 22 22
+
+   * - #
+     - finding
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - H1
+     - Released before ``vbp`` settles, the ring rests again
+     - sf 0 °C, 1.62 V, released 50 ns after a 1 us ramp (a probe outside the repository)
+     - high
+     - Step 7's sequencer releases 3 us after the supply is up (``doc/ring4.md``)
+     - ``andelay:bias_cell``

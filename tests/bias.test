@@ -245,7 +245,7 @@ test bias-run-starts-short {a record that ends 499.5 ns after the release of a s
     ::andelay::bias::run_starts {{tt_27c 1.62 100 1e-6 1e-6}} [file join $scratch starts_short]
 } -cleanup unstub_pool -returnCodes error -result {tt_27c 1.62_ramp1us_100: the record ends at 2499.5 ns, before release + 500 ns}
 
-test bias-run-starts-release {the release is the ramp and its wait, or op_release from the .op} -setup {
+test bias-run-starts-release {the release is the ramp and its wait, or op_release from the .op, and the step may grow to 10 ns} -setup {
     set kept_jobs {}
     rename ::andelay::spice::pool_results ::andelay::spice::pool_kept
     proc ::andelay::spice::pool_results {jobs {workers 0}} {
@@ -256,9 +256,10 @@ test bias-run-starts-release {the release is the ramp and its wait, or op_releas
     catch {::andelay::bias::run_starts {{sf_0c 1.62 100 20e-6 2e-6} {sf_0c 1.71 high 0 3e-6}} [file join $scratch none]}
     lmap {deck folder} $kept_jobs {
         list [file tail $folder] [lindex [regexp -inline -line {^\.param release=.*$} $deck] 0] \
-            [lindex [regexp -inline -line {^\.param ictl=.*$} $deck] 0]
+            [lindex [regexp -inline -line {^\.param ictl=.*$} $deck] 0] \
+            [lindex [regexp -inline -line {^\.param maxstep=.*$} $deck] 0]
     }
-} -cleanup unstub_pool -result {{sf_0c_1.62_ramp20us_100 {.param release=22000n} {.param ictl=39.08u}} {sf_0c_1.71_op_high {.param release=5n} {.param ictl=51.2u}}}
+} -cleanup unstub_pool -result {{sf_0c_1.62_ramp20us_100 {.param release=22000n} {.param ictl=39.08u} {.param maxstep=10n}} {sf_0c_1.71_op_high {.param release=5n} {.param ictl=51.2u} {.param maxstep=10n}}}
 
 test bias-case-current {the ends of the datasheet range, and the corner's own current for 100 MHz} -body {
     set prediction {sf_0c {ictl_100 3.62e-05}}
@@ -368,6 +369,24 @@ test bias-powerup-dies {a record whose swing dies after release has started but 
     set run [::andelay::bias::powerup_figures $record 0.6 1.8 2e-6]
     list [dict get $run started] [dict get $run running]
 } -result {1 0}
+
+# released at 2 us with full swing for 10 periods, then `amplitude` times Vsw of 1 V each way
+proc fading {amplitude} {
+    set record {time {} d {} vbn {} vbp {}}
+    for {set index 0} {$index <= 24000} {incr index} {
+        set t [expr {$index * 0.1e-9}]
+        set level [expr {$t < 2e-6 ? 0.0 : ($t < 2.1e-6 ? 1.0 : $amplitude)}]
+        dict lappend record time $t
+        dict lappend record d [expr {$level * sin(2 * acos(-1) * 1e8 * ($t - 2e-6) - 0.3)}]
+        dict lappend record vbn 0.6
+        dict lappend record vbp 0.8
+    }
+    return $record
+}
+
+test bias-powerup-running-limit {a last period of 79.9 % of 2 Vsw peak to peak is not running, 80.1 % is} -body {
+    lmap amplitude {0.799 0.801} { dict get [::andelay::bias::powerup_figures [fading $amplitude] 0.6 1.8 2e-6] running }
+} -result {0 1}
 
 test bias-rows-settled {vbn not settled before the release misses, under its own key} -body {
     set rows [::andelay::bias::rows {} [dict create ff_85c [dict create 1.98 [start_of 0 1]]] $predicted]

@@ -29,6 +29,15 @@ namespace eval ::andelay::bias {
     # the top of the range at 1.71 V
     variable late_after 600e-9
     variable late_least 500e-9
+
+    # a ring still runs when its last whole period swings 80 % of 2 Vsw peak to peak, the steady
+    # swing of the specification's tune row; the running ring's peaks wander by a few percent
+    # from period to period, so the start's 90 % each way would call a running ring dead
+    variable running_share 0.8
+
+    # the start cases let ngspice's step grow to 10 ns, so a held 20 us ramp costs a tenth of the
+    # steps; once the ring runs, the error control keeps its step near 0.1 ns
+    variable late_maxstep 10e-9
     variable slow_cases {{sf_0c 1.62 100 20e-6 2e-6} {sf_0c 1.71 high 20e-6 2e-6}}
 
     # the start matrix (make starts): every supply, both ends of the range and the control
@@ -203,6 +212,7 @@ proc ::andelay::bias::powerup_figures {record vbn_op vsupply release {least ""}}
     variable vbn_band
     variable settle_window
     variable start_share
+    variable running_share
     variable record_after
     variable slack
     if {$least eq ""} { set least $record_after }
@@ -261,8 +271,15 @@ proc ::andelay::bias::powerup_figures {record vbn_op vsupply release {least ""}}
             break
         }
     }
-    # the ring must still run at the end of the record: its last whole period spans the same swing
-    set running [expr {[llength $rises] >= 2 && [{*}$full [lindex $rises end-1] [lindex $rises end] $high]}]
+    # still running at the end of the record
+    set running 0
+    if {[llength $rises] >= 2} {
+        set last [lmap t $later_time v $later_d {
+            expr {$t >= [lindex $rises end-1] && $t <= [lindex $rises end] ? $v : [continue]}
+        }]
+        set running [expr {[::tcl::mathfunc::max {*}$last] - [::tcl::mathfunc::min {*}$last]
+            >= 2 * $running_share * $vsw}]
+    }
     return [dict create settle_time $settle_time settled $settled vbn_release $vbn_release vsw $vsw \
         cycles $cycles started $started running $running]
 }
@@ -359,6 +376,7 @@ proc ::andelay::bias::case_label {supply ramp current} {
 proc ::andelay::bias::run_starts {cases folder} {
     variable late_after
     variable late_least
+    variable late_maxstep
     variable op_release
     set prediction [predictions]
     set sizes [::andelay::netlist::read_sizes [file join $::andelay::spice::root data size ring4.csv]]
@@ -371,7 +389,8 @@ proc ::andelay::bias::run_starts {cases folder} {
         set release [expr {$ramp > 0 ? $ramp + $wait : $op_release}]
         set label [case_label $supply $ramp $current]
         set run_folder [file join $folder ${corner}_$label]
-        lappend jobs [powerup_deck $corner $ictl $supply $release $ramp $late_after] $run_folder
+        set deck [powerup_deck $corner $ictl $supply $release $ramp $late_after]
+        lappend jobs [::andelay::spice::set_param $deck maxstep [format %.6gn [expr {$late_maxstep * 1e9}]]] $run_folder
         lappend keys [list [list $corner $label] $run_folder [list $supply $release $late_least]]
     }
     return [collect $keys $jobs ::andelay::bias::read_powerup]

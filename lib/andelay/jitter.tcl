@@ -87,7 +87,7 @@ proc ::andelay::jitter::ring_lines {devices others} {
 }
 
 # the bench around the ring: models, the flattened ring, supply, control current, loads and the
-# hold, which lets stage 1 go at hold_end
+# hold, which lets stages 1 and 2 go at hold_end
 proc ::andelay::jitter::circuit {context ictl} {
     variable hold_end
     dict with context {}

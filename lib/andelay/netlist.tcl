@@ -150,7 +150,10 @@ proc ::andelay::netlist::bias_cell {design} {
 }
 
 # four stages with the closing wires crossed, the mirror and the bias cell; outp and outn are the
-# last stage's outputs, and the hold stays a port until the bias cell has its enable
+# last stage's outputs, and the hold stays a port until the bias cell has its enable. The hold acts
+# on stages 1 and 2 with one polarity, which is the ring's own pattern. With stage 1 alone, a
+# starved stage 4 puts both of stage 1's gates at VDD, its pair joins the held outputs, and the
+# ring can rest with stages 2 and 4 starved at a low supply
 proc ::andelay::netlist::ring4 {design} {
     variable title
     set stages $::andelay::equations::stages
@@ -160,7 +163,7 @@ proc ::andelay::netlist::ring4 {design} {
         set previous [expr {$index == 1 ? $stages : $index - 1}]
         set inputs [expr {$index == 1 ? "s${previous}n s${previous}p" : "s${previous}p s${previous}n"}]
         set outputs [expr {$index == $stages ? "outp outn" : "s${index}p s${index}n"}]
-        set hold [expr {$index == 1 ? "hold hold_b" : "vss vdd"}]
+        set hold [expr {$index <= 2 ? "hold hold_b" : "vss vdd"}]
         lappend lines "x$index $inputs $outputs t$index vbp $hold vdd vss delay_cell"
     }
     set lines [string map [list "s${stages}p" outp "s${stages}n" outn] $lines]

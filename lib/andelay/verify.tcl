@@ -221,24 +221,17 @@ proc ::andelay::verify::final {corner_runs} {
 }
 
 # pushing as the specification defines it: the control current held, VDD from 1.62 to 1.98 V in
-# 0.09 V steps of 50 periods each, in one transient; each step's frequency comes from its last
-# 40 periods. The staircase begins at the nominal supply for its first 10 ns, where the ring
-# starts from its operating point and the hold's release, because from its 1.62 V operating point
-# the ring rests at some corners (review rows E4 and G3), which the start sequence of step 7 must
-# remove and its own bench judges
+# 0.09 V steps of 50 periods each, in one transient that starts from the operating point at
+# 1.62 V and the hold's release; each step's frequency comes from its last 40 periods
 variable ::andelay::verify::step_periods 50
 variable ::andelay::verify::step_measured 40
-variable ::andelay::verify::preroll {1.8 10e-9}
 
 proc ::andelay::verify::pushing_deck {corner ictl frequency} {
     set supplies $::andelay::equations::supplies
     variable step_periods
     variable settle
-    variable preroll
     set step [expr {$step_periods / $frequency}]
-    lassign $preroll start_supply start_time
-    set points [list 0 $start_supply [format %.6gn [expr {$start_time * 1e9}]] $start_supply \
-        [format %.6gn [expr {($start_time + 1e-9) * 1e9}]] [lindex $supplies 0]]
+    set points [list 0 [lindex $supplies 0]]
     set time [expr {$settle + $step}]
     foreach supply [lrange $supplies 1 end] {
         lappend points [format %.6gn [expr {$time * 1e9}]] [lindex $points end] \
@@ -247,9 +240,12 @@ proc ::andelay::verify::pushing_deck {corner ictl frequency} {
     }
     set deck [deck $corner $ictl $time]
     set deck [::andelay::spice::set_param $deck tstep 50p]
-    # the hold swings to the first supply, and the staircase replaces the fixed supply; a bench
-    # without that exact line would run every step at one supply, so it fails
+    # the staircase replaces the fixed supply, and hold_b hangs from vdd so that the hold's pfets
+    # stay off at every step; a bench without those exact lines would run every step at one
+    # supply, so it fails
     set deck [replace_line $deck "vdd vdd 0 {vdd}" "vdd vdd 0 pwl([join $points])"]
+    set deck [replace_line $deck "vhold_b hold_b 0 dc {vdd} pwl(0 0 {hold_end} 0 {hold_end + 0.1n} {vdd})" \
+        "vhold_b vdd hold_b dc 0 pwl(0 {vdd} {hold_end} {vdd} {hold_end + 0.1n} 0)"]
     return [::andelay::spice::set_param $deck vdd [lindex $supplies 0]]
 }
 

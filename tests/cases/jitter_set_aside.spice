@@ -1,5 +1,5 @@
 * two stages of a made-up cell: a pair finger on a signal (twice), a dummy, a hold device, its
-* twin and a load; the second stage has its hold on vss like stages 2 to 4 of ring4
+* twin and a load; the second stage has its hold on vss like stages 3 and 4 of ring4
 .subckt delay_cell inp inn outp outn tail vbp hold hold_b vdd vss
 xma1 outn inp tail tail sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.28 as=0.28 pd=2.28 ps=2.28
 xma2 outn inp tail tail sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.28 as=0.28 pd=2.28 ps=2.28

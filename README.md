@@ -56,7 +56,7 @@ checks that the rest is present.
 | `make jitter-share` | the nfet and the pfet sources alone and all of them over seeds 1 to 4 at tt 27 °C (outside CI, about 11 core-minutes) |
 | `make jitter-floor` | the floor at sf 0 °C at three largest steps and a smaller reltol, on cubic and on linear crossings (outside CI, about 4 core-minutes) |
 | `make bias` | the bias loop's step response at eleven corners against the equations, the ring's power-up from zero over 1 us at ten corners and 1.62 and 1.98 V, and its power-up over 20 us at sf 0 °C (`doc/bias_cell.md`); passes when every miss is listed |
-| `make starts` | the ring's start at the ten corners, at 1.62, 1.71, 1.8 and 1.98 V, at both ends of the control range and the current for 100 MHz, after a 1 us and a 20 us ramp and from its `.op` (outside CI, 360 runs) |
+| `make starts` | the ring's start at the ten corners, at 1.62, 1.71, 1.8 and 1.98 V, at both ends of the control range and the current for 100 MHz, after a 1 us and a 20 us ramp and from its `.op` (outside CI, 360 runs, about 470 core-minutes) |
 | `make layout` | redraws `mag/*.mag` from the Magic scripts into `build/mag/` |
 | `make gds` | writes `build/gds/*.gds` from `mag/*.mag` |
 | `make trials` | the hand-sizing and start-up runs of `doc/delay_cell.md`, listed in `benches/trials.csv` |

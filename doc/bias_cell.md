@@ -93,28 +93,47 @@ the amplifier's tail 0.1 V above Vds,sat at 1.62 V.
 
 ## Measured
 
-The step and power-up figures below are from one `make bias` run of 2026-12-26 on the committed
-sizes and netlists, on 7 workers. It took 31 ngspice runs, 756.8 s of ngspice and 129.2 s of wall
-time.
+The step and power-up figures below are from one `make bias` run of 2026-12-27 on the committed
+sizes and netlists, with stages 1 and 2 held, on 1 worker. It took 33 ngspice runs, 2835.7 s of
+ngspice and 2852.9 s of wall time.
 
 `make bias` (`bin/andelay bias`, in CI) runs two benches. `benches/bias_step.sp` holds the
 bias cell and the tail mirror with the tails' drains at the predicted tail voltage and steps the
-control current by 5 %. `benches/powerup.sp` ramps VDD and the control current from zero over
-1 us with the whole ring, the control current coming through a kit pfet mirror of 8 fingers a
-side, and releases the hold at 2 us.
+control current by 5 %. `benches/powerup.sp` ramps VDD and the control current from zero with the
+whole ring, the control current coming through a kit pfet mirror of 8 fingers a side, and
+releases the hold. The power-up runs at every corner at 1.62 and 1.98 V with a 1 us ramp and the
+release at 2 us. At sf 0 °C it also runs a 20 us ramp, released 2 us after its end, at 1.62 V
+with the predicted control current for 100 MHz (39.08 uA) and at 1.71 V with the top of the
+control range (51.2 uA). These two record 600 ns past the release and must still run at the end,
+with the last period swinging at least 80 % of 2 Vsw peak to peak. They let ngspice's step grow to
+10 ns while the ring is held, so a 20 us ramp costs a tenth of the steps.
 
 | figure | ngspice over the corners | predicted | limit |
 |---|---|---|---|
 | overshoot of a tail's current after the step | 6.8 to 9.1 % | 4.2 to 6.7 % | at most 25 % (sizing) |
 | settling to 1 % of the step | 342 to 389 ns | 217 to 335 ns | printed |
 | at tt 27 °C, overshoot and time to peak | 8.4 %, 84 ns | 5.6 %, 72.1 ns | within 5 points and a factor of 1.4 |
-| `vbn` within 1 % of its `.op` value | 0.93 to 1.40 us from the start of the ramp | | before the release at 2 us |
-| periods after the release to full swing | 1 to 14 | | at most 20 |
+| `vbn` within 1 % of its `.op` value, 1 us ramp | 0.94 to 1.41 us from the start of the ramp | | before the release at 2 us |
+| periods after the release to full swing, 1 us ramp | 1 to 17 | | at most 20 |
+| periods after the release to full swing, 20 us ramp at sf 0 °C | 1 at 1.62 and at 1.71 V | | at most 20 |
 
-The ring starts within one period of the release at 85 °C and takes 4 to 14 periods at 0 °C
-(14 at ff 0 °C and sf 0 °C at 1.62 V, and at sf 0 °C at 1.98 V), where the sizes before the
-filter started in one period at every corner. The compared nodes sit a few tenths of a volt above
+After the 1 us ramp the ring starts within one period of the release at 85 °C and takes 4 to 17
+periods at 0 °C (17 at sf 0 °C and 1.62 V, 13 at sf 0 °C and 1.98 V, 11 at tt 0 °C and ff 0 °C
+and 1.62 V). The release comes 1 us after the ramp's end, where `vbp` is still settling through
+the filter. The compared nodes sit a few tenths of a volt above
 ground.
+
+`make starts` (outside CI) runs the same bench over the start matrix: the ten corners, 1.62,
+1.71, 1.8 and 1.98 V, the ends of the datasheet range (22.9 and 51.2 uA) and the predicted
+current for 100 MHz, each after a 1 us and a 20 us ramp released 3 us after the ramp's end and
+from the `.op` released after 5 ns, 360 runs judged and stepped as the slow power-up above. At
+tt 0 °C the 30 cases that ran at both steps (10 ns and the bench's own 1 ns) started in the same
+period and were running at the end (a comparison of 2026-12-27, outside the repository).
+
+The run of 2026-12-27 (360 ngspice runs, 28089.7 s of ngspice, 4465.0 s of wall time on 7
+workers) passed every case. 358 started within one period of the release and two within two
+(sf 0 °C, 1.71 V, 22.9 uA, from the `.op` and after the 20 us ramp), and every one was still
+running at the end of its record.
 
 Without the follower, in a copy of the netlist, the loop keeps a state with too little current.
 The fixture of `bias-powerup-no-follower` in `tests/bias.test` is such a copy at ff 85 °C and

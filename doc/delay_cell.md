@@ -16,8 +16,8 @@ start the ring from an unbalanced state.
 | `outp`, `outn` | out | differential output, `outp` rises with `inp` |
 | `tail` | inout | common source of the pair and its own p-well, to a tail-mirror output |
 | `vbp` | in | load bias from the replica in the bias cell |
-| `hold` | in | high pulls `outp` to `vss` (stage 1 only, tied to `vss` elsewhere) |
-| `hold_b` | in | low pulls `outn` to `vdd` (stage 1 only, tied to `vdd` elsewhere) |
+| `hold` | in | high pulls `outp` to `vss` (stages 1 and 2, tied to `vss` in stages 3 and 4) |
+| `hold_b` | in | low pulls `outn` to `vdd` (stages 1 and 2, tied to `vdd` in stages 3 and 4) |
 | `vdd`, `vss` | supply | 1.8 V and ground, also the n-well, the deep n-well and the substrate |
 
 ## Devices
@@ -141,8 +141,19 @@ space the cells apart.
 ## Start-up hold
 
 A noiseless ring started from its DC point has no reason to leave it. The bias cell will hold
-stage 1 apart until the tail current has settled and then release it. While `hold` is high and
-`hold_b` low, stage 1's `outp` is pulled to `vss` and its `outn` to `vdd`.
+stages 1 and 2 apart until the tail current has settled and then release them. While `hold` is
+high and `hold_b` low, each held stage's `outp` is pulled to `vss` and its `outn` to `vdd`.
+Stage 2 takes stage 1's outputs uncrossed, so the two held stages agree with the pattern the
+running ring passes along.
+
+Two stages are held because the common mode goes round four inverting stages, a loop with
+positive gain, and at a low supply it has a second DC state. The symmetric loads put a stage's
+low output near VDD - |VTP|, which at sf 0 °C and 1.62 V lies under what the next pair needs to
+carry its tail current, so stages 1 and 3 can conduct with both outputs near 0.65 V while stages
+2 and 4 starve with both outputs at VDD. A hold on stage 1 alone cannot leave that state, because
+a starved stage 4 drives both of stage 1's gates to VDD and the pair ties stage 1's outputs
+together through the tail. With stage 2 held too, stage 3's inputs sit at `vss` and VDD, so its
+pair conducts and steers its whole tail current, and stage 4 follows.
 
 The first drawing pulled only `outp` down. With the tails running, the loop steers stage 1's
 tail current into `outn` at the same time, so both outputs sit low and the hold makes a

@@ -5,7 +5,10 @@ working device and takes the sigma of the periods. `bin/andelay jitter` is the b
 ring's netlists, so in step 8 it will take the extracted ring through `$SIGNOFF_NETLIST`; today it
 runs the schematic ring that `make size` writes (`netlist/ring4.spice` with the delay cell, tail
 mirror and bias cell). Every figure below comes from `make jitter` of 2026-12-26 unless it names
-another command.
+another command. That run held stage 1 alone before the release. The netlist now holds stages 1
+and 2, and once released it is the same circuit, because stage 2's hold devices then see the
+gate voltages of the tie-offs. `make jitter` has not been run on it; `make jitter-ci` in CI runs
+it at tt 27 °C and the two corners of largest predicted jitter.
 
 ## The sources
 
@@ -14,7 +17,7 @@ bench's instance `xring` (the first pair finger of stage 1 is `m.xring.x1.xma1.m
 A finger gets no source when it is a dummy, with its gate on its own source or bulk (the row-end
 dummies and the hold twins) or its drain on its own source (the tail dummies beside the pair), or
 when it is off, carrying under 1e-4 of the largest finger current in the `.op` and, for a stage
-device, at its crossings too (the hold devices of stage 1 and the start-up follower of the bias
+device, at its crossings too (the hold devices of stages 1 and 2 and the start-up follower of the bias
 cell). Every other finger gets a `trrandom` type 2 current from drain to source with
 
     S_i = 4 kT gamma_n gm,    sigma = sqrt(S_i / (2 TS))
@@ -111,7 +114,7 @@ apart), and the B source's current in ngspice against the table at both of its c
 |---|---|
 | search | noiseless runs from the predicted control current for 100 MHz (`data/size/prediction.csv`), at most four, the next current on the log-log line through the two nearest, each with the same settling as the noisy run and 14 periods after it; the bench fails when the last is more than 0.5 % off. Each run also gives the operating points and the crossing figures above, and the output's time constant |
 | TS | a twelfth of the output node's time constant, which is the mean 10 to 90 % rise time of `outp` in the last search run over ln 9 (1.455 ns at tt 27 °C, so TS = 121 ps); the transient's largest step is TS. The measure is exact for an exponential edge, and on the ring's rounder edges it follows the stage delay, so it moves little between corners; halving TS checks that it is short enough |
-| noisy run | the sources in, stage 1 held until 2 ns, 150 periods of settling (vbp's filter settles with its time constant of 0.2 to 0.4 us after the ring starts), then 303 periods recorded with seed 1. A probe source on a resistor must change in at least 0.995 of the holds in every tenth of the record, because every `trrandom` source stops for good when ngspice drops one of its breakpoints |
+| noisy run | the sources in, stages 1 and 2 held until 2 ns, 150 periods of settling (vbp's filter settles with its time constant of 0.2 to 0.4 us after the ring starts), then 303 periods recorded with seed 1. A probe source on a resistor must change in at least 0.995 of the holds in every tenth of the record, because every `trrandom` source stops for good when ngspice drops one of its breakpoints |
 | floor | the same deck with every sigma 0 |
 | unloaded | a second search and noisy run without the 20 fF on `outp` and `outn` |
 | seeds | at tt 27 °C and at the corner of largest sigma at seed 1 besides it (ff 0 °C), seeds 2 to 4 as well, pooled with seed 1 |

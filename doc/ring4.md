@@ -16,7 +16,7 @@ jitter at every corner.
 | `netlist/delay_cell.spice` | pair with two dummies, diode and gated loads, load capacitors, hold devices with idle twins | `inp inn outp outn tail vbp hold hold_b vdd vss` |
 | `netlist/tail_mirror.spice` | one tail per stage, the vbp replica's tail (half a stage) and two dummies, all on `vbn` | `vbn tail1 tail2 tail3 tail4 trep vss` |
 | `netlist/bias_cell.spice` | the reference, a half-stage replica, the amplifier that holds the reference's drain at the replica's tail node, start-up, compensation, the vbp replica load and the filter from its node `vrep` to `vbp` ([bias_cell.md](bias_cell.md)) | `ictl vbn vrep vbp vdd vss` |
-| `netlist/ring4.spice` | four stages, the mirror and the bias cell | `vdd vss ictl hold hold_b outp outn` |
+| `netlist/ring4.spice` | four stages, the mirror and the bias cell, with `hold` and `hold_b` on stages 1 and 2 | `vdd vss ictl hold hold_b outp outn` |
 
 All four are written by `bin/andelay size` and repeat every finger as its own instance. The
 control current flows into the reference's drain in the bias cell. Enable and the start-up hold
@@ -466,16 +466,17 @@ inputs cross) less the tail's `vdsat` from the `.op`. At tt 0 °C the `.op` supp
 printed beside the branch sum of the four tails, both replicas and the amplifier, 0.4004 mA
 against 0.4004 mA.
 
-The run of 2026-12-26 on the committed sizes (make verify, 38 ngspice runs, 149.3 s of wall time
-on 7 workers) gave these errors, simulated over predicted less one, across the ten corners:
+The run of 2026-12-27 on the committed sizes, with stages 1 and 2 held (make verify, 38 ngspice
+runs, 1791.4 s of wall time on 2 workers), gave these errors, simulated over predicted less one,
+across the ten corners:
 
 | figure | error over the corners | limit | corners that miss |
 |---|---|---|---|
 | frequency at the predicted current for 100 MHz | -0.7 to +6.3 % | 15 % | 0 |
-| frequency at the bottom of the range | -0.9 to +7.4 % | 15 % | 0 |
+| frequency at the bottom of the range | -0.8 to +7.4 % | 15 % | 0 |
 | frequency at the top of the range | -0.6 to +5.5 % | 15 % | 0 |
 | control current found for 100 MHz | -7.3 to +0.9 % | 15 % | 0 |
-| core current at 100 MHz | -7.2 to +1.4 % | 15 % | 0 |
+| core current at 100 MHz | -7.3 to +1.4 % | 15 % | 0 |
 | final search error | within 0.5 % | 0.5 % | 0 |
 
 The ring runs faster than predicted at 0 °C (+5.1 to +6.3 % at the predicted current for
@@ -512,24 +513,24 @@ missed only at ff 85 °C (+20.5 and +21.2 %). Every miss is listed
 ### Pushing
 
 Pushing by the specification holds the control current for 100 MHz at 1.8 V and steps VDD from
-1.62 to 1.98 V in 0.09 V steps of 50 periods each, in one transient per corner, with each step's
-frequency from its last 40 periods. The staircase begins at 1.8 V for its first 10 ns, where the
-ring starts, because from its operating point at 1.62 V the ring rests at some corners (review rows
-E4 and G3, the crossings below). That is about 250 s of ngspice per corner, so it runs outside CI
-with `make verify-pushing`. On the committed sizes (run of 2026-12-26, 48 ngspice runs, 559.6 s of
-wall time on 6 workers shared with other runs), the ring pushed, as the largest step per volt with
-its sign:
+1.62 to 1.98 V in 0.09 V steps of 50 periods each, in one transient per corner that starts from
+the `.op` at 1.62 V and the hold's release, with each step's frequency from its last 40 periods.
+`hold_b` follows the staircase, so the hold's pfets stay off at every step. That is about 250 s of
+ngspice per corner, so it runs outside CI with `make verify-pushing`. On the committed sizes (run
+of 2026-12-27, 48 ngspice runs, 1055.5 s of wall time on 7 workers), the ring pushed, as the
+largest step per volt with its sign:
 
 | corner | tt 0 | tt 85 | ss 0 | ss 85 | ff 0 | ff 85 | fs 0 | fs 85 | sf 0 | sf 85 |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ngspice, %/V | +2.59 | -1.64 | +4.94 | -1.55 | -2.19 | -1.94 | -1.96 | -1.64 | +3.33 | -1.51 |
+| ngspice, %/V | -3.07 | -1.77 | -3.40 | -1.79 | -2.78 | -1.94 | -2.61 | -1.74 | -4.13 | -1.71 |
 | predicted, %/V | -4.62 | +1.09 | -5.29 | +1.25 | -3.32 | +1.27 | +1.60 | +2.23 | -8.19 | -1.07 |
 
-Every corner meets the 8 %/V row. The frequency stays within 99.4 and 100.5 MHz over the five
-supplies at every corner; at the 0 °C corners it rises by at most 0.45 % from 1.62 to 1.71 V and
-then falls slowly. Note that each step is 50 periods (0.5 us) against the filter's time constant of
-about 0.4 us, so a step's frequency includes some of `vbp`'s settling; the specification's `op100`
-bench has the same steps.
+Every corner meets the 8 %/V row. The frequency stays within 99.39 and 100.53 MHz over the five
+supplies and falls with VDD at every corner but ss 0 °C, where it rises by 0.04 % from 1.62 to
+1.71 V. The largest step at 0 °C is the one from 1.71 to 1.8 V (100.33 to 99.96 MHz at sf 0 °C).
+Note that each step is 50 periods (0.5 us) against the filter's time constant of about 0.4 us, so
+a step's frequency includes some of `vbp`'s settling; the specification's `op100` bench has the
+same steps.
 
 Before the resize the ring pushed -12.93 %/V at sf 0 °C, from a fall between 1.62 and 1.71 V.
 The probe of review row G1 found its cause in the bias cell: the amplifier holds the reference's
@@ -538,37 +539,35 @@ enters its knee (its margin over vdsat fell from 0.098 to 0.052 V at sf 0 °C an
 from 0.29 to 0.64 /V), the loop raises `vbn`, and the tails, at a much higher mean Vds, gain 0.94 %
 of current. With `vbn` held at its 1.71 V value the step was +4.9 %/V. The resized ring runs its
 tails at about half the current a finger (47 uA over 80 fingers at tt 27 °C against 91 uA), so at
-a lower Vds,sat (0.072 against 0.092 V at sf 0 °C and 1.62 V), and the step became +3.3 %/V. Wider pairs made the step worse and more half-stage
-replica loads cut the amplifier's tail off; tails and reference at L = 1 um with the amplifier's
+a lower Vds,sat (0.072 against 0.092 V at sf 0 °C and 1.62 V), and the step is now -1.5 %/V
+(100.47 to 100.33 MHz). Wider pairs made the step worse and more half-stage replica loads cut the amplifier's tail off; tails and reference at L = 1 um with the amplifier's
 pair doubled gave -4.9 %/V on the sizes before the resize but are refused by the gate (row G1).
-The equations still put a fall in the first step at the 0 °C corners (-3.3 to -8.2 %/V), and
-they miss the sign there (`andelay:verify_pushing_prediction`).
+The equations put the largest step in the first one at the 0 °C corners (-3.3 to -8.2 %/V),
+where ngspice falls by less, and a rise at most 85 °C corners, where ngspice falls
+(`andelay:verify_pushing_prediction`).
 
 ### The crossings
 
 `tclsh benches/crossings.tcl` (after `make verify`, outside CI) runs the shortest bench at the
-control current found for 100 MHz at 1.8 V, at the supply of each crossing. A ring that rests
-from its operating point at 1.62 V (the common-mode state of review rows E4 and G3) runs once
-more with the supply held at 1.8 V for the first 10 ns, and both are printed. Run of 2026-12-26
-on the committed sizes, 9 ngspice runs, 99.7 s:
+control current found for 100 MHz at 1.8 V, at the supply of each crossing, from the `.op` and
+the release of the hold on stages 1 and 2. Run of 2026-12-27 on the committed sizes, 7 ngspice
+runs, 418.6 s on one core:
 
 | corner | VDD (V) | control current (uA) | f (MHz) | swing of 2 Vsw (V) | tail node (V) | Vds,sat (V) | margin (V) | predicted margin (V) |
 |---|---|---|---|---|---|---|---|---|
-| ss 0 °C | 1.62 | 36.31 | 99.35, supply from 1.8 V | 2.217 of 2.235 | 0.270 | 0.073 | 0.197 | 0.161 |
-| ff 85 °C | 1.62 | 32.31 | 99.96 | 1.806 of 1.838 | 0.442 | 0.086 | 0.356 | 0.366 |
-| ff 0 °C | 1.98 | 34.14 | 99.72 | 2.112 of 2.135 | 0.665 | 0.069 | 0.596 | |
-| sf 0 °C | 1.62 | 36.24 | 99.51, supply from 1.8 V | 2.278 of 2.306 | 0.233 | 0.072 | 0.161 | 0.141 |
-| sf 85 °C | 1.62 | 34.93 | 100.18 | 1.987 of 2.016 | 0.359 | 0.089 | 0.269 | 0.287 |
-| fs 0 °C | 1.62 | 34.34 | 100.21 | 2.047 of 2.068 | 0.346 | 0.071 | 0.276 | 0.229 |
-| fs 85 °C | 1.62 | 32.25 | 100.18 | 1.733 of 1.770 | 0.472 | 0.087 | 0.385 | 0.384 |
+| ss 0 °C | 1.62 | 36.31 | 100.27 | 2.216 of 2.237 | 0.272 | 0.073 | 0.199 | 0.161 |
+| ff 85 °C | 1.62 | 32.31 | 99.98 | 1.807 of 1.838 | 0.443 | 0.086 | 0.356 | 0.366 |
+| ff 0 °C | 1.98 | 34.14 | 99.73 | 2.111 of 2.135 | 0.666 | 0.069 | 0.597 | |
+| sf 0 °C | 1.62 | 36.24 | 100.50 | 2.277 of 2.308 | 0.235 | 0.072 | 0.162 | 0.141 |
+| sf 85 °C | 1.62 | 34.93 | 100.20 | 1.987 of 2.016 | 0.359 | 0.089 | 0.270 | 0.287 |
+| fs 0 °C | 1.62 | 34.34 | 100.24 | 2.047 of 2.068 | 0.347 | 0.071 | 0.276 | 0.229 |
+| fs 85 °C | 1.62 | 32.25 | 100.18 | 1.733 of 1.770 | 0.473 | 0.087 | 0.386 | 0.384 |
 
-Every block oscillates at full swing at the seven crossings, within 99.35 and 100.21 MHz, and the
-tail keeps at least 0.161 V over the kit's `vdsat` at 1.62 V. From their operating points at
-1.62 V the ring rested at ss 0 °C and sf 0 °C (with every tail node near 0.02 V), which step 7's
-start sequence must remove (`andelay:verify_dead_pushing_*`). The predicted margin at 1.62 V
+Every block oscillates at full swing at the seven crossings, within 99.73 and 100.50 MHz, and the
+tail keeps at least 0.162 V over the kit's `vdsat` at 1.62 V. The predicted margin at 1.62 V
 (`make size`, the margin from the stage without the well's junction and Vds,sat with 2 kT/q, review
-row G2) lies 0.020 V under ngspice at sf 0 °C and 0.036 V under at ss 0 °C, so it now errs on the
-safe side but by more than the 0.02 V that was aimed for at ss 0 °C
+row G2) lies 0.021 V under ngspice at sf 0 °C and 0.038 V under at ss 0 °C, so it errs on the
+safe side but by more than the 0.02 V that was aimed for at both corners
 (`andelay:margin_prediction_ss_0c`, `andelay:margin_prediction_sf_0c`). On the sizes before the
 resize the same change took the errors from +0.034 and +0.036 V to +0.017 and +0.004 V (a probe of
 2026-12-26 outside the repository, at the control currents of `make size`).
