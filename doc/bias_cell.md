@@ -94,7 +94,8 @@ the amplifier's tail 0.1 V above Vds,sat at 1.62 V.
 ## Measured
 
 The step and power-up figures below are from one `make bias` run of 2026-12-27 on the committed
-sizes and netlists, with stages 1 and 2 held, on 1 worker. It took 33 ngspice runs, 2835.7 s of
+sizes and netlists, with stages 1 and 2 held, on 1 worker. The power-up figures are for a 1 us
+supply ramp unless a row names the 20 us ramp. It took 33 ngspice runs, 2835.7 s of
 ngspice and 2852.9 s of wall time.
 
 `make bias` (`bin/andelay bias`, in CI) runs two benches. `benches/bias_step.sp` holds the
@@ -120,7 +121,7 @@ with the last period swinging at least 80 % of 2 Vsw peak to peak. They let ngsp
 After the 1 us ramp the ring starts within one period of the release at 85 °C and takes 4 to 17
 periods at 0 °C (17 at sf 0 °C and 1.62 V, 13 at sf 0 °C and 1.98 V, 11 at tt 0 °C and ff 0 °C
 and 1.62 V). The release comes 1 us after the ramp's end, where `vbp` is still settling through
-the filter. The compared nodes sit a few tenths of a volt above
+the filter (`doc/ring4.md`, Blocks and ports, gives the least wait). The compared nodes sit a few tenths of a volt above
 ground.
 
 `make starts` (outside CI) runs the same bench over the start matrix: the ten corners, 1.62,

@@ -20,7 +20,11 @@ jitter at every corner.
 
 All four are written by `bin/andelay size` and repeat every finger as its own instance. The
 control current flows into the reference's drain in the bias cell. Enable and the start-up hold
-stay in the bench until the bias cell of step 7 drives `hold` and `hold_b`.
+stay in the bench until the bias cell of step 7 drives `hold` and `hold_b`. The hold must be
+released no sooner than 3 us after the supply reaches its value, several of the `vbp` filter's
+time constants (about 0.41 us from its 0.39 MHz pole), because a fast supply ramp lifts `vbp`
+through the filter capacitor and `vbp` then settles through the resistor. Released earlier after
+a fast ramp, the ring fails to reach full swing within 20 cycles.
 
 ## Sizes
 
@@ -46,8 +50,12 @@ both on the committed fits.
 
 Every finger carries the source and drain geometry of half a shared gap (ad = as = 0.14 W,
 pd = ps = W + 0.28 um), as the C-V tables were measured. The datasheet control range is 22.9 to
-51.2 uA. It reaches 5 % below the least control current for 80 MHz and 5 % above the greatest for
-120 MHz over the ten corners, with the 20 fF load on `outp` and `outn`. The area estimate is
+51.2 uA. It was worked out with the schematic delay cell, where it reaches 5 % below the least
+control current for 80 MHz and 5 % above the greatest for 120 MHz over the ten corners, with the
+20 fF load on `outp` and `outn`. With the extracted delay cell the ring misses 120 MHz at the top
+of the range at every corner, and at sf 0 °C and ss 0 °C it does not reach 100 MHz inside the
+range, while the bottom of the range still reaches 80 MHz. The extraction puts several times the
+equations' 3 fF wiring estimate on each output. The area estimate is
 9740 um^2 against 10 000 um^2 (the delay cell's outline as `mag/delay_cell.tcl` draws it for each
 stage; for the undrawn cells each finger with its source and drain share and spacing, doubled for
 wiring and wells, and the deep n-well's ring round the bias cell's pair half; the compensation
