@@ -107,6 +107,18 @@ signoff ring 1 s. That is 53 minutes, inside the 60 allowed but over the 45 we p
 listed as `andelay:ci_time`. The jitter stage grew most (516 s before): its noisy runs are about
 twice as long, and TS halved over four seeds alone costs about 500 core-seconds.
 
+The hold on stages 1 and 2 (issue 35) adds the slow power-up to `make bias`: two 20 us ramps at
+sf 0 °C that now start and run, with ngspice's step up to 10 ns while the ring is held. The
+clean-clone run of commit 6ea1b40, pinned to two cores with `taskset -c 0,1` and an empty HOME,
+passed (613 passed, 0 failed) in 6011 s: fits 163 s, check-model 116 s, size 114 s, point 120 s,
+verify 763 s, bias 692 s (1338.7 s of ngspice), jitter 2019 s (3646 s of ngspice), tcltest (603
+cases) 1614 s, signoff delay_cell 402 s and signoff ring 2 s. That is 100 minutes, over the 60
+allowed, and it is listed as `andelay:ci_time`. The stages this issue did not touch took 1.3 to
+2.2 times as long as in the run of 67a6541 (fits 163 against 107 s, verify 763 against 403 s for
+the same 38 runs of a ring that is the same circuit once released, tcltest 1614 against 722 s),
+so most of the growth is the machine's speed on the day; the slow power-up adds two runs of about
+100 s of ngspice each at the speed seen earlier the same day.
+
 ## Plan for the later steps
 
 The plan counts about 100 core-minutes once the ring is signed off at ten corners: 40 to 50 for

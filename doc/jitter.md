@@ -7,8 +7,10 @@ runs the schematic ring that `make size` writes (`netlist/ring4.spice` with the 
 mirror and bias cell). Every figure below comes from `make jitter` of 2026-12-26 unless it names
 another command. That run held stage 1 alone before the release. The netlist now holds stages 1
 and 2, and once released it is the same circuit, because stage 2's hold devices then see the
-gate voltages of the tie-offs. `make jitter` has not been run on it; `make jitter-ci` in CI runs
-it at tt 27 °C and the two corners of largest predicted jitter.
+gate voltages of the tie-offs. `make jitter` has not been run on it. `make jitter-ci` in the
+clean-clone CI of commit 6ea1b40 (2026-12-27) ran it at seed 1 and gave 5.233, 5.844 and 5.657 ps
+at tt 27 °C, ff 85 °C and sf 85 °C, against 5.109, 5.851 and 5.678 ps in the run below, and
+4.984, 5.813 and 5.695 ps unloaded, against 5.446, 6.055 and 5.520 ps.
 
 ## The sources
 

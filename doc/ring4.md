@@ -450,12 +450,12 @@ crossings 10 to 20 of `outp - outn`, supply current averaged over the same perio
 | figure | predicted | ngspice | error | limit |
 |---|---|---|---|---|
 | frequency | 100.0 MHz | 103.8 MHz | +3.8 % | 15 % |
-| core current | 0.2749 mA | 0.2755 mA | +0.2 % | 15 % |
-| crossing | 1.212 V | 1.134 V | -6.4 % | shown |
-| tail node at the crossing | 0.503 V | 0.497 V (least over the periods) | -1.1 % | shown |
+| core current | 0.2749 mA | 0.2753 mA | +0.2 % | 15 % |
+| crossing | 1.212 V | 1.135 V | -6.4 % | shown |
+| tail node at the crossing | 0.503 V | 0.497 V (least over the periods) | -1.0 % | shown |
 
-The run (make point, 2026-12-26, at 36.49 uA) took 86.9 s of ngspice on one core while other runs
-shared the machine. With the constant k, the ring sized before the regulated reference ran 18.6 %
+The run (make point in the clean-clone CI of commit 6ea1b40, 2026-12-27, at 36.49 uA, stages 1
+and 2 held) took 120.6 s of ngspice on one core. With the constant k, the ring sized before the regulated reference ran 18.6 %
 fast (commit 9cb6c85) and the one after it 16.8 % fast.
 
 ## Verification at every corner
