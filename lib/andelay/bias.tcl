@@ -29,6 +29,7 @@ namespace eval ::andelay::bias {
     # the top of the range at 1.71 V
     variable late_after 600e-9
     variable late_least 500e-9
+    variable slow_cases {{sf_0c 1.62 100 20e-6 2e-6} {sf_0c 1.71 high 20e-6 2e-6}}
 
     # a ring still runs when its last whole period swings 80 % of 2 Vsw peak to peak, the steady
     # swing of the specification's tune row; the running ring's peaks wander by a few percent
@@ -38,7 +39,6 @@ namespace eval ::andelay::bias {
     # the start cases let ngspice's step grow to 10 ns, so a held 20 us ramp costs a tenth of the
     # steps; once the ring runs, the error control keeps its step near 0.1 ns
     variable late_maxstep 10e-9
-    variable slow_cases {{sf_0c 1.62 100 20e-6 2e-6} {sf_0c 1.71 high 20e-6 2e-6}}
 
     # the start matrix (make starts): every supply, both ends of the range and the control
     # current for 100 MHz, after a 1 us and a 20 us ramp released 3 us after its end, and from
@@ -257,27 +257,26 @@ proc ::andelay::bias::powerup_figures {record vbn_op vsupply release {least ""}}
     }
     set rises [::andelay::verify::crossings $later_time $later_d]
     set high [expr {$start_share * $vsw}]
-    set full [list apply {{time values from to high} {
-        set inside [lmap t $time v $values { expr {$t >= $from && $t <= $to ? $v : [continue]} }]
-        expr {[llength $inside] > 0 && [::tcl::mathfunc::max {*}$inside] >= $high
-            && [::tcl::mathfunc::min {*}$inside] <= -$high}
+    set period [list apply {{time values from to} {
+        lmap t $time v $values { expr {$t >= $from && $t <= $to ? $v : [continue]} }
     }} $later_time $later_d]
     set started 0
     set cycles [expr {max(0, [llength $rises] - 1)}]
     for {set index 0} {$index < [llength $rises] - 1} {incr index} {
-        if {[{*}$full [lindex $rises $index] [lindex $rises $index+1] $high]} {
+        set inside [{*}$period [lindex $rises $index] [lindex $rises $index+1]]
+        if {[llength $inside] && [::tcl::mathfunc::max {*}$inside] >= $high
+                && [::tcl::mathfunc::min {*}$inside] <= -$high} {
             set started 1
             set cycles [expr {$index + 1}]
             break
         }
     }
+
     # still running at the end of the record
     set running 0
     if {[llength $rises] >= 2} {
-        set last [lmap t $later_time v $later_d {
-            expr {$t >= [lindex $rises end-1] && $t <= [lindex $rises end] ? $v : [continue]}
-        }]
-        set running [expr {[::tcl::mathfunc::max {*}$last] - [::tcl::mathfunc::min {*}$last]
+        set last [{*}$period [lindex $rises end-1] [lindex $rises end]]
+        set running [expr {[llength $last] && [::tcl::mathfunc::max {*}$last] - [::tcl::mathfunc::min {*}$last]
             >= 2 * $running_share * $vsw}]
     }
     return [dict create settle_time $settle_time settled $settled vbn_release $vbn_release vsw $vsw \
